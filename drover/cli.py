@@ -1,0 +1,61 @@
+# drover command line
+import argparse
+import sys
+from pathlib import Path
+
+from drover import kit as kitdata
+from drover import lef, netlist, structure, tiler
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+def cdac_ports(array):
+    ports = []
+    for name in array.ports():
+        if name == "VSS":
+            ports.append((name, "INOUT", "GROUND"))
+        else:
+            ports.append((name, "INOUT", "SIGNAL"))
+    return ports
+
+
+def build(args):
+    kit = kitdata.load()
+    array = structure.build_array(structure.load_design(args.design))
+    cell = "sar10_cdac"
+
+    # Write the schematic netlist from the description
+    spice = netlist.write_cdac(array, BUILD / "spice" / f"{cell}.spice", cell)
+    print(f"drover build: wrote {spice.relative_to(ROOT)}")
+
+    # Draw the layout and its abstract from the same description
+    layout, top = tiler.draw_cdac(array, kit, cell_name=cell)
+    gds = BUILD / "gds" / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    print(f"drover build: wrote {gds.relative_to(ROOT)}")
+    lef_path = BUILD / "lef" / f"{cell}.lef"
+    lef_path.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_lef(layout, top, cdac_ports(array), lef_path)
+    print(f"drover build: wrote {lef_path.relative_to(ROOT)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="drover")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_parser = commands.add_parser("build", help="write netlists, layouts and LEF of every cell")
+    build_parser.add_argument("--design", default=str(structure.DESIGN))
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "build":
+            return build(args)
+    except (kitdata.KitError, ValueError, lef.LefError) as error:
+        print(f"drover {args.command}: error: {error}", file=sys.stderr)
+        return 1
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,500 @@
+# Capacitor array tiler
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from drover import kit as kitdata
+
+DBU = 0.001
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Drawn dimensions in um. The kit's Magic rules set the capacitor spacings."""
+    plate_margin: float = 0.14      # met3 around capm
+    gap_x: float = 1.5              # capm to capm across a column gap
+    gap_y: float = 4.0              # capm to capm across a routing channel
+    m4_space: float = 0.4           # wide met4 spacing
+    shield_width: float = 1.2       # holds one via4
+    halo: float = 1.6               # bus edge to the far side of its shield
+    bus_width: float = 1.0
+    via_pitch_mimcc: float = 0.8
+    track_width: float = 0.32
+    track_pitch: float = 0.46
+    track_start: float = 0.66       # capm bottom to the first track centre
+    stub_width: float = 0.37
+    trunk_pitch: float = 0.6
+    field_margin: float = 1.0
+    guard_tap: float = 0.6
+    guard_implant: float = 0.125
+    guard_gap_top: float = 1.5
+    guard_gap_bottom: float = 2.0
+    guard_gap_inner: float = 1.0
+    edge_margin: float = 1.0
+    pin_length: float = 0.5
+
+
+class Shapes:
+    """Regions by layer key, in dbu."""
+
+    def __init__(self):
+        self.regions = {}
+        self.labels = []
+
+    def add(self, key, shape):
+        region = self.regions.setdefault(key, db.Region())
+        if isinstance(shape, db.Region):
+            region.insert(shape)
+        else:
+            region.insert(shape)
+
+    def region(self, key):
+        return self.regions.setdefault(key, db.Region())
+
+    def label(self, key, text, x, y):
+        self.labels.append((key, text, um(x), um(y)))
+
+
+class HalfTiler:
+    """Draws one array half with its outer side at small x and the comparator side at large x."""
+
+    def __init__(self, half, rules, x0, y0):
+        self.half = half
+        self.rules = rules
+        self.w = half.units[0].w_um
+        self.l = half.units[0].l_um
+        self.pitch_x = self.w + rules.gap_x
+        self.pitch_y = self.l + rules.gap_y
+        self.x0 = x0
+        self.y0 = y0
+        self.grid_rows = half.rows + 2
+        self.grid_cols = half.cols + 2
+
+    # Tile geometry, ring included (grid row 0 on top, grid column 0 outer)
+    def centre(self, i, j):
+        return self.x0 + j * self.pitch_x, self.y0 - i * self.pitch_y
+
+    def capm(self, i, j):
+        x, y = self.centre(i, j)
+        return x - self.w / 2, y - self.l / 2, x + self.w / 2, y + self.l / 2
+
+    def is_ring(self, i, j):
+        return i in (0, self.grid_rows - 1) or j in (0, self.grid_cols - 1)
+
+    def unit(self, i, j):
+        if self.is_ring(i, j):
+            return None
+        return self.half.unit_at(i - 1, j - 1)
+
+    def is_vss(self, i, j):
+        unit = self.unit(i, j)
+        return self.is_ring(i, j) or unit.role == "dummy"
+
+    def msb_grid_rows(self):
+        first, last = self.half.msb_rows
+        return first + 1, last
+
+    # Capacitor unit: met3 plate, capm, via3 contacts, met4 plate
+    def draw_unit(self, shapes, i, j):
+        r = self.rules
+        x1, y1, x2, y2 = self.capm(i, j)
+        shapes.add("capm", box(x1, y1, x2, y2))
+        shapes.add("met3", box(x1 - r.plate_margin, y1 - r.plate_margin, x2 + r.plate_margin, y2 + r.plate_margin))
+        count_x = int((self.w - 2 * 0.14 - 0.2) // r.via_pitch_mimcc) + 1
+        count_y = int((self.l - 2 * 0.14 - 0.2) // r.via_pitch_mimcc) + 1
+        span_x = (count_x - 1) * r.via_pitch_mimcc
+        span_y = (count_y - 1) * r.via_pitch_mimcc
+        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+        for a in range(count_x):
+            for b in range(count_y):
+                vx = cx - span_x / 2 + a * r.via_pitch_mimcc
+                vy = cy - span_y / 2 + b * r.via_pitch_mimcc
+                shapes.add("via3", box(vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1))
+        return box(x1, y1, x2, y2)
+
+    def tab(self, shapes, i, j, upward=False):
+        """Met3 tab with via2 below (or above) the plate; returns the via2 centre."""
+        x1, y1, x2, y2 = self.capm(i, j)
+        cx = (x1 + x2) / 2
+        if upward:
+            shapes.add("met3", box(cx - 0.185, y2, cx + 0.185, y2 + 0.44))
+            shapes.add("via2", box(cx - 0.1, y2 + 0.15, cx + 0.1, y2 + 0.35))
+            return cx, y2 + 0.25
+        shapes.add("met3", box(cx - 0.185, y1 - 0.44, cx + 0.185, y1))
+        shapes.add("via2", box(cx - 0.1, y1 - 0.35, cx + 0.1, y1 - 0.15))
+        return cx, y1 - 0.25
+
+    def channel_centre(self, i):
+        """Centre of the routing channel below grid row i."""
+        return self.capm(i, 0)[1] - self.rules.gap_y / 2
+
+    def track_y(self, i, index):
+        return self.capm(i, 0)[1] - self.rules.track_start - index * self.rules.track_pitch
+
+    def draw(self, shapes):
+        r = self.rules
+        half = self.half
+        ring_m4 = db.Region()
+        groups = {}
+        joins_m3 = db.Region()
+
+        # Draw every unit, ring included
+        for i in range(self.grid_rows):
+            for j in range(self.grid_cols):
+                plate = self.draw_unit(shapes, i, j)
+                if self.is_vss(i, j):
+                    ring_m4.insert(plate)
+                else:
+                    unit = self.unit(i, j)
+                    if unit.top != half.net("top"):
+                        groups.setdefault(unit.top, db.Region()).insert(plate)
+
+        # Join the VSS units in met3 and met4 across the gaps to their VSS neighbours
+        first, last = self.msb_grid_rows()
+        exit_row = first + (last - first + 1) // 2 - 1
+        for i in range(self.grid_rows):
+            for j in range(self.grid_cols):
+                if not self.is_vss(i, j):
+                    continue
+                x1, y1, x2, y2 = self.capm(i, j)
+                if j + 1 < self.grid_cols and self.is_vss(i, j + 1):
+                    nx1 = self.capm(i, j + 1)[0]
+                    ring_m4.insert(box(x2, y1, nx1, y2))
+                    joins_m3.insert(box(x2, y1 - r.plate_margin, nx1, y2 + r.plate_margin))
+                    self.join_via(shapes, (x2 + nx1) / 2, (y1 + y2) / 2)
+                if i + 1 < self.grid_rows and self.is_vss(i + 1, j):
+                    ny2 = self.capm(i + 1, j)[3]
+                    ring_m4.insert(box(x1, ny2, x2, y1))
+                    joins_m3.insert(box(x1 - r.plate_margin, ny2, x2 + r.plate_margin, y1))
+                    # Keep the channel where the top-plate bus crosses the ring free of vias
+                    if not (i == exit_row and j == self.grid_cols - 1):
+                        self.join_via(shapes, (x1 + x2) / 2, (y1 + ny2) / 2)
+        shapes.add("met3", joins_m3)
+
+        # Join the plates of each ladder node across the column gaps
+        stacks = {}
+        for i in range(1, self.grid_rows - 1):
+            for j in range(1, self.grid_cols - 2):
+                here, there = self.unit(i, j), self.unit(i, j + 1)
+                if here.role == "dummy" or there.role == "dummy":
+                    continue
+                if here.top == there.top and here.top != half.net("top"):
+                    x1, y1, x2, y2 = self.capm(i, j)
+                    groups[here.top].insert(box(x2, y1, self.capm(i, j + 1)[0], y2))
+                    stacks.setdefault(here.top, (i, (x2 + self.capm(i, j + 1)[0]) / 2))
+        self.groups = groups
+
+        # Shield lines between the top-plate block and the ladder rows
+        left = self.capm(0, 0)[2]
+        right = self.capm(0, self.grid_cols - 1)[0]
+        above_bottom = self.capm(first - 1, 0)[1]
+        below_top = self.capm(last + 1, 0)[3]
+        upper_shield = box(left, above_bottom - 1.0 - r.shield_width, right, above_bottom - 1.0)
+        lower_shield = box(left, below_top + 1.0, right, below_top + 1.0 + r.shield_width)
+        vss_m4 = db.Region()
+        vss_m4.insert(ring_m4)
+        vss_m4.insert(upper_shield)
+        vss_m4.insert(lower_shield)
+        vss_m4.merge()
+
+        # Top-plate sheet: everything between the ring and the shields, held off the grounded metal
+        sheet_box = db.Region(box(left, upper_shield.bottom * DBU, right, lower_shield.top * DBU))
+        sheet = sheet_box - vss_m4.sized(um(r.m4_space))
+        sheet.merge()
+
+        # Bus out through the comparator-side ring column at the middle channel of the block
+        y_mid = self.channel_centre(exit_row)
+        ring_inner = self.capm(exit_row, self.grid_cols - 1)
+        bus_left = ring_inner[2] + r.m4_space
+        bus_right = bus_left + r.bus_width
+        crossing = box(ring_inner[0] - r.m4_space - 0.5, y_mid - r.bus_width / 2, bus_right, y_mid + r.bus_width / 2)
+        self.exit_y = y_mid
+        self.bus_x = (bus_left, bus_right)
+        self.sheet = sheet
+        self.crossing = crossing
+        self.vss_m4 = vss_m4
+        self.exit_row = exit_row
+        self.stacks = stacks
+        self.msb_rows_grid = (first, last)
+
+    def join_via(self, shapes, x, y):
+        shapes.add("via3", box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+    def route_bottoms(self, shapes):
+        """Tabs, stubs and tracks of every bottom plate and ladder node; returns the trunk requests."""
+        r = self.rules
+        half = self.half
+        channels = {}
+        first, last = self.msb_rows_grid
+        above = [row + 1 for row in half.ladder_rows_above]
+        below = [row + 1 for row in half.ladder_rows_below]
+
+        # Bottom-plate tabs of every core unit, routed in the channel below its row
+        for i in range(1, self.grid_rows - 1):
+            for j in range(1, self.grid_cols - 1):
+                unit = self.unit(i, j)
+                if unit.role == "dummy":
+                    continue
+                x, y = self.tab(shapes, i, j)
+                channels.setdefault(i, []).append((unit.bottom, x, y, "tab"))
+
+        # Via stacks of the ladder nodes, in the channel away from the top-plate block
+        for net, (i, x) in self.stacks.items():
+            if i in above:
+                channel, down = i - 1, False
+            elif i in below:
+                channel, down = i, True
+            else:
+                raise ValueError(f"ladder node {net} outside the ladder rows")
+            y = self.channel_centre(channel)
+            shapes.add("met3", box(x - 0.25, y - 0.45, x + 0.25, y + 0.45))
+            if down:
+                plate_edge = self.capm(i, 0)[1]
+                v3 = (y + 0.16, y + 0.36)
+                v2 = (y - 0.365, y - 0.165)
+                shapes.add("met4_" + net, box(x - 0.25, v3[0] - 0.065, x + 0.25, plate_edge))
+            else:
+                plate_edge = self.capm(i, 0)[3]
+                v3 = (y - 0.36, y - 0.16)
+                v2 = (y + 0.165, y + 0.365)
+                shapes.add("met4_" + net, box(x - 0.25, plate_edge, x + 0.25, v3[1] + 0.065))
+            shapes.add("via3", box(x - 0.1, v3[0], x + 0.1, v3[1]))
+            shapes.add("via2", box(x - 0.1, v2[0], x + 0.1, v2[1]))
+            channels.setdefault(channel, []).append((net, x, (v2[0] + v2[1]) / 2, "stack"))
+
+        # Tracks, one per net and channel, with a stub from every via2 to its track
+        tracks = []
+        for channel, users in sorted(channels.items()):
+            nets = []
+            for net, x, y, kind in sorted(users, key=lambda u: -u[1]):
+                if net not in nets:
+                    nets.append(net)
+            if len(nets) > 7:
+                raise ValueError(f"channel below row {channel} needs {len(nets)} tracks, room for 7")
+            for index, net in enumerate(nets):
+                ty = self.track_y(channel, index)
+                xs = [x for n, x, y, kind in users if n == net]
+                for n, x, y, kind in users:
+                    if n != net:
+                        continue
+                    top = max(y + 0.185, ty + 0.16)
+                    bottom = min(y - 0.185, ty - 0.16)
+                    shapes.add("met2", box(x - 0.185, bottom, x + 0.185, top))
+                    shapes.add("via1", box(x - 0.075, ty - 0.075, x + 0.075, ty + 0.075))
+                tracks.append((net, ty, max(xs)))
+        return tracks
+
+    def draw_trunks(self, shapes, tracks, bottom_y, order):
+        r = self.rules
+        ring_left = self.capm(0, 0)[0] - r.plate_margin
+        xs = {}
+        for index, net in enumerate(order):
+            xs[net] = ring_left - r.field_margin - r.stub_width / 2 - index * r.trunk_pitch
+        tops = {}
+        for net, ty, xmax in tracks:
+            x = xs[net]
+            shapes.add("met1", box(x - 0.16, ty - r.track_width / 2, xmax + 0.16, ty + r.track_width / 2))
+            shapes.add("via1", box(x - 0.075, ty - 0.075, x + 0.075, ty + 0.075))
+            tops[net] = max(tops.get(net, ty), ty)
+        pins = []
+        for net in order:
+            if net not in tops:
+                raise ValueError(f"net {net} has no track")
+            x = xs[net]
+            shapes.add("met2", box(x - r.stub_width / 2, bottom_y, x + r.stub_width / 2, tops[net] + 0.16))
+            pins.append((net, x))
+        self.field_left = min(xs.values()) - r.stub_width / 2
+        return pins
+
+    def vss_stacks(self, shapes, guard_y):
+        """Tie the ring's met3 to the guard ring's met1 through two tabs on the top ring row."""
+        for j in (1, 3):
+            x, y = self.tab(shapes, 0, j, upward=True)
+            shapes.add("met2", box(x - 0.185, y - 0.185, x + 0.185, guard_y + 0.47))
+            shapes.add("via1", box(x - 0.075, guard_y + 0.225, x + 0.075, guard_y + 0.375))
+
+    def met5_grid(self, shapes, strip_right):
+        """Grounded met5 over every column gap and channel of the top-plate block, with via4 onto the ring."""
+        r = self.rules
+        first, last = self.msb_rows_grid
+        top = self.capm(first - 1, 0)[1] + 0.05
+        bottom = self.capm(last + 1, 0)[3] - 0.05
+        met5 = db.Region()
+        for j in range(0, self.grid_cols - 1):
+            x1 = self.capm(0, j)[2] - 0.05
+            x2 = self.capm(0, j + 1)[0] + 0.05
+            met5.insert(box(x1, bottom, x2, top))
+        outer = self.capm(0, 0)[0]
+        for i in range(first - 1, last + 1):
+            y1 = self.capm(i + 1, 0)[3] - 0.05
+            y2 = self.capm(i, 0)[1] + 0.05
+            met5.insert(box(outer, y1, strip_right, y2))
+            xv, yv = self.centre(0, 0)[0], (y1 + y2) / 2
+            shapes.add("via4", box(xv - 0.4, yv - 0.4, xv + 0.4, yv + 0.4))
+            if i != self.exit_row:
+                xv = self.centre(0, self.grid_cols - 1)[0]
+                shapes.add("via4", box(xv - 0.4, yv - 0.4, xv + 0.4, yv + 0.4))
+        return met5, bottom, top
+
+
+def mirror_region(region, axis):
+    return region.transformed(db.Trans(db.Trans.M90, axis * 2, 0))
+
+
+def draw_guard(shapes, rules, x1, y1, x2, y2):
+    """P+ tap ring with li1 and met1 over it; (x1, y1, x2, y2) is its inner edge."""
+    t = rules.guard_tap
+    ring = db.Region(box(x1 - t, y1 - t, x2 + t, y2 + t)) - db.Region(box(x1, y1, x2, y2))
+    shapes.add("tap", ring)
+    implant = db.Region(box(x1 - t - rules.guard_implant, y1 - t - rules.guard_implant,
+                            x2 + t + rules.guard_implant, y2 + t + rules.guard_implant))
+    implant -= db.Region(box(x1 + rules.guard_implant, y1 + rules.guard_implant,
+                             x2 - rules.guard_implant, y2 - rules.guard_implant))
+    shapes.add("psdm", implant)
+    shapes.add("li1", ring)
+    shapes.add("met1", ring)
+
+    # Contacts along the middle of each side
+    def row(ax, ay, bx, by):
+        length = abs(bx - ax) + abs(by - ay)
+        count = int((length - 0.6) // 0.5)
+        for k in range(count + 1):
+            f = (0.3 + k * 0.5) / length
+            x = ax + (bx - ax) * f
+            y = ay + (by - ay) * f
+            shapes.add("licon", box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+            shapes.add("mcon", box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+
+    m = t / 2
+    row(x1 - m, y1 - m, x2 + m, y1 - m)
+    row(x1 - m, y2 + m, x2 + m, y2 + m)
+    row(x1 - m, y1 + m, x1 - m, y2 - m)
+    row(x2 + m, y1 + m, x2 + m, y2 - m)
+    return ring
+
+
+def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
+    """Draws the whole array; returns the layout, its top cell and the port list."""
+    kit = kit or kitdata.load()
+    rules = rules or Rules()
+    shapes = Shapes()
+    p_half, n_half = array.halves
+
+    # P half on the left, its comparator side at the axis
+    x0, y0 = 0.0, 0.0
+    p_tiler = HalfTiler(p_half, rules, x0, y0)
+    p_tiler.draw(shapes)
+    bus_left, bus_right = p_tiler.bus_x
+    axis = bus_right + rules.m4_space + rules.shield_width / 2
+
+    # N half, drawn on its own and mirrored about the axis
+    n_shapes = Shapes()
+    n_tiler = HalfTiler(n_half, rules, x0, y0)
+    n_tiler.draw(n_shapes)
+
+    bottom_ring = p_tiler.capm(p_tiler.grid_rows - 1, 0)[1] - rules.plate_margin
+    top_ring = p_tiler.capm(0, 0)[3] + rules.plate_margin
+    guard_bottom = bottom_ring - rules.guard_gap_bottom
+    guard_top = top_ring + rules.guard_gap_top
+    cell_bottom = guard_bottom - rules.guard_tap - rules.guard_implant - rules.edge_margin
+    cell_top = guard_top + rules.guard_tap + rules.guard_implant + rules.edge_margin
+
+    pins = {}
+    met5_strip_right = axis
+    for tiler, target, names in ((p_tiler, shapes, p_half), (n_tiler, n_shapes, n_half)):
+        tracks = tiler.route_bottoms(target)
+        net_order = [net for net in array.ports() if net.startswith(("B" + names.side, "L" + names.side))]
+        pins[names.side] = tiler.draw_trunks(target, tracks, cell_bottom, net_order)
+        tiler.vss_stacks(target, guard_top)
+        met5, met5_bottom, met5_top = tiler.met5_grid(target, met5_strip_right)
+        target.add("met5", met5)
+        for net, region in tiler.groups.items():
+            target.add("met4_" + net, region)
+
+    # Mirror the N half onto the right
+    for key, region in n_shapes.regions.items():
+        shapes.add(key, mirror_region(region, um(axis)))
+    field_left = p_tiler.field_left
+
+    # Buses of both top plates up to the top edge
+    bus, plate = {}, {}
+    for side, tiler in (("P", p_tiler), ("N", n_tiler)):
+        left, right = tiler.bus_x
+        route = db.Region(tiler.crossing)
+        route.insert(box(left, tiler.exit_y - rules.bus_width / 2, right, cell_top))
+        route.merge()
+        sheet = tiler.sheet + route
+        sheet.merge()
+        if side == "N":
+            route = mirror_region(route, um(axis))
+            sheet = mirror_region(sheet, um(axis))
+        bus[side] = route
+        plate[side] = sheet
+    top_nets = plate["P"] + plate["N"]
+
+    # Grounded met4: rings, shields and the halo around each bus, held off the top plates
+    vss = p_tiler.vss_m4 + mirror_region(n_tiler.vss_m4, um(axis))
+    for side in ("P", "N"):
+        vss += bus[side].sized(um(rules.halo))
+    cell_left = field_left - rules.guard_gap_inner - rules.guard_tap - rules.guard_implant
+    cell_right = 2 * axis - cell_left
+    vss &= db.Region(box(cell_left, cell_bottom, cell_right, cell_top))
+    vss -= top_nets.sized(um(rules.m4_space))
+    vss.merge()
+    shapes.add("met4", vss)
+    shapes.add("met4", top_nets)
+    for key in list(shapes.regions):
+        if key.startswith("met4_"):
+            shapes.add("met4", shapes.regions.pop(key))
+
+    # Met5 strip over both buses, with via4 onto the shield between them
+    strip_left = bus_left - 0.05
+    strip = db.Region(box(strip_left, met5_bottom, 2 * axis - strip_left, cell_top))
+    shapes.add("met5", strip)
+    y = met5_top + 1.0
+    while y + 0.4 < cell_top - 0.5:
+        shapes.add("via4", box(axis - 0.4, y - 0.4, axis + 0.4, y + 0.4))
+        y += 2.0
+
+    # Guard ring around everything
+    ring = draw_guard(shapes, rules, field_left - rules.guard_gap_inner, guard_bottom,
+                      2 * axis - field_left + rules.guard_gap_inner, guard_top)
+
+    # Pins
+    for side in ("P", "N"):
+        for net, x in pins[side]:
+            if side == "N":
+                x = 2 * axis - x
+            pin = box(x - rules.stub_width / 2, cell_bottom, x + rules.stub_width / 2, cell_bottom + rules.pin_length)
+            shapes.add("met2_pin", pin)
+            shapes.label("met2_pin", net, x, cell_bottom + rules.pin_length / 2)
+    for side, (left, right) in (("P", p_tiler.bus_x), ("N", (2 * axis - p_tiler.bus_x[1], 2 * axis - p_tiler.bus_x[0]))):
+        name = "T" + side
+        pin = box(left, cell_top - rules.pin_length, right, cell_top)
+        shapes.add("met4_pin", pin)
+        shapes.label("met4_pin", name, (left + right) / 2, cell_top - rules.pin_length / 2)
+    vss_pin = box(axis - 1.0, guard_bottom - rules.guard_tap, axis + 1.0, guard_bottom)
+    shapes.add("met1_pin", vss_pin)
+    shapes.label("met1_pin", "VSS", axis, guard_bottom - rules.guard_tap / 2)
+
+    # Write the layout, moved so that its lower-left corner is the origin
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(cell_name)
+    shift = db.Trans(-um(cell_left), -um(cell_bottom))
+    for key, region in shapes.regions.items():
+        layer = layout.layer(*kit.layer(key))
+        region.merge()
+        top.shapes(layer).insert(region.transformed(shift))
+    for key, text, x, y in shapes.labels:
+        layer = layout.layer(*kit.layer(key))
+        top.shapes(layer).insert(db.Text(text, db.Trans(x - um(cell_left), y - um(cell_bottom))))
+    return layout, top

@@ -1,0 +1,167 @@
+# Array description, netlist and layout of sar10_cdac
+import re
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from drover import kit as kitdata
+from drover import lef, netlist, structure, tiler
+from drover.cli import cdac_ports
+
+
+@pytest.fixture(scope="module")
+def array():
+    return structure.build_array()
+
+
+@pytest.fixture(scope="module")
+def drawn(array):
+    kit = kitdata.load()
+    layout, top = tiler.draw_cdac(array, kit)
+    return kit, layout, top
+
+
+def parse_devices(lines):
+    devices = []
+    for line in lines:
+        if not line.startswith("X"):
+            continue
+        name, top, bottom, model, *params = line.split()
+        values = dict(param.split("=") for param in params)
+        devices.append((name, top, bottom, model, float(values["w"]), float(values["l"])))
+    return devices
+
+
+def test_unit_counts_follow_the_split(array):
+    print("checking unit counts of each half")
+    for half in array.halves:
+        counts = Counter((unit.role, unit.bit) for unit in half.units)
+        for level in range(array.msb_bits):
+            assert counts[("msb", array.ladder_bits + level)] == 2 ** level
+        assert counts[("sample", None)] == 1
+        assert counts[("coupling", None)] == array.coupling_units
+        for node in range(1, array.ladder_bits + 1):
+            assert counts[("shunt", array.ladder_bits - node)] == 1
+        for node in range(1, array.ladder_bits):
+            assert counts[("series", node)] == 2
+        assert counts[("term", array.ladder_bits)] == 1
+
+
+def test_ladder_connections(array):
+    print("checking the C-2C ladder nets")
+    for half in array.halves:
+        ladder = lambda node: half.net("ladder", node)
+        for unit in half.units:
+            if unit.role == "coupling":
+                assert (unit.top, unit.bottom) == (half.net("top"), ladder(1))
+            elif unit.role == "shunt":
+                node = array.ladder_bits - unit.bit
+                assert (unit.top, unit.bottom) == (ladder(node), half.net("bit", unit.bit))
+            elif unit.role == "series":
+                assert (unit.top, unit.bottom) == (ladder(unit.bit), ladder(unit.bit + 1))
+            elif unit.role == "term":
+                assert (unit.top, unit.bottom) == (ladder(array.ladder_bits), half.net("term"))
+            elif unit.role in ("msb", "sample"):
+                assert unit.top == half.net("top")
+
+
+def test_split_must_give_nine_weighted_bits():
+    design = structure.load_design()
+    design["array"]["ladder_bits"] = 3
+    with pytest.raises(ValueError, match="M \\+ K"):
+        structure.build_array(design)
+
+
+def test_missing_and_garbled_design_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        structure.load_design(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[array\nmsb_bits = \n")
+    with pytest.raises(Exception):
+        structure.load_design(garbled)
+
+
+def test_netlist_units_and_sizes_match_the_description(array):
+    print("checking the netlist against the description")
+    devices = parse_devices(netlist.cdac_lines(array))
+    described = Counter((unit.top, unit.bottom) for half in array.halves for unit in half.units)
+    listed = Counter((top, bottom) for _, top, bottom, _, _, _ in devices)
+    assert listed == described
+    sizes = {unit.name: (unit.w_um, unit.l_um) for half in array.halves for unit in half.units}
+    for name, top, bottom, model, w, l in devices:
+        assert model == netlist.MIM
+        assert (w, l) == sizes[name[1:]]
+
+
+def test_netlist_ports_are_the_array_ports(array):
+    header = [line for line in netlist.cdac_lines(array) if line.startswith(".subckt")][0]
+    assert header.split()[2:] == array.ports()
+
+
+def centroid_errors(array, rules=tiler.Rules()):
+    """Offset of every top-plate group's centroid from the block centre, in grid steps."""
+    errors = {}
+    for half in array.halves:
+        half_tiler = tiler.HalfTiler(half, rules, 0.0, 0.0)
+        first, last = half.msb_rows
+        block = [unit for unit in half.units if first <= unit.row < last]
+        xs = [half_tiler.centre(u.row + 1, u.col + 1)[0] for u in block]
+        ys = [half_tiler.centre(u.row + 1, u.col + 1)[1] for u in block]
+        cx, cy = sum(xs) / len(xs), sum(ys) / len(ys)
+        groups = {}
+        for unit in block:
+            if unit.role != "dummy":
+                groups.setdefault((unit.role, unit.bit), []).append(half_tiler.centre(unit.row + 1, unit.col + 1))
+        for key, points in groups.items():
+            gx = sum(p[0] for p in points) / len(points)
+            gy = sum(p[1] for p in points) / len(points)
+            errors[(half.side,) + key] = ((gx - cx) / half_tiler.pitch_x, (gy - cy) / half_tiler.pitch_y, len(points))
+    return errors
+
+
+def test_every_bit_is_common_centroid(array):
+    print("checking the centroid of every bit")
+    for key, (dx, dy, count) in centroid_errors(array).items():
+        print(f"  {key}: {dx:+.3f}, {dy:+.3f} steps over {count} units")
+        assert abs(dx) <= 1.0 and abs(dy) <= 1.0
+        if count > 1:
+            assert abs(dx) < 1e-9 and abs(dy) < 1e-9
+
+
+def test_layout_capacitors_match_the_description(array, drawn):
+    kit, layout, top = drawn
+    capm = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("capm"))))
+    capm.merge()
+    units = [unit for half in array.halves for unit in half.units]
+    rings = sum(2 * (h.rows + 2) + 2 * h.cols for h in array.halves)
+    assert capm.count() == len(units) + rings
+    for polygon in capm.each():
+        b = polygon.bbox()
+        assert (b.width() * layout.dbu, b.height() * layout.dbu) == pytest.approx((array.unit_w_um, array.unit_l_um))
+
+
+def test_lef_matches_the_layout(array, drawn):
+    kit, layout, top = drawn
+    text = lef.lef_text(layout, top, cdac_ports(array), kit=kit)
+    macro = lef.read_lef(text)
+    bbox = top.bbox()
+    assert macro.size == pytest.approx((bbox.width() * layout.dbu, bbox.height() * layout.dbu))
+    assert list(macro.pins) == array.ports()
+    print("checking every LEF pin against its label in the layout")
+    for key in ("met1_pin", "met2_pin", "met4_pin"):
+        layer = layout.layer(*kit.layer(key))
+        drawn_pins = db.Region(top.shapes(layer))
+        for shape in top.shapes(layer).each():
+            if not shape.is_text():
+                continue
+            name = shape.text.string
+            point = shape.text.trans.disp
+            region = macro.pin_region(name, key.split("_")[0])
+            assert region.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+            assert (region ^ drawn_pins.interacting(db.Region(db.Box(point, point).enlarged(1)))).is_empty()
+
+
+def test_wrong_kit_name_fails():
+    with pytest.raises(kitdata.KitError, match="nokit"):
+        kitdata.load("nokit")

@@ -1,0 +1,339 @@
+# Guard ring and shield check tests
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+SCRIPT = REPO / "rules" / "guard_shield.py"
+
+spec = importlib.util.spec_from_file_location("guard_shield", SCRIPT)
+guard_shield = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(guard_shield)
+
+CELL = "cdac"
+CONFIG = f"""
+[{CELL}]
+guard = ["capm"]
+routes = ["TP"]
+shield_net = "VSS"
+shield_um = 0.5
+"""
+
+
+@pytest.fixture(scope="module")
+def layers():
+    return guard_shield.kit.load().layers
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
+
+
+def build(
+    path,
+    layers,
+    ring_gap=0.0,
+    capm_reach=None,
+    licon=True,
+    top=0.5,
+    bottom=0.5,
+    left=0.5,
+    top_shield="vss",
+    top_end=20,
+    cover="full",
+    label="TP",
+    blocker=False,
+    cell_name=CELL,
+):
+    """Write a small guarded capacitor with a shielded top-plate route (um)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cell_name)
+    child = layout.create_cell("shields")
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+    def draw(name, x1, y1, x2, y2, target=cell):
+        target.shapes(layout.layer(*layers[name])).insert(box(x1, y1, x2, y2))
+
+    def pin(metal, text, x1, y1, x2, y2):
+        draw(metal, x1, y1, x2, y2)
+        draw(f"{metal}_pin", x1, y1, x2, y2)
+        position = db.Vector(round((x1 + x2) * 500), round((y1 + y2) * 500))
+        cell.shapes(layout.layer(*layers[f"{metal}_pin"])).insert(db.Text(text, db.Trans(position)))
+
+    # Tap ring with an optional cut in its right side
+    draw("tap", 0, 0, 12, 1)
+    draw("tap", 0, 11, 12, 12)
+    draw("tap", 0, 1, 1, 11)
+    draw("tap", 11, 1, 12, 6)
+    draw("tap", 11, 6 + ring_gap, 12, 11)
+    draw("psdm", -0.2, -0.2, 12.2, 12.2)
+
+    # Stack the ring tap up to met5 in the corner
+    for name in ("li1", "met2", "met3", "met4"):
+        draw(name, 0, 0, 1, 1)
+    pin("met1", "VSS", 0, 0, 1, 1)
+    for via in ("licon", "mcon", "via1", "via2", "via3", "via4"):
+        if via != "licon" or licon:
+            draw(via, 0.4, 0.4, 0.6, 0.6)
+
+    # Capacitor with its top plate route to the right edge
+    draw("met3", 3, 3, 9, 9)
+    pin("met3", "BOT", 3, 3, 3.4, 3.4)
+    draw("capm", 3.5, 3.5, 8.5, 8.5)
+    draw("via3", 5.9, 5.9, 6.1, 6.1)
+    if capm_reach:
+        draw("capm", 10, 5, capm_reach, 5.5)
+    draw("met4", 4, 4, 20, 8)
+    if label:
+        pin("met4", label, 19.5, 4, 20, 8)
+
+    # Shield lines in a child cell, each with its own via4
+    if top_shield != "missing":
+        draw("met4", 3, 8 + top, top_end, 8.5 + top, child)
+        if top_shield == "vss":
+            draw("via4", 10, 8.15 + top, 10.2, 8.35 + top, child)
+        if top_shield == "bottom_plate":
+            draw("via3", 7, 8.15 + top, 7.2, 8.35 + top, child)
+    draw("met4", 3, 3.5 - bottom, 20, 4 - bottom, child)
+    draw("via4", 10, 3.65 - bottom, 10.2, 3.85 - bottom, child)
+    draw("met4", 3.5 - left, 3.8, 4 - left, 8.2, child)
+    draw("via4", 3.65 - left, 6, 3.85 - left, 6.2, child)
+    if blocker:
+        draw("met4", 10, 8.1, 12, 8.3)
+
+    # Met5 over the route, or a frame around it
+    if cover in ("full", "short", "wide"):
+        right = {"full": 20, "short": 19.995, "wide": 20.005}[cover]
+        draw("met5", 0, 0, right, 10)
+    else:
+        draw("met5", 0, 0, 20, 3.6)
+        draw("met5", 0, 8.4, 20, 10)
+        draw("met5", 0, 0, 3.6, 10)
+        if cover == "floating":
+            draw("met5", 3.9, 3.9, 20, 8.1)
+
+    layout.write(str(path))
+    return path
+
+
+def config_file(tmp_path, text=CONFIG):
+    path = tmp_path / "guard_shield.toml"
+    path.write_text(text)
+    return path
+
+
+def check(tmp_path, layers, config=CONFIG, **variant):
+    gds = build(tmp_path / "cdac.gds", layers, **variant)
+    rules = guard_shield.load_config(config_file(tmp_path, config), layers)
+    report = guard_shield.check_file(gds, rules, layers)
+    print(f"{variant}: {report.findings} {report.errors}")
+    return report
+
+
+def test_clean_case_passes(tmp_path, layers):
+    report = check(tmp_path, layers)
+    assert report.findings == [] and report.errors == []
+
+
+def test_nets_follow_the_mim_stack(tmp_path, layers):
+    layout = db.Layout()
+    layout.read(str(build(tmp_path / "cdac.gds", layers, top_shield="bottom_plate")))
+    cell = layout.top_cell()
+    layout.flatten(cell.cell_index(), -1, True)
+    nets = guard_shield.Nets(layout, cell, layers)
+    top_plate, bottom_plate, ground = (nets.named(name, "test") for name in ("TP", "BOT", "VSS"))
+    assert len(top_plate | bottom_plate | ground) == 3
+    assert not nets.shapes(top_plate, "capm").is_empty()
+    assert nets.shapes(bottom_plate, "capm").is_empty()
+    assert nets.shapes(bottom_plate, "met4").area() == 17000 * 500
+    assert not nets.shapes(ground, "tap").is_empty()
+
+
+def test_ring_cut_by_one_grid_step_fails(tmp_path, layers):
+    report = check(tmp_path, layers, ring_gap=0.005)
+    assert report.errors == []
+    assert len(report.findings) == 1 and "no closed tap ring" in report.findings[0]
+
+
+@pytest.mark.parametrize("reach, closed", [(11.0, True), (11.005, False)])
+def test_guarded_region_must_fit_in_the_hole(tmp_path, layers, reach, closed):
+    report = check(tmp_path, layers, capm_reach=reach)
+    assert report.errors == []
+    assert report.findings == ([] if closed else [
+        f"{CELL}: guard: no closed tap ring around the guarded region (3.500,3.500)-({reach:.3f},8.500)"
+    ])
+
+
+def test_ring_not_on_shield_net_fails(tmp_path, layers):
+    report = check(tmp_path, layers, licon=False)
+    assert report.errors == []
+    assert len(report.findings) == 1 and "guard: tap ring" in report.findings[0]
+    assert "is not on VSS" in report.findings[0]
+
+
+@pytest.mark.parametrize(
+    "top, bottom, left",
+    [(0.5, 0.5, 0.5), (0.5, 0.505, 0.5), (0.505, 0.5, 0.5), (0.5, 0.5, 0.505), (0.501, 0.5, 0.5)],
+)
+def test_shield_spacing_limit(tmp_path, layers, top, bottom, left):
+    report = check(tmp_path, layers, top=top, bottom=bottom, left=left)
+    assert report.errors == []
+    expected = {
+        (4, 8, 20, 8): top,
+        (20, 4, 4, 4): bottom,
+        (4, 4, 4, 8): left,
+    }
+    far = [edge for edge, spacing in expected.items() if spacing > 0.5]
+    assert len(report.findings) == len(far)
+    for x1, y1, x2, y2 in far:
+        edge = f"TP edge ({x1:.3f},{y1:.3f})-({x2:.3f},{y2:.3f}) is unshielded"
+        assert any(edge in finding and "no VSS or TP met4 within 0.500 um" in finding for finding in report.findings)
+
+
+def test_shield_short_by_one_grid_step_fails(tmp_path, layers):
+    report = check(tmp_path, layers, top_end=19.995)
+    assert report.errors == []
+    assert len(report.findings) == 1
+    assert "TP edge (4.000,8.000)-(20.000,8.000) is unshielded over (19.995,8.000)-(20.000,8.000)" in report.findings[0]
+
+
+@pytest.mark.parametrize("gap, passes", [(500, True), (505, False)])
+def test_route_may_face_its_own_met4(gap, passes):
+    route = db.Region(db.Box(0, 0, 1000, 1000)) + db.Region(db.Box(0, 1000 + gap, 1000, 2000 + gap))
+    rule = guard_shield.CellRule(("capm",), ("TP",), "VSS", 0.5)
+    findings = guard_shield.check_edges(CELL, "TP", route, route, db.Region(), rule, route.bbox(), 0.001)
+    print(f"gap {gap}: {findings}")
+    assert len(findings) == (0 if passes else 2)
+
+
+def test_missing_shield_fails(tmp_path, layers):
+    report = check(tmp_path, layers, top_shield="missing")
+    assert report.errors == []
+    assert report.findings == [
+        f"{CELL}: shield: TP edge (4.000,8.000)-(20.000,8.000) is unshielded over "
+        "(4.000,8.000)-(20.000,8.000): no VSS or TP met4 within 0.500 um"
+    ]
+
+
+@pytest.mark.parametrize("top_shield", ["floating", "bottom_plate"])
+def test_shield_off_the_shield_net_fails(tmp_path, layers, top_shield):
+    report = check(tmp_path, layers, top_shield=top_shield)
+    assert report.errors == []
+    assert len(report.findings) == 1
+    assert "TP edge (4.000,8.000)-(20.000,8.000)" in report.findings[0]
+    assert "faces met4 not on VSS or TP" in report.findings[0]
+
+
+def test_foreign_met4_in_front_of_the_shield_fails(tmp_path, layers):
+    report = check(tmp_path, layers, blocker=True)
+    assert report.errors == []
+    assert len(report.findings) == 1
+    assert "over (10.000,8.000)-(12.000,8.000): faces met4 not on VSS or TP" in report.findings[0]
+
+
+def test_route_end_off_the_cell_outline_fails(tmp_path, layers):
+    report = check(tmp_path, layers, cover="wide")
+    assert report.errors == []
+    assert len(report.findings) == 1 and "TP edge (20.000,8.000)-(20.000,4.000)" in report.findings[0]
+
+
+@pytest.mark.parametrize("cover, uncovered", [("missing", "(8.500,4.000)-(20.000,8.000)"), ("floating", "(8.500,4.000)-(20.000,8.000)"), ("short", "(19.995,4.000)-(20.000,8.000)")])
+def test_met5_cover_fails(tmp_path, layers, cover, uncovered):
+    report = check(tmp_path, layers, cover=cover)
+    assert report.errors == []
+    assert report.findings == [f"{CELL}: shield: TP met4 {uncovered} is not covered by VSS met5"]
+
+
+def test_missing_route_label_is_an_error(tmp_path, layers):
+    report = check(tmp_path, layers, config=CONFIG.replace('["TP"]', '["TP", "TN"]'))
+    assert report.errors == [f"{CELL}: error: label TN of the route not found on any pin layer"]
+
+
+def test_nothing_to_guard_is_an_error(tmp_path, layers):
+    report = check(tmp_path, layers, config=CONFIG.replace('["capm"]', '["boundary"]'))
+    assert report.errors == [f"{CELL}: error: no boundary shapes to guard"]
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("shield_um = 0.5", "shield_um = 0.5\nspacing = 1"),
+        ('routes = ["TP"]', "routes = []"),
+        ('["capm"]', '["nokit"]'),
+        ("shield_um = 0.5", "shield_um = -0.5"),
+        ("shield_um = 0.5", 'shield_um = "0.5"'),
+        ('shield_net = "VSS"', 'shield_net = "TP"'),
+    ],
+)
+def test_bad_config_entry_is_refused(tmp_path, layers, old, new):
+    with pytest.raises(guard_shield.CheckError):
+        guard_shield.load_config(config_file(tmp_path, CONFIG.replace(old, new)), layers)
+
+
+def test_off_grid_shield_limit_is_an_error(tmp_path, layers):
+    report = check(tmp_path, layers, config=CONFIG.replace("shield_um = 0.5", "shield_um = 0.5004"))
+    assert report.errors == [f"{CELL}: error: shield_um 0.5004 is not a whole number of database units (0.001 um)"]
+
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_script_clean_and_failing_exit_codes(tmp_path, layers):
+    clean = build(tmp_path / "clean.gds", layers)
+    bad = build(tmp_path / "bad.gds", layers, ring_gap=0.005)
+    config = config_file(tmp_path)
+    assert run(clean, "--config", config).returncode == 0
+    result = run(clean, bad, "--config", config)
+    assert result.returncode == 1
+    assert f"{bad}: fail, 1 findings, 0 errors" in result.stdout
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "truncated", "unlisted", "no label", "bad config"])
+def test_unusable_input_exits_2(tmp_path, layers, case):
+    gds = build(tmp_path / "cdac.gds", layers, cell_name="other" if case == "unlisted" else CELL, label="" if case == "no label" else "TP")
+    config = config_file(tmp_path, "[cdac\nguard = 1" if case == "bad config" else CONFIG)
+    if case == "missing":
+        gds = tmp_path / "absent.gds"
+    if case == "garbled":
+        gds.write_bytes(b"not a stream file\n" * 20)
+    if case == "truncated":
+        gds.write_bytes(gds.read_bytes()[:300])
+    assert guard_shield.main([str(gds), "--config", str(config)]) == 2
+
+
+def corner_case(spacing, gap=None):
+    """An L-shaped route with a shield halo at the given spacing, optionally cut near its inside corner."""
+    rule = guard_shield.CellRule(("capm",), ("TP",), "VSS", 0.5)
+    route = db.Region(box(0, 0, 10, 2))
+    route.insert(box(8, 2, 10, 12))
+    route.merge()
+    halo = route.sized(round((spacing + 1.2) * 1000)) - route.sized(round(spacing * 1000))
+    if gap:
+        halo -= db.Region(box(*gap))
+    outline = db.Box(-5000, -5000, 15000, 12000)
+    return guard_shield.check_edges("cdac", "TP", route, halo, db.Region(), rule, outline, 0.001)
+
+
+def test_inside_corner_of_a_route_is_shielded_by_its_halo():
+    print("checking an L-shaped route inside its halo")
+    assert corner_case(0.4) == []
+    assert corner_case(0.5) == []
+
+
+def test_inside_corner_halo_one_step_too_far_fails():
+    assert corner_case(0.505)
+
+
+def test_shield_cut_beyond_the_inside_corner_square_fails():
+    # A cut in the shield along the lower arm, 1 um from the inside corner at (8, 2)
+    assert corner_case(0.4, gap=(6.0, 2.2, 6.5, 4.0))
+    # The same cut on the vertical arm
+    assert corner_case(0.4, gap=(6.2, 4.0, 8.0, 4.5))

@@ -1,0 +1,37 @@
+# Review table
+
+This table maps every finding of the plan's design review (DR1 to DR9) to the test or run that covers it, or to the
+step of the order of work that will. A finding whose covering part is not built yet is also listed in
+signoff/pending.
+
+| Finding | Subject | Covered by | State |
+|---|---|---|---|
+| DR1 | the SNDR bench had no source for the comparator noise | the dynamic bench measures the noise itself and fails on a garbled noise log (order of work, step 7) | not built yet |
+| DR2 | the SNDR near fs/2 could not see the sampling switches | the dynamic bench's track-and-hold transient, checked against the hand value of the phase-mapped error (step 7) | not built yet |
+| DR3 | the switches were never run at low supply and low temperature | the locked corner ss_cold, which every row without its own corner list runs at; `make corners` for the other combinations (steps 4 and 7) | corner locked; no row measured yet |
+| DR4 | the sizing could not deliver the 95 % yield rows | the sizing's numpy Monte Carlo and the prediction check of the yield (step 3) | not built yet |
+| DR5 | the ladder nodes had no DC path | every ladder node is a port of sar10_cdac until its reset switch exists (step 4); the solver states the ladder's initial charge (step 2) | ports built; switches and solver not built yet |
+| DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
+| DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs in the run below (the largest bit has 16 units); cc_quarter, ladder_sign and tail_half come with steps 3 and 5 | partly built |
+| DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
+| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for step 1 |
+
+## Timed runs
+
+Step 1 (the capacitor array of sar10_cdac) was timed with `signoff run signoff/sar10.toml -j 2` on the 8-core
+development machine: 10.2 s in all, of which drc took 5 s, lvs 1 s, pex 1 s, lef and rebuilt under 1 s, and the four
+planted faults 5 s. The verdict was SIGNOFF OPEN, with only the spec rows of signoff/pending open. The planted faults
+msb_unit_missing and plate_short failed lvs, and guard_missing and shield_missing were caught by
+rules/guard_shield.py.
+
+## Second review of the plan
+
+A second review of the plan and the specification, by reading only, gave four cases. Each is entered here with what
+the project did about it.
+
+| Case | Subject | State |
+|---|---|---|
+| 1 | near full scale the ladder nodes go about 0.5 V beyond the rails, when every bottom plate samples the input | Held, and fixed in the array. Each half has one input unit (ports BPS and BNS), the input is sampled on the MSBs and the input unit, and the ladder's bottom plates stay at VCM. tests/test_ladder_range.py converts 181 inputs from 0 to 1.8 V with ideal decisions on the charge model of the built description: with every bottom plate sampling, the floating nodes reach -0.301 V and 2.101 V, and with the input unit they stay between 0.027 V and 1.773 V. The transistor-level conversions near both ends of the range are not built yet (drover:bench:carry_ends). |
+| 2 | the carry bench compares the core only with itself | The carry bench is not built yet. Its description in signoff/pending requires every slow conversion to return the code whose centre was applied. The sense of OUTP is to be stated at the ports of sar10_comp. |
+| 3 | the latch's noise is missing from both comparator noise rows and from SNDR | Not built yet (drover:bench:comparator_tran). |
+| 4 | the comparator noise run inside the extracted core takes at least five times its budget | Not built yet (drover:bench:dynamic). |
