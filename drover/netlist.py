@@ -10,7 +10,7 @@ def _number(value):
 
 def cdac_lines(array, cell="sar10_cdac"):
     ports = array.ports()
-    lines = [f"* {cell}: merged capacitor DAC array, written by drover build from design/sar10.json",
+    lines = [f"* {cell}: merged capacitor DAC array, written by drover build from the array description",
              f".subckt {cell} " + " ".join(ports)]
     for half in array.halves:
         for unit in sorted(half.units, key=lambda u: (u.row, u.col)):

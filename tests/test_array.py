@@ -165,3 +165,29 @@ def test_lef_matches_the_layout(array, drawn):
 def test_wrong_kit_name_fails():
     with pytest.raises(kitdata.KitError, match="nokit"):
         kitdata.load("nokit")
+
+
+@pytest.mark.parametrize("msb_bits", [3, 4, 5, 6, 7])
+def test_every_split_tiles_clean_and_common_centroid(msb_bits):
+    import importlib.util
+    from pathlib import Path
+
+    script = Path(__file__).resolve().parent.parent / "rules" / "guard_shield.py"
+    spec = importlib.util.spec_from_file_location("guard_shield", script)
+    guard_shield = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(guard_shield)
+
+    print(f"tiling the split M = {msb_bits}, K = {9 - msb_bits}")
+    design = structure.load_design()
+    design["array"]["msb_bits"] = msb_bits
+    design["array"]["ladder_bits"] = 9 - msb_bits
+    split = structure.build_array(design)
+    for key, (dx, dy, count) in centroid_errors(split).items():
+        assert abs(dx) <= 1.0 and abs(dy) <= 1.0
+        if count > 1:
+            assert abs(dx) < 1e-9 and abs(dy) < 1e-9
+    kit = kitdata.load()
+    layout, top = tiler.draw_cdac(split, kit)
+    rules = guard_shield.load_config(script.parent / "guard_shield.toml", kit.layers)
+    findings, errors = guard_shield.check_cell(layout, top, rules["sar10_cdac"], kit.layers)
+    assert findings == [] and errors == []

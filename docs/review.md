@@ -32,6 +32,6 @@ the project did about it.
 | Case | Subject | State |
 |---|---|---|
 | 1 | near full scale the ladder nodes go about 0.5 V beyond the rails, when every bottom plate samples the input | Held, and fixed in the array. Each half has one input unit (ports BPS and BNS), the input is sampled on the MSBs and the input unit, and the ladder's bottom plates stay at VCM. tests/test_ladder_range.py converts 181 inputs from 0 to 1.8 V with ideal decisions on the charge model of the built description: with every bottom plate sampling, the floating nodes reach -0.301 V and 2.101 V, and with the input unit they stay between 0.027 V and 1.773 V. The transistor-level conversions near both ends of the range are not built yet (drover:bench:carry_ends). |
-| 2 | the carry bench compares the core only with itself | The carry bench is not built yet. Its description in signoff/pending requires every slow conversion to return the code whose centre was applied. The sense of OUTP is to be stated at the ports of sar10_comp. |
-| 3 | the latch's noise is missing from both comparator noise rows and from SNDR | Not built yet (drover:bench:comparator_tran). |
-| 4 | the comparator noise run inside the extracted core takes at least five times its budget | Not built yet (drover:bench:dynamic). |
+| 2 | the carry bench compares the core only with itself | Not built yet, so not simulated. The rule is in the pending rows of the carry bench (every slow conversion must return the code whose centre was applied) and of sar10_comp (its port table states which input polarity makes OUTP high). |
+| 3 | the latch's noise is missing from both comparator noise rows and from SNDR | Not built yet, so not simulated. The rule is in the pending row of comparator_tran: each latch device's trnoise source is sized from its noise current at its bias during the decision, from a noiseless transient. |
+| 4 | the comparator noise run inside the extracted core takes at least five times its budget | Not built yet, so not simulated. The rule is in the pending row of the dynamic bench: its noise transient runs on the extracted comparator alone, loaded with the core's extracted top-plate capacitance. |
