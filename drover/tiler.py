@@ -50,11 +50,7 @@ class Shapes:
         self.labels = []
 
     def add(self, key, shape):
-        region = self.regions.setdefault(key, db.Region())
-        if isinstance(shape, db.Region):
-            region.insert(shape)
-        else:
-            region.insert(shape)
+        self.regions.setdefault(key, db.Region()).insert(shape)
 
     def region(self, key):
         return self.regions.setdefault(key, db.Region())
@@ -381,10 +377,28 @@ def draw_guard(shapes, rules, x1, y1, x2, y2):
     return ring
 
 
+def check_rules(array, rules, kit):
+    """Holds the drawn dimensions against the kit's capm and met3 rules."""
+    limits = kit.rules_um
+    tab_length = 0.44
+    checks = [
+        ("unit width", min(array.unit_w_um, array.unit_l_um), limits["capm_width"], "capm.1"),
+        ("capm spacing", min(rules.gap_x, rules.gap_y), limits["capm_spacing"], "capm.2a"),
+        ("met3 enclosure of capm", rules.plate_margin, limits["capm_met3_enclosure"], "capm.3"),
+        ("capm to the next unit's met3", rules.gap_x - rules.plate_margin, limits["capm_unrelated_met3"], "capm.11"),
+        ("capm to the next row's tab", rules.gap_y - tab_length, limits["capm_unrelated_met3"], "capm.11"),
+        ("via2 to capm", 0.15, limits["capm_via2_spacing"], "capm.8"),
+    ]
+    for what, drawn, least, rule in checks:
+        if drawn < least - 1e-9:
+            raise ValueError(f"{what} is {drawn:.3f} um, under the kit's {least:.3f} um ({rule})")
+
+
 def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
-    """Draws the whole array; returns the layout, its top cell and the port list."""
+    """Draws the whole array; returns the layout and its top cell."""
     kit = kit or kitdata.load()
     rules = rules or Rules()
+    check_rules(array, rules, kit)
     shapes = Shapes()
     p_half, n_half = array.halves
 

@@ -191,3 +191,24 @@ def test_every_split_tiles_clean_and_common_centroid(msb_bits):
     rules = guard_shield.load_config(script.parent / "guard_shield.toml", kit.layers)
     findings, errors = guard_shield.check_cell(layout, top, rules["sar10_cdac"], kit.layers)
     assert findings == [] and errors == []
+
+
+def test_unit_just_under_the_capm_width_fails(array):
+    import dataclasses
+
+    kit = kitdata.load()
+    narrow = dataclasses.replace(array, unit_w_um=kit.rules_um["capm_width"] - 0.005)
+    with pytest.raises(ValueError, match="capm.1"):
+        tiler.draw_cdac(narrow, kit)
+    wide = dataclasses.replace(array, unit_w_um=kit.rules_um["capm_width"])
+    tiler.check_rules(wide, tiler.Rules(), kit)
+
+
+def test_column_gap_just_under_the_met3_rule_fails(array):
+    import dataclasses
+
+    kit = kitdata.load()
+    limit = kit.rules_um["capm_unrelated_met3"] + tiler.Rules().plate_margin
+    with pytest.raises(ValueError, match="capm.11"):
+        tiler.check_rules(array, dataclasses.replace(tiler.Rules(), gap_x=limit - 0.005), kit)
+    tiler.check_rules(array, dataclasses.replace(tiler.Rules(), gap_x=limit), kit)
