@@ -70,19 +70,20 @@ def array():
     return structure.build_array()
 
 
+def extremes(array, ladder_samples):
+    ranges = [conversion_range(array, vin, ladder_samples) for vin in np.linspace(0, VDD, 181)]
+    low, high = min(r[0] for r in ranges), max(r[1] for r in ranges)
+    print(f"  floating nodes from {low:.3f} V to {high:.3f} V")
+    return low, high
+
+
 def test_input_unit_keeps_every_floating_node_inside_the_rails(array):
     print("converting 181 inputs with the MSBs and the input unit sampling")
-    ranges = [conversion_range(array, vin, ladder_samples=False) for vin in np.linspace(0, VDD, 181)]
-    low = min(r[0] for r in ranges)
-    high = max(r[1] for r in ranges)
-    print(f"  floating nodes from {low:.3f} V to {high:.3f} V")
+    low, high = extremes(array, ladder_samples=False)
     assert low > 0.0 and high < VDD
 
 
 def test_sampling_on_every_bottom_plate_drives_nodes_past_the_rails(array):
     print("converting 181 inputs with every bottom plate sampling")
-    ranges = [conversion_range(array, vin, ladder_samples=True) for vin in np.linspace(0, VDD, 181)]
-    low = min(r[0] for r in ranges)
-    high = max(r[1] for r in ranges)
-    print(f"  floating nodes from {low:.3f} V to {high:.3f} V")
+    low, high = extremes(array, ladder_samples=True)
     assert low < -0.2 and high > VDD + 0.2
