@@ -19,10 +19,11 @@ signoff/pending.
 ## Timed runs
 
 Step 1 (the capacitor array of sar10_cdac) was timed with `signoff run signoff/sar10.toml -j 2` on the 8-core
-development machine: 10.2 s in all, of which drc took 5 s, lvs 1 s, pex 1 s, lef and rebuilt under 1 s, and the four
-planted faults 5 s. The verdict was SIGNOFF OPEN, with only the spec rows of signoff/pending open. The planted faults
-msb_unit_missing and plate_short failed lvs, and guard_missing and shield_missing were caught by
-rules/guard_shield.py.
+development machine, after the last change of this step: 12.4 s in all, of which drc took 6 s, lvs 1 s, pex 1 s,
+lef and rebuilt under 1 s, and the four planted faults 6 s. The verdict was SIGNOFF OPEN, with only the spec rows of
+signoff/pending open. The planted faults msb_unit_missing and plate_short failed lvs, and guard_missing and
+shield_missing were caught by rules/guard_shield.py. The whole of `bash .ci/run` on a fresh clone with an empty HOME
+took 31 s on the same machine, most of it creating the virtual environment.
 
 ## Second review of the plan
 
