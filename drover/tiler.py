@@ -27,6 +27,8 @@ class Rules:
     halo: float = 1.6               # bus edge to the far side of its shield
     bus_width: float = 1.0
     via_pitch_mimcc: float = 0.8
+    tab_length: float = 0.44        # capm edge to the end of a bottom-plate tab
+    tab_via: float = 0.15           # capm edge to the tab's via2
     track_width: float = 0.32
     track_pitch: float = 0.46
     track_start: float = 0.66       # capm bottom to the first track centre
@@ -118,15 +120,16 @@ class HalfTiler:
 
     def tab(self, shapes, i, j, upward=False):
         """Met3 tab with via2 below (or above) the plate; returns the via2 centre."""
+        r = self.rules
         x1, y1, x2, y2 = self.capm(i, j)
         cx = (x1 + x2) / 2
         if upward:
-            shapes.add("met3", box(cx - 0.185, y2, cx + 0.185, y2 + 0.44))
-            shapes.add("via2", box(cx - 0.1, y2 + 0.15, cx + 0.1, y2 + 0.35))
-            return cx, y2 + 0.25
-        shapes.add("met3", box(cx - 0.185, y1 - 0.44, cx + 0.185, y1))
-        shapes.add("via2", box(cx - 0.1, y1 - 0.35, cx + 0.1, y1 - 0.15))
-        return cx, y1 - 0.25
+            edge, sense = y2, 1
+        else:
+            edge, sense = y1, -1
+        shapes.add("met3", box(cx - 0.185, edge, cx + 0.185, edge + sense * r.tab_length))
+        shapes.add("via2", box(cx - 0.1, edge + sense * r.tab_via, cx + 0.1, edge + sense * (r.tab_via + 0.2)))
+        return cx, edge + sense * (r.tab_via + 0.1)
 
     def channel_centre(self, i):
         """Centre of the routing channel below grid row i."""
@@ -380,14 +383,13 @@ def draw_guard(shapes, rules, x1, y1, x2, y2):
 def check_rules(array, rules, kit):
     """Holds the drawn dimensions against the kit's capm and met3 rules."""
     limits = kit.rules_um
-    tab_length = 0.44
     checks = [
         ("unit width", min(array.unit_w_um, array.unit_l_um), limits["capm_width"], "capm.1"),
         ("capm spacing", min(rules.gap_x, rules.gap_y), limits["capm_spacing"], "capm.2a"),
         ("met3 enclosure of capm", rules.plate_margin, limits["capm_met3_enclosure"], "capm.3"),
         ("capm to the next unit's met3", rules.gap_x - rules.plate_margin, limits["capm_unrelated_met3"], "capm.11"),
-        ("capm to the next row's tab", rules.gap_y - tab_length, limits["capm_unrelated_met3"], "capm.11"),
-        ("via2 to capm", 0.15, limits["capm_via2_spacing"], "capm.8"),
+        ("capm to the next row's tab", rules.gap_y - rules.tab_length, limits["capm_unrelated_met3"], "capm.11"),
+        ("via2 to capm", rules.tab_via, limits["capm_via2_spacing"], "capm.8"),
     ]
     for what, drawn, least, rule in checks:
         if drawn < least - 1e-9:

@@ -1,5 +1,5 @@
 # Array description, netlist and layout of sar10_cdac
-import re
+import dataclasses
 from collections import Counter
 
 import klayout.db as db
@@ -194,8 +194,6 @@ def test_every_split_tiles_clean_and_common_centroid(msb_bits):
 
 
 def test_unit_just_under_the_capm_width_fails(array):
-    import dataclasses
-
     kit = kitdata.load()
     narrow = dataclasses.replace(array, unit_w_um=kit.rules_um["capm_width"] - 0.005)
     with pytest.raises(ValueError, match="capm.1"):
@@ -205,10 +203,16 @@ def test_unit_just_under_the_capm_width_fails(array):
 
 
 def test_column_gap_just_under_the_met3_rule_fails(array):
-    import dataclasses
-
     kit = kitdata.load()
     limit = kit.rules_um["capm_unrelated_met3"] + tiler.Rules().plate_margin
     with pytest.raises(ValueError, match="capm.11"):
         tiler.check_rules(array, dataclasses.replace(tiler.Rules(), gap_x=limit - 0.005), kit)
     tiler.check_rules(array, dataclasses.replace(tiler.Rules(), gap_x=limit), kit)
+
+
+def test_via2_just_under_its_capm_spacing_fails(array):
+    kit = kitdata.load()
+    limit = kit.rules_um["capm_via2_spacing"]
+    with pytest.raises(ValueError, match="capm.8"):
+        tiler.check_rules(array, dataclasses.replace(tiler.Rules(), tab_via=limit - 0.005), kit)
+    tiler.check_rules(array, dataclasses.replace(tiler.Rules(), tab_via=limit), kit)

@@ -39,9 +39,9 @@ same 32-unit weight as the DAC's full scale.
 
 The units of each MSB bit, the input unit and Cc sit common-centroid in one block of each half, with the single-unit
 bit, the input unit and Cc on the four sites around the block centre. The ladder units sit in one row above and one
-row below the block, so they are not common-centroid with it. Each ladder bit is one unit whose weight is 1/2 to 1/16
-of an MSB unit, so a gradient across the array moves it far less than it moves the MSBs. A ring of grounded dummy units surrounds each half. The top plates of the block form one met4
-sheet, held 0.4 um from the grounded met4 of the dummy ring and of the shield lines beside the ladder rows, and a
+row below the block, so they are not common-centroid with it. Each ladder bit is one unit whose weight is 1/2 to
+1/16 of an MSB unit, so a gradient across the array moves it far less than it moves the MSBs. A ring of grounded
+dummy units surrounds each half. The top plates of the block form one met4 sheet, held 0.4 um from the grounded met4 of the dummy ring and of the shield lines beside the ladder rows, and a
 met4 bus takes each top plate out through the ring to its pin, between grounded shields and under grounded met5.
 Bottom plates leave their units through a met3 tab and via2, and run in met1 tracks in the channel below each row to
 met2 trunks on the outer side of each half, which end in pins on the bottom edge.
