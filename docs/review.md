@@ -19,7 +19,7 @@ signoff/pending.
 ## Timed runs
 
 Step 1 (the capacitor array of sar10_cdac) was timed with `signoff run signoff/sar10.toml -j 2` on the 8-core
-development machine, after the last change of this step: 12.4 s in all, of which drc took 6 s, lvs 1 s, pex 1 s,
+development machine, after the last change of this step: 11.7 s in all, of which drc took 5 s, lvs 2 s, pex 2 s,
 lef and rebuilt under 1 s, and the four planted faults 6 s. The verdict was SIGNOFF OPEN, with only the spec rows of
 signoff/pending open. The planted faults msb_unit_missing and plate_short failed lvs, and guard_missing and
 shield_missing were caught by rules/guard_shield.py. The whole of `bash .ci/run` on a fresh clone with an empty HOME
