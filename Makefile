@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := sar10_cdac
 
-.PHONY: all build views picture test pytest rules signoff pending clean
+.PHONY: all build cells solve views picture test pytest rules signoff pending clean
 
 all: build
 
@@ -14,20 +14,27 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $(PYTHON)
 
-build: $(PYTHON)
+build: cells
+	$(PYTHON) -m drover.cli solve --out build/docs/worked-example.md
+
+cells: $(PYTHON)
 	$(PYTHON) -m drover.cli build
 
+# Rewrite the committed worked example, which [[rebuilt]] holds equal to the built one
+solve: $(PYTHON)
+	$(PYTHON) -m drover.cli solve
+
 # Copy the built LEF into views/, where [[rebuilt]] holds it equal to the next build
-views: build
+views: cells
 	cp $(CELLS:%=build/lef/%.lef) views/
 
-picture: build
+picture: cells
 	$(PYTHON) -m drover.picture build/gds/sar10_cdac.gds docs/sar10_cdac.png
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-rules: build
+rules: cells
 	$(PYTHON) rules/guard_shield.py $(CELLS:%=build/gds/%.gds)
 
 signoff: build

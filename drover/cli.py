@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from drover import kit as kitdata
-from drover import lef, netlist, structure, tiler
+from drover import lef, netlist, structure, tiler, worked
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -42,16 +42,26 @@ def build(args):
     return 0
 
 
+def solve(args):
+    worked.solve(args.fixture, args.out)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drover")
     commands = parser.add_subparsers(dest="command", required=True)
     build_parser = commands.add_parser("build", help="write netlists, layouts and LEF of every cell")
     build_parser.add_argument("--design", default=str(structure.DESIGN))
+    solve_parser = commands.add_parser("solve", help="recompute the worked example and write docs/worked-example.md")
+    solve_parser.add_argument("--fixture", default=str(worked.FIXTURE))
+    solve_parser.add_argument("--out", default=str(ROOT / "docs" / "worked-example.md"))
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
             return build(args)
-    except (kitdata.KitError, ValueError, lef.LefError) as error:
+        if args.command == "solve":
+            return solve(args)
+    except (kitdata.KitError, ValueError, lef.LefError, worked.FixtureError) as error:
         print(f"drover {args.command}: error: {error}", file=sys.stderr)
         return 1
     return 1

@@ -2,49 +2,16 @@
 import numpy as np
 import pytest
 
-from drover import structure
+from drover import solver, structure
 
 VDD = 1.8
 VCM = VDD / 2
 
 
-def half_caps(half):
-    """(plate a, plate b, units) of every capacitor of one half, dummies left out."""
-    return [(u.top, u.bottom, u.w_um * u.l_um) for u in half.units if u.role != "dummy"]
-
-
-def node_voltages(caps, floating, driven, charge):
-    index = {name: k for k, name in enumerate(floating)}
-    matrix = np.zeros((len(floating), len(floating)))
-    rhs = np.array(charge, float)
-    for a, b, c in caps:
-        for x, y in ((a, b), (b, a)):
-            if x in index:
-                matrix[index[x], index[x]] += c
-                if y in index:
-                    matrix[index[x], index[y]] -= c
-                else:
-                    rhs[index[x]] += c * driven[y]
-    return np.linalg.solve(matrix, rhs)
-
-
-def stored_charge(caps, floating, voltages, driven):
-    index = {name: k for k, name in enumerate(floating)}
-    level = lambda n: voltages[index[n]] if n in index else driven[n]
-    charge = np.zeros(len(floating))
-    for a, b, c in caps:
-        if a in index:
-            charge[index[a]] += c * (level(a) - level(b))
-        if b in index:
-            charge[index[b]] += c * (level(b) - level(a))
-    return charge
-
-
 def conversion_range(array, vin, ladder_samples):
     """Lowest and highest floating-node voltage of the P half over one ideal conversion."""
     half = array.halves[0]
-    caps = half_caps(half)
-    floating = [half.net("top")] + [half.net("ladder", n) for n in range(1, array.ladder_bits + 1)]
+    network = solver.array_half(array, "P")
     bits = [half.net("bit", b) for b in range(array.weighted_bits)]
     sampling = {net: VCM for net in bits + [half.net("sample"), half.net("term")]}
     for bit in range(array.weighted_bits):
@@ -52,16 +19,16 @@ def conversion_range(array, vin, ladder_samples):
             sampling[half.net("bit", bit)] = vin
     if not ladder_samples:
         sampling[half.net("sample")] = vin
-    charge = stored_charge(caps, floating, np.full(len(floating), VCM), sampling)
+    charge = network.charge([VCM] * len(network.floating), sampling)
 
     # Hold, then decide each bit so as to bring the top plate back to VCM
     driven = {net: VCM for net in sampling}
-    voltages = node_voltages(caps, floating, driven, charge)
-    low, high = voltages.min(), voltages.max()
+    voltages = network.voltages(charge, driven)
+    low, high = min(voltages), max(voltages)
     for bit in range(array.weighted_bits - 1, -1, -1):
         driven[half.net("bit", bit)] = VDD if voltages[0] < VCM else 0.0
-        voltages = node_voltages(caps, floating, driven, charge)
-        low, high = min(low, voltages.min()), max(high, voltages.max())
+        voltages = network.voltages(charge, driven)
+        low, high = min(low, min(voltages)), max(high, max(voltages))
     return low, high
 
 

@@ -16,8 +16,8 @@ SIGNOFF PASS is signed off.
 | `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout and pytest, and builds every cell into build/ |
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml` and the list of open rows |
 
-Other targets are `make build`, `make pytest`, `make rules`, `make signoff` and `make picture` (the layout picture in
-docs/).
+Other targets are `make build`, `make pytest`, `make rules`, `make signoff`, `make solve` (the worked example in
+docs/) and `make picture` (the layout picture in docs/).
 
 ## Cells
 
@@ -41,8 +41,9 @@ The units of each MSB bit, the input unit and Cc sit common-centroid in one bloc
 bit, the input unit and Cc on the four sites around the block centre. The ladder units sit in one row above and one
 row below the block, so they are not common-centroid with it. Each ladder bit is one unit whose weight is 1/2 to
 1/16 of an MSB unit, so a gradient across the array moves it far less than it moves the MSBs. A ring of grounded
-dummy units surrounds each half. The top plates of the block form one met4 sheet, held 0.4 um from the grounded met4 of the dummy ring and of the shield lines beside the ladder rows, and a
-met4 bus takes each top plate out through the ring to its pin, between grounded shields and under grounded met5.
+dummy units surrounds each half. The top plates of the block form one met4 sheet, held 0.4 um from the grounded met4
+of the dummy ring and of the shield lines beside the ladder rows, and a met4 bus takes each top plate out through the
+ring to its pin, between grounded shields and under grounded met5.
 Bottom plates leave their units through a met3 tab and via2, and run in met1 tracks in the channel below each row to
 met2 trunks on the outer side of each half, which end in pins on the bottom edge.
 
@@ -57,6 +58,25 @@ met2 trunks on the outer side of each half, which end in pins on the bottom edge
 
 The netlist and the layout are both written from the one description in drover/structure.py. The netlist is never
 extracted from the layout.
+
+## The charge model
+
+drover/solver.py writes charge conservation at every floating node of both halves, the top plate and each ladder
+node, for the sampling phase, the hold phase and each bit cycle of Vcm-based switching. Capacitances may be numbers or
+sympy symbols, so the same model gives the node voltages and the differential comparator input in closed form or as
+numbers, with a parasitic at the top plate and at each ladder node. It also gives the charge that every floating node
+holds when its reset switch opens, which fixes the ladder's operating point in the later phases. The solver reads
+either a split (M, K, Cc, the termination and the parasitics) or the built array description. On the built
+description of sar10_cdac without parasitics, it gives exactly binary weights and an input gain of 32/33.
+
+`make solve` (that is, `drover solve`) recomputes the 4-bit worked example of the merged-capacitor paper (A 12 bit
+76MS/s SAR ADC with a Capacitor Merged Technique in 0.18 um CMOS Technology, Section 2) from its printed steps, which
+are held as data in tests/fixtures/worked_example.toml. It writes docs/worked-example.md with every step beside the
+solver's result, each disagreement and the unit counts of Section 3.A. The printed steps use weights of 2C, C, C/2
+and C/4 with a total of 15/4 C, while the merged DAC that they describe has a termination and a total of 4 C. The
+document therefore recomputes each step on both, so that slips in the printed algebra can be told apart from the
+missing termination. `make build` writes the same document into build/docs/, and signoff holds the committed one
+equal to it.
 
 ## Packages
 

@@ -10,7 +10,7 @@ signoff/pending.
 | DR2 | the SNDR near fs/2 could not see the sampling switches | the dynamic bench's track-and-hold transient, checked against the hand value of the phase-mapped error (step 7) | not built yet |
 | DR3 | the switches were never run at low supply and low temperature | the locked corner ss_cold, which every row without its own corner list runs at; `make corners` for the other combinations (steps 4 and 7) | corner locked; no row measured yet |
 | DR4 | the sizing could not deliver the 95 % yield rows | the sizing's numpy Monte Carlo and the prediction check of the yield (step 3) | not built yet |
-| DR5 | the ladder nodes had no DC path | every ladder node is a port of sar10_cdac until its reset switch exists (step 4); the solver states the ladder's initial charge (step 2) | ports built; switches and solver not built yet |
+| DR5 | the ladder nodes had no DC path | every ladder node is a port of sar10_cdac until its reset switch exists (step 4). The solver states the charge on every ladder node when its reset opens, in closed form with the node parasitics, in docs/worked-example.md, and tests/test_solver.py holds it against a hand calculation for both sampling schemes | ports and solver built; switches not built yet |
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
 | DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs in the run below (the largest bit has 16 units); cc_quarter, ladder_sign and tail_half come with steps 3 and 5 | partly built |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
@@ -24,6 +24,12 @@ lef and rebuilt under 1 s, and the four planted faults 6 s. The verdict was SIGN
 signoff/pending open. The planted faults msb_unit_missing and plate_short failed lvs, and guard_missing and
 shield_missing were caught by rules/guard_shield.py. The whole of `bash .ci/run` on a fresh clone with an empty HOME
 took 31 s on the same machine, most of it creating the virtual environment.
+
+Step 2 (the charge-conservation solver and the worked example) adds no bench. `make build` now also writes
+build/docs/worked-example.md, which a [[rebuilt]] entry holds equal to the committed docs/worked-example.md. The
+timed `signoff run signoff/sar10.toml -j 2` after this step took 42.5 s on the same machine: drc 7 s, lvs 1 s, pex
+1 s, and the four planted faults 35 s, each of which rebuilds a copy of the project, the worked example included.
+The verdict was SIGNOFF OPEN, with the same open spec rows, all four faults caught and both [[rebuilt]] items passed.
 
 ## Second review of the plan
 
