@@ -26,19 +26,8 @@ shield_missing were caught by rules/guard_shield.py. The whole of `bash .ci/run`
 took 31 s on the same machine, most of it creating the virtual environment.
 
 Step 2 (the charge-conservation solver and the worked example) adds no bench. `make build` now also writes
-build/docs/worked-example.md, which a [[rebuilt]] entry holds equal to the committed docs/worked-example.md. The
-timed `signoff run signoff/sar10.toml -j 2` after this step took 42.5 s on the same machine: drc 7 s, lvs 1 s, pex
-1 s, and the four planted faults 35 s, each of which rebuilds a copy of the project, the worked example included.
-The verdict was SIGNOFF OPEN, with the same open spec rows, all four faults caught and both [[rebuilt]] items passed.
-
-## Second review of the plan
-
-A second review of the plan and the specification, by reading only, gave four cases. Each is entered here with what
-the project did about it.
-
-| Case | Subject | State |
-|---|---|---|
-| 1 | near full scale the ladder nodes go about 0.5 V beyond the rails, when every bottom plate samples the input | Held, and fixed in the array. Each half has one input unit (ports BPS and BNS), the input is sampled on the MSBs and the input unit, and the ladder's bottom plates stay at VCM. tests/test_ladder_range.py converts 181 inputs from 0 to 1.8 V with ideal decisions on the charge model of the built description: with every bottom plate sampling, the floating nodes reach -0.301 V and 2.101 V, and with the input unit they stay between 0.027 V and 1.773 V. The transistor-level conversions near both ends of the range are not built yet (drover:bench:carry_ends). |
-| 2 | the carry bench compares the core only with itself | Not built yet, so not simulated. The rule is in the pending rows of the carry bench (every slow conversion must return the code whose centre was applied) and of sar10_comp (its port table states which input polarity makes OUTP high). |
-| 3 | the latch's noise is missing from both comparator noise rows and from SNDR | Not built yet, so not simulated. The rule is in the pending row of comparator_tran: each latch device's trnoise source is sized from its noise current at its bias during the decision, from a noiseless transient. |
-| 4 | the comparator noise run inside the extracted core takes at least five times its budget | Not built yet, so not simulated. The rule is in the pending row of the dynamic bench: its noise transient runs on the extracted comparator alone, loaded with the core's extracted top-plate capacitance. |
+build/docs/worked-example.md, which a [[rebuilt]] entry holds equal to the committed docs/worked-example.md, and the
+planted faults rebuild only the cells (`make cells`). The timed `signoff run signoff/sar10.toml -j 2` after this step
+took 17.7 s on the same machine: drc 4 s, lvs 1 s, pex 1 s, and the four planted faults 13 s. The verdict was
+SIGNOFF OPEN, with the same open spec rows, all four faults caught and both [[rebuilt]] items passed. A fresh clone of the commit that added the solver
+ran `bash .ci/run` with an empty HOME in 55 s on the same machine, with 166 pytest cases passed.
