@@ -29,5 +29,6 @@ Step 2 (the charge-conservation solver and the worked example) adds no bench. `m
 build/docs/worked-example.md, which a [[rebuilt]] entry holds equal to the committed docs/worked-example.md, and the
 planted faults rebuild only the cells (`make cells`). The timed `signoff run signoff/sar10.toml -j 2` after this step
 took 17.7 s on the same machine: drc 4 s, lvs 1 s, pex 1 s, and the four planted faults 13 s. The verdict was
-SIGNOFF OPEN, with the same open spec rows, all four faults caught and both [[rebuilt]] items passed. A fresh clone of the commit that added the solver
-ran `bash .ci/run` with an empty HOME in 55 s on the same machine, with 166 pytest cases passed.
+SIGNOFF OPEN, with the same open spec rows, all four faults caught and both [[rebuilt]] items passed. A fresh clone
+of the commit that added the solver ran `bash .ci/run` with an empty HOME in 55 s on the same machine, with 166
+pytest cases passed.
