@@ -8,7 +8,7 @@ from pathlib import Path
 
 import sympy as sp
 
-from drover import solver
+from drover import solver, structure
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "worked_example.toml"
@@ -24,6 +24,7 @@ BITS = ("1", "0", "?")
 STEP_KEYS = {"equation", "decides", "assumes", "groups", "expanded", "rearranged", "dvp", "dvn", "dv", "terms",
              "expression", "value", "bit"}
 OPTIONAL_KEYS = {"assumes", "expanded"}
+MIDDLE = {SYMBOLS["vcmin"]: SYMBOLS["vcm"]}
 
 # Structure read from the printed effective weights 2C, C, C/2 and C/4 and from Cc = 2C (the figures are missing)
 MSB_BITS, LADDER_BITS, COUPLING = 2, 2, 2
@@ -249,7 +250,14 @@ def path_of(example, step):
     return path
 
 
-def evaluate(converter, path, weighted_bits):
+def effective_capacitances(half):
+    """Top-plate capacitance of one half and the effective capacitance of each of its driven nets."""
+    total = solver.total_top_capacitance(half)
+    nets = sorted(half.driven_nets() - {solver.GROUND})
+    return total, {net: sp.nsimplify(w * total) for net, w in solver.weights(half, nets).items()}
+
+
+def evaluate(converter, effective, path, weighted_bits):
     """Every printed quantity of one step, recomputed on one converter."""
     s = SYMBOLS
     switched = {weighted_bits - decision: 1 if bit == "1" else -1 for decision, bit in path.items()}
@@ -259,15 +267,12 @@ def evaluate(converter, path, weighted_bits):
     dvp = sp.expand(voltages[positive.top] - s["vcm"])
     dvn = sp.expand(voltages[negative.top] - s["vcm"])
 
-    # Effective capacitance of every bottom plate of the P half, seen from its top plate
-    total = solver.total_top_capacitance(positive)
-    nets = sorted(positive.driven_nets() - {solver.GROUND})
-    transfer = solver.weights(positive, nets)
+    # Effective capacitance of every bottom plate of the P half, grouped by its level
+    total, capacitance = effective
     levels = converter.phase_levels(positive, switched, s["vtop"], s["vbot"], s["vcmin"])
     groups = {}
-    for net in nets:
-        level = levels[net]
-        groups[level] = groups.get(level, 0) + sp.nsimplify(transfer[net] * total)
+    for net, value in capacitance.items():
+        groups[levels[net]] = groups.get(levels[net], 0) + value
     sampled = s["vin_p"] - s["vcm"]
     expanded = sp.expand(sum(c * (level - s["va"] - sampled) for level, c in groups.items()))
     rearranged = sp.expand(-total * s["dvp"] - total * s["vin_p"] + sum(c * level for level, c in groups.items()))
@@ -282,15 +287,14 @@ def numeric(expression, voltages):
 
 
 def same_form(a, b):
-    merge = {SYMBOLS["vcmin"]: SYMBOLS["vcm"]}
-    return sp.expand(a.subs(merge) - b.subs(merge)) == 0
+    return sp.expand(a.subs(MIDDLE) - b.subs(MIDDLE)) == 0
 
 
 def middle_as_vcm(groups):
     """Capacitance by level with Vcmin counted as Vcm."""
     merged = {}
     for level, value in groups.items():
-        key = SYMBOLS["vcm"] if level == SYMBOLS["vcmin"] else level
+        key = MIDDLE.get(level, level)
         merged[key] = merged.get(key, 0) + value
     return {level: value for level, value in merged.items() if value != 0}
 
@@ -340,9 +344,10 @@ def check(example):
     models = example_models()
     weighted = MSB_BITS + LADDER_BITS
     report = Report(example)
+    effective = {name: effective_capacitances(converter.positive) for name, converter in models.items()}
     for step in example.steps:
         path = path_of(example, step)
-        found = {name: evaluate(converter, path, weighted) for name, converter in models.items()}
+        found = {name: evaluate(converter, effective[name], path, weighted) for name, converter in models.items()}
         model, merged = found["model"], found["merged"]
         report.paths[step.equation] = path
 
@@ -406,8 +411,8 @@ def check(example):
     # Direction of V_A in the first switching cycle
     first = next(st for st in example.steps if st.decides == 1)
     second = next(st for st in example.steps if st.decides == 2)
-    before = evaluate(models["merged"], path_of(example, first), weighted)["dvp"]
-    after = evaluate(models["merged"], path_of(example, second), weighted)["dvp"]
+    before = evaluate(models["merged"], effective["merged"], path_of(example, first), weighted)["dvp"]
+    after = evaluate(models["merged"], effective["merged"], path_of(example, second), weighted)["dvp"]
     step_up = numeric(after - before, example.voltages)
     direction = "up" if step_up > 0 else "down"
     report.rows.append(Row(second.equation, "direction of VA in the first switching cycle",
@@ -435,8 +440,7 @@ def check(example):
 
 def same_equation(a, b):
     """Two linear equations equal to zero that are the same up to a common factor."""
-    merge = {SYMBOLS["vcmin"]: SYMBOLS["vcm"]}
-    a, b = sp.expand(a.subs(merge)), sp.expand(b.subs(merge))
+    a, b = sp.expand(a.subs(MIDDLE)), sp.expand(b.subs(MIDDLE))
     for symbol in (SYMBOLS["dvp"], SYMBOLS["va"], SYMBOLS["vin_p"]):
         ca, cb = a.coeff(symbol), b.coeff(symbol)
         if ca != 0 and cb != 0:
@@ -517,7 +521,6 @@ def ideal_weights_text():
 
 def sar10_lines():
     """Weights and initial charges of the built sar10 array description, without parasitics."""
-    from drover import structure
     array = structure.build_array()
     halves = [solver.array_half(array, side, unit=solver.CU) for side in ("P", "N")]
     converter = solver.Converter(*halves, sampling="msb")
