@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := sar10_cdac
 
-.PHONY: all build cells solve views picture test pytest rules signoff pending clean
+.PHONY: all build cells solve couplings views picture test pytest rules signoff pending clean
 
 all: build
 
@@ -23,6 +23,10 @@ cells: $(PYTHON)
 # Rewrite the committed worked example, which [[rebuilt]] holds equal to the built one
 solve: $(PYTHON)
 	$(PYTHON) -m drover.cli solve
+
+# Extract the built array with signoff and rewrite the weights and foreign couplings in docs/
+couplings: cells
+	$(PYTHON) -m drover.cli couplings
 
 # Copy the built LEF into views/, where [[rebuilt]] holds it equal to the next build
 views: cells

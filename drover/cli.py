@@ -1,10 +1,11 @@
 # drover command line
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
 from drover import kit as kitdata
-from drover import lef, netlist, structure, tiler, worked
+from drover import couplings, lef, netlist, structure, tiler, worked
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -47,6 +48,13 @@ def solve(args):
     return 0
 
 
+def weigh(args, argv):
+    netlist_path = Path(args.netlist) if args.netlist else None
+    command = shlex.join(["drover", *(sys.argv[1:] if argv is None else argv)])
+    couplings.run(netlist_path, args.out, command=command)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drover")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -55,13 +63,19 @@ def main(argv=None):
     solve_parser = commands.add_parser("solve", help="recompute the worked example and write docs/worked-example.md")
     solve_parser.add_argument("--fixture", default=str(worked.FIXTURE))
     solve_parser.add_argument("--out", default=str(ROOT / "docs" / "worked-example.md"))
+    couplings_parser = commands.add_parser("couplings", help="weigh every bit of the extracted array and write "
+                                            "docs/couplings.md")
+    couplings_parser.add_argument("--netlist", help="extracted netlist to read instead of extracting build/gds")
+    couplings_parser.add_argument("--out", default=str(ROOT / "docs" / "couplings.md"))
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
             return build(args)
         if args.command == "solve":
             return solve(args)
-    except (kitdata.KitError, ValueError, lef.LefError, worked.FixtureError) as error:
+        if args.command == "couplings":
+            return weigh(args, argv)
+    except (kitdata.KitError, ValueError, lef.LefError, worked.FixtureError, couplings.CouplingsError) as error:
         print(f"drover {args.command}: error: {error}", file=sys.stderr)
         return 1
     return 1

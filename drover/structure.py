@@ -31,6 +31,8 @@ class Half:
     msb_rows: tuple = (0, 0)
     ladder_rows_above: tuple = ()
     ladder_rows_below: tuple = ()
+    ladder_offset: int = 0
+    block_offset: int = 0
 
     def net(self, kind, index=None):
         return net_name(self.side, kind, index)
@@ -129,23 +131,19 @@ def perimeter_pairs(rows, cols):
     return pairs
 
 
-def place_msb_block(msb_bits, coupling_units):
+def place_msb_block(msb_bits):
     """Common-centroid placement of the top-plate units of one half.
 
     Returns rows, cols and a dict site -> (role, level), where an MSB unit of level m belongs to the bit of
     2**m units. The grid is even by even, so its centre is a grid corner.
     """
-    if coupling_units != 2:
-        raise ValueError("the tiler places Cc as exactly two units (one point-symmetric pair)")
-    units = 2 ** msb_bits - 1 + 1 + coupling_units
+    units = 2 ** msb_bits - 1 + 1
     rows, cols = msb_grid(units)
     sites = {}
 
-    # Place the single-unit bit, the sample unit and Cc on the four centre sites
+    # Place the single-unit bit and the sample unit on two centre sites
     sites[(rows // 2 - 1, cols // 2)] = ("msb", 0)
     sites[(rows // 2, cols // 2 - 1)] = ("sample", None)
-    sites[(rows // 2 - 1, cols // 2 - 1)] = ("coupling", None)
-    sites[(rows // 2, cols // 2)] = ("coupling", None)
 
     # Fill spare sites on the edge, corners first, so that they join the dummy ring
     spare = rows * cols - units
@@ -178,42 +176,54 @@ def place_msb_block(msb_bits, coupling_units):
     return rows, cols, sites
 
 
-def ladder_groups(ladder_bits):
-    """Units of each ladder node: its shunt, then the series pair to the next node or the termination."""
-    groups = []
-    for node in range(1, ladder_bits + 1):
-        if node < ladder_bits:
-            groups.append([("shunt", node), ("series", node), ("series", node)])
-        else:
-            groups.append([("shunt", node), ("term", node)])
-    return groups
+def ladder_rows(ladder_bits, coupling_units):
+    """The two ladder rows of one half, outer column first, as (role, node) or None for a dummy.
+
+    The series row holds the series capacitors, the node row the termination, the shunts and Cc. Column 2(K - k)
+    of the series row ends the capacitor whose top plate is node k and the next column starts the one whose bottom
+    plate is node k, so the gap between them is where node k leaves the array. Each shunt sits beside that gap, or
+    up to two columns from it where the shunts are packed for a ladder of at most four nodes. Both rows have the
+    same length.
+    """
+    if ladder_bits < 2:
+        raise ValueError("the ladder rows need at least two ladder bits")
+    if coupling_units != 2:
+        raise ValueError("the tiler places Cc as exactly two units, at the comparator end of the node row")
+    series = [None]
+    for node in range(ladder_bits - 1, 0, -1):
+        series += [("series", node), ("series", node)]
+    series.append(None)
+    if ladder_bits <= 4:
+        nodes = [None, ("term", ladder_bits)] + [("shunt", node) for node in range(ladder_bits, 0, -1)]
+    else:
+        nodes = [("term", ladder_bits)]
+        for node in range(ladder_bits, 0, -1):
+            nodes += [("shunt", node)] if node == ladder_bits else [None, ("shunt", node)]
+    nodes += [("coupling", 1)] * coupling_units
+    width = max(len(series), len(nodes))
+    return series + [None] * (width - len(series)), nodes + [None] * (width - len(nodes))
 
 
-def pack_rows(groups, cols):
-    rows, current = [], []
-    for group in groups:
-        if len(group) > cols:
-            raise ValueError("a ladder node group is wider than the array")
-        if sum(len(g) for g in current) + len(group) > cols:
-            rows.append(current)
-            current = []
-        current.append(group)
-    if current:
-        rows.append(current)
-    return rows
+def exit_column(ladder_bits, node):
+    """Column of the series row to the left of the gap through which a ladder node leaves the array."""
+    return 2 * (ladder_bits - node)
 
 
 def build_half(side, msb_bits, ladder_bits, coupling_units, w_um, l_um):
     half = Half(side=side)
-    msb_rows, cols, sites = place_msb_block(msb_bits, coupling_units)
-    ladder = pack_rows(ladder_groups(ladder_bits), cols)
-    above = ladder[: len(ladder) // 2]
-    below = ladder[len(ladder) // 2:]
-    half.cols = cols
-    half.rows = len(above) + msb_rows + len(below)
-    half.ladder_rows_above = tuple(range(len(above)))
-    half.msb_rows = (len(above), len(above) + msb_rows)
-    half.ladder_rows_below = tuple(range(len(above) + msb_rows, half.rows))
+    block_rows, block_cols, sites = place_msb_block(msb_bits)
+    series, nodes = ladder_rows(ladder_bits, coupling_units)
+    width = len(series)
+
+    # Widen a block narrower than the ladder rows by dummy columns on its outer side
+    half.cols = max(block_cols, width)
+    pad = half.cols - block_cols
+    half.block_offset = pad
+    half.ladder_offset = half.cols - width
+    half.ladder_rows_above = (0, 1)
+    half.msb_rows = (2, 2 + block_rows)
+    half.ladder_rows_below = ()
+    half.rows = 2 + block_rows
     top = half.net("top")
     count = {}
 
@@ -226,35 +236,36 @@ def build_half(side, msb_bits, ladder_bits, coupling_units, w_um, l_um):
         half.units.append(Unit(name, role, top_net, bottom_net, row, col, bit, w_um, l_um))
 
     # Top-plate block
+    for row in range(block_rows):
+        for col in range(pad):
+            add("dummy", "VSS", "VSS", half.msb_rows[0] + row, col)
     for (row, col), (role, bit) in sorted(sites.items()):
         grid_row = half.msb_rows[0] + row
+        col += pad
         if role == "msb":
             add(role, top, half.net("bit", ladder_bits + bit), grid_row, col, ladder_bits + bit)
         elif role == "sample":
             add(role, top, half.net("sample"), grid_row, col)
-        elif role == "coupling":
-            add(role, top, half.net("ladder", 1), grid_row, col)
         else:
             add("dummy", "VSS", "VSS", grid_row, col)
 
-    # Ladder rows, outer column first
-    ladder_rows = list(half.ladder_rows_above) + list(half.ladder_rows_below)
-    for grid_row, groups in zip(ladder_rows, above + below):
-        col = 0
-        flat = [unit for group in groups for unit in group]
-        spare = cols - len(flat)
-        for _ in range(spare):
-            add("dummy", "VSS", "VSS", grid_row, col)
-            col += 1
-        for role, node in flat:
+    # Ladder rows, aligned on the comparator side
+    for row, cells in enumerate((series, nodes)):
+        cells = [None] * half.ladder_offset + list(cells)
+        for col, cell in enumerate(cells):
+            if cell is None:
+                add("dummy", "VSS", "VSS", row, col)
+                continue
+            role, node = cell
             ladder = half.net("ladder", node)
             if role == "shunt":
-                add("shunt", ladder, half.net("bit", ladder_bits - node), grid_row, col, ladder_bits - node)
+                add("shunt", ladder, half.net("bit", ladder_bits - node), row, col, ladder_bits - node)
             elif role == "series":
-                add("series", ladder, half.net("ladder", node + 1), grid_row, col, node)
+                add("series", ladder, half.net("ladder", node + 1), row, col, node)
+            elif role == "term":
+                add("term", ladder, half.net("term"), row, col, node)
             else:
-                add("term", ladder, half.net("term"), grid_row, col, node)
-            col += 1
+                add("coupling", top, ladder, row, col)
     return half
 
 

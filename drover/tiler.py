@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from drover import kit as kitdata
+from drover import structure
 
 DBU = 0.001
 
@@ -42,6 +43,12 @@ class Rules:
     guard_gap_inner: float = 1.0
     edge_margin: float = 1.0
     pin_length: float = 0.5
+    line_width: float = 0.5         # ladder links, exits and the walls around Cc
+    link_lower: float = 1.3         # node row top to the lower ladder link
+    link_upper: float = 2.4         # node row top to the upper ladder link
+    link_inset: float = 0.35        # capm edge to the centre of a tongue or tab
+    cover_bottom: float = 0.4       # node row top to the wall over Cc
+    cover_top: float = 0.9
 
 
 class Shapes:
@@ -138,12 +145,29 @@ class HalfTiler:
     def track_y(self, i, index):
         return self.capm(i, 0)[1] - self.rules.track_start - index * self.rules.track_pitch
 
+    def gap_x(self, i, j):
+        """Centre of the column gap to the right of grid column j."""
+        return (self.capm(i, j)[2] + self.capm(i, j + 1)[0]) / 2
+
+    def exit_columns(self):
+        """Grid column left of the gap through which each ladder node leaves the array, by net."""
+        half = self.half
+        ladder_bits = sum(1 for unit in half.units if unit.role == "shunt")
+        return {half.net("ladder", node): half.ladder_offset + structure.exit_column(ladder_bits, node) + 1
+                for node in range(1, ladder_bits + 1)}
+
+    def coupling_columns(self):
+        return sorted(unit.col + 1 for unit in self.half.units if unit.role == "coupling")
+
     def draw(self, shapes):
         r = self.rules
         half = self.half
+        top_net = half.net("top")
         ring_m4 = db.Region()
         groups = {}
         joins_m3 = db.Region()
+        self.series_row, self.node_row = [row + 1 for row in half.ladder_rows_above]
+        exit_gaps = set(self.exit_columns().values())
 
         # Draw every unit, ring included
         for i in range(self.grid_rows):
@@ -153,7 +177,7 @@ class HalfTiler:
                     ring_m4.insert(plate)
                 else:
                     unit = self.unit(i, j)
-                    if unit.top != half.net("top"):
+                    if unit.top != top_net:
                         groups.setdefault(unit.top, db.Region()).insert(plate)
 
         # Join the VSS units in met3 and met4 across the gaps to their VSS neighbours
@@ -164,7 +188,8 @@ class HalfTiler:
                 if not self.is_vss(i, j):
                     continue
                 x1, y1, x2, y2 = self.capm(i, j)
-                if j + 1 < self.grid_cols and self.is_vss(i, j + 1):
+                # Leave open the top ring's gaps where the ladder nodes leave
+                if j + 1 < self.grid_cols and self.is_vss(i, j + 1) and not (i == 0 and j in exit_gaps):
                     nx1 = self.capm(i, j + 1)[0]
                     ring_m4.insert(box(x2, y1, nx1, y2))
                     joins_m3.insert(box(x2, y1 - r.plate_margin, nx1, y2 + r.plate_margin))
@@ -176,36 +201,55 @@ class HalfTiler:
                     # Keep the channel where the top-plate bus crosses the ring free of vias
                     if not (i == exit_row and j == self.grid_cols - 1):
                         self.join_via(shapes, (x1 + x2) / 2, (y1 + ny2) / 2)
-        shapes.add("met3", joins_m3)
 
-        # Join the plates of each ladder node across the column gaps
-        stacks = {}
-        for i in range(1, self.grid_rows - 1):
+        # Join the plates of each ladder node across the column gaps, top plates in met4 and bottom plates in met3
+        ladder_nets = {unit.bottom for unit in half.units if unit.role in ("series", "coupling")}
+        for i in (self.series_row, self.node_row):
             for j in range(1, self.grid_cols - 2):
                 here, there = self.unit(i, j), self.unit(i, j + 1)
                 if here.role == "dummy" or there.role == "dummy":
                     continue
-                if here.top == there.top and here.top != half.net("top"):
-                    x1, y1, x2, y2 = self.capm(i, j)
-                    groups[here.top].insert(box(x2, y1, self.capm(i, j + 1)[0], y2))
-                    stacks.setdefault(here.top, (i, (x2 + self.capm(i, j + 1)[0]) / 2))
+                x1, y1, x2, y2 = self.capm(i, j)
+                nx1 = self.capm(i, j + 1)[0]
+                if here.top == there.top and here.top != top_net:
+                    groups[here.top].insert(box(x2, y1, nx1, y2))
+                if here.bottom == there.bottom and here.bottom in ladder_nets:
+                    joins_m3.insert(box(x2, y1 - r.plate_margin, nx1, y2 + r.plate_margin))
+        shapes.add("met3", joins_m3)
         self.groups = groups
 
-        # Shield lines between the top-plate block and the ladder rows
+        # Ground the channel between the node row and the block, and wall off Cc, whose top plate is the top plate
         left = self.capm(0, 0)[2]
         right = self.capm(0, self.grid_cols - 1)[0]
-        above_bottom = self.capm(first - 1, 0)[1]
-        below_top = self.capm(last + 1, 0)[3]
-        upper_shield = box(left, above_bottom - 1.0 - r.shield_width, right, above_bottom - 1.0)
-        lower_shield = box(left, below_top + 1.0, right, below_top + 1.0 + r.shield_width)
+        node_top = self.capm(self.node_row, 0)[3]
+        node_bottom = self.capm(self.node_row, 0)[1]
+        block_top = self.capm(first, 0)[3]
+        wall = self.gap_x(self.node_row, self.coupling_columns()[0] - 1)
+        half_line = r.line_width / 2
         vss_m4 = db.Region()
         vss_m4.insert(ring_m4)
-        vss_m4.insert(upper_shield)
-        vss_m4.insert(lower_shield)
+        vss_m4.insert(box(left, block_top + r.m4_space, wall + half_line, node_bottom - r.m4_space))
+        vss_m4.insert(box(wall - half_line, node_bottom - r.m4_space, wall + half_line, node_top + r.cover_top))
+        vss_m4.insert(box(wall - half_line, node_top + r.cover_bottom, right, node_top + r.cover_top))
+
+        # Tie a dummy of the node row that has no grounded neighbour down to the grounded channel
+        for j in range(1, self.grid_cols - 1):
+            i = self.node_row
+            if not self.is_vss(i, j) or any(self.is_vss(a, b) for a, b in ((i, j - 1), (i, j + 1), (i - 1, j),
+                                                                             (i + 1, j))):
+                continue
+            x1, _, x2, _ = self.capm(i, j)
+            x = (x1 + x2) / 2
+            vss_m4.insert(box(x1, node_bottom - r.m4_space - r.line_width, x2, node_bottom))
+            shapes.add("met3", box(x - half_line, node_bottom - r.m4_space - r.line_width, x + half_line, node_bottom))
+            self.join_via(shapes, x, node_bottom - r.m4_space - r.line_width / 2)
         vss_m4.merge()
 
-        # Top-plate sheet: everything between the ring and the shields, held off the grounded metal
-        sheet_box = db.Region(box(left, upper_shield.bottom * DBU, right, lower_shield.top * DBU))
+        # Top-plate sheet: the block, the channel beside the wall and Cc, held off the grounded metal
+        bottom = self.capm(self.grid_rows - 1, 0)[3]
+        block_left = self.capm(first, half.block_offset)[2] if half.block_offset else left
+        sheet_box = db.Region(box(block_left, bottom, right, node_bottom))
+        sheet_box.insert(box(wall, node_bottom, right, node_top + r.cover_top))
         sheet = sheet_box - vss_m4.sized(um(r.m4_space))
         sheet.merge()
 
@@ -221,53 +265,90 @@ class HalfTiler:
         self.crossing = crossing
         self.vss_m4 = vss_m4
         self.exit_row = exit_row
-        self.stacks = stacks
         self.msb_rows_grid = (first, last)
 
     def join_via(self, shapes, x, y):
         shapes.add("via3", box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
-    def route_bottoms(self, shapes):
-        """Tabs, stubs and tracks of every bottom plate and ladder node; returns the trunk requests."""
+    def ladder_links(self, shapes):
+        """Join each ladder node's plates in the channel between the two ladder rows; returns its exit x by net.
+
+        Every conductor in that channel belongs to a ladder node, so no bottom-plate track runs beside one.
+        """
         r = self.rules
         half = self.half
-        channels = {}
-        first, last = self.msb_rows_grid
-        above = [row + 1 for row in half.ladder_rows_above]
-        below = [row + 1 for row in half.ladder_rows_below]
+        series_row, node_row = self.series_row, self.node_row
+        base = self.capm(node_row, 0)[3]
+        lower = (base + r.link_lower, base + r.link_lower + r.line_width)
+        upper = (base + r.link_upper, base + r.link_upper + r.line_width)
+        plate_bottom = self.capm(series_row, 0)[1]
+        half_line = r.line_width / 2
+        exits = {}
 
-        # Bottom-plate tabs of every core unit, routed in the channel below its row
-        for i in range(1, self.grid_rows - 1):
+        def stub(j, i, toward):
+            """Centre x of a tongue or tab on the side of unit (i, j) nearest toward."""
+            x1, _, x2, _ = self.capm(i, j)
+            return x1 + r.link_inset if toward > x1 else x2 - r.link_inset
+
+        for net, j in sorted(self.exit_columns().items()):
+            x = self.gap_x(series_row, j)
+            exits[net] = x
+            lower_xs, upper_xs = [x], [x]
+
+            # Tongues of the node row's top plates on this node
+            for col in range(1, self.grid_cols - 1):
+                unit = self.unit(node_row, col)
+                if unit.role != "dummy" and unit.top == net:
+                    tx = stub(col, node_row, x)
+                    shapes.add("met4_" + net, box(tx - half_line, base - r.line_width, tx + half_line, lower[1]))
+                    lower_xs.append(tx)
+                    break
+
+            # Cc's bottom plates, up onto the lower link
+            for col in self.coupling_columns():
+                unit = self.unit(node_row, col)
+                if unit.bottom != net:
+                    continue
+                tx = (self.capm(node_row, col)[0] + self.capm(node_row, col)[2]) / 2
+                shapes.add("met3", box(tx - half_line, base, tx + half_line, lower[1] + 0.1))
+                self.join_via(shapes, tx, (lower[0] + lower[1]) / 2)
+                lower_xs.append(tx)
+
+            # Top plate of the series capacitor left of the gap, bottom plate of the one right of it
+            for col, role in ((j, "top"), (j + 1, "bottom")):
+                unit = self.unit(series_row, col)
+                if unit is None or unit.role == "dummy":
+                    continue
+                tx = stub(col, series_row, x)
+                if role == "top" and unit.top == net:
+                    shapes.add("met4_" + net, box(tx - half_line, upper[0], tx + half_line,
+                                                  plate_bottom + r.line_width))
+                    upper_xs.append(tx)
+                elif role == "bottom" and unit.bottom == net:
+                    shapes.add("met3", box(tx - half_line, upper[0] - 0.1, tx + half_line, plate_bottom))
+                    self.join_via(shapes, tx, (upper[0] + upper[1]) / 2)
+                    upper_xs.append(tx)
+
+            # Links along the channel and the start of the exit
+            shapes.add("met4_" + net, box(min(lower_xs) - half_line, lower[0], max(lower_xs) + half_line, lower[1]))
+            if len(upper_xs) > 1:
+                shapes.add("met4_" + net, box(min(upper_xs) - half_line, upper[0], max(upper_xs) + half_line,
+                                              upper[1]))
+        self.exit_bottom = lower[0]
+        return exits
+
+    def route_bottoms(self, shapes):
+        """Tabs, stubs and tracks of every driven bottom plate; returns the track requests of the trunks."""
+        channels = {}
+
+        # Bottom-plate tabs of the block and of the node row, routed in the channel below their row
+        for i in range(self.node_row, self.grid_rows - 1):
             for j in range(1, self.grid_cols - 1):
                 unit = self.unit(i, j)
-                if unit.role == "dummy":
+                if unit.role in ("dummy", "coupling"):
                     continue
                 x, y = self.tab(shapes, i, j)
                 channels.setdefault(i, []).append((unit.bottom, x, y, "tab"))
-
-        # Via stacks of the ladder nodes, in the channel away from the top-plate block
-        for net, (i, x) in self.stacks.items():
-            if i in above:
-                channel, down = i - 1, False
-            elif i in below:
-                channel, down = i, True
-            else:
-                raise ValueError(f"ladder node {net} outside the ladder rows")
-            y = self.channel_centre(channel)
-            shapes.add("met3", box(x - 0.25, y - 0.45, x + 0.25, y + 0.45))
-            if down:
-                plate_edge = self.capm(i, 0)[1]
-                v3 = (y + 0.16, y + 0.36)
-                v2 = (y - 0.365, y - 0.165)
-                shapes.add("met4_" + net, box(x - 0.25, v3[0] - 0.065, x + 0.25, plate_edge))
-            else:
-                plate_edge = self.capm(i, 0)[3]
-                v3 = (y - 0.36, y - 0.16)
-                v2 = (y + 0.165, y + 0.365)
-                shapes.add("met4_" + net, box(x - 0.25, plate_edge, x + 0.25, v3[1] + 0.065))
-            shapes.add("via3", box(x - 0.1, v3[0], x + 0.1, v3[1]))
-            shapes.add("via2", box(x - 0.1, v2[0], x + 0.1, v2[1]))
-            channels.setdefault(channel, []).append((net, x, (v2[0] + v2[1]) / 2, "stack"))
 
         # Tracks, one per net and channel, with a stub from every via2 to its track
         tracks = []
@@ -314,25 +395,26 @@ class HalfTiler:
         return pins
 
     def vss_stacks(self, shapes, guard_y):
-        """Tie the ring's met3 to the guard ring's met1 through two tabs on the top ring row."""
-        for j in (1, 3):
+        """Tie the top ring's met3 to the guard ring's met1 through a tab on every unit.
+
+        The ladder exits cut the top ring into pieces, and each piece needs its own tie.
+        """
+        for j in range(self.grid_cols):
             x, y = self.tab(shapes, 0, j, upward=True)
             shapes.add("met2", box(x - 0.185, y - 0.185, x + 0.185, guard_y + 0.47))
             shapes.add("via1", box(x - 0.075, guard_y + 0.225, x + 0.075, guard_y + 0.375))
 
     def met5_grid(self, shapes, strip_right):
-        """Grounded met5 over every column gap and channel of the top-plate block, with via4 onto the ring."""
-        r = self.rules
-        first, last = self.msb_rows_grid
-        top = self.capm(first - 1, 0)[1] + 0.05
-        bottom = self.capm(last + 1, 0)[3] - 0.05
+        """Grounded met5 over every column gap and channel inside the ring, with via4 onto the ring."""
+        top = self.capm(0, 0)[1] + 0.05
+        bottom = self.capm(self.grid_rows - 1, 0)[3] - 0.05
         met5 = db.Region()
         for j in range(0, self.grid_cols - 1):
             x1 = self.capm(0, j)[2] - 0.05
             x2 = self.capm(0, j + 1)[0] + 0.05
             met5.insert(box(x1, bottom, x2, top))
         outer = self.capm(0, 0)[0]
-        for i in range(first - 1, last + 1):
+        for i in range(0, self.grid_rows - 1):
             y1 = self.capm(i + 1, 0)[3] - 0.05
             y2 = self.capm(i, 0)[1] + 0.05
             met5.insert(box(outer, y1, strip_right, y2))
@@ -424,16 +506,28 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
     cell_top = guard_top + rules.guard_tap + rules.guard_implant + rules.edge_margin
 
     pins = {}
+    exits = {}
     met5_strip_right = axis
     for tiler, target, names in ((p_tiler, shapes, p_half), (n_tiler, n_shapes, n_half)):
         tracks = tiler.route_bottoms(target)
-        net_order = [net for net in array.ports() if net.startswith(("B" + names.side, "L" + names.side))]
+        net_order = [net for net in array.ports() if net.startswith("B" + names.side)]
         pins[names.side] = tiler.draw_trunks(target, tracks, cell_bottom, net_order)
         tiler.vss_stacks(target, guard_top)
         met5, met5_bottom, met5_top = tiler.met5_grid(target, met5_strip_right)
         target.add("met5", met5)
         for net, region in tiler.groups.items():
             target.add("met4_" + net, region)
+
+        # Ladder exits: from the links up through the top ring to pins on the top edge, under met5
+        core_top = tiler.capm(tiler.series_row, 0)[3]
+        outside = db.Region()
+        for net, x in tiler.ladder_links(target).items():
+            half_line = rules.line_width / 2
+            target.add("met4_" + net, box(x - half_line, tiler.exit_bottom, x + half_line, cell_top))
+            outside.insert(box(x - half_line, core_top, x + half_line, cell_top))
+            target.add("met5", box(x - 0.8, tiler.capm(0, 0)[1], x + 0.8, cell_top))
+            exits.setdefault(names.side, []).append((net, x))
+        tiler.exit_routes = outside
 
     # Mirror the N half onto the right
     for key, region in n_shapes.regions.items():
@@ -456,14 +550,20 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
         plate[side] = sheet
     top_nets = plate["P"] + plate["N"]
 
-    # Grounded met4: rings, shields and the halo around each bus, held off the top plates
+    # Grounded met4: rings, shields and the halo around each bus and ladder exit, held off the floating nodes
     vss = p_tiler.vss_m4 + mirror_region(n_tiler.vss_m4, um(axis))
     for side in ("P", "N"):
         vss += bus[side].sized(um(rules.halo))
+    vss += p_tiler.exit_routes.sized(um(rules.halo))
+    vss += mirror_region(n_tiler.exit_routes, um(axis)).sized(um(rules.halo))
     cell_left = field_left - rules.guard_gap_inner - rules.guard_tap - rules.guard_implant
     cell_right = 2 * axis - cell_left
     vss &= db.Region(box(cell_left, cell_bottom, cell_right, cell_top))
-    vss -= top_nets.sized(um(rules.m4_space))
+    floating = top_nets.dup()
+    for key, region in shapes.regions.items():
+        if key.startswith("met4_"):
+            floating += region
+    vss -= floating.sized(um(rules.m4_space))
     vss.merge()
     shapes.add("met4", vss)
     shapes.add("met4", top_nets)
@@ -492,6 +592,13 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
             pin = box(x - rules.stub_width / 2, cell_bottom, x + rules.stub_width / 2, cell_bottom + rules.pin_length)
             shapes.add("met2_pin", pin)
             shapes.label("met2_pin", net, x, cell_bottom + rules.pin_length / 2)
+    for side in ("P", "N"):
+        for net, x in exits[side]:
+            if side == "N":
+                x = 2 * axis - x
+            half_line = rules.line_width / 2
+            shapes.add("met4_pin", box(x - half_line, cell_top - rules.pin_length, x + half_line, cell_top))
+            shapes.label("met4_pin", net, x, cell_top - rules.pin_length / 2)
     for side, (left, right) in (("P", p_tiler.bus_x), ("N", (2 * axis - p_tiler.bus_x[1], 2 * axis - p_tiler.bus_x[0]))):
         name = "T" + side
         pin = box(left, cell_top - rules.pin_length, right, cell_top)

@@ -15,6 +15,7 @@ from drover import kit  # noqa: E402
 
 DEFAULT_CONFIG = Path(__file__).resolve().parent / "guard_shield.toml"
 RULE_KEYS = {"guard", "routes", "shield_net", "shield_um"}
+OPTIONAL_KEYS = {"floating_routes"}
 
 # Drawing layers and the layers that join them, bottom up
 CONDUCTORS = ["tap", "li1", "met1", "met2", "met3", "capm", "met4", "met5"]
@@ -40,6 +41,7 @@ class CellRule:
     routes: tuple
     shield_net: str
     shield_um: float
+    floating_routes: tuple = ()
 
 
 @dataclass
@@ -70,15 +72,22 @@ def load_config(path, layers):
         where = f"config {path} [{cell}]"
         if not isinstance(table, dict):
             raise CheckError(f"{where} is not a table")
-        if set(table) != RULE_KEYS:
-            missing = sorted(RULE_KEYS - set(table))
-            unknown = sorted(set(table) - RULE_KEYS)
+        missing = sorted(RULE_KEYS - set(table))
+        unknown = sorted(set(table) - RULE_KEYS - OPTIONAL_KEYS)
+        if missing or unknown:
             raise CheckError(f"{where}: missing keys {missing}, unknown keys {unknown}")
         guard, routes = table["guard"], table["routes"]
         shield_net, shield_um = table["shield_net"], table["shield_um"]
-        for key, value in (("guard", guard), ("routes", routes)):
+        lists = [("guard", guard), ("routes", routes)]
+        if "floating_routes" in table:
+            lists.append(("floating_routes", table["floating_routes"]))
+        for key, value in lists:
             if not (isinstance(value, list) and value and all(isinstance(item, str) and item for item in value)):
                 raise CheckError(f"{where}: {key} must be a non-empty list of names")
+        floating = table.get("floating_routes", [])
+        both = sorted(set(routes) & set(floating))
+        if both:
+            raise CheckError(f"{where}: {', '.join(both)} listed both as a route and as a floating route")
         unknown_layers = [name for name in guard if name not in layers or name.endswith("_pin")]
         if unknown_layers:
             raise CheckError(f"{where}: unknown guard layers {unknown_layers}")
@@ -86,9 +95,11 @@ def load_config(path, layers):
             raise CheckError(f"{where}: shield_net must be a net name")
         if shield_net in routes:
             raise CheckError(f"{where}: shield net {shield_net} is also a route")
+        if shield_net in floating:
+            raise CheckError(f"{where}: shield net {shield_net} is also a floating route")
         if isinstance(shield_um, bool) or not isinstance(shield_um, (int, float)) or not shield_um > 0:
             raise CheckError(f"{where}: shield_um must be a positive number")
-        rules[cell] = CellRule(tuple(guard), tuple(routes), shield_net, float(shield_um))
+        rules[cell] = CellRule(tuple(guard), tuple(routes), shield_net, float(shield_um), tuple(floating))
     return rules
 
 
@@ -244,14 +255,29 @@ def inside_corner(route_met4, point):
     return (probe & route_met4).area() == 3
 
 
-def check_edges(cell, route, route_met4, allowed, other, rule, outline, dbu):
+def core_span(edge, core):
+    """The part of an axis-parallel edge that runs along a side of the core box, or None."""
+    if edge.dy() == 0:
+        if edge.p1.y not in (core.bottom, core.top):
+            return None
+        low, high = sorted((edge.p1.x, edge.p2.x))
+        low, high = max(low, core.left), min(high, core.right)
+    else:
+        if edge.p1.x not in (core.left, core.right):
+            return None
+        low, high = sorted((edge.p1.y, edge.p2.y))
+        low, high = max(low, core.bottom), min(high, core.top)
+    return (low, high) if high > low else None
+
+
+def check_edges(cell, route, route_met4, allowed, other, rule, outline, dbu, core=None):
     findings = []
     shield_dbu = round(rule.shield_um / dbu)
     depth = shield_dbu + 1
     reach = db.Region(route_met4.bbox().enlarged(depth + 1, depth + 1))
     allowed = allowed & reach
     other = other & reach
-    checked = exempt = 0
+    checked = exempt = on_core = 0
 
     for polygon in route_met4.each_merged():
         for edge in polygon.each_edge():
@@ -267,6 +293,12 @@ def check_edges(cell, route, route_met4, allowed, other, rule, outline, dbu):
                 continue
             if not horizontal and edge.p1.x in (outline.left, outline.right):
                 exempt += 1
+                continue
+
+            # Skip the cut along the array core; an edge that runs partly on it is checked off it
+            along = core_span(edge, core) if core is not None else None
+            if along is not None and along[1] - along[0] == edge.length():
+                on_core += 1
                 continue
             checked += 1
 
@@ -299,6 +331,8 @@ def check_edges(cell, route, route_met4, allowed, other, rule, outline, dbu):
                 if inside_corner(route_met4, point):
                     at = point.x if horizontal else point.y
                     pieces.append((at - shield_dbu, at + shield_dbu))
+            if along is not None:
+                pieces.append(along)
             for low, high in edge_gaps(start, end, pieces):
                 if horizontal:
                     part = (low, line, high, line)
@@ -313,7 +347,10 @@ def check_edges(cell, route, route_met4, allowed, other, rule, outline, dbu):
                 span = f"{point_text(part[0], part[1], dbu)}-{point_text(part[2], part[3], dbu)}"
                 findings.append(f"{cell}: shield: {edge_text} is unshielded over {span}: {reason}")
 
-    progress(f"{cell}: shield: {route} {checked} edges checked, {exempt} on the cell outline")
+    counts = f"{checked} edges checked, {exempt} on the cell outline"
+    if core is not None:
+        counts += f", {on_core} on the array core boundary"
+    progress(f"{cell}: shield: {route} {counts}")
     return findings
 
 
@@ -354,6 +391,75 @@ def check_shields(cell, rule, nets, shield_ids, outline, dbu):
         # Check the met5 cover over the routing
         uncovered = (route_met4 - capm) - shield_met5
         for piece in uncovered.each_merged():
+            findings.append(
+                f"{cell}: shield: {route} met4 {box_text(piece.bbox(), dbu)} is not covered by {rule.shield_net} met5"
+            )
+        progress(f"{cell}: shield: {route} met5 cover checked")
+
+    if rule.floating_routes:
+        floating_findings, floating_errors = check_floating(
+            cell, rule, nets, shield_ids, route_ids, shield_met4, shield_met5, all_met4, outline, dbu
+        )
+        findings += floating_findings
+        errors += floating_errors
+    return findings, errors
+
+
+def array_core(nets, shield_ids, margin):
+    """Bounding box of the capm that is not on the shield net, grown by margin, or None.
+
+    The margin is the shield distance. Where a route leaves the core between two floating plates, grounded met4
+    can come no nearer than the met4 spacing to the plates, so the route is checked from that distance on.
+    """
+    active = nets.flat("capm") - nets.shapes(shield_ids, "capm")
+    return None if active.is_empty() else active.bbox().enlarged(margin, margin)
+
+
+def check_floating(cell, rule, nets, shield_ids, route_ids, shield_met4, shield_met5, all_met4, outline, dbu):
+    findings = []
+    errors = []
+    floating_ids = {}
+    for route in rule.floating_routes:
+        try:
+            floating_ids[route] = nets.named(route, "floating route")
+        except CheckError as error:
+            errors.append(str(error))
+
+    core = array_core(nets, shield_ids, round(rule.shield_um / dbu))
+    if core is None:
+        errors.append(f"no capm off {rule.shield_net} to bound the array core")
+    else:
+        progress(f"{cell}: shield: array core {box_text(core, dbu)}")
+
+    for route, ids in floating_ids.items():
+        # Refuse shorted floating routes
+        shorts = [rule.shield_net] if ids & shield_ids else []
+        shorts += [other for other, other_ids in route_ids.items() if ids & other_ids]
+        shorts += [other for other, other_ids in floating_ids.items() if other != route and ids & other_ids]
+        if shorts:
+            findings.append(f"{cell}: shield: {route} is shorted to {', '.join(shorts)}")
+            continue
+        if core is None:
+            continue
+
+        # Clip the route to its run outside the array core
+        route_met4 = nets.shapes(ids, "met4")
+        if route_met4.is_empty():
+            errors.append(f"floating route {route} has no met4 shapes")
+            continue
+        outside = route_met4 - db.Region(core)
+        if outside.is_empty():
+            errors.append(f"floating route {route} has no met4 outside the array core {box_text(core, dbu)}")
+            continue
+        if route_met4.interacting(db.Region(core)).count():
+            progress(f"{cell}: shield: {route} met4 inside the array core {box_text(core, dbu)} not checked")
+
+        allowed = (shield_met4 + route_met4).merged()
+        other = all_met4 - allowed
+        findings += check_edges(cell, route, outside, allowed, other, rule, outline, dbu, core)
+
+        # Check the met5 cover over the run outside the core
+        for piece in (outside - shield_met5).each_merged():
             findings.append(
                 f"{cell}: shield: {route} met4 {box_text(piece.bbox(), dbu)} is not covered by {rule.shield_net} met5"
             )

@@ -66,6 +66,70 @@ def test_ladder_connections(array):
                 assert unit.top == half.net("top")
 
 
+def floating_nets(half):
+    return {half.net("top")} | {unit.top for unit in half.units if unit.role in ("shunt", "series", "term")}
+
+
+def own_nodes(half):
+    """The floating nodes that each driven bottom plate of a half is a capacitor of."""
+    owners = {}
+    for unit in half.units:
+        if unit.role != "dummy" and unit.bottom not in floating_nets(half):
+            owners.setdefault(unit.bottom, set()).add(unit.top)
+    return owners
+
+
+def foreign_neighbours(half):
+    """Side-by-side bottom plates in the ladder rows where one is a floating node and the other a foreign driven net."""
+    floating, owners = floating_nets(half), own_nodes(half)
+    found = []
+    for row in half.ladder_rows_above + half.ladder_rows_below:
+        units = sorted((u for u in half.units if u.row == row), key=lambda u: u.col)
+        for here, there in zip(units, units[1:]):
+            for node, net in ((here.bottom, there.bottom), (there.bottom, here.bottom)):
+                if node in floating and net not in floating and net != "VSS" and node not in owners[net]:
+                    found.append((here.name, there.name))
+    return found
+
+
+@pytest.mark.parametrize("msb_bits", [3, 4, 5, 6, 7])
+def test_ladder_bottom_plates_have_no_foreign_neighbour(msb_bits):
+    design = structure.load_design()
+    design["array"]["msb_bits"] = msb_bits
+    design["array"]["ladder_bits"] = 9 - msb_bits
+    split = structure.build_array(design)
+    print(f"checking the neighbours of the ladder's bottom plates for M = {msb_bits}")
+    for half in split.halves:
+        assert foreign_neighbours(half) == []
+        assert not [u for u in half.units if u.role == "coupling" and u.row not in half.ladder_rows_above]
+
+
+def test_foreign_neighbour_is_found():
+    half = structure.build_array().halves[0]
+    shunt = next(u for u in half.units if u.role == "shunt" and u.bit == 3)
+    other = next(u for u in half.units if u.role == "shunt" and u.bit == 2)
+    swapped = dataclasses.replace(half, units=[
+        dataclasses.replace(u, col=other.col) if u is shunt else dataclasses.replace(u, col=shunt.col) if u is other
+        else u for u in half.units])
+    print(f"swapping {shunt.name} and {other.name}: {foreign_neighbours(swapped)}")
+    assert foreign_neighbours(swapped)
+
+
+def test_each_ladder_node_leaves_between_its_own_plates():
+    array = structure.build_array()
+    for half in array.halves:
+        series_row = half.ladder_rows_above[0]
+        row = {u.col: u for u in half.units if u.row == series_row}
+        for node in range(1, array.ladder_bits + 1):
+            net = half.net("ladder", node)
+            col = half.ladder_offset + structure.exit_column(array.ladder_bits, node)
+            left, right = row[col], row[col + 1]
+            print(f"{net} leaves between {left.name} and {right.name}")
+            assert left.top == net or left.role == "dummy"
+            assert right.bottom == net or right.role == "dummy"
+            assert not (left.role == "dummy" and right.role == "dummy")
+
+
 def test_split_must_give_nine_weighted_bits():
     design = structure.load_design()
     design["array"]["ladder_bits"] = 3
@@ -105,7 +169,7 @@ def centroid_errors(array, rules=tiler.Rules()):
     for half in array.halves:
         half_tiler = tiler.HalfTiler(half, rules, 0.0, 0.0)
         first, last = half.msb_rows
-        block = [unit for unit in half.units if first <= unit.row < last]
+        block = [unit for unit in half.units if first <= unit.row < last and unit.col >= half.block_offset]
         xs = [half_tiler.centre(u.row + 1, u.col + 1)[0] for u in block]
         ys = [half_tiler.centre(u.row + 1, u.col + 1)[1] for u in block]
         cx, cy = sum(xs) / len(xs), sum(ys) / len(ys)
@@ -188,8 +252,10 @@ def test_every_split_tiles_clean_and_common_centroid(msb_bits):
             assert abs(dx) < 1e-9 and abs(dy) < 1e-9
     kit = kitdata.load()
     layout, top = tiler.draw_cdac(split, kit)
-    rules = guard_shield.load_config(script.parent / "guard_shield.toml", kit.layers)
-    findings, errors = guard_shield.check_cell(layout, top, rules["sar10_cdac"], kit.layers)
+    rule = guard_shield.load_config(script.parent / "guard_shield.toml", kit.layers)["sar10_cdac"]
+    nodes = tuple(half.net("ladder", node) for half in split.halves for node in range(1, split.ladder_bits + 1))
+    findings, errors = guard_shield.check_cell(layout, top, dataclasses.replace(rule, floating_routes=nodes),
+                                               kit.layers)
     assert findings == [] and errors == []
 
 

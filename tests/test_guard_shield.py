@@ -337,3 +337,229 @@ def test_shield_cut_beyond_the_inside_corner_square_fails():
     assert corner_case(0.4, gap=(6.0, 2.2, 6.5, 4.0))
     # The same cut on the vertical arm
     assert corner_case(0.4, gap=(6.2, 4.0, 8.0, 4.5))
+
+
+LADDER_CONFIG = CONFIG.replace('routes = ["TP"]', 'routes = ["TP"]\nfloating_routes = ["LP1"]')
+LADDER_LEFT = "cdac: shield: LP1 edge (9.500,6.500)-(9.500,22.000) is unshielded over"
+LADDER_RIGHT = "cdac: shield: LP1 edge (10.500,22.000)-(10.500,6.500) is unshielded over"
+
+
+def build_ladder(path, layers, left=0.5, right=0.5, cut=False, cover="full", inner=0.2, short=None, route="full",
+                 plates=True, shield_start=6.0):
+    """Write a capacitor core whose ladder node LP1 leaves through a gap in the dummy row to the top edge (um)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(CELL)
+
+    def draw(name, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*layers[name])).insert(box(x1, y1, x2, y2))
+
+    def pin(metal, text, x1, y1, x2, y2):
+        draw(metal, x1, y1, x2, y2)
+        draw(f"{metal}_pin", x1, y1, x2, y2)
+        position = db.Vector(round((x1 + x2) * 500), round((y1 + y2) * 500))
+        cell.shapes(layout.layer(*layers[f"{metal}_pin"])).insert(db.Text(text, db.Trans(position)))
+
+    def via(name, x, y):
+        draw(name, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    # Grounded tap ring, stacked up to met5 in the corner
+    draw("tap", 0, 0, 20, 1)
+    draw("tap", 0, 15, 20, 16)
+    draw("tap", 0, 1, 1, 15)
+    draw("tap", 19, 1, 20, 15)
+    for name in ("li1", "met2", "met3", "met4"):
+        draw(name, 0, 0, 1, 1)
+    pin("met1", "VSS", 0, 0, 1, 1)
+    for name in ("licon", "mcon", "via1", "via2", "via3", "via4"):
+        via(name, 0.5, 0.5)
+
+    # Core row: TP inside a grounded met4 frame, then LP1 and its neighbour LP2
+    if plates:
+        draw("capm", 3, 3.5, 5, 5.5)
+        draw("capm", 9, 3, 11, 6)
+        draw("capm", 11.5, 3, 14, 6)
+    via("via3", 4, 4.5)
+    via("via3", 10, 4.5)
+    via("via3", 12.5, 4.5)
+    pin("met4", "TP", 3, 3.5, 5, 5.5)
+    for frame in ((2, 2.5, 6, 3), (2, 6, 6, 6.5), (2, 3, 2.5, 6), (5.5, 3, 6, 6)):
+        draw("met4", *frame)
+    via("via4", 4, 2.75)
+    pin("met4", "LP2", 10.5 + inner, 3.5, 13.5, 5.5)
+    if short == "LP2":
+        draw("met4", 10.5, 4, 10.5 + inner, 5)
+
+    # LP1 route from its plate to the top edge
+    if route == "full":
+        draw("met4", 9.5, 3.5, 10.5, 22)
+        pin("met4", "LP1", 9.5, 21.5, 10.5, 22)
+    elif route == "inside":
+        pin("met4", "LP1", 9.5, 3.5, 10.5, 5.5)
+    else:
+        pin("met3", "LP1", 9.5, 3.5, 10.5, 5.5)
+    if short == "VSS":
+        via("via4", 10, 19)
+
+    # Grounded dummy plates on both sides of the column gap
+    draw("capm", 3, 7, 8, 9)
+    draw("capm", 12, 7, 17, 9)
+    via("via3", 5.5, 8)
+    via("via3", 14.5, 8)
+    draw("met4", 3, 7, 9.5 - left, 9)
+    draw("met4", 10.5 + right, 7, 17, 9)
+    via("via4", 3.5, 8)
+    via("via4", 16.5, 8)
+
+    # Side shields up to the top edge, the left one optionally cut from 12 to 14 um
+    strips = [(9 - left, shield_start, 9.5 - left, 22), (10.5 + right, shield_start, 11 + right, 22)]
+    if cut:
+        strips[0:1] = [(9 - left, 6, 9.5 - left, 12), (9 - left, 14, 9.5 - left, 22)]
+    for strip in strips:
+        draw("met4", *strip)
+        for y in (10.5, 17.5):
+            if strip[1] < y < strip[3]:
+                via("via4", (strip[0] + strip[2]) / 2, y)
+
+    # Met5 over everything, or with a hole over the route from 14 to 16 um
+    if cover == "full":
+        draw("met5", 0, 0, 20, 22)
+    else:
+        for piece in ((0, 0, 20, 14), (0, 16, 20, 22), (0, 14, 9, 16), (11, 14, 20, 16)):
+            draw("met5", *piece)
+
+    layout.write(str(path))
+    return path
+
+
+def check_ladder(tmp_path, layers, config=LADDER_CONFIG, **variant):
+    gds = build_ladder(tmp_path / "cdac.gds", layers, **variant)
+    rules = guard_shield.load_config(config_file(tmp_path, config), layers)
+    report = guard_shield.check_file(gds, rules, layers)
+    print(f"ladder {variant}: {report.findings} {report.errors}")
+    return report
+
+
+@pytest.mark.parametrize("left, right", [(0.5, 0.5), (0.505, 0.5), (0.5, 0.505)])
+def test_floating_route_spacing_limit(tmp_path, layers, left, right):
+    report = check_ladder(tmp_path, layers, left=left, right=right)
+    assert report.errors == []
+    expected = []
+    if left > 0.5:
+        expected.append(f"{LADDER_LEFT} (9.500,6.500)-(9.500,22.000): no VSS or LP1 met4 within 0.500 um")
+    if right > 0.5:
+        expected.append(f"{LADDER_RIGHT} (10.500,6.500)-(10.500,22.000): no VSS or LP1 met4 within 0.500 um")
+    assert report.findings == expected
+
+
+@pytest.mark.parametrize("start", [6.5, 6.505])
+def test_floating_route_is_checked_from_the_shield_distance_beyond_the_core(tmp_path, layers, start):
+    report = check_ladder(tmp_path, layers, shield_start=start)
+    assert report.errors == []
+    expected = []
+    if start > 6.5:
+        expected.append(f"{LADDER_LEFT} (9.500,6.500)-(9.500,6.505): no VSS or LP1 met4 within 0.500 um")
+        expected.append(f"{LADDER_RIGHT} (10.500,6.500)-(10.500,6.505): no VSS or LP1 met4 within 0.500 um")
+    assert report.findings == expected
+
+
+def test_floating_route_side_shield_cut_fails(tmp_path, layers):
+    report = check_ladder(tmp_path, layers, cut=True)
+    assert report.errors == []
+    assert report.findings == [f"{LADDER_LEFT} (9.500,12.000)-(9.500,14.000): no VSS or LP1 met4 within 0.500 um"]
+
+
+def test_floating_route_met5_hole_fails(tmp_path, layers):
+    report = check_ladder(tmp_path, layers, cover="hole")
+    assert report.errors == []
+    assert report.findings == ["cdac: shield: LP1 met4 (9.500,14.000)-(10.500,16.000) is not covered by VSS met5"]
+
+
+def test_floating_route_is_not_checked_inside_the_core(tmp_path, layers, capsys):
+    report = check_ladder(tmp_path, layers, inner=0.2)
+    assert report.findings == [] and report.errors == []
+    log = capsys.readouterr().err
+    assert "cdac: shield: array core (2.500,2.500)-(14.500,6.500)" in log
+    assert "cdac: shield: LP1 2 edges checked, 1 on the cell outline, 1 on the array core boundary" in log
+
+    # The same metal as an ordinary route is checked inside the core too
+    report = check_ladder(tmp_path, layers, config=CONFIG.replace('["TP"]', '["TP", "LP1"]'), inner=0.2)
+    assert report.errors == []
+    assert (
+        "cdac: shield: LP1 edge (10.500,22.000)-(10.500,3.500) is unshielded over "
+        "(10.500,3.500)-(10.500,6.000): faces met4 not on VSS or LP1"
+    ) in report.findings
+
+
+def test_edge_partly_on_the_core_boundary_is_checked_beyond_it(capsys):
+    rule = guard_shield.CellRule(("capm",), ("TP",), "VSS", 0.5, ("LP1",))
+    route = db.Region(box(0, 1, 4, 2))
+    outline = db.Box(-5000, -5000, 15000, 12000)
+    findings = guard_shield.check_edges(CELL, "LP1", route, route, db.Region(), rule, outline, 0.001, box(0, 0, 2, 1))
+    print(findings)
+    assert len(findings) == 4
+    assert "LP1 edge (4.000,1.000)-(0.000,1.000) is unshielded over (2.000,1.000)-(4.000,1.000)" in findings[3]
+    assert "LP1 4 edges checked, 0 on the cell outline, 0 on the array core boundary" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(
+    "route, error",
+    [
+        ("inside", "floating route LP1 has no met4 outside the array core (2.500,2.500)-(14.500,6.500)"),
+        ("none", "floating route LP1 has no met4 shapes"),
+    ],
+)
+def test_floating_route_without_outside_met4_is_an_error(tmp_path, layers, route, error):
+    report = check_ladder(tmp_path, layers, route=route)
+    assert report.findings == []
+    assert report.errors == [f"{CELL}: error: {error}"]
+    config = config_file(tmp_path, LADDER_CONFIG)
+    assert guard_shield.main([str(tmp_path / "cdac.gds"), "--config", str(config)]) == 2
+
+
+def test_missing_floating_route_label_is_an_error(tmp_path, layers):
+    report = check_ladder(tmp_path, layers, config=LADDER_CONFIG.replace('["LP1"]', '["LP1", "LP3"]'))
+    assert report.findings == []
+    assert report.errors == [f"{CELL}: error: label LP3 of the floating route not found on any pin layer"]
+
+
+def test_core_without_plates_is_an_error(tmp_path, layers):
+    report = check_ladder(tmp_path, layers, plates=False)
+    assert report.errors == [f"{CELL}: error: no capm off VSS to bound the array core"]
+
+
+@pytest.mark.parametrize(
+    "short, config, expected",
+    [
+        ("VSS", LADDER_CONFIG, ["LP1 is shorted to VSS"]),
+        ("LP2", LADDER_CONFIG.replace('["LP1"]', '["LP1", "LP2"]'), ["LP1 is shorted to LP2", "LP2 is shorted to LP1"]),
+    ],
+)
+def test_shorted_floating_route_fails(tmp_path, layers, short, config, expected):
+    report = check_ladder(tmp_path, layers, config=config, short=short)
+    assert report.errors == []
+    assert report.findings == [f"{CELL}: shield: {text}" for text in expected]
+
+
+def test_config_without_floating_routes_is_valid(tmp_path, layers):
+    rules = guard_shield.load_config(config_file(tmp_path), layers)
+    assert rules[CELL].floating_routes == ()
+    rules = guard_shield.load_config(config_file(tmp_path, LADDER_CONFIG), layers)
+    assert rules[CELL].floating_routes == ("LP1",)
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        ("floating_routes = []", "floating_routes must be a non-empty list of names"),
+        ('floating_routes = "LP1"', "floating_routes must be a non-empty list of names"),
+        ('floating_routes = ["LP1", ""]', "floating_routes must be a non-empty list of names"),
+        ('floating_routes = ["LP1", "TP"]', "TP listed both as a route and as a floating route"),
+        ('floating_routes = ["VSS"]', "shield net VSS is also a floating route"),
+        ('floating_route = ["LP1"]', r"unknown keys \['floating_route'\]"),
+    ],
+)
+def test_bad_floating_routes_entry_is_refused(tmp_path, layers, entry, message):
+    text = LADDER_CONFIG.replace('floating_routes = ["LP1"]', entry)
+    with pytest.raises(guard_shield.CheckError, match=message):
+        guard_shield.load_config(config_file(tmp_path, text), layers)

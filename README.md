@@ -17,7 +17,8 @@ SIGNOFF PASS is signed off.
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml` and the list of open rows |
 
 Other targets are `make build`, `make pytest`, `make rules`, `make signoff`, `make solve` (the worked example in
-docs/) and `make picture` (the layout picture in docs/).
+docs/), `make couplings` (the weights and foreign couplings of the extracted array in docs/) and `make picture` (the
+layout picture in docs/).
 
 ## Cells
 
@@ -37,23 +38,60 @@ Cc = 2Cu and a 4 um x 4 um cap_mim_m3_1 unit. The input unit samples the input w
 bottom plates stay at VCM, so that the ladder nodes stay inside the rails near full scale, and it gives the input the
 same 32-unit weight as the DAC's full scale.
 
-The units of each MSB bit, the input unit and Cc sit common-centroid in one block of each half, with the single-unit
-bit, the input unit and Cc on the four sites around the block centre. The ladder units sit in one row above and one
-row below the block, so they are not common-centroid with it. Each ladder bit is one unit whose weight is 1/2 to
-1/16 of an MSB unit, so a gradient across the array moves it far less than it moves the MSBs. A ring of grounded
-dummy units surrounds each half. The top plates of the block form one met4 sheet, held 0.4 um from the grounded met4
-of the dummy ring and of the shield lines beside the ladder rows, and a met4 bus takes each top plate out through the
-ring to its pin, between grounded shields and under grounded met5.
-Bottom plates leave their units through a met3 tab and via2, and run in met1 tracks in the channel below each row to
-met2 trunks on the outer side of each half, which end in pins on the bottom edge.
+The units of each MSB bit and the input unit sit common-centroid in one block of each half, with the single-unit bit
+and the input unit on two of the four sites around the block centre. The top plates of the block form one met4
+sheet, held 0.4 um from the grounded met4 around it, and a met4 bus takes each top plate out through the dummy ring
+to its pin, between grounded shields and under grounded met5. Bottom plates leave their units through a met3 tab and
+via2, and run in met1 tracks in the channel below each row to met2 trunks on the outer side of each half, which end
+in pins on the bottom edge. A ring of grounded dummy units surrounds each half.
+
+### The ladder
+
+The ladder nodes float during the conversion exactly as the top plates do, so a bottom-plate route of another bit
+must never run beside them. The ladder therefore sits in two rows above the block, apart from every bottom-plate
+track:
+
+| Row | Units, outer side first (K = 4) |
+|---|---|
+| series row | dummy, the series capacitors of nodes 3, 2 and 1 (two units each), dummy |
+| node row | dummy, termination, the shunts of nodes 4 to 1, Cc (two units) |
+
+Every conductor in the channel between the two rows belongs to a ladder node. Each node's plates are joined there in
+met4 and, through via3, to the bottom plates of its series capacitor, so no ladder node needs a met1 or met2 track.
+Side by side, a ladder node's bottom plate only meets its own shunt, another ladder node or a grounded dummy. The
+shunts and the termination send their bottom plates down into the channel between the node row and the block, where
+their tracks run under a grounded met4 sheet that fills the channel. Cc sits at the comparator end of the node row.
+Its top plates join the top-plate sheet across that channel, where no track runs, and grounded met4 walls it off from
+the shunt of node 1 and from the channel above it.
+
+Each ladder node leaves the array through the column gap of the series row that lies between its own top and bottom
+plates, then through the top dummy row, and runs on met4 to a pin on the top edge with grounded met4 on both sides and
+grounded met5 above. rules/guard_shield.py checks these exits as it checks the top-plate buses, from 0.5 um outside
+the capacitor rows on. Inside the rows a ladder node's neighbours are its own plates and other floating nodes, so no
+grounded metal can sit between them. For a ladder of more than four nodes the shunts are spread out, one beside each
+exit, and the rows get wider than the block, which then gets dummy columns on both sides.
+
+The more significant node takes the top plate of Cc and of every series capacitor. A bottom plate is a met3 plate
+0.14 um larger than the capacitor on every side. It carries the unit's whole area and fringe capacitance to the
+substrate, about 0.9 fF with the met3 coefficients of the kit's Magic technology file (12.37 aF/um2 and 40.99 aF/um),
+and it faces the neighbouring bottom plates 1.22 um away. The top plate sits on its own bottom plate, which screens it
+from the substrate. A parasitic at the top plate only scales the whole converter, and a parasitic at ladder node 1
+moves the ladder's full scale, which Cc can absorb. A parasitic further down the ladder moves fewer bits by less, so
+the bottom plates go to the less significant node.
+
+`make couplings` (that is, `drover couplings`) extracts the built cell with `signoff extract`, solves every bit's
+weight by charge conservation on the extracted capacitances and writes docs/couplings.md. A foreign coupling is an
+extracted capacitance between a driven net and a floating node that none of that net's capacitors touches. The page
+lists every one in fF and in LSB, and gives each bit's foreign share (its weight with and without the foreign
+couplings, relative to bit 8). tests/test_couplings.py holds every foreign share of the built cell within 0.05 LSB.
 
 | Port | Meaning |
 |---|---|
-| TP, TN | top plates of the P and N halves (the comparator inputs) |
-| BP8 to BP0, BN8 to BN0 | bottom plates of weighted bits 8 to 0 |
+| TP, TN | top plates of the P and N halves (the comparator inputs), met4 pins on the top edge |
+| BP8 to BP0, BN8 to BN0 | bottom plates of weighted bits 8 to 0, met2 pins on the bottom edge |
 | BPS, BNS | bottom plates of the input units |
 | BPT, BNT | bottom plates of the ladder terminations |
-| LP1 to LP4, LN1 to LN4 | ladder nodes, LP1 next to Cc, until their reset switches exist |
+| LP1 to LP4, LN1 to LN4 | ladder nodes, LP1 next to Cc, met4 pins on the top edge until their reset switches exist |
 | VSS | dummies, guard ring, shields and met5 cover |
 
 The netlist and the layout are both written from the one description in drover/structure.py. The netlist is never

@@ -1,8 +1,8 @@
 # Review table
 
-This table maps every finding of the plan's design review (DR1 to DR9) to the test or run that covers it, or to the
-step of the order of work that will. A finding whose covering part is not built yet is also listed in
-signoff/pending.
+This table maps every finding of the plan's design review (DR1 to DR9), and of the repairs since, to the test or run
+that covers it, or to the step of the order of work that will. A finding whose covering part is not built yet is also
+listed in signoff/pending.
 
 | Finding | Subject | Covered by | State |
 |---|---|---|---|
@@ -15,6 +15,7 @@ signoff/pending.
 | DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs in the run below (the largest bit has 16 units); cc_quarter, ladder_sign and tail_half come with steps 3 and 5 | partly built |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
 | DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for step 1 |
+| Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.011 LSB (bit 6) on the new layout, in docs/couplings.md |
 
 ## Timed runs
 
