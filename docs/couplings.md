@@ -8,7 +8,7 @@ A foreign coupling is an extracted capacitance between a driven net and a floati
 
 ## Source
 
-This page was written by `drover couplings` at drover-sizer revision 4354e17 plus uncommitted changes. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
+This page was written by `drover couplings` at drover-sizer revision b9f83e1. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
 
 ## Weights
 
