@@ -49,6 +49,7 @@ class Rules:
     link_inset: float = 0.35        # capm edge to the centre of a tongue or tab
     cover_bottom: float = 0.4       # node row top to the wall over Cc
     cover_top: float = 0.9
+    capm_clearance: float = 1.4     # capm to an unrelated met3 strip in a channel
 
 
 class Shapes:
@@ -231,6 +232,11 @@ class HalfTiler:
         vss_m4.insert(box(left, block_top + r.m4_space, wall + half_line, node_bottom - r.m4_space))
         vss_m4.insert(box(wall - half_line, node_bottom - r.m4_space, wall + half_line, node_top + r.cover_top))
         vss_m4.insert(box(wall - half_line, node_top + r.cover_bottom, right, node_top + r.cover_top))
+
+        # Ground a met3 strip along the middle of the same channel, between the node row's bottom plates and the block's
+        strip_bottom = block_top + r.capm_clearance
+        strip_top = node_bottom - r.capm_clearance
+        shapes.add("met3", box(left - r.plate_margin, strip_bottom, right + r.plate_margin, strip_top))
 
         # Tie a dummy of the node row that has no grounded neighbour down to the grounded channel
         for j in range(1, self.grid_cols - 1):

@@ -440,18 +440,20 @@ MACRO sar10_cdac
       RECT 128.175 0.500 128.545 41.525 ;
     LAYER met3 ;
       RECT 9.095 3.725 62.875 8.005 ;
-      RECT 9.095 8.005 13.375 43.725 ;
-      RECT 9.095 43.725 14.595 48.005 ;
+      RECT 9.095 8.005 13.375 41.265 ;
+      RECT 9.095 41.265 58.595 42.465 ;
+      RECT 9.095 42.465 13.375 48.005 ;
       RECT 9.095 48.005 13.375 51.725 ;
       RECT 9.095 51.725 14.595 56.005 ;
       RECT 9.095 56.005 13.375 59.725 ;
       RECT 9.095 59.725 18.875 64.005 ;
       RECT 11.050 64.005 11.420 64.305 ;
+      RECT 13.375 43.725 18.875 48.005 ;
       RECT 14.595 11.725 18.875 16.005 ;
       RECT 14.595 19.725 18.875 24.005 ;
       RECT 14.595 27.725 18.875 32.005 ;
       RECT 14.595 35.725 18.875 40.005 ;
-      RECT 14.595 43.725 18.875 59.725 ;
+      RECT 14.595 48.005 18.875 59.725 ;
       RECT 16.550 11.425 16.920 11.725 ;
       RECT 16.550 19.425 16.920 19.725 ;
       RECT 16.550 27.425 16.920 27.725 ;
@@ -548,7 +550,9 @@ MACRO sar10_cdac
       RECT 58.595 8.005 62.875 59.725 ;
       RECT 60.550 64.005 60.920 64.305 ;
       RECT 67.395 3.725 121.175 8.005 ;
-      RECT 67.395 8.005 71.675 51.725 ;
+      RECT 67.395 8.005 71.675 41.265 ;
+      RECT 67.395 41.265 116.895 42.465 ;
+      RECT 67.395 42.465 71.675 51.725 ;
       RECT 67.395 51.725 72.895 56.005 ;
       RECT 67.395 56.005 71.675 59.725 ;
       RECT 67.395 59.725 77.175 64.005 ;

@@ -60,7 +60,8 @@ Every conductor in the channel between the two rows belongs to a ladder node. Ea
 met4 and, through via3, to the bottom plates of its series capacitor, so no ladder node needs a met1 or met2 track.
 Side by side, a ladder node's bottom plate only meets its own shunt, another ladder node or a grounded dummy. The
 shunts and the termination send their bottom plates down into the channel between the node row and the block, where
-their tracks run under a grounded met4 sheet that fills the channel. Cc sits at the comparator end of the node row.
+their tracks run under a grounded met4 sheet that fills the channel. A grounded met3 strip along the middle of that
+channel keeps the node row's bottom plates, Cc's among them, apart from the block's. Cc sits at the comparator end of the node row.
 Its top plates join the top-plate sheet across that channel, where no track runs, and grounded met4 walls it off from
 the shunt of node 1 and from the channel above it.
 
