@@ -8,43 +8,43 @@ A foreign coupling is an extracted capacitance between a driven net and a floati
 
 ## Source
 
-This page was written by `drover couplings` at drover-sizer revision b9f83e1. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
+This page was written by `drover couplings` at drover-sizer revision cd7fe76. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
 
 ## Weights
 
-The worst foreign share is 0.011 LSB, at bit 6 of side P. This is within the limit of 0.05 LSB.
+The worst foreign share is 0.013 LSB, at bit 3 of side P. This is within the limit of 0.05 LSB.
 
 ### Side P
 
 | Bit | Weight (LSB) | Error against binary (LSB) | Foreign share (LSB) |
 |---|---|---|---|
 | 8 | 256.000 | +0.000 | +0.000 |
-| 7 | 127.785 | -0.215 | -0.007 |
-| 6 | 64.013 | +0.013 | +0.011 |
-| 5 | 32.136 | +0.136 | -0.002 |
-| 4 | 16.067 | +0.067 | -0.001 |
-| 3 | 6.948 | -1.052 | +0.006 |
-| 2 | 3.111 | -0.889 | +0.002 |
-| 1 | 1.409 | -0.591 | +0.000 |
+| 7 | 127.801 | -0.199 | +0.000 |
+| 6 | 63.992 | -0.008 | +0.000 |
+| 5 | 32.140 | +0.140 | +0.000 |
+| 4 | 16.069 | +0.069 | +0.000 |
+| 3 | 6.939 | -1.061 | +0.013 |
+| 2 | 3.107 | -0.893 | +0.005 |
+| 1 | 1.407 | -0.593 | +0.002 |
 | 0 | 0.658 | -0.342 | +0.003 |
 
-The ladder bits and the termination (0.663 LSB) together weigh 12.790 LSB. That is 0.7961 of the weight of bit 4, the lowest MSB, where an ideal array gives exactly 1.
+The ladder bits and the termination (0.662 LSB) together weigh 12.773 LSB. That is 0.7949 of the weight of bit 4, the lowest MSB, where an ideal array gives exactly 1.
 
 ### Side N
 
 | Bit | Weight (LSB) | Error against binary (LSB) | Foreign share (LSB) |
 |---|---|---|---|
 | 8 | 256.000 | +0.000 | +0.000 |
-| 7 | 127.785 | -0.215 | -0.007 |
-| 6 | 64.013 | +0.013 | +0.011 |
-| 5 | 32.136 | +0.136 | -0.002 |
-| 4 | 16.067 | +0.067 | -0.001 |
-| 3 | 6.948 | -1.052 | +0.006 |
-| 2 | 3.111 | -0.889 | +0.002 |
-| 1 | 1.409 | -0.591 | +0.000 |
+| 7 | 127.801 | -0.199 | +0.000 |
+| 6 | 63.992 | -0.008 | +0.000 |
+| 5 | 32.140 | +0.140 | +0.000 |
+| 4 | 16.069 | +0.069 | +0.000 |
+| 3 | 6.939 | -1.061 | +0.013 |
+| 2 | 3.107 | -0.893 | +0.005 |
+| 1 | 1.407 | -0.593 | +0.002 |
 | 0 | 0.658 | -0.342 | +0.003 |
 
-The ladder bits and the termination (0.663 LSB) together weigh 12.790 LSB. That is 0.7961 of the weight of bit 4, the lowest MSB, where an ideal array gives exactly 1.
+The ladder bits and the termination (0.662 LSB) together weigh 12.773 LSB. That is 0.7949 of the weight of bit 4, the lowest MSB, where an ideal array gives exactly 1.
 
 ## Floating nodes
 
@@ -52,26 +52,26 @@ The capacitance to VSS is the sum of the extracted capacitances to VSS.
 
 | Node | To VSS (fF) |
 |---|---|
-| TP | 150.430 |
-| LP1 | 15.948 |
+| TP | 152.170 |
+| LP1 | 16.244 |
 | LP2 | 13.741 |
 | LP3 | 13.656 |
-| LP4 | 12.526 |
-| TN | 150.430 |
-| LN1 | 15.948 |
+| LP4 | 12.536 |
+| TN | 152.170 |
+| LN1 | 16.244 |
 | LN2 | 13.741 |
 | LN3 | 13.656 |
-| LN4 | 12.526 |
+| LN4 | 12.536 |
 
 Between floating nodes of one half, the MiM capacitance and the extracted coupling are:
 
 | Nodes | MiM (fF) | Extracted (fF) |
 |---|---|---|
-| TP-LP1 | 68.890 | 4.009 |
+| TP-LP1 | 68.890 | 3.931 |
 | LP1-LP2 | 68.890 | 4.916 |
 | LP2-LP3 | 68.890 | 4.720 |
 | LP3-LP4 | 68.890 | 4.802 |
-| TN-LN1 | 68.890 | 4.009 |
+| TN-LN1 | 68.890 | 3.931 |
 | LN1-LN2 | 68.890 | 4.916 |
 | LN2-LN3 | 68.890 | 4.720 |
 | LN3-LN4 | 68.890 | 4.802 |
@@ -84,10 +84,6 @@ Each coupling is also given as the weight that its driven net gains through it: 
 
 | Driven net | Floating node | Coupling (fF) | Weight (LSB) |
 |---|---|---|---|
-| BN6 | LN1 | 0.077 | +0.015 |
-| BN8 | LN1 | 0.077 | +0.015 |
-| BP6 | LP1 | 0.077 | +0.015 |
-| BP8 | LP1 | 0.077 | +0.015 |
 | BN3 | LN2 | 0.099 | +0.009 |
 | BP3 | LP2 | 0.099 | +0.009 |
 | BNT | TN | 0.017 | +0.007 |
