@@ -181,9 +181,9 @@ def ladder_rows(ladder_bits, coupling_units):
 
     The series row holds the series capacitors, the node row the termination, the shunts and Cc. Column 2(K - k)
     of the series row ends the capacitor whose top plate is node k and the next column starts the one whose bottom
-    plate is node k, so the gap between them is where node k leaves the array. Each shunt sits beside that gap, or
-    up to two columns from it where the shunts are packed for a ladder of at most four nodes. Both rows have the
-    same length.
+    plate is node k, so the gap between them is where node k leaves the array. A ladder of at most four nodes packs
+    its shunts next to one another, which leaves each beside its gap or, for node 1 of four, one column from it.
+    A longer ladder spreads them out, one beside each gap. Both rows have the same length.
     """
     if ladder_bits < 2:
         raise ValueError("the ladder rows need at least two ladder bits")

@@ -57,20 +57,23 @@ track:
 | node row | dummy, termination, the shunts of nodes 4 to 1, Cc (two units) |
 
 Every conductor in the channel between the two rows belongs to a ladder node. Each node's plates are joined there in
-met4 and, through via3, to the bottom plates of its series capacitor, so no ladder node needs a met1 or met2 track.
-Side by side, a ladder node's bottom plate only meets its own shunt, another ladder node or a grounded dummy. The
-shunts and the termination send their bottom plates down into the channel between the node row and the block, where
-their tracks run under a grounded met4 sheet that fills the channel. A grounded met3 strip along the middle of that
-channel keeps the node row's bottom plates, Cc's among them, apart from the block's. Cc sits at the comparator end of the node row.
-Its top plates join the top-plate sheet across that channel, where no track runs, and grounded met4 walls it off from
-the shunt of node 1 and from the channel above it.
+met4 and, through via3, to the bottom plates of its series capacitor, so no ladder node needs a met1 or met2 track. Side
+by side, a ladder node's bottom plate only meets its own shunt, another ladder node or a grounded dummy. The shunts and
+the termination send their bottom plates down into the channel between the node row and the block, where their tracks
+run under a grounded met4 sheet that fills the channel. A grounded met3 strip along the middle of that channel keeps the
+node row's bottom plates, Cc's among them, apart from the block's. Cc sits at the comparator end of the node row. Its
+top plates join the top-plate sheet across that channel, where no track runs, and grounded met4 walls it off from the
+shunt of node 1 and from the channel above it. The ladder units and Cc sit outside the common-centroid block, so a
+linear gradient across the array moves them against the MSBs, which it leaves in place. A relative error e of Cc or of
+one ladder unit moves a weight by at most about 16e LSB, the ladder's full scale, against 256e LSB for the same error on
+all of bit 8.
 
 Each ladder node leaves the array through the column gap of the series row that lies between its own top and bottom
 plates, then through the top dummy row, and runs on met4 to a pin on the top edge with grounded met4 on both sides and
 grounded met5 above. rules/guard_shield.py checks these exits as it checks the top-plate buses, from 0.5 um outside
 the capacitor rows on. Inside the rows a ladder node's neighbours are its own plates and other floating nodes, so no
 grounded metal can sit between them. For a ladder of more than four nodes the shunts are spread out, one beside each
-exit, and the rows get wider than the block, which then gets dummy columns on both sides.
+exit, and the rows get wider than the block, which then gets dummy columns on its outer side.
 
 The more significant node takes the top plate of Cc and of every series capacitor. A bottom plate is a met3 plate
 0.14 um larger than the capacitor on every side. It carries the unit's whole area and fringe capacitance to the

@@ -14,8 +14,8 @@ listed in signoff/pending.
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
 | DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs in the run below (the largest bit has 16 units); cc_quarter, ladder_sign and tail_half come with steps 3 and 5 | partly built |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
-| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for step 1 |
-| Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.011 LSB (bit 6) on the new layout, in docs/couplings.md |
+| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for steps 1 and 2 and the ladder repair |
+| Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.013 LSB (bit 3) on the new layout, in docs/couplings.md |
 
 ## Timed runs
 
@@ -33,3 +33,9 @@ took 17.7 s on the same machine: drc 4 s, lvs 1 s, pex 1 s, and the four planted
 SIGNOFF OPEN, with the same open spec rows, all four faults caught and both [[rebuilt]] items passed. A fresh clone
 of the commit that added the solver ran `bash .ci/run` with an empty HOME in 55 s on the same machine, with 166
 pytest cases passed.
+
+The repair of the ladder couplings moves the ladder rows above the block, adds the floating-route rule and a fifth
+planted fault, exit_shield_missing, which rules/guard_shield.py catches. The timed `signoff run signoff/sar10.toml -j 2`
+after the repair took 35.0 s on the same machine: drc 7 s, lvs 1 s, pex 1 s, and the five planted faults 27 s (each
+fault copies the whole project, its virtual environment included). The verdict was SIGNOFF OPEN, with the same open spec rows, all
+five faults caught and both [[rebuilt]] items passed.
