@@ -423,6 +423,11 @@ def signed(value):
     return f"{round(value, 3) + 0.0:+.3f}"
 
 
+def pair_table(pairs):
+    rows = ["| Nodes | MiM (fF) | Extracted (fF) |", "|---|---|---|"]
+    return rows + [f"| {pair.first}-{pair.second} | {femto(pair.mim)} | {femto(pair.extracted)} |" for pair in pairs]
+
+
 def render(report, source):
     worst, worst_side, worst_bit = worst_share(report)
     verdict = "within" if worst <= SHARE_LIMIT_LSB else "past"
@@ -471,16 +476,10 @@ def render(report, source):
             "| Node | To VSS (fF) |", "|---|---|"]
     for node, value in report.to_ground.items():
         out.append(f"| {node} | {femto(value)} |")
-    out += ["", "Between floating nodes of one half, the MiM capacitance and the extracted coupling are:", "",
-            "| Nodes | MiM (fF) | Extracted (fF) |", "|---|---|---|"]
-    for pair in report.between:
-        out.append(f"| {pair.first}-{pair.second} | {femto(pair.mim)} | {femto(pair.extracted)} |")
-    out.append("")
+    out += ["", "Between floating nodes of one half, the MiM capacitance and the extracted coupling are:", ""]
+    out += pair_table(report.between) + [""]
     if report.across:
-        out += ["Between floating nodes of the two halves:", "",
-                "| Nodes | MiM (fF) | Extracted (fF) |", "|---|---|---|"]
-        for pair in report.across:
-            out.append(f"| {pair.first}-{pair.second} | {femto(pair.mim)} | {femto(pair.extracted)} |")
+        out += ["Between floating nodes of the two halves:", ""] + pair_table(report.across)
     else:
         out.append("No capacitance joins floating nodes of the two halves.")
     out.append("")

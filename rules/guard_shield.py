@@ -354,6 +354,17 @@ def check_edges(cell, route, route_met4, allowed, other, rule, outline, dbu, cor
     return findings
 
 
+def named_ids(nets, names, what, errors):
+    """Cluster ids of each labelled net; a missing label goes to errors."""
+    found = {}
+    for name in names:
+        try:
+            found[name] = nets.named(name, what)
+        except CheckError as error:
+            errors.append(str(error))
+    return found
+
+
 def check_shields(cell, rule, nets, shield_ids, outline, dbu):
     findings = []
     errors = []
@@ -365,12 +376,7 @@ def check_shields(cell, rule, nets, shield_ids, outline, dbu):
     shield_met4 = nets.shapes(shield_ids, "met4")
     shield_met5 = nets.shapes(shield_ids, "met5")
     capm = nets.flat("capm")
-    route_ids = {}
-    for route in rule.routes:
-        try:
-            route_ids[route] = nets.named(route, "route")
-        except CheckError as error:
-            errors.append(str(error))
+    route_ids = named_ids(nets, rule.routes, "route", errors)
 
     for route, ids in route_ids.items():
         # Refuse shorted routes
@@ -418,12 +424,7 @@ def array_core(nets, shield_ids, margin):
 def check_floating(cell, rule, nets, shield_ids, route_ids, shield_met4, shield_met5, all_met4, outline, dbu):
     findings = []
     errors = []
-    floating_ids = {}
-    for route in rule.floating_routes:
-        try:
-            floating_ids[route] = nets.named(route, "floating route")
-        except CheckError as error:
-            errors.append(str(error))
+    floating_ids = named_ids(nets, rule.floating_routes, "floating route", errors)
 
     core = array_core(nets, shield_ids, round(rule.shield_um / dbu))
     if core is None:

@@ -33,6 +33,25 @@ def box(x1, y1, x2, y2):
     return db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
 
 
+class Sketch:
+    """A one-cell layout drawn in um, with labelled pins."""
+
+    def __init__(self, layers, cell_name=CELL):
+        self.layers = layers
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(cell_name)
+
+    def draw(self, name, x1, y1, x2, y2, target=None):
+        (target or self.cell).shapes(self.layout.layer(*self.layers[name])).insert(box(x1, y1, x2, y2))
+
+    def pin(self, metal, text, x1, y1, x2, y2):
+        self.draw(metal, x1, y1, x2, y2)
+        self.draw(f"{metal}_pin", x1, y1, x2, y2)
+        position = db.Vector(round((x1 + x2) * 500), round((y1 + y2) * 500))
+        self.cell.shapes(self.layout.layer(*self.layers[f"{metal}_pin"])).insert(db.Text(text, db.Trans(position)))
+
+
 def build(
     path,
     layers,
@@ -50,20 +69,10 @@ def build(
     cell_name=CELL,
 ):
     """Write a small guarded capacitor with a shielded top-plate route (um)."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(cell_name)
+    sketch = Sketch(layers, cell_name)
+    layout, cell, draw, pin = sketch.layout, sketch.cell, sketch.draw, sketch.pin
     child = layout.create_cell("shields")
     cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
-
-    def draw(name, x1, y1, x2, y2, target=cell):
-        target.shapes(layout.layer(*layers[name])).insert(box(x1, y1, x2, y2))
-
-    def pin(metal, text, x1, y1, x2, y2):
-        draw(metal, x1, y1, x2, y2)
-        draw(f"{metal}_pin", x1, y1, x2, y2)
-        position = db.Vector(round((x1 + x2) * 500), round((y1 + y2) * 500))
-        cell.shapes(layout.layer(*layers[f"{metal}_pin"])).insert(db.Text(text, db.Trans(position)))
 
     # Tap ring with an optional cut in its right side
     draw("tap", 0, 0, 12, 1)
@@ -127,8 +136,8 @@ def config_file(tmp_path, text=CONFIG):
     return path
 
 
-def check(tmp_path, layers, config=CONFIG, **variant):
-    gds = build(tmp_path / "cdac.gds", layers, **variant)
+def check(tmp_path, layers, config=CONFIG, draw=None, **variant):
+    gds = (draw or build)(tmp_path / "cdac.gds", layers, **variant)
     rules = guard_shield.load_config(config_file(tmp_path, config), layers)
     report = guard_shield.check_file(gds, rules, layers)
     print(f"{variant}: {report.findings} {report.errors}")
@@ -347,18 +356,8 @@ LADDER_RIGHT = "cdac: shield: LP1 edge (10.500,22.000)-(10.500,6.500) is unshiel
 def build_ladder(path, layers, left=0.5, right=0.5, cut=False, cover="full", inner=0.2, short=None, route="full",
                  plates=True, shield_start=6.0):
     """Write a capacitor core whose ladder node LP1 leaves through a gap in the dummy row to the top edge (um)."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
-
-    def draw(name, x1, y1, x2, y2):
-        cell.shapes(layout.layer(*layers[name])).insert(box(x1, y1, x2, y2))
-
-    def pin(metal, text, x1, y1, x2, y2):
-        draw(metal, x1, y1, x2, y2)
-        draw(f"{metal}_pin", x1, y1, x2, y2)
-        position = db.Vector(round((x1 + x2) * 500), round((y1 + y2) * 500))
-        cell.shapes(layout.layer(*layers[f"{metal}_pin"])).insert(db.Text(text, db.Trans(position)))
+    sketch = Sketch(layers)
+    layout, draw, pin = sketch.layout, sketch.draw, sketch.pin
 
     def via(name, x, y):
         draw(name, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -433,11 +432,7 @@ def build_ladder(path, layers, left=0.5, right=0.5, cut=False, cover="full", inn
 
 
 def check_ladder(tmp_path, layers, config=LADDER_CONFIG, **variant):
-    gds = build_ladder(tmp_path / "cdac.gds", layers, **variant)
-    rules = guard_shield.load_config(config_file(tmp_path, config), layers)
-    report = guard_shield.check_file(gds, rules, layers)
-    print(f"ladder {variant}: {report.findings} {report.errors}")
-    return report
+    return check(tmp_path, layers, config, draw=build_ladder, **variant)
 
 
 @pytest.mark.parametrize("left, right", [(0.5, 0.5), (0.505, 0.5), (0.5, 0.505)])
