@@ -37,5 +37,6 @@ pytest cases passed.
 The repair of the ladder couplings moves the ladder rows above the block, adds the floating-route rule and a fifth
 planted fault, exit_shield_missing, which rules/guard_shield.py catches. The timed `signoff run signoff/sar10.toml -j 2`
 after the repair took 35.0 s on the same machine: drc 7 s, lvs 1 s, pex 1 s, and the five planted faults 27 s (each
-fault copies the whole project, its virtual environment included). The verdict was SIGNOFF OPEN, with the same open spec rows, all
-five faults caught and both [[rebuilt]] items passed.
+fault copies the whole project, its virtual environment included). The verdict was SIGNOFF OPEN, with the same open spec
+rows, all five faults caught and both [[rebuilt]] items passed. A fresh clone of commit 812cea3 ran `bash .ci/run` with
+an empty HOME in 72 s on the same machine, with 222 pytest cases passed.
