@@ -399,6 +399,8 @@ def build_ladder(path, layers, left=0.5, right=0.5, cut=False, cover="full", inn
         pin("met3", "LP1", 9.5, 3.5, 10.5, 5.5)
     if short == "VSS":
         via("via4", 10, 19)
+    if short == "TP":
+        pin("met4", "TP", 9.5, 20, 10.5, 20.5)
 
     # Grounded dummy plates on both sides of the column gap
     draw("capm", 3, 7, 8, 9)
@@ -534,6 +536,12 @@ def test_shorted_floating_route_fails(tmp_path, layers, short, config, expected)
     report = check_ladder(tmp_path, layers, config=config, short=short)
     assert report.errors == []
     assert report.findings == [f"{CELL}: shield: {text}" for text in expected]
+
+
+def test_floating_route_shorted_to_a_route_fails(tmp_path, layers):
+    report = check_ladder(tmp_path, layers, short="TP")
+    assert report.errors == []
+    assert f"{CELL}: shield: LP1 is shorted to TP" in report.findings
 
 
 def test_config_without_floating_routes_is_valid(tmp_path, layers):
