@@ -3,8 +3,10 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := sar10_cdac
+N ?= 400
 
-.PHONY: all build cells solve couplings views picture test pytest rules signoff pending clean
+.PHONY: all build cells size solve couplings views picture test pytest rules signoff check-prediction check-weights \
+	mc pending clean
 
 all: build
 
@@ -14,11 +16,17 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $(PYTHON)
 
+# Write the sizing and the worked example into build/, where [[rebuilt]] holds the committed ones equal to them
 build: cells
 	$(PYTHON) -m drover.cli solve --out build/docs/worked-example.md
+	$(PYTHON) -m drover.cli size --out build/design/sar10.json --page build/docs/sizing.md
 
 cells: $(PYTHON)
 	$(PYTHON) -m drover.cli build
+
+# Rewrite the committed sizing, from which the cells are built
+size: $(PYTHON)
+	$(PYTHON) -m drover.cli size
 
 # Rewrite the committed worked example, which [[rebuilt]] holds equal to the built one
 solve: $(PYTHON)
@@ -44,11 +52,23 @@ rules: cells
 signoff: build
 	signoff run signoff/sar10.toml
 
+# Hold the sizing's weights against ngspice on the extracted array, and its yield against the last Monte Carlo
+check-prediction: $(PYTHON)
+	$(PYTHON) -m drover.prediction
+
+check-weights: $(PYTHON)
+	$(PYTHON) -m drover.prediction --weights
+
+# Run N more linearity samples at tt for a study; it gates nothing
+mc: cells
+	signoff sim signoff/sar10.toml linearity --corner tt --samples $(N)
+	$(PYTHON) -m drover.prediction --study build/signoff/sar10.sim.linearity/spec/values.csv
+
 pending:
 	@echo "signoff/pending: rows still open"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: build pytest rules signoff pending
+test: build pytest rules signoff check-prediction pending
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from drover import kit as kitdata
-from drover import couplings, lef, netlist, structure, tiler, worked
+from drover import couplings, lef, netlist, sizing, structure, tiler, worked
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -26,12 +26,12 @@ def build(args):
     array = structure.build_array(structure.load_design(args.design))
     cell = "sar10_cdac"
 
-    # Write the schematic netlist from the description
+    # Draw the layout first, so that a description the tiler refuses writes no file
+    layout, top = tiler.draw_cdac(array, kit, cell_name=cell)
+
+    # Write the schematic netlist, the layout and its abstract from the same description
     spice = netlist.write_cdac(array, BUILD / "spice" / f"{cell}.spice", cell)
     print(f"drover build: wrote {spice.relative_to(ROOT)}")
-
-    # Draw the layout and its abstract from the same description
-    layout, top = tiler.draw_cdac(array, kit, cell_name=cell)
     gds = BUILD / "gds" / f"{cell}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
@@ -40,6 +40,11 @@ def build(args):
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     lef.write_lef(layout, top, cdac_ports(array), lef_path)
     print(f"drover build: wrote {lef_path.relative_to(ROOT)}")
+    return 0
+
+
+def size(args):
+    sizing.run(args.targets, args.out, args.page)
     return 0
 
 
@@ -60,6 +65,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_parser = commands.add_parser("build", help="write netlists, layouts and LEF of every cell")
     build_parser.add_argument("--design", default=str(structure.DESIGN))
+    size_parser = commands.add_parser("size", help="choose the split, the unit, Cc and the termination, and write "
+                                      "design/sar10.json and docs/sizing.md")
+    size_parser.add_argument("--targets", default=str(structure.TARGETS))
+    size_parser.add_argument("--out", default=str(sizing.DESIGN_OUT))
+    size_parser.add_argument("--page", default=str(sizing.PAGE_OUT))
     solve_parser = commands.add_parser("solve", help="recompute the worked example and write docs/worked-example.md")
     solve_parser.add_argument("--fixture", default=str(worked.FIXTURE))
     solve_parser.add_argument("--out", default=str(ROOT / "docs" / "worked-example.md"))
@@ -71,11 +81,14 @@ def main(argv=None):
     try:
         if args.command == "build":
             return build(args)
+        if args.command == "size":
+            return size(args)
         if args.command == "solve":
             return solve(args)
         if args.command == "couplings":
             return weigh(args, argv)
-    except (kitdata.KitError, ValueError, lef.LefError, worked.FixtureError, couplings.CouplingsError) as error:
+    except (kitdata.KitError, ValueError, lef.LefError, worked.FixtureError, couplings.CouplingsError,
+            sizing.SizingError) as error:
         print(f"drover {args.command}: error: {error}", file=sys.stderr)
         return 1
     return 1

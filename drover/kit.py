@@ -109,6 +109,22 @@ def read_mim(root):
     return area, dw * 1e6, mismatch
 
 
+def _corner_param(text, name, source):
+    """A passive corner's parameter, {nominal + corner_factor * shift}, with the kit's corner_factor of 1."""
+    number = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+    match = re.search(rf"\b{name}\s*=\s*\{{\s*({number})\s*\+\s*corner_factor\s*\*\s*({number})\s*\}}", text)
+    if not match:
+        raise KitError(f"parameter {name} not found in {source} in the form {{nominal+corner_factor*shift}}")
+    return float(match.group(1)) + float(match.group(2))
+
+
+def read_mim_corner(root, cap):
+    """MiM area capacitance (F/um2) and width offset (um) of the passive corner cap (nom, high or low)."""
+    name = f"parameters_cap_{cap}.spice"
+    text = _read(root / "libs.tech" / "combined" / "continuous" / name)
+    return _corner_param(text, "sw_cap_mim_ca", name), _corner_param(text, "sw_cap_mim_dw", name) * 1e6
+
+
 def read_rules(root):
     text = _read(root / "libs.tech" / "magic" / f"{root.name}.tech")
     rules = {}

@@ -1,12 +1,23 @@
 # Structural description of the merged capacitor array
+import json
 import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-DESIGN = Path(__file__).resolve().parent.parent / "design" / "sar10.toml"
+TARGETS = Path(__file__).resolve().parent.parent / "design" / "sar10.toml"
+DESIGN = TARGETS.with_suffix(".json")
 
 ROLES = ("msb", "sample", "coupling", "shunt", "series", "term", "dummy")
+
+# Keys of [array], the trimmed sizes among them optional
+ARRAY_KEYS = ("msb_bits", "ladder_bits", "unit_w_um", "unit_l_um", "coupling_units")
+TRIMMED_KEYS = ("coupling_w_um", "coupling_l_um", "term_w_um", "term_l_um")
+TRIMS_KEY = "trims"
+TERM_UNITS_KEY = "term_units"
+
+# Manufacturing grid of the kit in um
+GRID_UM = 0.005
 
 
 @dataclass
@@ -93,8 +104,122 @@ def net_name(side, kind, index=None):
 
 
 def load_design(path=DESIGN):
+    """Read a design from TOML or JSON, by the file's suffix."""
+    path = Path(path)
+    if path.suffix == ".toml":
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    elif path.suffix == ".json":
+        with open(path) as handle:
+            design = json.load(handle)
+    else:
+        raise ValueError(f"design {path}: give a .toml or .json file")
+    if not isinstance(design, dict) or not isinstance(design.get("array"), dict):
+        raise ValueError(f"design {path} has no array table")
+    array_params(design)
+    return design
+
+
+def load_targets(path=TARGETS):
+    """Read the converter's targets, which the sizing turns into a design."""
     with open(path, "rb") as handle:
-        return tomllib.load(handle)
+        targets = tomllib.load(handle)
+    converter = targets.get("converter")
+    if not isinstance(converter, dict):
+        raise ValueError(f"targets {path} have no converter table")
+    for key in ("bits", "vdd", "fs_msps"):
+        value = converter.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"targets {path}: converter.{key} = {value!r} is not a positive number")
+    if "array" in targets:
+        raise ValueError(f"targets {path} hold an array table, which the sizing writes into the design")
+    return targets
+
+
+def on_grid(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def snap(value):
+    """Nearest point of the manufacturing grid, rounded to the nm."""
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+def array_params(design):
+    """The checked [array] table: the split, the slot size, the Cc slot count and the drawn size of every role."""
+    params = design["array"]
+    unknown = sorted(set(params) - set(ARRAY_KEYS) - set(TRIMMED_KEYS) - {TRIMS_KEY, TERM_UNITS_KEY})
+    if unknown:
+        raise ValueError(f"unknown key {', '.join(unknown)} in the design's array table")
+    missing = [key for key in ARRAY_KEYS if key not in params]
+    if missing:
+        raise ValueError(f"the design's array table lacks {', '.join(missing)}")
+
+    # Read the counts, which must be whole numbers
+    found = {}
+    for key in ("msb_bits", "ladder_bits", "coupling_units", TERM_UNITS_KEY):
+        value = params.get(key, 1)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not float(value).is_integer():
+            raise ValueError(f"{key} = {value!r} is not a whole number")
+        found[key] = int(value)
+
+    # Read the sizes in um
+    for key in ("unit_w_um", "unit_l_um") + TRIMMED_KEYS:
+        if key not in params:
+            continue
+        value = params[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise ValueError(f"{key} = {value!r} is not a positive size")
+        found[key] = float(value)
+
+    # Keep the slot on a 10 nm grid, so that its edges, half a slot from its centre, fall on the 5 nm grid
+    for key in ("unit_w_um", "unit_l_um"):
+        if not on_grid(found[key], 2 * GRID_UM):
+            raise ValueError(f"{key} = {found[key]} um is no multiple of {2 * GRID_UM} um, which puts the slot edges "
+                             f"off the {GRID_UM * 1000:.0f} nm grid")
+        found[key] = snap(found[key])
+
+    # Snap the trimmed sizes to the grid and hold them inside the slot
+    sizes = {}
+    for role in ("coupling", "term"):
+        size = []
+        for axis in ("w", "l"):
+            slot = found[f"unit_{axis}_um"]
+            key = f"{role}_{axis}_um"
+            value = snap(found.get(key, slot))
+            if value > slot:
+                raise ValueError(f"{key} = {found[key]} um is larger than the {slot} um slot")
+            size.append(value)
+        sizes[role] = tuple(size)
+    found["sizes"] = sizes
+
+    # Read the trimmed unit of each bit, by bit
+    trims = {}
+    for key, size in params.get(TRIMS_KEY, {}).items():
+        try:
+            bit = int(key)
+        except ValueError:
+            raise ValueError(f"trim of bit {key!r}: the bit is not a number") from None
+        if not 0 <= bit < found["msb_bits"] + found["ladder_bits"]:
+            raise ValueError(f"trim of bit {bit}: no such weighted bit")
+        if (not isinstance(size, (list, tuple)) or len(size) != 2
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not 0 < v < math.inf for v in size)):
+            raise ValueError(f"trim of bit {bit} = {size!r} is not a positive width and length")
+        trimmed = tuple(snap(float(v)) for v in size)
+        for value, axis in zip(trimmed, ("w", "l")):
+            if value > found[f"unit_{axis}_um"]:
+                raise ValueError(f"trim of bit {bit}: {axis} = {value} um is larger than the slot")
+        trims[bit] = trimmed
+    found["trims"] = trims
+    return found
+
+
+def trim_unit(half, bit):
+    """The unit of a bit that carries its trim: the shunt of a ladder bit, or an MSB bit's first unit."""
+    for unit in half.units:
+        if unit.bit == bit and unit.role in ("msb", "shunt"):
+            return unit
+    raise ValueError(f"half {half.side} has no unit of bit {bit}")
 
 
 def msb_grid(count):
@@ -176,27 +301,36 @@ def place_msb_block(msb_bits):
     return rows, cols, sites
 
 
-def ladder_rows(ladder_bits, coupling_units):
+def ladder_rows(ladder_bits, coupling_units, term_units=1):
     """The two ladder rows of one half, outer column first, as (role, node) or None for a dummy.
 
-    The series row holds the series capacitors, the node row the termination, the shunts and Cc. Column 2(K - k)
-    of the series row ends the capacitor whose top plate is node k and the next column starts the one whose bottom
-    plate is node k, so the gap between them is where node k leaves the array. A ladder of at most four nodes packs
-    its shunts next to one another, which leaves each beside its gap or, for node 1 of four, one column from it.
-    A longer ladder spreads them out, one beside each gap. Both rows have the same length.
+    The series row holds the series capacitors, the node row the termination, the shunts and Cc, whose slots close
+    the node row at its comparator end. Column 2(K - k) of the series row ends the capacitor whose top plate is node
+    k and the next column starts the one whose bottom plate is node k, so the gap between them is where node k leaves
+    the array. A ladder of at most four nodes packs its shunts next to one another, which leaves each beside its gap
+    or, for node 1 of four, one column from it. A longer ladder spreads them out, one beside each gap. A termination
+    of more than one slot grows outward. The shorter row is filled up with dummies at its comparator end.
     """
     if ladder_bits < 2:
         raise ValueError("the ladder rows need at least two ladder bits")
-    if coupling_units != 2:
-        raise ValueError("the tiler places Cc as exactly two units, at the comparator end of the node row")
+    if coupling_units < 2:
+        raise ValueError(f"Cc takes at least two slots, not {coupling_units}")
+    if term_units < 1:
+        raise ValueError(f"the termination takes at least one slot, not {term_units}")
+
+    # Keep the node row's shunts beside their exits: extra termination slots push them toward the comparator, where
+    # the link of one node would run into the next one's. Only node 1 lies inward of a two-node ladder's terminations.
+    most = term_units if ladder_bits == 2 else 2 if ladder_bits <= 4 else 1
+    if term_units > most:
+        raise ValueError(f"a ladder of {ladder_bits} nodes takes at most {most} termination slots, not {term_units}")
     series = [None]
     for node in range(ladder_bits - 1, 0, -1):
         series += [("series", node), ("series", node)]
     series.append(None)
     if ladder_bits <= 4:
-        nodes = [None, ("term", ladder_bits)] + [("shunt", node) for node in range(ladder_bits, 0, -1)]
+        nodes = [None] + [("term", ladder_bits)] * term_units + [("shunt", node) for node in range(ladder_bits, 0, -1)]
     else:
-        nodes = [("term", ladder_bits)]
+        nodes = [("term", ladder_bits)] * term_units
         for node in range(ladder_bits, 0, -1):
             nodes += [("shunt", node)] if node == ladder_bits else [None, ("shunt", node)]
     nodes += [("coupling", 1)] * coupling_units
@@ -209,10 +343,12 @@ def exit_column(ladder_bits, node):
     return 2 * (ladder_bits - node)
 
 
-def build_half(side, msb_bits, ladder_bits, coupling_units, w_um, l_um):
+def build_half(side, msb_bits, ladder_bits, coupling_units, w_um, l_um, sizes=None, term_units=1):
+    """One half; sizes gives the drawn (w, l) of a role whose capacitor is trimmed below the slot size."""
+    sizes = sizes or {}
     half = Half(side=side)
     block_rows, block_cols, sites = place_msb_block(msb_bits)
-    series, nodes = ladder_rows(ladder_bits, coupling_units)
+    series, nodes = ladder_rows(ladder_bits, coupling_units, term_units)
     width = len(series)
 
     # Widen a block narrower than the ladder rows by dummy columns on its outer side
@@ -233,7 +369,8 @@ def build_half(side, msb_bits, ladder_bits, coupling_units, w_um, l_um):
         label = {"msb": f"b{bit}", "sample": "s", "coupling": "cc", "shunt": f"sh{bit}",
                  "series": f"se{bit}", "term": "t", "dummy": "d"}[role]
         name = f"{side}_{label}_{count[key]}"
-        half.units.append(Unit(name, role, top_net, bottom_net, row, col, bit, w_um, l_um))
+        width, length = sizes.get(role, (w_um, l_um))
+        half.units.append(Unit(name, role, top_net, bottom_net, row, col, bit, width, length))
 
     # Top-plate block
     for row in range(block_rows):
@@ -271,15 +408,17 @@ def build_half(side, msb_bits, ladder_bits, coupling_units, w_um, l_um):
 
 def build_array(design=None):
     design = design or load_design()
-    params = design["array"]
-    msb_bits = int(params["msb_bits"])
-    ladder_bits = int(params["ladder_bits"])
+    params = array_params(design)
+    msb_bits, ladder_bits = params["msb_bits"], params["ladder_bits"]
     if msb_bits + ladder_bits != design["converter"]["bits"] - 1:
         raise ValueError("M + K must be one less than the converter's bits (Vcm-based switching)")
     halves = [
-        build_half(side, msb_bits, ladder_bits, int(params["coupling_units"]),
-                   float(params["unit_w_um"]), float(params["unit_l_um"]))
+        build_half(side, msb_bits, ladder_bits, params["coupling_units"], params["unit_w_um"], params["unit_l_um"],
+                   params["sizes"], params[TERM_UNITS_KEY])
         for side in ("P", "N")
     ]
-    return Array(msb_bits, ladder_bits, float(params["unit_w_um"]), float(params["unit_l_um"]),
-                 int(params["coupling_units"]), halves)
+    for half in halves:
+        for bit, (width, length) in params["trims"].items():
+            unit = trim_unit(half, bit)
+            unit.w_um, unit.l_um = width, length
+    return Array(msb_bits, ladder_bits, params["unit_w_um"], params["unit_l_um"], params["coupling_units"], halves)

@@ -1,5 +1,8 @@
 # Capacitor array tiler
+import functools
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -7,6 +10,11 @@ from drover import kit as kitdata
 from drover import structure
 
 DBU = 0.001
+GRID = 5                            # manufacturing grid in dbu
+VIA3_UM = 0.2
+
+# Magic rule for the capm enclosure of via3, which drover.kit does not read
+MIMCC_SURROUND = (r"^\s*surround\s+\*mimcc\s+\*mimcap\s+(\d+)", "capm.4")
 
 
 def um(value):
@@ -17,10 +25,44 @@ def box(x1, y1, x2, y2):
     return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
 
 
+def centred_span(centre, size):
+    """Low and high edge of a span of the given size about centre, both on the grid."""
+    length = um(size)
+    if length % GRID:
+        raise ValueError(f"a capm side of {size} um is off the {GRID} nm grid")
+    low = (2 * um(centre) - length) // (2 * GRID) * GRID
+    return low * DBU, (low + length) * DBU
+
+
+def via3_row(low, high, rules):
+    """Low edges of the via3 contacts across a capm side from low to high, centred and on the grid."""
+    start, end = um(low), um(high)
+    pitch, size = um(rules.via_pitch_mimcc), um(VIA3_UM)
+    count = (end - start - 2 * um(rules.via3_margin) - size) // pitch + 1
+    if count < 1:
+        return []
+    first = start + (end - start - (count - 1) * pitch - size) // 2
+    first -= first % GRID
+    return [(first + k * pitch) * DBU for k in range(count)]
+
+
+@functools.lru_cache(maxsize=None)
+def magic_rule(tech_file, pattern, rule):
+    """One value of the kit's Magic technology file in um."""
+    path = Path(tech_file)
+    if not path.is_file():
+        raise kitdata.KitError(f"kit file missing: {path}")
+    match = re.search(pattern, path.read_text(errors="replace"), re.MULTILINE)
+    if not match:
+        raise kitdata.KitError(f"rule {rule} not found in the Magic technology file")
+    return int(match.group(1)) / 1000.0
+
+
 @dataclass(frozen=True)
 class Rules:
     """Drawn dimensions in um. The kit's Magic rules set the capacitor spacings."""
     plate_margin: float = 0.14      # met3 around capm
+    via3_margin: float = 0.14       # capm edge to the nearest via3 on it
     gap_x: float = 1.5              # capm to capm across a column gap
     gap_y: float = 4.0              # capm to capm across a routing channel
     m4_space: float = 0.4           # wide met4 spacing
@@ -72,11 +114,11 @@ class Shapes:
 class HalfTiler:
     """Draws one array half with its outer side at small x and the comparator side at large x."""
 
-    def __init__(self, half, rules, x0, y0):
+    def __init__(self, half, rules, x0, y0, slot_w_um, slot_l_um):
         self.half = half
         self.rules = rules
-        self.w = half.units[0].w_um
-        self.l = half.units[0].l_um
+        self.w = slot_w_um
+        self.l = slot_l_um
         self.pitch_x = self.w + rules.gap_x
         self.pitch_y = self.l + rules.gap_y
         self.x0 = x0
@@ -89,8 +131,19 @@ class HalfTiler:
         return self.x0 + j * self.pitch_x, self.y0 - i * self.pitch_y
 
     def capm(self, i, j):
+        """The slot of a unit: where a full-size capm lies, and what its plates, joins and routes are drawn to."""
         x, y = self.centre(i, j)
         return x - self.w / 2, y - self.l / 2, x + self.w / 2, y + self.l / 2
+
+    def mim(self, i, j):
+        """The unit's own capm, centred in its slot with its edges on the grid."""
+        unit = self.unit(i, j)
+        if unit is None:
+            return self.capm(i, j)
+        x, y = self.centre(i, j)
+        x1, x2 = centred_span(x, unit.w_um)
+        y1, y2 = centred_span(y, unit.l_um)
+        return x1, y1, x2, y2
 
     def is_ring(self, i, j):
         return i in (0, self.grid_rows - 1) or j in (0, self.grid_cols - 1)
@@ -108,22 +161,16 @@ class HalfTiler:
         first, last = self.half.msb_rows
         return first + 1, last
 
-    # Capacitor unit: met3 plate, capm, via3 contacts, met4 plate
+    # Capacitor unit: met3 plate and met4 plate of the slot, the unit's own capm and its via3 contacts
     def draw_unit(self, shapes, i, j):
         r = self.rules
         x1, y1, x2, y2 = self.capm(i, j)
-        shapes.add("capm", box(x1, y1, x2, y2))
         shapes.add("met3", box(x1 - r.plate_margin, y1 - r.plate_margin, x2 + r.plate_margin, y2 + r.plate_margin))
-        count_x = int((self.w - 2 * 0.14 - 0.2) // r.via_pitch_mimcc) + 1
-        count_y = int((self.l - 2 * 0.14 - 0.2) // r.via_pitch_mimcc) + 1
-        span_x = (count_x - 1) * r.via_pitch_mimcc
-        span_y = (count_y - 1) * r.via_pitch_mimcc
-        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
-        for a in range(count_x):
-            for b in range(count_y):
-                vx = cx - span_x / 2 + a * r.via_pitch_mimcc
-                vy = cy - span_y / 2 + b * r.via_pitch_mimcc
-                shapes.add("via3", box(vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1))
+        mx1, my1, mx2, my2 = self.mim(i, j)
+        shapes.add("capm", box(mx1, my1, mx2, my2))
+        for vx in via3_row(mx1, mx2, r):
+            for vy in via3_row(my1, my2, r):
+                shapes.add("via3", box(vx, vy, vx + VIA3_UM, vy + VIA3_UM))
         return box(x1, y1, x2, y2)
 
     def tab(self, shapes, i, j, upward=False):
@@ -249,6 +296,15 @@ class HalfTiler:
             vss_m4.insert(box(x1, node_bottom - r.m4_space - r.line_width, x2, node_bottom))
             shapes.add("met3", box(x - half_line, node_bottom - r.m4_space - r.line_width, x + half_line, node_bottom))
             self.join_via(shapes, x, node_bottom - r.m4_space - r.line_width / 2)
+
+        # Ground the gap under the outermost exit's link when every unit on its outer side is a dummy. The exit then
+        # lies outside the array core, where the shield check wants grounded met4 within 0.5 um of its end too.
+        outer_net = half.net("ladder", sum(1 for unit in half.units if unit.role == "shunt"))
+        outer_gap = self.exit_columns()[outer_net]
+        if all(self.is_vss(i, j) for i in range(self.grid_rows) for j in range(outer_gap + 1)):
+            x = self.gap_x(self.series_row, outer_gap)
+            vss_m4.insert(box(self.capm(self.node_row, outer_gap)[2], node_top, x + half_line,
+                              node_top + r.link_lower - r.m4_space))
         vss_m4.merge()
 
         # Top-plate sheet: the block, the channel beside the wall and Cc, held off the grounded metal
@@ -429,6 +485,12 @@ class HalfTiler:
             if i != self.exit_row:
                 xv = self.centre(0, self.grid_cols - 1)[0]
                 shapes.add("via4", box(xv - 0.4, yv - 0.4, xv + 0.4, yv + 0.4))
+
+        # Cover the whole slot of a trimmed top-plate unit, whose met4 reaches past its capm. A frame around the capm
+        # alone could leave a met5 hole under the kit's met5 spacing.
+        for unit in self.half.units:
+            if unit.top == self.half.net("top") and (unit.w_um, unit.l_um) != (self.w, self.l):
+                met5.insert(box(*self.capm(unit.row + 1, unit.col + 1)))
         return met5, bottom, top
 
 
@@ -469,7 +531,7 @@ def draw_guard(shapes, rules, x1, y1, x2, y2):
 
 
 def check_rules(array, rules, kit):
-    """Holds the drawn dimensions against the kit's capm and met3 rules."""
+    """Holds the drawn dimensions against the kit's capm and met3 rules, for the slot and for every unit."""
     limits = kit.rules_um
     checks = [
         ("unit width", min(array.unit_w_um, array.unit_l_um), limits["capm_width"], "capm.1"),
@@ -483,6 +545,32 @@ def check_rules(array, rules, kit):
         if drawn < least - 1e-9:
             raise ValueError(f"{what} is {drawn:.3f} um, under the kit's {least:.3f} um ({rule})")
 
+    # Keep the slot edges on the grid
+    for what, size in (("unit width", array.unit_w_um), ("unit length", array.unit_l_um)):
+        if um(size) % (2 * GRID):
+            raise ValueError(f"{what} of {size} um puts the slot edges off the {GRID} nm grid")
+
+    # Check every unit's own capm in its slot, trimmed ones among them
+    tech_file = kit.root / "libs.tech" / "magic" / f"{kit.name}.tech"
+    via_least = magic_rule(str(tech_file), *MIMCC_SURROUND)
+    for unit in (unit for half in array.halves for unit in half.units):
+        for side, size, slot in (("width", unit.w_um, array.unit_w_um), ("length", unit.l_um, array.unit_l_um)):
+            if um(size) % GRID:
+                raise ValueError(f"unit {unit.name}: capm {side} {size} um is off the {GRID} nm grid")
+            unit_checks = [(f"capm {side}", size, limits["capm_width"], "capm.1"),
+                           ("met3 enclosure of capm", rules.plate_margin + (slot - size) / 2,
+                            limits["capm_met3_enclosure"], "capm.3")]
+            edges = via3_row(0.0, size, rules)
+            if edges:
+                margin = min(edges[0], size - edges[-1] - VIA3_UM)
+                unit_checks.append(("capm enclosure of via3", margin, via_least, "capm.4"))
+            for what, drawn, least, rule in unit_checks:
+                if drawn < least - 1e-9:
+                    raise ValueError(f"unit {unit.name}: {what} is {drawn:.3f} um, under the kit's {least:.3f} um "
+                                     f"({rule})")
+            if not edges:
+                raise ValueError(f"unit {unit.name}: no via3 fits a capm {side} of {size} um (capm.4)")
+
 
 def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
     """Draws the whole array; returns the layout and its top cell."""
@@ -494,14 +582,14 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
 
     # P half on the left, its comparator side at the axis
     x0, y0 = 0.0, 0.0
-    p_tiler = HalfTiler(p_half, rules, x0, y0)
+    p_tiler = HalfTiler(p_half, rules, x0, y0, array.unit_w_um, array.unit_l_um)
     p_tiler.draw(shapes)
     bus_left, bus_right = p_tiler.bus_x
     axis = bus_right + rules.m4_space + rules.shield_width / 2
 
     # N half, drawn on its own and mirrored about the axis
     n_shapes = Shapes()
-    n_tiler = HalfTiler(n_half, rules, x0, y0)
+    n_tiler = HalfTiler(n_half, rules, x0, y0, array.unit_w_um, array.unit_l_um)
     n_tiler.draw(n_shapes)
 
     bottom_ring = p_tiler.capm(p_tiler.grid_rows - 1, 0)[1] - rules.plate_margin

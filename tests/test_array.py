@@ -1,6 +1,8 @@
 # Array description, netlist and layout of sar10_cdac
 import dataclasses
+import importlib.util
 from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -9,10 +11,14 @@ from drover import kit as kitdata
 from drover import lef, netlist, structure, tiler
 from drover.cli import cdac_ports
 
+CASES = Path(__file__).resolve().parent / "cases"
+PLAIN = CASES / "design_plain.toml"
+GUARD_SHIELD = Path(__file__).resolve().parent.parent / "rules" / "guard_shield.py"
+
 
 @pytest.fixture(scope="module")
 def array():
-    return structure.build_array()
+    return structure.build_array(structure.load_design(PLAIN))
 
 
 @pytest.fixture(scope="module")
@@ -94,7 +100,7 @@ def foreign_neighbours(half):
 
 @pytest.mark.parametrize("msb_bits", [3, 4, 5, 6, 7])
 def test_ladder_bottom_plates_have_no_foreign_neighbour(msb_bits):
-    design = structure.load_design()
+    design = structure.load_design(PLAIN)
     design["array"]["msb_bits"] = msb_bits
     design["array"]["ladder_bits"] = 9 - msb_bits
     split = structure.build_array(design)
@@ -105,7 +111,7 @@ def test_ladder_bottom_plates_have_no_foreign_neighbour(msb_bits):
 
 
 def test_foreign_neighbour_is_found():
-    half = structure.build_array().halves[0]
+    half = structure.build_array(structure.load_design(PLAIN)).halves[0]
     shunt = next(u for u in half.units if u.role == "shunt" and u.bit == 3)
     other = next(u for u in half.units if u.role == "shunt" and u.bit == 2)
     swapped = dataclasses.replace(half, units=[
@@ -116,7 +122,7 @@ def test_foreign_neighbour_is_found():
 
 
 def test_each_ladder_node_leaves_between_its_own_plates():
-    array = structure.build_array()
+    array = structure.build_array(structure.load_design(PLAIN))
     for half in array.halves:
         series_row = half.ladder_rows_above[0]
         row = {u.col: u for u in half.units if u.row == series_row}
@@ -131,7 +137,7 @@ def test_each_ladder_node_leaves_between_its_own_plates():
 
 
 def test_split_must_give_nine_weighted_bits():
-    design = structure.load_design()
+    design = structure.load_design(PLAIN)
     design["array"]["ladder_bits"] = 3
     with pytest.raises(ValueError, match="M \\+ K"):
         structure.build_array(design)
@@ -167,7 +173,7 @@ def centroid_errors(array, rules=tiler.Rules()):
     """Offset of every top-plate group's centroid from the block centre, in grid steps."""
     errors = {}
     for half in array.halves:
-        half_tiler = tiler.HalfTiler(half, rules, 0.0, 0.0)
+        half_tiler = tiler.HalfTiler(half, rules, 0.0, 0.0, array.unit_w_um, array.unit_l_um)
         first, last = half.msb_rows
         block = [unit for unit in half.units if first <= unit.row < last and unit.col >= half.block_offset]
         xs = [half_tiler.centre(u.row + 1, u.col + 1)[0] for u in block]
@@ -231,18 +237,20 @@ def test_wrong_kit_name_fails():
         kitdata.load("nokit")
 
 
-@pytest.mark.parametrize("msb_bits", [3, 4, 5, 6, 7])
-def test_every_split_tiles_clean_and_common_centroid(msb_bits):
-    import importlib.util
-    from pathlib import Path
-
-    script = Path(__file__).resolve().parent.parent / "rules" / "guard_shield.py"
-    spec = importlib.util.spec_from_file_location("guard_shield", script)
+def guard_shield_findings(split, layout, top, kit):
+    """Findings and errors of rules/guard_shield.py on a drawn array, every ladder node of the split checked."""
+    spec = importlib.util.spec_from_file_location("guard_shield", GUARD_SHIELD)
     guard_shield = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(guard_shield)
+    rule = guard_shield.load_config(GUARD_SHIELD.parent / "guard_shield.toml", kit.layers)["sar10_cdac"]
+    nodes = tuple(half.net("ladder", node) for half in split.halves for node in range(1, split.ladder_bits + 1))
+    return guard_shield.check_cell(layout, top, dataclasses.replace(rule, floating_routes=nodes), kit.layers)
 
+
+@pytest.mark.parametrize("msb_bits", [3, 4, 5, 6, 7])
+def test_every_split_tiles_clean_and_common_centroid(msb_bits):
     print(f"tiling the split M = {msb_bits}, K = {9 - msb_bits}")
-    design = structure.load_design()
+    design = structure.load_design(PLAIN)
     design["array"]["msb_bits"] = msb_bits
     design["array"]["ladder_bits"] = 9 - msb_bits
     split = structure.build_array(design)
@@ -252,19 +260,23 @@ def test_every_split_tiles_clean_and_common_centroid(msb_bits):
             assert abs(dx) < 1e-9 and abs(dy) < 1e-9
     kit = kitdata.load()
     layout, top = tiler.draw_cdac(split, kit)
-    rule = guard_shield.load_config(script.parent / "guard_shield.toml", kit.layers)["sar10_cdac"]
-    nodes = tuple(half.net("ladder", node) for half in split.halves for node in range(1, split.ladder_bits + 1))
-    findings, errors = guard_shield.check_cell(layout, top, dataclasses.replace(rule, floating_routes=nodes),
-                                               kit.layers)
+    findings, errors = guard_shield_findings(split, layout, top, kit)
     assert findings == [] and errors == []
+
+
+def resized(array, w_um):
+    """The array with its slot and every unit w_um wide."""
+    halves = [dataclasses.replace(half, units=[dataclasses.replace(unit, w_um=w_um) for unit in half.units])
+              for half in array.halves]
+    return dataclasses.replace(array, unit_w_um=w_um, halves=halves)
 
 
 def test_unit_just_under_the_capm_width_fails(array):
     kit = kitdata.load()
-    narrow = dataclasses.replace(array, unit_w_um=kit.rules_um["capm_width"] - 0.005)
+    narrow = resized(array, kit.rules_um["capm_width"] - 0.005)
     with pytest.raises(ValueError, match="capm.1"):
         tiler.draw_cdac(narrow, kit)
-    wide = dataclasses.replace(array, unit_w_um=kit.rules_um["capm_width"])
+    wide = resized(array, kit.rules_um["capm_width"])
     tiler.check_rules(wide, tiler.Rules(), kit)
 
 
@@ -282,3 +294,229 @@ def test_via2_just_under_its_capm_spacing_fails(array):
     with pytest.raises(ValueError, match="capm.8"):
         tiler.check_rules(array, dataclasses.replace(tiler.Rules(), tab_via=limit - 0.005), kit)
     tiler.check_rules(array, dataclasses.replace(tiler.Rules(), tab_via=limit), kit)
+
+
+# Trimmed capacitors and the Cc slot count
+
+def trimmed_design(msb_bits=5, coupling_units=3, coupling=0.8, term=0.6, unit_um=4.0):
+    design = structure.load_design(PLAIN)
+    design["array"].update(msb_bits=msb_bits, ladder_bits=9 - msb_bits, unit_w_um=unit_um, unit_l_um=unit_um,
+                           coupling_units=coupling_units,
+                           coupling_w_um=coupling * unit_um, coupling_l_um=coupling * unit_um,
+                           term_w_um=term * unit_um, term_l_um=term * unit_um)
+    return design
+
+
+def capm_boxes(layout, top, kit):
+    capm = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("capm"))))
+    capm.merge()
+    return [polygon.bbox() for polygon in capm.each()]
+
+
+def test_ladder_rows_take_any_cc_slot_count():
+    print("checking the ladder rows for two to four Cc slots")
+    series, nodes = structure.ladder_rows(4, 2)
+    assert series == [None] + [("series", 3)] * 2 + [("series", 2)] * 2 + [("series", 1)] * 2 + [None]
+    assert nodes == [None, ("term", 4)] + [("shunt", node) for node in (4, 3, 2, 1)] + [("coupling", 1)] * 2
+    for ladder_bits in (2, 3, 4, 5):
+        for slots in (2, 3, 4):
+            series, nodes = structure.ladder_rows(ladder_bits, slots)
+            assert len(series) == len(nodes)
+            assert nodes[-slots:] == [("coupling", 1)] * slots
+            assert nodes.count(("coupling", 1)) == slots
+    with pytest.raises(ValueError, match="at least two slots"):
+        structure.ladder_rows(4, 1)
+
+
+def test_trimmed_capacitors_are_drawn_at_their_netlisted_size():
+    kit = kitdata.load()
+    array = structure.build_array(structure.load_design(CASES / "design_trimmed.toml"))
+    layout, top = tiler.draw_cdac(array, kit)
+    boxes = capm_boxes(layout, top, kit)
+    slot = (tiler.um(array.unit_w_um), tiler.um(array.unit_l_um))
+
+    # Compare every drawn capm size with the netlist, the dummy rings at the slot size
+    listed = Counter((tiler.um(w), tiler.um(l)) for *_, w, l in parse_devices(netlist.cdac_lines(array)))
+    listed[slot] += sum(2 * (h.rows + 2) + 2 * h.cols for h in array.halves)
+    drawn = Counter((b.width(), b.height()) for b in boxes)
+    print(f"drawn capm sizes in nm: {dict(drawn)}")
+    assert drawn == listed
+    assert listed[(3215, 3200)] == 2 * 3 and listed[(2400, 2405)] == 2
+
+    # Hold every capm edge on the 5 nm grid and every trimmed capm in the middle of its slot
+    full = [b for b in boxes if (b.width(), b.height()) == slot]
+    columns = {b.left + b.right for b in full}
+    rows = {b.bottom + b.top for b in full}
+    via3 = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("via3"))))
+    for b in boxes:
+        assert all(edge % 5 == 0 for edge in (b.left, b.right, b.bottom, b.top))
+        if (b.width(), b.height()) == slot:
+            continue
+        assert min(abs(b.left + b.right - x) for x in columns) <= 5
+        assert min(abs(b.bottom + b.top - y) for y in rows) <= 5
+
+        # Check the via3 contacts of a trimmed capm against the tiler's margin
+        inside = via3 & db.Region(b)
+        assert inside.count() > 0
+        contacts = inside.bbox()
+        margin = min(contacts.left - b.left, b.right - contacts.right, contacts.bottom - b.bottom, b.top - contacts.top)
+        print(f"trimmed capm {b.width()} x {b.height()} nm holds {inside.count()} via3, {margin} nm from its edge")
+        assert margin >= tiler.um(tiler.Rules().via3_margin)
+
+
+def test_trimmed_capm_just_under_capm_1_fails():
+    kit = kitdata.load()
+    least = kit.rules_um["capm_width"]
+    for key, name in (("coupling_w_um", "P_cc_1"), ("term_l_um", "P_t_1")):
+        design = structure.load_design(PLAIN)
+        design["array"][key] = least - 0.005
+        print(f"drawing {key} = {least - 0.005} um")
+        with pytest.raises(ValueError, match=f"{name}.*capm.1"):
+            tiler.draw_cdac(structure.build_array(design), kit)
+        design["array"][key] = least
+        tiler.check_rules(structure.build_array(design), tiler.Rules(), kit)
+
+
+def test_trimmed_capm_via3_enclosure_just_under_capm_4_fails():
+    kit = kitdata.load()
+    least = tiler.magic_rule(str(kit.root / "libs.tech" / "magic" / "sky130A.tech"), *tiler.MIMCC_SURROUND)
+    print(f"capm.4 of the kit: {least} um")
+
+    # Size the termination so that three via3 leave exactly the tiler's margin on each side
+    for margin, passes in ((least - 0.005, False), (least, True)):
+        rules = dataclasses.replace(tiler.Rules(), via3_margin=margin)
+        design = structure.load_design(PLAIN)
+        design["array"]["term_w_um"] = round(2 * margin + 2 * rules.via_pitch_mimcc + tiler.VIA3_UM, 3)
+        array = structure.build_array(design)
+        if passes:
+            tiler.check_rules(array, rules, kit)
+        else:
+            with pytest.raises(ValueError, match="P_t_1.*capm.4"):
+                tiler.check_rules(array, rules, kit)
+
+
+def test_capm_larger_than_its_slot_fails():
+    kit = kitdata.load()
+    print("drawing a termination 10 nm wider than its slot")
+    array = structure.build_array(structure.load_design(PLAIN))
+    units = [dataclasses.replace(unit, w_um=unit.w_um + 0.01) if unit.role == "term" else unit
+             for unit in array.halves[0].units]
+    wide = dataclasses.replace(array, halves=[dataclasses.replace(array.halves[0], units=units), array.halves[1]])
+    with pytest.raises(ValueError, match="P_t_1.*capm.3"):
+        tiler.check_rules(wide, tiler.Rules(), kit)
+
+    # Refuse a trimmed size over the slot in the design, and take one equal to it
+    design = structure.load_design(PLAIN)
+    design["array"]["coupling_l_um"] = 4.01
+    with pytest.raises(ValueError, match="coupling_l_um"):
+        structure.build_array(design)
+    design["array"]["coupling_l_um"] = 4.0
+    structure.build_array(design)
+
+
+def test_trimmed_sizes_snap_to_the_grid():
+    design = structure.load_design(PLAIN)
+    design["array"].update(coupling_w_um=3.2172, coupling_l_um=3.2176)
+    unit = structure.build_array(design).halves[0].by_role("coupling")[0]
+    print(f"Cc piece of 3.2172 x 3.2176 um is drawn {unit.w_um} x {unit.l_um} um")
+    assert (unit.w_um, unit.l_um) == (3.215, 3.22)
+    assert f"w={unit.w_um} l={unit.l_um}" in "\n".join(netlist.cdac_lines(structure.build_array(design)))
+
+
+def test_capm_and_via3_positions_by_hand():
+    rules = tiler.Rules()
+    print("placing capm sides and via3 rows against hand values")
+
+    # Round both edges of an odd 2.405 um side about 5.5 um down by half a grid step
+    assert tiler.centred_span(5.5, 2.405) == pytest.approx((4.295, 6.7))
+    assert tiler.centred_span(5.5, 4.0) == pytest.approx((3.5, 7.5))
+    with pytest.raises(ValueError, match="grid"):
+        tiler.centred_span(5.5, 2.4025)
+
+    # Fit four via3 at 0.8 um pitch on 3.2 um, 0.3 um from each edge
+    assert tiler.via3_row(0.0, 3.2, rules) == pytest.approx([0.3, 1.1, 1.9, 2.7])
+
+    # Fit three on 2.405 um, where the low margin of 0.3025 um rounds down to 0.3 um
+    assert tiler.via3_row(0.0, 2.405, rules) == pytest.approx([0.3, 1.1, 1.9])
+
+
+def test_slot_off_the_10_nm_grid_fails():
+    print("building slots of 4.005 um and 4.01 um")
+    design = structure.load_design(PLAIN)
+    design["array"]["unit_l_um"] = 4.005
+    with pytest.raises(ValueError, match="unit_l_um"):
+        structure.build_array(design)
+    design["array"]["unit_l_um"] = 4.01
+    structure.build_array(design)
+
+
+@pytest.mark.parametrize("msb_bits", [5, 6, 7])
+@pytest.mark.parametrize("coupling_units", [2, 3, 4])
+def test_cc_slots_tile_clean(msb_bits, coupling_units):
+    print(f"tiling M = {msb_bits} with Cc in {coupling_units} trimmed slots")
+    kit = kitdata.load()
+    split = structure.build_array(trimmed_design(msb_bits, coupling_units))
+    for half in split.halves:
+        series_row, node_row = half.ladder_rows_above
+        assert len([u for u in half.units if u.row == series_row]) == half.cols
+        assert len([u for u in half.units if u.row == node_row]) == half.cols
+        couplings = sorted(u.col for u in half.by_role("coupling"))
+        assert couplings == list(range(half.cols - coupling_units, half.cols))
+        assert all(u.row == node_row for u in half.by_role("coupling"))
+    layout, top = tiler.draw_cdac(split, kit)
+    drawn = Counter((b.width(), b.height()) for b in capm_boxes(layout, top, kit))
+    assert drawn[(3200, 3200)] == 2 * coupling_units and drawn[(2400, 2400)] == 2
+    findings, errors = guard_shield_findings(split, layout, top, kit)
+    assert findings == [] and errors == []
+
+
+def test_json_and_toml_designs_give_the_same_array():
+    from_toml = structure.build_array(structure.load_design(CASES / "design_trimmed.toml"))
+    from_json = structure.build_array(structure.load_design(CASES / "design_trimmed.json"))
+    print(f"TOML and JSON designs: {from_toml.coupling_units} Cc slots, "
+          f"term {from_toml.halves[0].by_role('term')[0].w_um} um wide")
+    assert from_json == from_toml
+    assert netlist.cdac_lines(from_json) == netlist.cdac_lines(from_toml)
+    assert from_toml.halves[0].by_role("term")[0].l_um == 2.405
+
+
+def test_unknown_or_missing_design_key_fails():
+    print("reading designs with an unknown, a missing and a fractional key")
+    with pytest.raises(ValueError, match="coupling_width_um"):
+        structure.load_design(CASES / "design_unknown_key.toml")
+    design = structure.load_design(PLAIN)
+    design["array"]["term_um"] = 2.4
+    with pytest.raises(ValueError, match="term_um"):
+        structure.build_array(design)
+    design = structure.load_design(PLAIN)
+    del design["array"]["coupling_units"]
+    with pytest.raises(ValueError, match="coupling_units"):
+        structure.build_array(design)
+    design = structure.load_design(PLAIN)
+    design["array"]["coupling_units"] = 2.5
+    with pytest.raises(ValueError, match="coupling_units"):
+        structure.build_array(design)
+
+
+def test_garbled_or_unknown_design_file_fails(tmp_path):
+    print("reading a garbled JSON design, a YAML file and a missing file")
+    with pytest.raises(ValueError):
+        structure.load_design(CASES / "design_garbled.json")
+    text = tmp_path / "sar10.yaml"
+    text.write_text("array: {}\n")
+    with pytest.raises(ValueError, match="toml or .json"):
+        structure.load_design(text)
+    with pytest.raises(FileNotFoundError):
+        structure.load_design(tmp_path / "absent.json")
+
+
+def test_missing_magic_rule_fails(tmp_path):
+    print("reading capm.4 from a missing and a partial technology file")
+    with pytest.raises(kitdata.KitError, match="missing"):
+        tiler.magic_rule(str(tmp_path / "nokit.tech"), *tiler.MIMCC_SURROUND)
+    tech = tmp_path / "nokit.tech"
+    tech.write_text("drc\n surround *mimcap *metal3/m3 140 absence_illegal\nend\n")
+    with pytest.raises(kitdata.KitError, match="capm.4"):
+        tiler.magic_rule(str(tech), *tiler.MIMCC_SURROUND)
+    tech.write_text("drc\n surround *mimcc *mimcap 80 absence_illegal\nend\n")
+    assert tiler.magic_rule(str(tech), *tiler.MIMCC_SURROUND) == pytest.approx(0.08)

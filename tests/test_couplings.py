@@ -7,6 +7,7 @@ from drover import cli, couplings, netlist, structure
 from drover import kit as kitdata
 
 CASES = Path(__file__).resolve().parent / "cases"
+PLAIN = CASES / "design_plain.toml"
 IDEAL = CASES / "couplings_ideal.spice"
 
 
@@ -46,7 +47,7 @@ def shift_on_node_one(coupling, unit):
 
 def test_ideal_array_from_the_netlister_is_binary(tmp_path):
     print("weights of the netlister's netlist of the built description")
-    path = netlist.write_cdac(structure.build_array(), tmp_path / "sar10_cdac.spice")
+    path = netlist.write_cdac(structure.build_array(structure.load_design(PLAIN)), tmp_path / "sar10_cdac.spice")
     report = weigh(path)
     for side in couplings.SIDES:
         half = report.halves[side]

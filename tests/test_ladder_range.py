@@ -1,8 +1,12 @@
 # Floating-node range of the array near full scale
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from drover import solver, structure
+
+PLAIN = Path(__file__).resolve().parent / "cases" / "design_plain.toml"
 
 VDD = 1.8
 VCM = VDD / 2
@@ -34,7 +38,7 @@ def conversion_range(array, vin, ladder_samples):
 
 @pytest.fixture(scope="module")
 def array():
-    return structure.build_array()
+    return structure.build_array(structure.load_design(PLAIN))
 
 
 def extremes(array, ladder_samples):

@@ -1,8 +1,12 @@
 # Charge-conservation solver against hand calculations
+from pathlib import Path
+
 import pytest
 import sympy as sp
 
 from drover import solver, structure
+
+PLAIN = Path(__file__).resolve().parent / "cases" / "design_plain.toml"
 
 VDD = 1.8
 VCM = VDD / 2
@@ -50,7 +54,7 @@ def test_merged_dac_with_cc_of_two_units_is_binary(msb_bits):
 
 def test_built_array_is_binary():
     print("weights of the built sar10 description")
-    array = structure.build_array()
+    array = structure.build_array(structure.load_design(PLAIN))
     half = solver.array_half(array, "P", unit=solver.CU)
     found = solver.weights(half)
     assert all(sp.simplify(found[bit] - found[0] * 2 ** bit) == 0 for bit in found)
@@ -116,7 +120,7 @@ def test_symbolic_and_numeric_solves_agree():
 
 @pytest.mark.parametrize("code", [0, 1, 255, 511, 512, 768, 1022, 1023])
 def test_ideal_converter_returns_the_code_at_its_centre(code):
-    array = structure.build_array()
+    array = structure.build_array(structure.load_design(PLAIN))
     dac = solver.Converter(*[solver.array_half(array, side) for side in ("P", "N")], sampling="msb")
     lsb = 2 * VDD / 1024
     difference = -VDD + (code + 0.5) * lsb

@@ -1,0 +1,240 @@
+# Sizing predictions against ngspice and the Monte Carlo
+import argparse
+import csv
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "sar10.json"
+CONFIG = "signoff/sar10.toml"
+BENCH = "linearity"
+CORNER = "tt"
+SIM_LOG = Path("build/signoff/sar10.sim.linearity/spec/linearity") / CORNER / "command.log"
+VALUES = Path("build/signoff/sar10/spec/values.csv")
+YIELD_ROWS = ("dnl", "inl")
+
+# The estimate matches Magic's extraction within 1 % on every node and pair, which moves no weight by more than
+# about 0.003 LSB. The smallest fault shift aimed here is cc_quarter's 0.13 LSB on bit 0, so 0.02 LSB lies between.
+WEIGHT_TOLERANCE_LSB = 0.02
+GAIN_TOLERANCE = 1e-3
+
+# A Monte Carlo count of failures this unlikely under the predicted yield fails the check
+FAILURE_PROBABILITY = 1e-3
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PredictionError(RuntimeError):
+    pass
+
+
+@dataclass
+class Finding:
+    what: str
+    predicted: float
+    measured: float
+    limit: float
+
+    @property
+    def passed(self):
+        return abs(self.measured - self.predicted) <= self.limit
+
+
+# Reading
+
+def read_prediction(path=DESIGN):
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} not found: run make size")
+    try:
+        design = json.loads(path.read_text())
+        prediction = design["prediction"]
+        weights = [float(value) for value in prediction["weights_lsb"]]
+        gain = float(prediction["gain"])
+        yields = {row: float(prediction["yield"][row]) for row in YIELD_ROWS}
+        draws = int(prediction["yield"]["draws"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PredictionError(f"{path}: no readable prediction ({error})") from None
+    if not weights or not all(math.isfinite(value) for value in weights + [gain, *yields.values()]) or draws < 1:
+        raise PredictionError(f"{path}: a predicted value is missing or not finite")
+    return weights, gain, {row: (share, draws) for row, share in yields.items()}
+
+
+def read_figures(path, bits):
+    """Weights and gain that one linearity run printed, every one of them exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} not found: the linearity bench wrote no log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(rf"\s*(weight_\d+|gain)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, text = match.groups()
+        if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
+            raise PredictionError(f"{path}: {name} = {text} is not a number")
+        if name in found:
+            raise PredictionError(f"{path}: {name} is printed twice")
+        found[name] = float(text)
+    missing = [name for name in [f"weight_{k}" for k in range(bits)] + ["gain"] if name not in found]
+    if missing:
+        raise PredictionError(f"{path}: {', '.join(missing)} not printed")
+    extra = sorted(set(found) - {f"weight_{k}" for k in range(bits)} - {"gain"})
+    if extra:
+        raise PredictionError(f"{path}: {', '.join(extra)} has no predicted value")
+    return [found[f"weight_{k}"] for k in range(bits)], found["gain"]
+
+
+def read_yields(path=VALUES):
+    """Share of passing samples and the sample count of each yield row of the last sign-off run."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} not found: run signoff run {CONFIG} first")
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record.get("row") not in YIELD_ROWS:
+                continue
+            match = re.fullmatch(r"(\w+), mean of (\d+) samples", record.get("where") or "")
+            if not match:
+                raise PredictionError(f"{path}: row {record['row']} has no sample count in {record.get('where')!r}")
+            if match.group(1) != CORNER:
+                raise PredictionError(f"{path}: row {record['row']} is at {match.group(1)}, and the yield is "
+                                      f"predicted at {CORNER}")
+            if record["row"] in found:
+                raise PredictionError(f"{path}: row {record['row']} is given twice")
+            try:
+                share = float(record["value"])
+            except (TypeError, ValueError):
+                raise PredictionError(f"{path}: row {record['row']} has the value {record['value']!r}") from None
+            if not 0 <= share <= 1:
+                raise PredictionError(f"{path}: row {record['row']} has the share {share}")
+            samples = int(match.group(2))
+            if samples < 1 or abs(share * samples - round(share * samples)) > 1e-6:
+                raise PredictionError(f"{path}: row {record['row']} has the share {share}, which is no whole number "
+                                      f"of {samples} samples")
+            found[record["row"]] = (share, samples)
+    missing = [row for row in YIELD_ROWS if row not in found]
+    if missing:
+        raise PredictionError(f"{path}: no value of row {', '.join(missing)}")
+    return found
+
+
+# Checks
+
+def check_weights(predicted, gain, measured, measured_gain):
+    if len(predicted) != len(measured):
+        raise PredictionError(f"{len(predicted)} weights predicted and {len(measured)} measured")
+    findings = [Finding(f"weight of bit {bit} (LSB)", want, got, WEIGHT_TOLERANCE_LSB)
+                for bit, (want, got) in enumerate(zip(predicted, measured))]
+    findings.append(Finding("input gain", gain, measured_gain, GAIN_TOLERANCE * gain))
+    return findings
+
+
+def tail_probability(failures, samples, yield_share, draws):
+    """Chance of at least this many failing samples when each fails with probability 1 - yield_share.
+
+    A prediction with no failing draw is taken to fail at 3 / draws, the upper 95 % bound of a rate that left no
+    event in so many draws.
+    """
+    rate = max(1 - yield_share, 3 / draws)
+    return sum(math.comb(samples, k) * rate ** k * (1 - rate) ** (samples - k) for k in range(failures, samples + 1))
+
+
+def check_yield(row, predicted, draws, share, samples):
+    failures = round((1 - share) * samples)
+    chance = tail_probability(failures, samples, predicted, draws)
+    passed = chance >= FAILURE_PROBABILITY
+    text = (f"{row}: {failures} of {samples} samples failed, predicted yield {100 * predicted:.2f} %, chance of so "
+            f"many {chance:.2g}")
+    return passed, text
+
+
+# Runs
+
+def simulate(root=ROOT, echo=print):
+    """Run the linearity bench on the extracted array at tt, without mismatch, through signoff."""
+    if shutil.which("signoff") is None:
+        raise PredictionError("signoff is not on PATH")
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0"]
+    log = Path(root) / SIM_LOG
+    log.unlink(missing_ok=True)
+    echo(f"check-prediction: {' '.join(command)}")
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
+        raise PredictionError(f"signoff sim returned {done.returncode}: " + " / ".join(tail))
+    return log
+
+
+def run_weights(root=ROOT, design=DESIGN, echo=print):
+    predicted, gain, _ = read_prediction(design)
+    measured, measured_gain = read_figures(simulate(root, echo), len(predicted))
+    findings = check_weights(predicted, gain, measured, measured_gain)
+    for finding in findings:
+        verdict = "ok" if finding.passed else "OFF"
+        echo(f"check-prediction: {verdict} {finding.what}: predicted {finding.predicted:.5f}, ngspice "
+             f"{finding.measured:.5f}, allowed {finding.limit:.5f}")
+    return all(finding.passed for finding in findings)
+
+
+def run_yield(root=ROOT, design=DESIGN, echo=print):
+    _, _, predicted = read_prediction(design)
+    measured = read_yields(Path(root) / VALUES)
+    passed = True
+    for row in YIELD_ROWS:
+        share, samples = measured[row]
+        ok, text = check_yield(row, *predicted[row], share, samples)
+        echo(f"check-prediction: {'ok' if ok else 'OFF'} {text}")
+        passed = passed and ok
+    return passed
+
+
+def study(values, echo=print):
+    """Summary of a longer Monte Carlo of the linearity bench."""
+    values = Path(values)
+    if not values.is_file():
+        raise PredictionError(f"{values} not found")
+    rows = {"dnl_worst": [], "inl_worst": []}
+    with open(values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record.get("row") in rows and "sample" in (record.get("where") or ""):
+                rows[record["row"]].append(float(record["value"]))
+    if not rows["dnl_worst"] or len(rows["dnl_worst"]) != len(rows["inl_worst"]):
+        raise PredictionError(f"{values}: no per-sample DNL and INL values")
+    count = len(rows["dnl_worst"])
+    for row, limit in (("dnl_worst", 0.5), ("inl_worst", 1.0)):
+        samples = sorted(rows[row])
+        failures = sum(value > limit for value in samples)
+        echo(f"mc: {row}: {count} samples, {failures} past {limit} LSB, worst {samples[-1]:.4f} LSB, median "
+             f"{samples[count // 2]:.4f} LSB")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m drover.prediction")
+    parser.add_argument("--weights", action="store_true", help="check the weights only")
+    parser.add_argument("--study", help="summarise the per-sample values of a longer Monte Carlo")
+    args = parser.parse_args(argv)
+    try:
+        if args.study:
+            study(args.study)
+            return 0
+        passed = run_weights()
+        if not args.weights:
+            passed = run_yield() and passed
+    except PredictionError as error:
+        print(f"check-prediction: cannot run: {error}", file=sys.stderr)
+        return 1
+    print(f"check-prediction: {'passed' if passed else 'FAILED'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

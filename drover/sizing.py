@@ -1,0 +1,598 @@
+# Sizing of the split, the unit, Cc, the termination and the trims
+import copy
+import dataclasses
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from drover import kit as kitdata
+from drover import linearity, montecarlo, parasitics, solver, structure, tiler
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN_OUT = ROOT / "design" / "sar10.json"
+PAGE_OUT = ROOT / "docs" / "sizing.md"
+
+BOLTZMANN = 1.380649e-23
+NOISE_TEMP_C = 125.0
+NOISE_LIMIT_LSB = 0.1
+SYSTEMATIC_LIMIT_LSB = 0.1
+YIELD_LIMIT = 0.995
+DNL_LIMIT_LSB = 0.5
+INL_LIMIT_LSB = 1.0
+DRAWS = 10000
+SEED = 1224
+
+# Square unit sides tried for every split, smallest first, on the slot's 10 nm grid
+UNIT_SIDES_UM = (2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 9.0, 10.0)
+
+# Passive corners of the kit's MiM model that the corners of the specification use
+CAP_CORNERS = ("nom", "high", "low")
+
+# Area of a trimmed unit before the solve, which leaves room to trim up as well as down
+TRIM_START = 0.9
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Candidate:
+    msb_bits: int
+    ladder_bits: int
+    unit_um: float | None = None
+    unit_farads: float | None = None
+    coupling_units: int | None = None
+    term_units: int | None = None
+    coupling_farads: float | None = None
+    term_farads: float | None = None
+    trims_farads: dict = field(default_factory=dict)
+    area_um2: float | None = None
+    noise_lsb: float | None = None
+    dnl_lsb: float | None = None
+    inl_lsb: float | None = None
+    corners: dict = field(default_factory=dict)
+    yield_dnl: float | None = None
+    yield_inl: float | None = None
+    yield_both: float | None = None
+    meets: bool = False
+    reason: str = ""
+    plain_dnl_lsb: float | None = None
+    plain_inl_lsb: float | None = None
+    prediction: dict = field(default_factory=dict)
+    parasitics: dict = field(default_factory=dict)
+    design: dict = field(default_factory=dict)
+
+
+# MiM values and drawn sizes
+
+def mim(kit, w_um, l_um):
+    return kit.mim_cap_per_um2 * (w_um + kit.mim_dw_um) * (l_um + kit.mim_dw_um)
+
+
+def drawn_size(kit, farads, slot_um):
+    """Width and length on the grid, near square and within the slot, whose MiM comes nearest the capacitance."""
+    grid = structure.GRID_UM
+    area = farads / kit.mim_cap_per_um2
+    width = min(slot_um, round((math.sqrt(area) - kit.mim_dw_um) / grid) * grid)
+    length = round((area / (width + kit.mim_dw_um) - kit.mim_dw_um) / grid) * grid
+    if length > slot_um:
+        length = slot_um
+        width = min(slot_um, round((area / (length + kit.mim_dw_um) - kit.mim_dw_um) / grid) * grid)
+    return round(width, 3), round(length, 3)
+
+
+# Charge model of the drawn array
+
+def trimmed_bits(msb_bits, ladder_bits):
+    """Bits whose trim unit the solve sizes: the inner ladder bits and every MSB but the top one.
+
+    Cc sets the ladder's top bit and the termination its last bit, so neither of those shunts is trimmed.
+    """
+    return list(range(1, ladder_bits - 1)) + list(range(ladder_bits, msb_bits + ladder_bits - 1))
+
+
+def design_for(targets, msb_bits, unit_um, slots, kit=None, values=None):
+    """The design of one candidate.
+
+    slots gives the slot counts of Cc and of the termination, and values their capacitances in total and those of
+    the trims.
+    """
+    design = copy.deepcopy(targets)
+    ladder_bits = targets["converter"]["bits"] - 1 - msb_bits
+    coupling_units, term_units = slots
+    array = {"msb_bits": msb_bits, "ladder_bits": ladder_bits, "unit_w_um": unit_um, "unit_l_um": unit_um,
+             "coupling_units": coupling_units, "term_units": term_units}
+    if values is not None:
+        array["coupling_w_um"], array["coupling_l_um"] = drawn_size(kit, values["coupling"] / coupling_units, unit_um)
+        array["term_w_um"], array["term_l_um"] = drawn_size(kit, values["term"] / term_units, unit_um)
+        array["trims"] = {str(bit): list(drawn_size(kit, value, unit_um))
+                          for bit, value in sorted(values["trims"].items())}
+    design["array"] = array
+    return design
+
+
+def half_network(array, side, kit, pairs, values=None):
+    """One half's network: every MiM by its drawn size and every estimated parasitic of its floating nodes.
+
+    values replaces the MiM values of Cc (in total), the termination and the trim units, so that the solve can vary
+    them without drawing. A parasitic to the other half is taken to ground.
+    """
+    half = next(h for h in array.halves if h.side == side)
+    ladder = [half.net("ladder", j) for j in range(1, array.ladder_bits + 1)]
+    floating = [half.net("top")] + ladder
+    pieces = half.by_role("coupling")
+    terms = half.by_role("term")
+    trims = {}
+    if values is not None:
+        trims = {structure.trim_unit(half, bit).name: value for bit, value in values["trims"].items()}
+    caps = []
+    for unit in half.units:
+        if unit.role == "dummy":
+            continue
+        value = mim(kit, unit.w_um, unit.l_um)
+        if values is not None:
+            if unit.role == "coupling":
+                value = values["coupling"] / len(pieces)
+            elif unit.role == "term":
+                value = values["term"] / len(terms)
+            elif unit.name in trims:
+                value = trims[unit.name]
+        caps.append(solver.Capacitor(unit.name, unit.top, unit.bottom, value))
+
+    # Add every estimated parasitic of a floating node
+    own = {unit.top for unit in half.units} | {unit.bottom for unit in half.units}
+    for (first, second), farads in sorted(pairs.items()):
+        if first not in floating and second not in floating:
+            continue
+        ends = [net if net in own else solver.GROUND for net in (first, second)]
+        if ends[0] == ends[1]:
+            continue
+        if first in ladder or second in ladder:
+            farads = ladder_parasitic(farads)
+        caps.append(solver.Capacitor(f"par_{first}_{second}", ends[0], ends[1], farads))
+    bit_nets = {bit: half.net("bit", bit) for bit in range(array.weighted_bits)}
+    return solver.Network(side, caps, floating, bit_nets, half.net("sample"), half.net("term"))
+
+
+def ladder_parasitic(farads):
+    """A parasitic that touches a ladder node, as the model counts it."""
+    return farads
+
+
+def sampled_nets(array, network):
+    return {network.bit_nets[bit] for bit in range(array.ladder_bits, array.weighted_bits)} | {network.sample_net}
+
+
+def half_weights(network):
+    nets = list(network.bit_nets.values()) + [network.sample_net, network.term_net]
+    return solver.weights(network, nets)
+
+
+def differential(array, positive, negative, vdd):
+    """Differential bit weights W (volts, bit 0 first) and input gain G of the two halves."""
+    a_p, a_n = half_weights(positive), half_weights(negative)
+    weights = np.array([(a_p[positive.bit_nets[k]] + a_n[negative.bit_nets[k]]) * vdd / 2
+                        for k in range(array.weighted_bits)])
+    gain = (sum(a_p[net] for net in sorted(sampled_nets(array, positive)))
+            + sum(a_n[net] for net in sorted(sampled_nets(array, negative)))) / 2
+    return weights, gain
+
+
+def ladder_span(array, network):
+    """The ladder's bits and one more LSB, over the lowest MSB: exactly 1 when the ladder rolls over cleanly."""
+    a = half_weights(network)
+    bits = network.bit_nets
+    ladder = sum(a[bits[k]] for k in range(array.ladder_bits)) + a[bits[0]]
+    return ladder / a[bits[array.ladder_bits]]
+
+
+def noise_lsb(network, gain, vdd, temp_c=NOISE_TEMP_C):
+    """Differential kT/C noise of the reset top plates and ladder nodes, referred to the input, in LSB.
+
+    All floating nodes are reset together, so their sampled voltages have the covariance kT C^-1, where C is the
+    nodal capacitance matrix with every driven net at AC ground.
+    """
+    matrix, _ = network.nodal()
+    inverse = np.linalg.inv(np.array(matrix, float))
+    variance = 2 * BOLTZMANN * (temp_c + 273.15) * inverse[0, 0]
+    return math.sqrt(variance) / gain / (2 * vdd / 1024)
+
+
+# Solve Cc, the termination and the trims
+
+def solve_array(array, kit, pairs, start):
+    """Capacitances of Cc, the termination and the trim units that make every bit exactly binary against bit M+K-1.
+
+    The trims of start["fixed"] are held; the rest are solved. The P half is solved and the N half mirrors it.
+    Newton steps with a numerical Jacobian, in units of the slot's MiM.
+    """
+    unit = mim(kit, array.unit_w_um, array.unit_l_um)
+    top = array.weighted_bits - 1
+    fixed = dict(start.get("fixed", {}))
+    bits = [bit for bit in trimmed_bits(array.msb_bits, array.ladder_bits) if bit not in fixed]
+
+    def unpack(vector):
+        trims = {bit: vector[2 + k] * unit for k, bit in enumerate(bits)} | fixed
+        return {"coupling": vector[0] * unit, "term": vector[1] * unit, "trims": trims, "fixed": fixed}
+
+    def residual(vector):
+        network = half_network(array, "P", kit, pairs, unpack(vector))
+        a = half_weights(network)
+        reference = a[network.bit_nets[top]]
+        return np.array([a[network.bit_nets[k]] / reference * 2 ** (top - k) - 1 for k in range(top)])
+
+    vector = np.array([start["coupling"], start["term"]] + [start["trims"][bit] for bit in bits]) / unit
+    for _ in range(40):
+        here = residual(vector)
+        jacobian = np.empty((len(here), len(vector)))
+        for column in range(len(vector)):
+            step = np.zeros(len(vector))
+            step[column] = 1e-6
+            jacobian[:, column] = (residual(vector + step) - here) / 1e-6
+        move = np.linalg.solve(jacobian, -here)
+        vector = vector + move
+        if np.max(np.abs(move)) < 1e-10:
+            return unpack(vector)
+    raise SizingError(f"the solve of Cc, the termination and the trims did not converge for M = {array.msb_bits}, "
+                      f"unit {array.unit_w_um} um")
+
+
+def shrink_ladder(values, ladder_bits, slot):
+    """Scale the ladder's shunts down together when an inner one needs more than a unit.
+
+    The shunt of the ladder's top bit is then held at the scaled size, and the next solve gives Cc and the inner
+    shunts against it. Returns None when no shunt is over a unit.
+    """
+    shunts = {bit: value for bit, value in values["trims"].items() if bit < ladder_bits}
+    largest = max(list(shunts.values()) + [values["fixed"].get(ladder_bits - 1, slot)], default=slot)
+    if largest <= slot:
+        return None
+    scale = 0.98 * slot / largest
+    scaled = dict(values)
+    scaled["trims"] = {bit: value * scale if bit < ladder_bits else value for bit, value in values["trims"].items()}
+    scaled["fixed"] = {ladder_bits - 1: values["fixed"].get(ladder_bits - 1, slot) * scale}
+    scaled["trims"][ladder_bits - 1] = scaled["fixed"][ladder_bits - 1]
+    return scaled
+
+
+def fits(kit, array, values, slots):
+    """Why the solved capacitances cannot be drawn, or None when each fits its slot and the kit's smallest MiM."""
+    slot = mim(kit, array.unit_w_um, array.unit_l_um)
+    smallest = mim(kit, kit.rules_um["capm_width"], kit.rules_um["capm_width"])
+    parts = [("a Cc piece", values["coupling"] / slots[0]), ("a termination piece", values["term"] / slots[1])]
+    parts += [(f"the trim of bit {bit}", value) for bit, value in sorted(values["trims"].items())]
+    for what, value in parts:
+        if value < smallest:
+            return f"{what} would be {value * 1e15:.1f} fF, under the kit's smallest MiM ({smallest * 1e15:.1f} fF)"
+        if value > slot:
+            return f"{what} would be {value * 1e15:.1f} fF, more than one unit ({slot * 1e15:.1f} fF)"
+    return None
+
+
+def change(new, old):
+    """Largest change of any solved capacitance, in farads."""
+    moves = [abs(new[key] - old[key]) for key in ("coupling", "term")]
+    moves += [abs(new["trims"][bit] - old["trims"].get(bit, 0.0)) for bit in new["trims"]]
+    return max(moves)
+
+
+# One candidate
+
+def evaluate(targets, kit, msb_bits, unit_um, echo=print, draws=DRAWS):
+    vdd = float(targets["converter"]["vdd"])
+    bits = int(targets["converter"]["bits"])
+    candidate = Candidate(msb_bits, bits - 1 - msb_bits, unit_um, mim(kit, unit_um, unit_um))
+    slot = candidate.unit_farads
+    values = {"coupling": 2.4 * slot, "term": 0.8 * slot, "fixed": {},
+              "trims": {bit: TRIM_START * slot for bit in trimmed_bits(msb_bits, bits - 1 - msb_bits)}}
+
+    # Draw, estimate and solve until the slot counts of Cc and the termination and the solve settle
+    slots, plain, drawn = (2, 1), None, None
+    for _ in range(8):
+        design = design_for(targets, msb_bits, unit_um, slots, kit, drawn)
+        array = structure.build_array(design)
+        layout, top = tiler.draw_cdac(array, kit)
+        estimate = parasitics.estimate(layout, top, kit)
+        if plain is None:
+            plain = (array, estimate.pairs)
+        solved = solve_array(array, kit, estimate.pairs, values)
+        shrunk = shrink_ladder(solved, array.ladder_bits, slot)
+        if shrunk is not None:
+            values, drawn = shrunk, None
+            continue
+        needed = (max(2, math.ceil(solved["coupling"] / slot - 1e-9)), max(1, math.ceil(solved["term"] / slot - 1e-9)))
+        settled = drawn is not None and needed == slots and change(solved, values) < 1e-3 * slot
+        values, slots = solved, needed
+        problem = fits(kit, array, values, slots)
+        if problem:
+            candidate.reason = problem
+            return candidate
+        if settled:
+            break
+        drawn = values
+    else:
+        candidate.reason = "the solve did not settle with the layout"
+        return candidate
+    candidate.area_um2 = top.dbbox().area()
+    candidate.coupling_units, candidate.term_units = slots
+    candidate.parasitics = {f"{a} {b}": farads for (a, b), farads in sorted(estimate.pairs.items())}
+
+    # Compare the plain merged DAC, Cc = 2Cu, a unit termination and no trims, in its own layout
+    plain_array, plain_pairs = plain
+    halves = [half_network(plain_array, side, kit, plain_pairs) for side in ("P", "N")]
+    result = linearity.linearity(*differential(plain_array, *halves, vdd))
+    candidate.plain_dnl_lsb, candidate.plain_inl_lsb = result.dnl_lsb, result.inl_lsb
+
+    # Predict from the drawn sizes, which lie on the grid
+    design = design_for(targets, msb_bits, unit_um, slots, kit, values)
+    array = structure.build_array(design)
+    candidate.design = design["array"]
+    candidate.coupling_farads = sum(mim(kit, u.w_um, u.l_um) for u in array.halves[0].by_role("coupling"))
+    candidate.term_farads = sum(mim(kit, u.w_um, u.l_um) for u in array.halves[0].by_role("term"))
+    candidate.trims_farads = {bit: mim(kit, structure.trim_unit(array.halves[0], bit).w_um,
+                                       structure.trim_unit(array.halves[0], bit).l_um)
+                              for bit in sorted(values["trims"])}
+    halves = [half_network(array, side, kit, estimate.pairs) for side in ("P", "N")]
+    weights, gain = differential(array, *halves, vdd)
+    result = linearity.linearity(weights, gain)
+    candidate.noise_lsb = noise_lsb(halves[0], gain, vdd)
+    lsb = 2 * vdd / 1024
+    candidate.prediction = {
+        "weights_lsb": [float(w / gain / lsb) for w in weights],
+        "gain": float(gain),
+        "ladder_span": float(ladder_span(array, halves[0])),
+        "dnl_lsb": result.dnl, "dnl_code": result.dnl_code,
+        "inl_lsb": result.inl, "inl_code": result.inl_code,
+        "noise_lsb": candidate.noise_lsb,
+    }
+
+    # Hold the same array at the MiM model's passive corners, whose parasitics the extraction does not change
+    for cap in CAP_CORNERS:
+        area, dw = kitdata.read_mim_corner(kit.root, cap)
+        corner_kit = dataclasses.replace(kit, mim_cap_per_um2=area, mim_dw_um=dw)
+        corner = linearity.linearity(*differential(array, *(half_network(array, side, corner_kit, estimate.pairs)
+                                                            for side in ("P", "N")), vdd))
+        candidate.corners[cap] = {"dnl_lsb": corner.dnl, "dnl_code": corner.dnl_code, "inl_lsb": corner.inl,
+                                  "inl_code": corner.inl_code}
+    candidate.prediction["corners"] = candidate.corners
+    candidate.dnl_lsb = max(abs(c["dnl_lsb"]) for c in candidate.corners.values())
+    candidate.inl_lsb = max(abs(c["inl_lsb"]) for c in candidate.corners.values())
+    if candidate.noise_lsb > NOISE_LIMIT_LSB:
+        candidate.reason = f"kT/C noise {candidate.noise_lsb:.3f} LSB"
+        return candidate
+    if candidate.dnl_lsb > SYSTEMATIC_LIMIT_LSB:
+        worst = max(candidate.corners, key=lambda cap: abs(candidate.corners[cap]["dnl_lsb"]))
+        candidate.reason = f"systematic DNL {candidate.dnl_lsb:.3f} LSB at the {worst} MiM corner"
+        return candidate
+
+    # Draw the mismatch of every MiM instance
+    spread = {unit.name: montecarlo.unit_sigma(kit, unit.w_um, unit.l_um)
+              for half in array.halves for unit in half.units if unit.role != "dummy"}
+    sampled = tuple(sampled_nets(array, half) for half in halves)
+    outcome = montecarlo.run(*halves, spread, sampled, vdd, draws=draws, seed=SEED, dnl_limit=DNL_LIMIT_LSB,
+                             inl_limit=INL_LIMIT_LSB)
+    candidate.yield_dnl = float(outcome.dnl_yield)
+    candidate.yield_inl = float(outcome.inl_yield)
+    candidate.yield_both = float(outcome.both_yield)
+    candidate.prediction["yield"] = {"dnl": candidate.yield_dnl, "inl": candidate.yield_inl,
+                                     "both": candidate.yield_both, "draws": draws, "seed": SEED}
+    if min(candidate.yield_dnl, candidate.yield_inl) < YIELD_LIMIT:
+        candidate.reason = f"yield {100 * min(candidate.yield_dnl, candidate.yield_inl):.2f} %"
+        return candidate
+    candidate.meets = True
+    candidate.reason = "meets every bound"
+
+    # Write the drawn design, whose weights and yield are those predicted above
+    candidate.design = design["array"]
+    return candidate
+
+
+# Every split
+
+def split_candidate(targets, kit, msb_bits, echo=print, sides=UNIT_SIDES_UM):
+    """The smallest unit that meets every bound for one split, or the largest one tried with its reason."""
+    candidate = None
+    for side in sides:
+        ladder_bits = targets["converter"]["bits"] - 1 - msb_bits
+        try:
+            candidate = evaluate(targets, kit, msb_bits, side, echo)
+        except (SizingError, np.linalg.LinAlgError) as error:
+            candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"no solve: {error}")
+        except (ValueError, parasitics.ParasiticsError) as error:
+            candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"not drawn: {error}")
+        echo(f"drover size: M = {msb_bits}, unit {side:.1f} um: {candidate.reason}")
+        if candidate.meets:
+            break
+    return candidate
+
+
+def size(targets, kit, echo=print, splits=None):
+    bits = int(targets["converter"]["bits"])
+    candidates = []
+    for msb_bits in splits or range(0, bits):
+        ladder_bits = bits - 1 - msb_bits
+        if msb_bits < 1 or ladder_bits < 2:
+            candidates.append(Candidate(msb_bits, ladder_bits, reason="not drawn: the array needs at least one MSB "
+                                        "and two ladder nodes"))
+            continue
+        candidates.append(split_candidate(targets, kit, msb_bits, echo))
+    meeting = [c for c in candidates if c.meets]
+    if not meeting:
+        raise SizingError("no split meets every bound")
+    chosen = min(meeting, key=lambda c: (c.area_um2, c.msb_bits))
+    return chosen, candidates
+
+
+# Outputs
+
+def record(candidate):
+    keys = ("msb_bits", "ladder_bits", "unit_um", "unit_farads", "coupling_units", "coupling_farads", "term_units",
+            "term_farads",
+            "area_um2", "noise_lsb", "dnl_lsb", "inl_lsb", "yield_dnl", "yield_inl", "yield_both", "plain_dnl_lsb",
+            "plain_inl_lsb", "meets", "reason")
+    return {key: getattr(candidate, key) for key in keys}
+
+
+def rounded(value):
+    """Floats cut to ten significant digits, so that the file does not change with the last bit of a sum."""
+    if isinstance(value, float):
+        return float(f"{value:.10g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    return value
+
+
+def design_json(targets, chosen, candidates):
+    return rounded({
+        "generated_by": "drover size (drover/sizing.py) from design/sar10.toml; rewrite it with make size",
+        "converter": targets["converter"],
+        "bounds": {"noise_lsb": NOISE_LIMIT_LSB, "noise_temp_c": NOISE_TEMP_C,
+                   "systematic_dnl_lsb": SYSTEMATIC_LIMIT_LSB, "sample_yield": YIELD_LIMIT,
+                   "dnl_limit_lsb": DNL_LIMIT_LSB, "inl_limit_lsb": INL_LIMIT_LSB, "draws": DRAWS, "seed": SEED},
+        "array": chosen.design,
+        "prediction": chosen.prediction,
+        "parasitics_farads": chosen.parasitics,
+        "candidates": [record(c) for c in candidates],
+    })
+
+
+def femto(value, digits=1):
+    return "" if value is None else f"{value * 1e15:.{digits}f}"
+
+
+def number(value, digits=3):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def percent(value):
+    return "" if value is None else f"{100 * value:.2f}"
+
+
+def render(targets, chosen, candidates):
+    prediction = chosen.prediction
+    design = chosen.design
+    out = ["<!-- Generated by `drover size` (drover/sizing.py) from design/sar10.toml; do not edit by hand. -->",
+           "",
+           "# Sizing of the capacitor array",
+           "",
+           f"The chosen split is M = {chosen.msb_bits} binary MSBs and a K = {chosen.ladder_bits} stage C-2C ladder, "
+           f"on a {chosen.unit_um:.1f} um x {chosen.unit_um:.1f} um cap_mim_m3_1 unit ({femto(chosen.unit_farads)} "
+           f"fF). Cc is {femto(chosen.coupling_farads)} fF, drawn as {chosen.coupling_units} MiMs of "
+           f"{design['coupling_w_um']:.3f} um x {design['coupling_l_um']:.3f} um, and the termination is "
+           f"{femto(chosen.term_farads)} fF, drawn as {chosen.term_units} MiM of {design['term_w_um']:.3f} um x "
+           f"{design['term_l_um']:.3f} um. Of every "
+           f"split that meets all bounds, it has the smallest drawn area ({chosen.area_um2:,.0f} um2).",
+           "",
+           "## Method",
+           "",
+           f"For every split with M + K = {chosen.msb_bits + chosen.ladder_bits}, `drover size` tries square units "
+           f"from {UNIT_SIDES_UM[0]:.1f} um upward and keeps the smallest that meets these bounds:",
+           "",
+           f"- the differential kT/C noise of the reset top plates and ladder nodes, referred to the input, is at "
+           f"most {NOISE_LIMIT_LSB} LSB rms at {NOISE_TEMP_C:.0f} °C;",
+           f"- the systematic DNL, with the estimated parasitics and no mismatch, is at most "
+           f"{SYSTEMATIC_LIMIT_LSB} LSB at the nominal, high and low corners of the kit's MiM model;",
+           f"- the predicted per-sample yield is at least {100 * YIELD_LIMIT:.1f} % for every |DNL| within "
+           f"{DNL_LIMIT_LSB} LSB and, apart, for every |INL| within {INL_LIMIT_LSB} LSB, from {DRAWS:,} draws of the "
+           "charge model with the kit's MiM mismatch on every unit, Cc piece and ladder capacitor;",
+           "- the tiler can draw the array within the kit's MiM rules.",
+           "",
+           "Each candidate is drawn, and the capacitance of the top plate and of every ladder node to ground, to "
+           "every driven net and to each other is estimated from the drawn geometry with the coefficients of the "
+           "kit's Magic technology file (drover/parasitics.py). With these parasitics in place, the sizing then "
+           "solves Cc, the termination and one trimmed unit of each other bit but the top one, so that every bit "
+           "weighs exactly its binary share of the top bit. Cc sets the ladder's top bit and the termination its "
+           "last bit, and a trimmed unit keeps its slot, its plates and its routes and carries a smaller MiM. When "
+           "an inner ladder bit would need a shunt larger than a unit, every ladder shunt is scaled down together.",
+           "",
+           "The parasitic capacitances do not follow the MiM model's passive corners, so the trims hold exactly only "
+           "at the nominal corner. The high and low corners move the MiM's area capacitance by about 11 % and its "
+           "width offset by 0.095 um, and the bound on systematic DNL at those corners is what rejects the small "
+           "units.",
+           "",
+           "## Candidates",
+           "",
+           "Each split is listed with the smallest unit that meets every bound, or with the largest unit tried and "
+           "the reason it failed. DNL and INL are the largest over the three MiM corners. The last column gives the "
+           "systematic DNL of the plain merged DAC in the same layout, with Cc = 2Cu, a unit termination and no "
+           "trims, at the nominal corner.",
+           "",
+           "| M | K | Unit (um) | Unit (fF) | Cc (fF) | Termination (fF) | Area (um2) | Noise (LSB) | DNL (LSB) "
+           "| INL (LSB) | Yield DNL (%) | Yield INL (%) | Verdict | DNL with Cc = 2Cu (LSB) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in candidates:
+        unit = "" if c.unit_um is None else f"{c.unit_um:.1f}"
+        area = "" if c.area_um2 is None else f"{c.area_um2:,.0f}"
+        verdict = "chosen" if c is chosen else c.reason
+        out.append(f"| {c.msb_bits} | {c.ladder_bits} | {unit} | {femto(c.unit_farads)} | "
+                   f"{femto(c.coupling_farads)} | {femto(c.term_farads)} | {area} | {number(c.noise_lsb)} | "
+                   f"{number(c.dnl_lsb)} | {number(c.inl_lsb)} | {percent(c.yield_dnl)} | {percent(c.yield_inl)} | "
+                   f"{verdict} | {number(c.plain_dnl_lsb)} |")
+
+    # Drawn sizes of the chosen array
+    out += ["", "## Trims", "",
+            "Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed unit of an MSB is its "
+            "first unit in the description, and that of a ladder bit its shunt.", "",
+            "| Bit | Width (um) | Length (um) | MiM (fF) | Against a unit |", "|---|---|---|---|---|"]
+    for bit, (width, length) in sorted(design.get("trims", {}).items(), key=lambda item: -int(item[0])):
+        farads = chosen.trims_farads[int(bit)]
+        out.append(f"| {bit} | {width:.3f} | {length:.3f} | {femto(farads, 2)} | "
+                   f"{100 * (farads / chosen.unit_farads - 1):+.2f} % |")
+
+    # Prediction
+    out += ["", "## Prediction", "",
+            f"The input gain is {prediction['gain']:.4f} V of differential top-plate voltage per volt of "
+            f"differential input, and the ladder spans {prediction['ladder_span']:.6f} of one MSB unit. The weights "
+            "below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. "
+            "`make check-prediction` holds them against ngspice on the extracted array.", "",
+            "| Bit | Weight (LSB) | Error against binary (LSB) |", "|---|---|---|"]
+    for bit in range(len(prediction["weights_lsb"]) - 1, -1, -1):
+        weight = prediction["weights_lsb"][bit]
+        out.append(f"| {bit} | {weight:.4f} | {weight - 2 ** bit:+.4f} |")
+    out += ["", "| MiM corner | DNL (LSB) | At code | INL (LSB) | At code |", "|---|---|---|---|---|"]
+    for cap, corner in prediction["corners"].items():
+        out.append(f"| {cap} | {corner['dnl_lsb']:+.4f} | {corner['dnl_code']} | {corner['inl_lsb']:+.4f} | "
+                   f"{corner['inl_code']} |")
+    if "yield" in prediction:
+        y = prediction["yield"]
+        out += ["", f"The predicted per-sample yield is {percent(y['dnl'])} % for DNL, {percent(y['inl'])} % for "
+                f"INL and {percent(y['both'])} % for both, from {y['draws']:,} draws (seed {y['seed']})."]
+
+    # Parasitics of the P half
+    out += ["", "## Estimated parasitics", "",
+            "Capacitance of each floating node of the P half to VSS and to every other net, where it is at least "
+            "0.05 fF, in fF. Pairs beside a MiM add to it, and the rest load the node.", "",
+            "| Nets | Capacitance (fF) |", "|---|---|"]
+    for pair, farads in chosen.parasitics.items():
+        first, second = pair.split()
+        if any(net.startswith(("TP", "LP")) for net in (first, second)) and farads >= 0.05e-15:
+            out.append(f"| {first}-{second} | {femto(farads, 3)} |")
+    out.append("")
+    return "\n".join(out)
+
+
+def write(targets, chosen, candidates, design_out=DESIGN_OUT, page_out=PAGE_OUT):
+    design_out, page_out = Path(design_out), Path(page_out)
+    design_out.parent.mkdir(parents=True, exist_ok=True)
+    design_out.write_text(json.dumps(design_json(targets, chosen, candidates), indent=1) + "\n")
+    page_out.parent.mkdir(parents=True, exist_ok=True)
+    page_out.write_text(render(targets, chosen, candidates))
+    return design_out, page_out
+
+
+def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT, echo=print):
+    kit = kitdata.load()
+    targets = structure.load_targets(targets_path)
+    chosen, candidates = size(targets, kit, echo)
+    echo(f"drover size: chose M = {chosen.msb_bits}, K = {chosen.ladder_bits}, unit {chosen.unit_um:.1f} um, "
+         f"Cc {femto(chosen.coupling_farads)} fF, termination {femto(chosen.term_farads)} fF")
+    paths = write(targets, chosen, candidates, design_out, page_out)
+    for path in paths:
+        echo(f"drover size: wrote {path}")
+    return chosen, candidates

@@ -14,11 +14,14 @@ SIGNOFF PASS is signed off.
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout and pytest, and builds every cell into build/ |
-| `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml` and the list of open rows |
+| `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
+| `make size` | sizes the capacitor array and rewrites design/sar10.json and docs/sizing.md |
+| `make check-prediction` | holds the sizing's weights against ngspice on the extracted array, and its yield against the last sign-off's Monte Carlo |
+| `make mc N=400` | runs N more linearity samples at tt through `signoff sim` and prints their spread, for a study that gates nothing |
 
-Other targets are `make build`, `make pytest`, `make rules`, `make signoff`, `make solve` (the worked example in
-docs/), `make couplings` (the weights and foreign couplings of the extracted array in docs/) and `make picture` (the
-layout picture in docs/).
+Other targets are `make build`, `make cells`, `make pytest`, `make rules`, `make signoff`, `make check-weights` (the
+weights alone), `make solve` (the worked example in docs/), `make couplings` (the weights and foreign couplings of the
+extracted array in docs/) and `make picture` (the layout picture in docs/).
 
 ## Cells
 
@@ -33,10 +36,13 @@ Everything not built or not met yet is listed in signoff/pending, which `make te
 ## The capacitor array
 
 Each half of sar10_cdac holds M binary MSB capacitors (2^(M-1) units down to one unit), one input unit, the coupling
-capacitor Cc and a K-stage C-2C ladder, with M + K = 9. The first candidate in design/sar10.toml is M = 5, K = 4,
-Cc = 2Cu and a 4 um x 4 um cap_mim_m3_1 unit. The input unit samples the input with the MSBs while the ladder's
-bottom plates stay at VCM, so that the ladder nodes stay inside the rails near full scale, and it gives the input the
-same 32-unit weight as the DAC's full scale.
+capacitor Cc and a K-stage C-2C ladder, with M + K = 9. `make size` chooses the split, the unit, Cc and the
+termination and writes them into design/sar10.json, from which the netlist and the layout are built. design/sar10.toml
+holds only the converter's targets. The chosen array is M = 7, K = 2 on a 4 um x 4 um cap_mim_m3_1 unit (34.4 fF).
+Cc is 89.2 fF in three trimmed slots and the termination 22.7 fF in one, and one unit of each of bits 2 to 7 is
+trimmed by 1 to 9 %. docs/sizing.md gives every candidate and the reason for the choice. The input unit samples the
+input with the MSBs while the ladder's bottom plates stay at VCM, so that the ladder nodes stay inside the rails near
+full scale, and it gives the input the same 128-unit weight as the DAC's full scale.
 
 The units of each MSB bit and the input unit sit common-centroid in one block of each half, with the single-unit bit
 and the input unit on two of the four sites around the block centre. The top plates of the block form one met4
@@ -51,10 +57,12 @@ The ladder nodes float during the conversion exactly as the top plates do, so a 
 must never run beside them. The ladder therefore sits in two rows above the block, apart from every bottom-plate
 track:
 
-| Row | Units, outer side first (K = 4) |
+| Row | Units, outer side first (K = 2) |
 |---|---|
-| series row | dummy, the series capacitors of nodes 3, 2 and 1 (two units each), dummy |
-| node row | dummy, termination, the shunts of nodes 4 to 1, Cc (two units) |
+| series row | dummy, the series capacitor of node 1 (two units), dummies |
+| node row | dummy, termination, the shunts of nodes 2 and 1, Cc (three slots) |
+
+A longer ladder holds the series capacitors of nodes K-1 to 1 and the shunts of nodes K to 1 in the same order.
 
 Every conductor in the channel between the two rows belongs to a ladder node. Each node's plates are joined there in
 met4 and, through via3, to the bottom plates of its series capacitor, so no ladder node needs a met1 or met2 track. Side
@@ -65,8 +73,8 @@ node row's bottom plates, Cc's among them, apart from the block's. Cc sits at th
 top plates join the top-plate sheet across that channel, where no track runs, and grounded met4 walls it off from the
 shunt of node 1 and from the channel above it. The ladder units and Cc sit outside the common-centroid block, so a
 linear gradient across the array moves them against the MSBs, which it leaves in place. A relative error e of Cc or of
-one ladder unit moves a weight by at most about 16e LSB, the ladder's full scale, against 256e LSB for the same error on
-all of bit 8.
+one ladder unit moves a weight by at most about 4e LSB with K = 2 (16e LSB with K = 4), the ladder's full scale,
+against 256e LSB for the same error on all of bit 8.
 
 Each ladder node leaves the array through the column gap of the series row that lies between its own top and bottom
 plates, then through the top dummy row, and runs on met4 to a pin on the top edge with grounded met4 on both sides and
@@ -95,11 +103,62 @@ couplings, relative to bit 8). tests/test_couplings.py holds every foreign share
 | BP8 to BP0, BN8 to BN0 | bottom plates of weighted bits 8 to 0, met2 pins on the bottom edge |
 | BPS, BNS | bottom plates of the input units |
 | BPT, BNT | bottom plates of the ladder terminations |
-| LP1 to LP4, LN1 to LN4 | ladder nodes, LP1 next to Cc, met4 pins on the top edge until their reset switches exist |
+| LP1, LP2, LN1, LN2 | ladder nodes (one pair for each of the K nodes), LP1 next to Cc, met4 pins on the top edge until their reset switches exist |
 | VSS | dummies, guard ring, shields and met5 cover |
 
 The netlist and the layout are both written from the one description in drover/structure.py. The netlist is never
 extracted from the layout.
+
+### Trimmed units
+
+A unit can carry a MiM smaller than its slot. The slot keeps the unit's met3 bottom plate, its met4 strap, its joins
+and its routes, and only the capm and its via3 contacts shrink, centred and on the 5 nm grid. The sizing uses this for
+the pieces of Cc and of the termination, which it solves to any value up to one unit each, and for one unit of each
+bit, whose MiM absorbs the parasitic capacitance that the bit's routes add. Magic counts the met4 strap over the met3
+plate of every unit as overlap capacitance beside the MiM, about 2.3 fF for a 4 um unit, so a trimmed unit keeps
+that part whole. A trimmed unit under the top-plate sheet gets grounded met5 over its whole slot, because its strap
+reaches past its capm.
+
+## Sizing
+
+`make size` (that is, `drover size`) tries every split with M + K = 9 on square units from 2 um upward, and keeps for
+each split the smallest unit that meets four bounds: a differential kT/C noise of at most 0.1 LSB rms at 125 °C, a
+systematic DNL of at most 0.1 LSB, a predicted per-sample yield of at least 99.5 % for |DNL| within 0.5 LSB and for
+|INL| within 1 LSB, and a layout that the tiler can draw. Of the splits that meet them, it takes the one with the
+smallest drawn area.
+
+For every candidate the tool draws the array and estimates the capacitance between every pair of nets from the drawn
+geometry with the coefficients of the kit's Magic technology file (drover/parasitics.py). The estimate follows
+Magic's own rules for area, overlap, fringe and sidewall capacitance, and tests/test_parasitics.py holds it within
+1 % of Magic's extraction of the built cell on every floating node and every pair above 1 fF. With these parasitics in
+place, a Newton solve of the charge model sets Cc (the ladder's top bit), the termination (its last bit) and the
+trimmed unit of every other bit but bit 8, so that every bit weighs exactly its binary share of bit 8. The kT/C noise
+is kT times the top-plate entry of the inverse nodal capacitance matrix of the reset floating nodes, twice for the two
+halves, over the input gain. The yield comes from 10,000 draws of the same charge model with the kit's MiM mismatch on
+every instance (drover/montecarlo.py), with a fixed seed.
+
+The parasitics do not follow the MiM model's passive corners, which move the MiM's area capacitance by about 11 % and
+its width offset by 0.095 um, so the trims hold exactly only at the nominal corner. The sizing therefore takes the
+systematic DNL as the largest over the nominal, high and low corners of the MiM model. This is the bound that rejects
+the small units and the long ladders: node parasitics of 13 to 20 fF and the couplings of the bottom-plate routes to
+the top-plate sheet need corrections of several percent, and a long ladder multiplies the part that the corners undo.
+
+## Linearity bench
+
+The linearity bench (benches/linearity.py, a [[bench]] command of signoff) runs one ngspice transient on the
+extracted sar10_cdac. The bench's own ideal switches hold the top plates and ladder nodes at VCM while sampling and
+open at 0.5 ns, so every floating node starts from a defined charge without rshunt. The transient then steps every
+weighted bit of both halves (P up and N down together) and the sampled nets, and measures the differential top-plate
+voltage before and after each step. The steps give every bit's differential weight and the input gain, from which
+the behavioural SAR loop in drover/linearity.py finds every code transition. DNL and INL come from an endpoint fit
+over all 1024 codes. The bench prints dnl_lsb, inl_lsb, the pass flags against the corner parameters dnl_limit_lsb
+and inl_limit_lsb, the codes of the worst values, the gain and every weight in LSB. One run takes about 0.5 s under
+signoff, whose header loads only the kit's continuous models.
+
+`make check-prediction` runs the bench through `signoff sim` at tt without mismatch and holds every weight within
+0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. It then holds the predicted yield
+against the failures of the last sign-off's 40-sample Monte Carlo, and fails when so many failures would happen with
+a chance under 0.1 %. `make check-weights` runs the first part alone.
 
 ## The charge model
 
