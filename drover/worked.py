@@ -520,8 +520,11 @@ def ideal_weights_text():
 
 
 def sar10_lines():
-    """Weights and initial charges of the built sar10 array description, without parasitics."""
-    array = structure.build_array()
+    """Weights and initial charges of the chosen sar10 split, drawn plain and without parasitics."""
+    design = structure.load_design()
+    chosen = design["array"]
+    plain = {key: chosen[key] for key in ("msb_bits", "ladder_bits", "unit_w_um", "unit_l_um")}
+    array = structure.build_array({"converter": design["converter"], "array": {**plain, "coupling_units": 2}})
     halves = [solver.array_half(array, side, unit=solver.CU) for side in ("P", "N")]
     converter = solver.Converter(*halves, sampling="msb")
     found = solver.weights(halves[0])
@@ -646,10 +649,12 @@ def render(report, fixture_name):
     out += ["",
             "## The sar10 array",
             "",
-            "The same solver, run on the built description of sar10_cdac (design/sar10.toml) without parasitics, "
-            "gives exactly binary weights. The MSBs and the input unit sample the input, and the ladder's bottom "
-            "plates stay at VCM while sampling, so the ladder nodes start with no charge beyond that of their "
-            "parasitics.",
+            "The same solver, run on the split of sar10_cdac chosen in design/sar10.json but drawn plain (Cc of two "
+            "units, a unit termination and no trimmed unit) and without parasitics, gives exactly binary weights. "
+            "The built array trims Cc, the termination and one unit of each bit against the parasitics of its "
+            "layout, as the page Sizing of the capacitor array describes. The MSBs and the input unit sample the "
+            "input, and the ladder's bottom plates stay at VCM while sampling, so the ladder nodes start with no "
+            "charge beyond that of their parasitics.",
             "",
             "```"]
     out += sar10_lines()

@@ -167,8 +167,9 @@ node, for the sampling phase, the hold phase and each bit cycle of Vcm-based swi
 sympy symbols, so the same model gives the node voltages and the differential comparator input in closed form or as
 numbers, with a parasitic at the top plate and at each ladder node. It also gives the charge that every floating node
 holds when its reset switch opens, which fixes the ladder's operating point in the later phases. The solver reads
-either a split (M, K, Cc, the termination and the parasitics) or the built array description. On the built
-description of sar10_cdac without parasitics, it gives exactly binary weights and an input gain of 32/33.
+either a split (M, K, Cc, the termination and the parasitics) or the built array description. On the chosen split
+drawn plain (Cc of two units, a unit termination, no trims) and without parasitics, it gives exactly binary weights
+and an input gain of 128/129.
 
 `make solve` (that is, `drover solve`) recomputes the 4-bit worked example of the merged-capacitor paper (A 12 bit
 76MS/s SAR ADC with a Capacitor Merged Technique in 0.18 um CMOS Technology, Section 2) from its printed steps, which

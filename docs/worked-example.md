@@ -219,16 +219,14 @@ The counts are recomputed from the solver's own 7-bit structures. A binary array
 
 ## The sar10 array
 
-The same solver, run on the built description of sar10_cdac (design/sar10.toml) without parasitics, gives exactly binary weights. The MSBs and the input unit sample the input, and the ladder's bottom plates stay at VCM while sampling, so the ladder nodes start with no charge beyond that of their parasitics.
+The same solver, run on the split of sar10_cdac chosen in design/sar10.json but drawn plain (Cc of two units, a unit termination and no trimmed unit) and without parasitics, gives exactly binary weights. The built array trims Cc, the termination and one unit of each bit against the parasitics of its layout, as the page Sizing of the capacitor array describes. The MSBs and the input unit sample the input, and the ladder's bottom plates stay at VCM while sampling, so the ladder nodes start with no charge beyond that of their parasitics.
 
 ```
 weights relative to bit 0: 8: 256, 7: 128, 6: 64, 5: 32, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1
-top-plate capacitance: 33*C_u
-input gain (sampling on BP4, BP5, BP6, BP7, BP8, BPS): 32/33
-weight of bit 0: 1/528
-Q(TP) = 32*C_u*(V_cm - V_inp)
+top-plate capacitance: 129*C_u
+input gain (sampling on BP2, BP3, BP4, BP5, BP6, BP7, BP8, BPS): 128/129
+weight of bit 0: 1/516
+Q(TP) = 128*C_u*(V_cm - V_inp)
 Q(LP1) = 0
 Q(LP2) = 0
-Q(LP3) = 0
-Q(LP4) = 0
 ```
