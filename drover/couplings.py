@@ -284,7 +284,8 @@ def weigh(names, network, bare):
     term_lsb = lsb[names.term] if names.term else None
     full_scale = None
     if names.ladder:
-        ladder = sum(lsb[names.bits[bit]] for bit in range(len(names.ladder))) + term_lsb
+        # Count one more LSB, the step from the ladder's last code to the lowest MSB
+        ladder = sum(lsb[names.bits[bit]] for bit in range(len(names.ladder))) + lsb[names.bits[0]]
         full_scale = ladder / lsb[names.bits[len(names.ladder)]]
     return Half(names.side, names.top_bit, rows, len(names.ladder), term_lsb, full_scale)
 
@@ -465,10 +466,12 @@ def render(report, source):
             out.append(f"| {row.bit} | {row.lsb:.3f} | {signed(row.error)} | {signed(row.share)} |")
         out.append("")
         if half.ladder_full_scale is not None:
-            total = sum(row.lsb for row in half.bits if row.bit < half.ladder_nodes) + half.term_lsb
-            out += [f"The ladder bits and the termination ({half.term_lsb:.3f} LSB) together weigh {total:.3f} LSB. "
+            bit_0 = next(row.lsb for row in half.bits if row.bit == 0)
+            total = sum(row.lsb for row in half.bits if row.bit < half.ladder_nodes) + bit_0
+            out += [f"The ladder bits and one more LSB together weigh {total:.3f} LSB. "
                     f"That is {half.ladder_full_scale:.4f} of the weight of bit {half.ladder_nodes}, the lowest MSB, "
-                    "where an ideal array gives exactly 1.", ""]
+                    "where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its "
+                    f"weight ({half.term_lsb:.3f} LSB) only loads the ladder.", ""]
 
     # Floating nodes
     out += ["## Floating nodes", "",

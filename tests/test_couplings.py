@@ -87,7 +87,7 @@ def test_one_coupling_onto_node_one_by_hand(unit):
 
     # The listed coupling carries the same weight, and the N half is untouched
     assert [(c.driven, c.node) for c in report.foreign] == [("BP6", "LP1")]
-    assert report.foreign[0].farads == pytest.approx(1e-15)
+    assert report.foreign[0].farads == pytest.approx(1e-15, rel=1e-9, abs=0)
     assert report.foreign[0].lsb == pytest.approx(hand, rel=1e-9)
     assert all(row.share == 0 and abs(row.error) < 1e-9 for row in report.halves["N"].bits)
     assert couplings.worst_share(report) == (pytest.approx(hand, rel=1e-9), "P", 6)
@@ -141,7 +141,7 @@ def test_coupling_between_the_halves_is_listed_apart(tmp_path):
     assert [(p.first, p.second, p.mim, p.extracted) for p in report.across] == [("LP1", "LN1", 0, 1e-15)]
     assert all(p.first[1] == p.second[1] for p in report.between)
     assert report.foreign == []
-    assert report.to_ground["LP2"] == pytest.approx(0.5e-15)
+    assert report.to_ground["LP2"] == pytest.approx(0.5e-15, rel=1e-9, abs=0)
     assert report.to_ground["TP"] == 0
 
 

@@ -8,43 +8,43 @@ A foreign coupling is an extracted capacitance between a driven net and a floati
 
 ## Source
 
-This page was written by `drover couplings` at drover-sizer revision cd7fe76. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
+This page was written by `drover couplings` at drover-sizer revision 446ac6b. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
 
 ## Weights
 
-The worst foreign share is 0.013 LSB, at bit 3 of side P. This is within the limit of 0.05 LSB.
+The worst foreign share is 0.002 LSB, at bit 1 of side P. This is within the limit of 0.05 LSB.
 
 ### Side P
 
 | Bit | Weight (LSB) | Error against binary (LSB) | Foreign share (LSB) |
 |---|---|---|---|
 | 8 | 256.000 | +0.000 | +0.000 |
-| 7 | 127.801 | -0.199 | +0.000 |
-| 6 | 63.992 | -0.008 | +0.000 |
-| 5 | 32.140 | +0.140 | +0.000 |
-| 4 | 16.069 | +0.069 | +0.000 |
-| 3 | 6.939 | -1.061 | +0.013 |
-| 2 | 3.107 | -0.893 | +0.005 |
-| 1 | 1.407 | -0.593 | +0.002 |
-| 0 | 0.658 | -0.342 | +0.003 |
+| 7 | 128.001 | +0.001 | +0.000 |
+| 6 | 63.999 | -0.001 | +0.000 |
+| 5 | 31.998 | -0.002 | +0.000 |
+| 4 | 15.998 | -0.002 | +0.000 |
+| 3 | 8.002 | +0.002 | +0.000 |
+| 2 | 3.999 | -0.001 | +0.000 |
+| 1 | 2.000 | +0.000 | +0.002 |
+| 0 | 1.000 | +0.000 | +0.001 |
 
-The ladder bits and the termination (0.662 LSB) together weigh 12.773 LSB. That is 0.7949 of the weight of bit 4, the lowest MSB, where an ideal array gives exactly 1.
+The ladder bits and the termination (0.685 LSB) together weigh 3.686 LSB. That is 0.9216 of the weight of bit 2, the lowest MSB, where an ideal array gives exactly 1.
 
 ### Side N
 
 | Bit | Weight (LSB) | Error against binary (LSB) | Foreign share (LSB) |
 |---|---|---|---|
 | 8 | 256.000 | +0.000 | +0.000 |
-| 7 | 127.801 | -0.199 | +0.000 |
-| 6 | 63.992 | -0.008 | +0.000 |
-| 5 | 32.140 | +0.140 | +0.000 |
-| 4 | 16.069 | +0.069 | +0.000 |
-| 3 | 6.939 | -1.061 | +0.013 |
-| 2 | 3.107 | -0.893 | +0.005 |
-| 1 | 1.407 | -0.593 | +0.002 |
-| 0 | 0.658 | -0.342 | +0.003 |
+| 7 | 128.001 | +0.001 | +0.000 |
+| 6 | 63.999 | -0.001 | +0.000 |
+| 5 | 31.998 | -0.002 | +0.000 |
+| 4 | 15.998 | -0.002 | +0.000 |
+| 3 | 8.002 | +0.002 | +0.000 |
+| 2 | 3.999 | -0.001 | +0.000 |
+| 1 | 2.000 | +0.000 | +0.002 |
+| 0 | 1.000 | +0.000 | +0.001 |
 
-The ladder bits and the termination (0.662 LSB) together weigh 12.773 LSB. That is 0.7949 of the weight of bit 4, the lowest MSB, where an ideal array gives exactly 1.
+The ladder bits and the termination (0.685 LSB) together weigh 3.686 LSB. That is 0.9216 of the weight of bit 2, the lowest MSB, where an ideal array gives exactly 1.
 
 ## Floating nodes
 
@@ -52,29 +52,21 @@ The capacitance to VSS is the sum of the extracted capacitances to VSS.
 
 | Node | To VSS (fF) |
 |---|---|
-| TP | 152.170 |
-| LP1 | 16.244 |
-| LP2 | 13.741 |
-| LP3 | 13.656 |
-| LP4 | 12.536 |
-| TN | 152.170 |
-| LN1 | 16.244 |
-| LN2 | 13.741 |
-| LN3 | 13.656 |
-| LN4 | 12.536 |
+| TP | 495.880 |
+| LP1 | 19.768 |
+| LP2 | 12.732 |
+| TN | 495.880 |
+| LN1 | 19.768 |
+| LN2 | 12.732 |
 
 Between floating nodes of one half, the MiM capacitance and the extracted coupling are:
 
 | Nodes | MiM (fF) | Extracted (fF) |
 |---|---|---|
-| TP-LP1 | 68.890 | 3.931 |
-| LP1-LP2 | 68.890 | 4.916 |
-| LP2-LP3 | 68.890 | 4.720 |
-| LP3-LP4 | 68.890 | 4.802 |
-| TN-LN1 | 68.890 | 3.931 |
-| LN1-LN2 | 68.890 | 4.916 |
-| LN2-LN3 | 68.890 | 4.720 |
-| LN3-LN4 | 68.890 | 4.802 |
+| TP-LP1 | 89.166 | 6.078 |
+| LP1-LP2 | 68.890 | 4.606 |
+| TN-LN1 | 89.166 | 6.078 |
+| LN1-LN2 | 68.890 | 4.606 |
 
 No capacitance joins floating nodes of the two halves.
 
@@ -84,29 +76,13 @@ Each coupling is also given as the weight that its driven net gains through it: 
 
 | Driven net | Floating node | Coupling (fF) | Weight (LSB) |
 |---|---|---|---|
-| BN3 | LN2 | 0.099 | +0.009 |
-| BP3 | LP2 | 0.099 | +0.009 |
-| BNT | TN | 0.017 | +0.007 |
-| BPT | TP | 0.017 | +0.007 |
-| BN3 | TN | 0.011 | +0.005 |
-| BP3 | TP | 0.011 | +0.005 |
-| BN0 | TN | 0.009 | +0.004 |
-| BP0 | TP | 0.009 | +0.004 |
-| BN1 | TN | 0.007 | +0.003 |
-| BP1 | TP | 0.007 | +0.003 |
-| BN2 | LN3 | 0.083 | +0.003 |
-| BP2 | LP3 | 0.083 | +0.003 |
-| BN2 | TN | 0.007 | +0.003 |
-| BP2 | TP | 0.007 | +0.003 |
-| BN2 | LN1 | 0.008 | +0.002 |
-| BP2 | LP1 | 0.008 | +0.002 |
-| BN0 | LN3 | 0.016 | +0.001 |
-| BP0 | LP3 | 0.016 | +0.001 |
-| BN1 | LN2 | 0.007 | +0.001 |
-| BP1 | LP2 | 0.007 | +0.001 |
-| BN3 | LN4 | 0.014 | +0.000 |
-| BP3 | LP4 | 0.014 | +0.000 |
-| BN3 | LN3 | 0.006 | +0.000 |
-| BP3 | LP3 | 0.006 | +0.000 |
-| BN1 | LN4 | 0.006 | +0.000 |
-| BP1 | LP4 | 0.006 | +0.000 |
+| BNT | TN | 0.081 | +0.009 |
+| BPT | TP | 0.081 | +0.009 |
+| BN1 | TN | 0.011 | +0.001 |
+| BP1 | TP | 0.011 | +0.001 |
+| BN0 | LN1 | 0.016 | +0.001 |
+| BP0 | LP1 | 0.016 | +0.001 |
+| BN0 | TN | 0.007 | +0.001 |
+| BP0 | TP | 0.007 | +0.001 |
+| BN1 | LN2 | 0.020 | +0.001 |
+| BP1 | LP2 | 0.020 | +0.001 |
