@@ -8,7 +8,7 @@ A foreign coupling is an extracted capacitance between a driven net and a floati
 
 ## Source
 
-This page was written by `drover couplings` at drover-sizer revision 446ac6b. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
+This page was written by `drover couplings` at drover-sizer revision 84bbb52. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
 
 ## Weights
 
@@ -28,7 +28,7 @@ The worst foreign share is 0.002 LSB, at bit 1 of side P. This is within the lim
 | 1 | 2.000 | +0.000 | +0.002 |
 | 0 | 1.000 | +0.000 | +0.001 |
 
-The ladder bits and the termination (0.685 LSB) together weigh 3.686 LSB. That is 0.9216 of the weight of bit 2, the lowest MSB, where an ideal array gives exactly 1.
+The ladder bits and one more LSB together weigh 4.001 LSB. That is 1.0004 of the weight of bit 2, the lowest MSB, where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its weight (0.685 LSB) only loads the ladder.
 
 ### Side N
 
@@ -44,7 +44,7 @@ The ladder bits and the termination (0.685 LSB) together weigh 3.686 LSB. That i
 | 1 | 2.000 | +0.000 | +0.002 |
 | 0 | 1.000 | +0.000 | +0.001 |
 
-The ladder bits and the termination (0.685 LSB) together weigh 3.686 LSB. That is 0.9216 of the weight of bit 2, the lowest MSB, where an ideal array gives exactly 1.
+The ladder bits and one more LSB together weigh 4.001 LSB. That is 1.0004 of the weight of bit 2, the lowest MSB, where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its weight (0.685 LSB) only loads the ladder.
 
 ## Floating nodes
 
