@@ -31,8 +31,9 @@ UNIT_SIDES_UM = (2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 9.0, 10.
 # Passive corners of the kit's MiM model that the corners of the specification use
 CAP_CORNERS = ("nom", "high", "low")
 
-# Area of a trimmed unit before the solve, which leaves room to trim up as well as down
-TRIM_START = 0.9
+# Area of the top bit's trimmed unit, which the solve holds, so that the other trims have room to grow as well as
+# to shrink
+TOP_TRIM = 0.96
 
 
 class SizingError(RuntimeError):
@@ -90,7 +91,8 @@ def drawn_size(kit, farads, slot_um):
 def trimmed_bits(msb_bits, ladder_bits):
     """Bits whose trim unit the solve sizes: the inner ladder bits and every MSB but the top one.
 
-    Cc sets the ladder's top bit and the termination its last bit, so neither of those shunts is trimmed.
+    Cc sets the ladder's top bit and the termination its last bit, so neither of those shunts is trimmed. The top
+    bit's trim unit is held at TOP_TRIM of a unit.
     """
     return list(range(1, ladder_bits - 1)) + list(range(ladder_bits, msb_bits + ladder_bits - 1))
 
@@ -226,15 +228,29 @@ def solve_array(array, kit, pairs, start):
         return np.array([a[network.bit_nets[k]] / reference * 2 ** (top - k) - 1 for k in range(top)])
 
     vector = np.array([start["coupling"], start["term"]] + [start["trims"][bit] for bit in bits]) / unit
-    for _ in range(40):
-        here = residual(vector)
+    here = residual(vector)
+    for _ in range(60):
         jacobian = np.empty((len(here), len(vector)))
         for column in range(len(vector)):
             step = np.zeros(len(vector))
             step[column] = 1e-6
             jacobian[:, column] = (residual(vector + step) - here) / 1e-6
-        move = np.linalg.solve(jacobian, -here)
-        vector = vector + move
+        try:
+            move = np.linalg.solve(jacobian, -here)
+        except np.linalg.LinAlgError:
+            raise SizingError("the solve met a singular Jacobian") from None
+
+        # Halve a step that would make a capacitance negative or raise the residual
+        for _ in range(30):
+            trial = vector + move
+            if np.all(trial > 0):
+                there = residual(trial)
+                if np.linalg.norm(there) < np.linalg.norm(here) or np.max(np.abs(move)) < 1e-10:
+                    break
+            move = move / 2
+        else:
+            raise SizingError("the solve finds no positive capacitances that lower its residual")
+        vector, here = trial, there
         if np.max(np.abs(move)) < 1e-10:
             return unpack(vector)
     raise SizingError(f"the solve of Cc, the termination and the trims did not converge for M = {array.msb_bits}, "
@@ -254,7 +270,7 @@ def shrink_ladder(values, ladder_bits, slot):
     scale = 0.98 * slot / largest
     scaled = dict(values)
     scaled["trims"] = {bit: value * scale if bit < ladder_bits else value for bit, value in values["trims"].items()}
-    scaled["fixed"] = {ladder_bits - 1: values["fixed"].get(ladder_bits - 1, slot) * scale}
+    scaled["fixed"] = {**values["fixed"], ladder_bits - 1: values["fixed"].get(ladder_bits - 1, slot) * scale}
     scaled["trims"][ladder_bits - 1] = scaled["fixed"][ladder_bits - 1]
     return scaled
 
@@ -287,8 +303,9 @@ def evaluate(targets, kit, msb_bits, unit_um, echo=print, draws=DRAWS):
     bits = int(targets["converter"]["bits"])
     candidate = Candidate(msb_bits, bits - 1 - msb_bits, unit_um, mim(kit, unit_um, unit_um))
     slot = candidate.unit_farads
-    values = {"coupling": 2.4 * slot, "term": 0.8 * slot, "fixed": {},
-              "trims": {bit: TRIM_START * slot for bit in trimmed_bits(msb_bits, bits - 1 - msb_bits)}}
+    top_bit = bits - 2
+    values = {"coupling": 2.4 * slot, "term": 0.8 * slot, "fixed": {top_bit: TOP_TRIM * slot},
+              "trims": {bit: TOP_TRIM * slot for bit in trimmed_bits(msb_bits, bits - 1 - msb_bits) + [top_bit]}}
 
     # Draw, estimate and solve until the slot counts of Cc and the termination and the solve settle
     slots, plain, drawn = (2, 1), None, None
@@ -304,7 +321,9 @@ def evaluate(targets, kit, msb_bits, unit_um, echo=print, draws=DRAWS):
         if shrunk is not None:
             values, drawn = shrunk, None
             continue
-        needed = (max(2, math.ceil(solved["coupling"] / slot - 1e-9)), max(1, math.ceil(solved["term"] / slot - 1e-9)))
+        # Never take a slot away again, because a layout with one slot less can ask for it back
+        needed = (max(slots[0], math.ceil(solved["coupling"] / slot - 1e-9)),
+                  max(slots[1], math.ceil(solved["term"] / slot - 1e-9)))
         settled = drawn is not None and needed == slots and change(solved, values) < 1e-3 * slot
         values, slots = solved, needed
         problem = fits(kit, array, values, slots)
@@ -506,10 +525,12 @@ def render(targets, chosen, candidates):
            "Each candidate is drawn, and the capacitance of the top plate and of every ladder node to ground, to "
            "every driven net and to each other is estimated from the drawn geometry with the coefficients of the "
            "kit's Magic technology file (drover/parasitics.py). With these parasitics in place, the sizing then "
-           "solves Cc, the termination and one trimmed unit of each other bit but the top one, so that every bit "
-           "weighs exactly its binary share of the top bit. Cc sets the ladder's top bit and the termination its "
-           "last bit, and a trimmed unit keeps its slot, its plates and its routes and carries a smaller MiM. When "
-           "an inner ladder bit would need a shunt larger than a unit, every ladder shunt is scaled down together.",
+           "solves Cc, the termination and one trimmed unit of each other bit, so that every bit weighs exactly its "
+           "binary share of the top bit. Cc sets the ladder's top bit and the termination its last bit. The top "
+           f"bit's trimmed unit is held at {TOP_TRIM} of a unit, which leaves the other trims room to grow. A "
+           "trimmed unit keeps its slot, its plates and its routes and carries a smaller MiM. When an inner ladder "
+           "bit would need a shunt larger than a unit, every ladder shunt is scaled down together, and Cc and the "
+           "termination take as many slots as they need.",
            "",
            "The parasitic capacitances do not follow the MiM model's passive corners, so the trims hold exactly only "
            "at the nominal corner. The high and low corners move the MiM's area capacitance by about 11 % and its "

@@ -520,3 +520,44 @@ def test_missing_magic_rule_fails(tmp_path):
         tiler.magic_rule(str(tech), *tiler.MIMCC_SURROUND)
     tech.write_text("drc\n surround *mimcc *mimcap 80 absence_illegal\nend\n")
     assert tiler.magic_rule(str(tech), *tiler.MIMCC_SURROUND) == pytest.approx(0.08)
+
+
+# Termination in more than one slot
+
+@pytest.mark.parametrize("ladder_bits, terms, allowed", [
+    (2, 1, True), (2, 4, True), (3, 2, True), (3, 3, False), (4, 2, True), (4, 3, False), (5, 1, True),
+    (5, 2, False), (6, 2, False),
+])
+def test_termination_slots_by_ladder_length(ladder_bits, terms, allowed):
+    print(f"K = {ladder_bits} with {terms} termination slots: {'drawn' if allowed else 'refused'}")
+    if not allowed:
+        with pytest.raises(ValueError, match="termination slots"):
+            structure.ladder_rows(ladder_bits, 2, terms)
+        return
+    series, nodes = structure.ladder_rows(ladder_bits, 2, terms)
+    assert len(series) == len(nodes)
+    assert nodes.count(("term", ladder_bits)) == terms
+
+
+@pytest.mark.parametrize("msb_bits, terms", [(7, 3), (6, 2), (5, 2)])
+def test_termination_slots_build_and_tile_clean(msb_bits, terms):
+    design = structure.load_design(PLAIN)
+    design["array"].update(msb_bits=msb_bits, ladder_bits=9 - msb_bits, term_units=terms, term_w_um=3.0,
+                           term_l_um=3.0)
+    array = structure.build_array(design)
+    for half in array.halves:
+        assert [(unit.top, unit.bottom, unit.w_um) for unit in half.by_role("term")] == \
+            [(half.net("ladder", 9 - msb_bits), half.net("term"), 3.0)] * terms
+    kit = kitdata.load()
+    layout, top = tiler.draw_cdac(array, kit)
+    findings, errors = guard_shield_findings(array, layout, top, kit)
+    print(f"M = {msb_bits} with {terms} termination slots: {len(findings)} shield findings, {len(errors)} errors")
+    assert findings == [] and errors == []
+
+
+def test_termination_slot_count_must_be_whole_and_positive():
+    design = structure.load_design(PLAIN)
+    for value in (0, 1.5):
+        design["array"]["term_units"] = value
+        with pytest.raises(ValueError):
+            structure.build_array(design)

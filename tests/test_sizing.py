@@ -157,7 +157,7 @@ def test_solve_makes_every_weight_binary_with_ladder_parasitics(kit):
     print(f"  before the solve, largest error {max(map(abs, before)):.2e}")
     assert max(map(abs, before)) > 1e-3
 
-    solved = sizing.solve_array(array, kit, pairs, start_values(unit, sizing.TRIM_START))
+    solved = sizing.solve_array(array, kit, pairs, start_values(unit, sizing.TOP_TRIM))
     after = binary_errors(sizing.half_network(array, "P", kit, pairs, solved))
     print(f"  Cc {solved['coupling'] / unit:.6f} units, termination {solved['term'] / unit:.6f} units, "
           f"largest error {max(map(abs, after)):.2e}")
@@ -414,3 +414,47 @@ def test_size_fails_when_no_split_meets(kit, monkeypatch):
         sizing.size(structure.load_targets(TARGETS), kit, echo=lines.append, splits=[5])
     print("\n".join(lines))
     assert len(lines) == 1 and "M = 5, unit 2.0 um" in lines[0]
+
+
+# Limits of the solve and of the layout loop
+
+def test_termination_that_would_be_negative_fails(kit):
+    """A node-2 parasitic of twice a unit asks for Ct = Cu - Cp < 0, which no MiM gives."""
+    array = two_stage_array()
+    unit = sizing.mim(kit, 4.0, 4.0)
+    pairs = {("LP2", "VSS"): 2 * unit, ("LN2", "VSS"): 2 * unit}
+    with pytest.raises(SizingError) as error:
+        sizing.solve_array(array, kit, pairs, start_values(unit, 1.0))
+    print(f"Cp of two units on node 2: {error.value}")
+    assert "no positive capacitances" in str(error.value)
+
+
+def test_slot_counts_settle_where_a_slot_less_asks_for_it_back(kit, monkeypatch):
+    """A termination of 1.04 units in one slot and of 0.9 units in two would swap the count back and forth."""
+    unit = sizing.mim(kit, 4.0, 4.0)
+    targets = structure.load_targets()
+
+    def solve(array, kit, pairs, start):
+        terms = len(array.halves[0].by_role("term"))
+        trims = {bit: unit for bit in sizing.trimmed_bits(array.msb_bits, array.ladder_bits)}
+        trims[array.weighted_bits - 1] = sizing.TOP_TRIM * unit
+        return {"coupling": 2.5 * unit, "term": (1.04 if terms == 1 else 0.9) * unit, "trims": trims,
+                "fixed": {array.weighted_bits - 1: sizing.TOP_TRIM * unit}}
+
+    monkeypatch.setattr(sizing, "solve_array", solve)
+    candidate = sizing.evaluate(targets, kit, 7, 4.0, draws=100)
+    print(f"slots of Cc and of the termination: {candidate.coupling_units}, {candidate.term_units}; "
+          f"{candidate.reason}")
+    assert (candidate.coupling_units, candidate.term_units) == (3, 2)
+    assert candidate.reason != "the solve did not settle with the layout"
+
+
+def test_top_bit_keeps_its_held_trim():
+    design = json.loads(COMMITTED.read_text())
+    kit = kitdata.load()
+    array = design["array"]
+    slot = sizing.mim(kit, array["unit_w_um"], array["unit_l_um"])
+    width, length = array["trims"]["8"]
+    share = sizing.mim(kit, width, length) / slot
+    print(f"bit 8's trimmed unit is {width} um x {length} um, {share:.5f} of a unit against {sizing.TOP_TRIM}")
+    assert share == pytest.approx(sizing.TOP_TRIM, abs=0.002)

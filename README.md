@@ -39,8 +39,8 @@ Each half of sar10_cdac holds M binary MSB capacitors (2^(M-1) units down to one
 capacitor Cc and a K-stage C-2C ladder, with M + K = 9. `make size` chooses the split, the unit, Cc and the
 termination and writes them into design/sar10.json, from which the netlist and the layout are built. design/sar10.toml
 holds only the converter's targets. The chosen array is M = 7, K = 2 on a 4 um x 4 um cap_mim_m3_1 unit (34.4 fF).
-Cc is 89.2 fF in three trimmed slots and the termination 22.7 fF in one, and one unit of each of bits 2 to 7 is
-trimmed by 1 to 9 %. docs/sizing.md gives every candidate and the reason for the choice. The input unit samples the
+Cc is 89.1 fF in three trimmed slots and the termination 22.7 fF in one, and one unit of each of bits 2 to 8 is
+trimmed by 1 to 10 %. docs/sizing.md gives every candidate and the reason for the choice. The input unit samples the
 input with the MSBs while the ladder's bottom plates stay at VCM, so that the ladder nodes stay inside the rails near
 full scale, and it gives the input the same 128-unit weight as the DAC's full scale.
 
@@ -131,8 +131,9 @@ For every candidate the tool draws the array and estimates the capacitance betwe
 geometry with the coefficients of the kit's Magic technology file (drover/parasitics.py). The estimate follows
 Magic's own rules for area, overlap, fringe and sidewall capacitance, and tests/test_parasitics.py holds it within
 1 % of Magic's extraction of the built cell on every floating node and every pair above 1 fF. With these parasitics in
-place, a Newton solve of the charge model sets Cc (the ladder's top bit), the termination (its last bit) and the
-trimmed unit of every other bit but bit 8, so that every bit weighs exactly its binary share of bit 8. The kT/C noise
+place, a damped Newton solve of the charge model sets Cc (the ladder's top bit), the termination (its last bit) and
+the trimmed unit of every other bit, so that every bit weighs exactly its binary share of bit 8. Bit 8's own trimmed
+unit is held at 0.96 of a unit, which leaves the others room to grow as well as to shrink. The kT/C noise
 is kT times the top-plate entry of the inverse nodal capacitance matrix of the reset floating nodes, twice for the two
 halves, over the input gain. The yield comes from 10,000 draws of the same charge model with the kit's MiM mismatch on
 every instance (drover/montecarlo.py), with a fixed seed.

@@ -2,7 +2,7 @@
 
 # Sizing of the capacitor array
 
-The chosen split is M = 7 binary MSBs and a K = 2 stage C-2C ladder, on a 4.0 um x 4.0 um cap_mim_m3_1 unit (34.4 fF). Cc is 89.2 fF, drawn as 3 MiMs of 3.705 um x 3.705 um, and the termination is 22.7 fF, drawn as 1 MiM of 3.220 um x 3.220 um. Of every split that meets all bounds, it has the smallest drawn area (21,659 um2).
+The chosen split is M = 7 binary MSBs and a K = 2 stage C-2C ladder, on a 4.0 um x 4.0 um cap_mim_m3_1 unit (34.4 fF). Cc is 89.1 fF, drawn as 3 MiMs of 3.700 um x 3.705 um, and the termination is 22.7 fF, drawn as 1 MiM of 3.220 um x 3.220 um. Of every split that meets all bounds, it has the smallest drawn area (21,659 um2).
 
 ## Method
 
@@ -13,7 +13,7 @@ For every split with M + K = 9, `drover size` tries square units from 2.0 um upw
 - the predicted per-sample yield is at least 99.5 % for every |DNL| within 0.5 LSB and, apart, for every |INL| within 1.0 LSB, from 10,000 draws of the charge model with the kit's MiM mismatch on every unit, Cc piece and ladder capacitor;
 - the tiler can draw the array within the kit's MiM rules.
 
-Each candidate is drawn, and the capacitance of the top plate and of every ladder node to ground, to every driven net and to each other is estimated from the drawn geometry with the coefficients of the kit's Magic technology file (drover/parasitics.py). With these parasitics in place, the sizing then solves Cc, the termination and one trimmed unit of each other bit but the top one, so that every bit weighs exactly its binary share of the top bit. Cc sets the ladder's top bit and the termination its last bit, and a trimmed unit keeps its slot, its plates and its routes and carries a smaller MiM. When an inner ladder bit would need a shunt larger than a unit, every ladder shunt is scaled down together.
+Each candidate is drawn, and the capacitance of the top plate and of every ladder node to ground, to every driven net and to each other is estimated from the drawn geometry with the coefficients of the kit's Magic technology file (drover/parasitics.py). With these parasitics in place, the sizing then solves Cc, the termination and one trimmed unit of each other bit, so that every bit weighs exactly its binary share of the top bit. Cc sets the ladder's top bit and the termination its last bit. The top bit's trimmed unit is held at 0.96 of a unit, which leaves the other trims room to grow. A trimmed unit keeps its slot, its plates and its routes and carries a smaller MiM. When an inner ladder bit would need a shunt larger than a unit, every ladder shunt is scaled down together, and Cc and the termination take as many slots as they need.
 
 The parasitic capacitances do not follow the MiM model's passive corners, so the trims hold exactly only at the nominal corner. The high and low corners move the MiM's area capacitance by about 11 % and its width offset by 0.095 um, and the bound on systematic DNL at those corners is what rejects the small units.
 
@@ -26,11 +26,11 @@ Each split is listed with the smallest unit that meets every bound, or with the 
 | 0 | 9 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 | 1 | 8 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 9 tracks, room for 7 |  |
 | 2 | 7 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 8 tracks, room for 7 |  |
-| 3 | 6 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | the trim of bit 7 would be 206.1 fF, more than one unit (206.0 fF) |  |
-| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | the trim of bit 7 would be 206.8 fF, more than one unit (206.0 fF) |  |
-| 5 | 4 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | the trim of bit 6 would be 206.1 fF, more than one unit (206.0 fF) |  |
-| 6 | 3 | 9.0 | 167.4 | 417.6 | 159.7 | 36,666 | 0.009 | 0.092 | 0.169 | 100.00 | 100.00 | meets every bound | 0.623 |
-| 7 | 2 | 4.0 | 34.4 | 89.2 | 22.7 | 21,659 | 0.015 | 0.087 | 0.203 | 100.00 | 100.00 | chosen | 0.502 |
+| 3 | 6 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
+| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: a ladder of 5 nodes takes at most 1 termination slots, not 2 |  |
+| 5 | 4 | 10.0 | 206.0 | 549.8 | 212.0 | 34,139 | 0.012 | 0.185 | 0.347 |  |  | systematic DNL 0.185 LSB at the low MiM corner | 1.271 |
+| 6 | 3 | 9.0 | 167.4 | 416.3 | 159.7 | 36,666 | 0.009 | 0.090 | 0.171 | 100.00 | 100.00 | meets every bound | 0.623 |
+| 7 | 2 | 4.0 | 34.4 | 89.1 | 22.7 | 21,659 | 0.015 | 0.086 | 0.208 | 100.00 | 100.00 | chosen | 0.502 |
 | 8 | 1 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 | 9 | 0 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 
@@ -40,34 +40,35 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 | Bit | Width (um) | Length (um) | MiM (fF) | Against a unit |
 |---|---|---|---|---|
-| 7 | 3.940 | 3.940 | 33.46 | -2.87 % |
-| 6 | 3.800 | 3.800 | 31.20 | -9.41 % |
-| 5 | 3.930 | 3.930 | 33.29 | -3.35 % |
-| 4 | 3.930 | 3.925 | 33.25 | -3.46 % |
-| 3 | 3.955 | 3.960 | 33.74 | -2.04 % |
-| 2 | 3.980 | 3.975 | 34.07 | -1.08 % |
+| 8 | 3.915 | 3.915 | 33.05 | -4.05 % |
+| 7 | 3.895 | 3.900 | 32.76 | -4.88 % |
+| 6 | 3.780 | 3.775 | 30.85 | -10.44 % |
+| 5 | 3.920 | 3.920 | 33.13 | -3.82 % |
+| 4 | 3.925 | 3.920 | 33.17 | -3.70 % |
+| 3 | 3.955 | 3.955 | 33.70 | -2.16 % |
+| 2 | 3.975 | 3.980 | 34.07 | -1.08 % |
 
 ## Prediction
 
-The input gain is 0.8965 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000380 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8964 V of differential top-plate voltage per volt of differential input, and the ladder spans 0.999781 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
-| 8 | 255.9882 | -0.0118 |
-| 7 | 127.9954 | -0.0046 |
-| 6 | 63.9962 | -0.0038 |
-| 5 | 31.9964 | -0.0036 |
-| 4 | 15.9976 | -0.0024 |
-| 3 | 8.0015 | +0.0015 |
-| 2 | 3.9992 | -0.0008 |
-| 1 | 2.0004 | +0.0004 |
+| 8 | 255.9846 | -0.0154 |
+| 7 | 127.9944 | -0.0056 |
+| 6 | 63.9947 | -0.0053 |
+| 5 | 31.9972 | -0.0028 |
+| 4 | 15.9980 | -0.0020 |
+| 3 | 8.0016 | +0.0016 |
+| 2 | 4.0015 | +0.0015 |
+| 1 | 2.0003 | +0.0003 |
 | 0 | 1.0002 | +0.0002 |
 
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
-| nom | +0.0041 | 255 | +0.0099 | 791 |
-| high | -0.0743 | 152 | -0.1727 | 505 |
-| low | +0.0867 | 15 | -0.2034 | 519 |
+| nom | -0.0056 | 159 | -0.0114 | 737 |
+| high | -0.0750 | 31 | -0.1682 | 505 |
+| low | +0.0863 | 24 | +0.2084 | 505 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
 
@@ -93,4 +94,4 @@ Capacitance of each floating node of the P half to VSS and to every other net, w
 | LP1-TP | 6.078 |
 | LP1-VSS | 19.768 |
 | LP2-VSS | 12.732 |
-| TP-VSS | 495.880 |
+| TP-VSS | 495.779 |
