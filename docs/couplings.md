@@ -8,7 +8,7 @@ A foreign coupling is an extracted capacitance between a driven net and a floati
 
 ## Source
 
-This page was written by `drover couplings` at drover-sizer revision 84bbb52. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
+This page was written by `drover couplings` at drover-sizer revision 150434b. It reads the netlist build/couplings/extracted/sar10_cdac.spice. The netlist was extracted from the built layout by `signoff extract signoff/sar10.toml sar10_cdac --out build/couplings/signoff --to build/couplings/extracted`.
 
 ## Weights
 
@@ -19,32 +19,32 @@ The worst foreign share is 0.002 LSB, at bit 1 of side P. This is within the lim
 | Bit | Weight (LSB) | Error against binary (LSB) | Foreign share (LSB) |
 |---|---|---|---|
 | 8 | 256.000 | +0.000 | +0.000 |
-| 7 | 128.001 | +0.001 | +0.000 |
+| 7 | 128.002 | +0.002 | +0.000 |
 | 6 | 63.999 | -0.001 | +0.000 |
-| 5 | 31.998 | -0.002 | +0.000 |
-| 4 | 15.998 | -0.002 | +0.000 |
+| 5 | 31.999 | -0.001 | +0.000 |
+| 4 | 15.999 | -0.001 | +0.000 |
 | 3 | 8.002 | +0.002 | +0.000 |
-| 2 | 3.999 | -0.001 | +0.000 |
+| 2 | 4.002 | +0.002 | +0.000 |
 | 1 | 2.000 | +0.000 | +0.002 |
 | 0 | 1.000 | +0.000 | +0.001 |
 
-The ladder bits and one more LSB together weigh 4.001 LSB. That is 1.0004 of the weight of bit 2, the lowest MSB, where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its weight (0.685 LSB) only loads the ladder.
+The ladder bits and one more LSB together weigh 4.001 LSB. That is 0.9998 of the weight of bit 2, the lowest MSB, where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its weight (0.685 LSB) only loads the ladder.
 
 ### Side N
 
 | Bit | Weight (LSB) | Error against binary (LSB) | Foreign share (LSB) |
 |---|---|---|---|
 | 8 | 256.000 | +0.000 | +0.000 |
-| 7 | 128.001 | +0.001 | +0.000 |
+| 7 | 128.002 | +0.002 | +0.000 |
 | 6 | 63.999 | -0.001 | +0.000 |
-| 5 | 31.998 | -0.002 | +0.000 |
-| 4 | 15.998 | -0.002 | +0.000 |
+| 5 | 31.999 | -0.001 | +0.000 |
+| 4 | 15.999 | -0.001 | +0.000 |
 | 3 | 8.002 | +0.002 | +0.000 |
-| 2 | 3.999 | -0.001 | +0.000 |
+| 2 | 4.002 | +0.002 | +0.000 |
 | 1 | 2.000 | +0.000 | +0.002 |
 | 0 | 1.000 | +0.000 | +0.001 |
 
-The ladder bits and one more LSB together weigh 4.001 LSB. That is 1.0004 of the weight of bit 2, the lowest MSB, where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its weight (0.685 LSB) only loads the ladder.
+The ladder bits and one more LSB together weigh 4.001 LSB. That is 0.9998 of the weight of bit 2, the lowest MSB, where the ladder rolls over cleanly at exactly 1. The termination is never switched, and its weight (0.685 LSB) only loads the ladder.
 
 ## Floating nodes
 
@@ -52,10 +52,10 @@ The capacitance to VSS is the sum of the extracted capacitances to VSS.
 
 | Node | To VSS (fF) |
 |---|---|
-| TP | 495.880 |
+| TP | 495.780 |
 | LP1 | 19.768 |
 | LP2 | 12.732 |
-| TN | 495.880 |
+| TN | 495.780 |
 | LN1 | 19.768 |
 | LN2 | 12.732 |
 
@@ -63,9 +63,9 @@ Between floating nodes of one half, the MiM capacitance and the extracted coupli
 
 | Nodes | MiM (fF) | Extracted (fF) |
 |---|---|---|
-| TP-LP1 | 89.166 | 6.078 |
+| TP-LP1 | 89.051 | 6.078 |
 | LP1-LP2 | 68.890 | 4.606 |
-| TN-LN1 | 89.166 | 6.078 |
+| TN-LN1 | 89.051 | 6.078 |
 | LN1-LN2 | 68.890 | 4.606 |
 
 No capacitance joins floating nodes of the two halves.
