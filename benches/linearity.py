@@ -196,8 +196,13 @@ def run_ngspice(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(text)
 
-    # Hold ngspice to one thread; it reads .spiceinit from the folder it starts in
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # Hold ngspice to one thread. It reads .spiceinit from the folder it starts in before the one that
+    # SPICE_USERINIT_DIR names, so carry the sign-off's own start-up lines over.
+    lines = []
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and (Path(given) / ".spiceinit").is_file():
+        lines = (Path(given) / ".spiceinit").read_text().splitlines()
+    (folder / ".spiceinit").write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True,

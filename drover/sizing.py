@@ -421,6 +421,8 @@ def split_candidate(targets, kit, msb_bits, echo=print, sides=UNIT_SIDES_UM):
             candidate = evaluate(targets, kit, msb_bits, side, echo)
         except (SizingError, np.linalg.LinAlgError) as error:
             candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"no solve: {error}")
+        except (montecarlo.MonteCarloError, linearity.LinearityError) as error:
+            candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"no model: {error}")
         except (ValueError, parasitics.ParasiticsError) as error:
             candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"not drawn: {error}")
         echo(f"drover size: M = {msb_bits}, unit {side:.1f} um: {candidate.reason}")

@@ -350,3 +350,16 @@ def test_script_on_the_schematic_against_the_charge_model(tmp_path):
     assert printed["gain"] == pytest.approx(gain, rel=1e-4)
     for bit, weight in enumerate(weights):
         assert printed[f"weight_{bit}"] == pytest.approx(weight, rel=1e-4)
+
+
+def test_start_up_lines_of_the_sign_off_are_kept(tmp_path, monkeypatch):
+    """ngspice reads .spiceinit from its own folder first, so the bench's must carry the sign-off's lines over."""
+    given = tmp_path / "init"
+    given.mkdir()
+    (given / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
+    folder = tmp_path / "run"
+    bench.run_ngspice(folder, "* one resistor\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n")
+    written = (folder / ".spiceinit").read_text().splitlines()
+    print(f"the bench's .spiceinit: {written}")
+    assert written == ["set ngbehavior=hsa", "set numdgt=10", "set num_threads=1"]

@@ -1,11 +1,13 @@
 # Sizing predictions against ngspice and the Monte Carlo
+import copy
 import subprocess
 import time
 from pathlib import Path
 
 import pytest
 
-from drover import prediction
+from drover import kit as kitdata
+from drover import parasitics, prediction, sizing, structure, tiler
 from drover.prediction import PredictionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -176,3 +178,24 @@ def test_built_cell_meets_the_predicted_weights():
     passed = prediction.run_weights()
     print(f"check-weights took {time.perf_counter() - started:.1f} s")
     assert passed
+
+
+def test_tolerance_lies_below_half_of_the_cc_quarter_shift():
+    """cc_quarter draws Cc at 0.75 of its value; the charge model gives the weights that ngspice would then see."""
+    kit = kitdata.load()
+    design = structure.load_design(prediction.DESIGN)
+    predicted = design["prediction"]["weights_lsb"]
+    faulty = copy.deepcopy(design)
+    array = faulty["array"]
+    piece = sizing.mim(kit, array["coupling_w_um"], array["coupling_l_um"])
+    array["coupling_w_um"], array["coupling_l_um"] = sizing.drawn_size(kit, 0.75 * piece, array["unit_w_um"])
+    built = structure.build_array(faulty)
+    layout, top = tiler.draw_cdac(built, kit)
+    pairs = parasitics.estimate(layout, top, kit).pairs
+    weights, gain = sizing.differential(built, *(sizing.half_network(built, side, kit, pairs) for side in "PN"),
+                                        design["converter"]["vdd"])
+    lsb = 2 * design["converter"]["vdd"] / 1024
+    shifts = [weight / gain / lsb - want for weight, want in zip(weights, predicted)]
+    print("cc_quarter shifts (LSB): " + " ".join(f"{shift:+.4f}" for shift in shifts))
+    assert max(abs(shift) for shift in shifts) > 2 * prediction.WEIGHT_TOLERANCE_LSB
+    assert abs(shifts[0]) > 2 * prediction.WEIGHT_TOLERANCE_LSB
