@@ -363,21 +363,27 @@ def extract(root=ROOT, cell=CELL, echo=print, out=EXTRACT_OUT, to=EXTRACT_TO):
     gds = root / "build" / "gds" / f"{cell}.gds"
     if not gds.is_file():
         raise CouplingsError(f"{gds} not found: run drover build first")
-    if shutil.which("signoff") is None:
-        raise CouplingsError("signoff is not on PATH")
     command = ["signoff", "extract", CONFIG, cell, "--out", str(out), "--to", str(to)]
     spice = root / to / f"{cell}.spice"
 
     # Remove the last netlist first, so that a run that writes none cannot pass with a stale one
     spice.unlink(missing_ok=True)
     echo(f"drover couplings: {shlex.join(command)}")
-    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if done.returncode != 0:
-        tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
-        raise CouplingsError(f"signoff extract returned {done.returncode}: " + " / ".join(tail))
+    run_signoff(command, root, CouplingsError)
     if not spice.is_file():
         raise CouplingsError(f"signoff extract wrote no {spice}")
     return spice, shlex.join(command)
+
+
+def run_signoff(command, root, error):
+    """Run one signoff command in the project's root; a missing signoff or a failed run raises error."""
+    if shutil.which("signoff") is None:
+        raise error("signoff is not on PATH")
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
+        raise error(f"{' '.join(command[:2])} returned {done.returncode}: " + " / ".join(tail))
+    return done
 
 
 def revision(root=ROOT):

@@ -4,11 +4,11 @@ import csv
 import json
 import math
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from drover import couplings
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sar10.json"
@@ -160,16 +160,11 @@ def check_yield(row, predicted, draws, share, samples):
 
 def simulate(root=ROOT, echo=print):
     """Run the linearity bench on the extracted array at tt, without mismatch, through signoff."""
-    if shutil.which("signoff") is None:
-        raise PredictionError("signoff is not on PATH")
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0"]
     log = Path(root) / SIM_LOG
     log.unlink(missing_ok=True)
     echo(f"check-prediction: {' '.join(command)}")
-    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if done.returncode != 0:
-        tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
-        raise PredictionError(f"signoff sim returned {done.returncode}: " + " / ".join(tail))
+    couplings.run_signoff(command, root, PredictionError)
     return log
 
 
