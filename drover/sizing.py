@@ -412,10 +412,10 @@ def evaluate(targets, kit, msb_bits, unit_um, echo=print, draws=DRAWS):
 
 # Every split
 
-def split_candidate(targets, kit, msb_bits, echo=print, sides=UNIT_SIDES_UM):
+def split_candidate(targets, kit, msb_bits, echo=print, sides=None):
     """The smallest unit that meets every bound for one split, or the largest one tried with its reason."""
     candidate = None
-    for side in sides:
+    for side in sides or UNIT_SIDES_UM:
         ladder_bits = targets["converter"]["bits"] - 1 - msb_bits
         try:
             candidate = evaluate(targets, kit, msb_bits, side, echo)

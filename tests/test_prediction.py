@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from drover import kit as kitdata
-from drover import parasitics, prediction, sizing, structure, tiler
+from drover import couplings, parasitics, prediction, sizing, structure, tiler
 from drover.prediction import PredictionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -199,3 +199,16 @@ def test_tolerance_lies_below_half_of_the_cc_quarter_shift():
     print("cc_quarter shifts (LSB): " + " ".join(f"{shift:+.4f}" for shift in shifts))
     assert max(abs(shift) for shift in shifts) > 2 * prediction.WEIGHT_TOLERANCE_LSB
     assert abs(shifts[0]) > 2 * prediction.WEIGHT_TOLERANCE_LSB
+
+
+def test_simulation_without_signoff_fails(monkeypatch):
+    monkeypatch.setattr(couplings.shutil, "which", lambda name: None)
+    with pytest.raises(PredictionError, match="signoff is not on PATH"):
+        prediction.simulate(echo=print)
+
+
+def test_failed_simulation_fails(monkeypatch):
+    print("signoff sim on a configuration that does not exist")
+    monkeypatch.setattr(prediction, "CONFIG", "signoff/absent.toml")
+    with pytest.raises(PredictionError, match="signoff sim returned"):
+        prediction.simulate(echo=print)
