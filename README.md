@@ -143,6 +143,8 @@ its width offset by 0.095 um, so the trims hold exactly only at the nominal corn
 systematic DNL as the largest over the nominal, high and low corners of the MiM model. This is the bound that rejects
 the small units and the long ladders: node parasitics of 13 to 20 fF and the couplings of the bottom-plate routes to
 the top-plate sheet need corrections of several percent, and a long ladder multiplies the part that the corners undo.
+Note that the trims correct the parasitics as Magic's extraction rules give them, which is what the sign-off
+simulates. A parasitic that those rules miss in silicon is not corrected.
 
 ## Linearity bench
 
