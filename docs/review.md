@@ -48,4 +48,6 @@ kit's continuous models. The timed `signoff run signoff/sar10.toml -j 2` of comm
 machine: drc 5 s, lvs 1 s, pex 1 s, the linearity rows 20 s and the seven planted faults 99 s. The two new faults
 patch the sizing, so each of them runs `make size` (about 90 s on one core) before `make cells`. The verdict was
 SIGNOFF OPEN, with the rows dnl, inl, dnl_nominal and inl_nominal met, all seven faults caught and all four [[rebuilt]]
-items passed. `make build` now includes `drover size`, about 90 s of the CI time.
+items passed. `make build` now includes `drover size`, about 90 s of the CI time. A fresh clone of commit
+9535299 ran `bash .ci/run` with an empty HOME in 3 min 50 s on the same machine, with 459 pytest cases passed and
+`make check-prediction` passed.
