@@ -42,6 +42,7 @@ MAGIC_RULES = {
     "capm_met3_enclosure": (r"^\s*surround\s+\*mimcap\s+\*metal3/m3\s+(\d+)", "capm.3"),
     "capm_unrelated_met3": (r"^\s*spacing\s+\*metal3\s+\*mimcap\s+(\d+)", "capm.11"),
     "capm_via2_spacing": (r"^\s*spacing\s+via2\s+\*mimcap\s+(\d+)", "capm.8"),
+    "capm_via3_enclosure": (r"^\s*surround\s+\*mimcc\s+\*mimcap\s+(\d+)", "capm.4"),
 }
 
 

@@ -210,7 +210,7 @@ def solve_array(array, kit, pairs, start):
     """Capacitances of Cc, the termination and the trim units that make every bit exactly binary against bit M+K-1.
 
     The trims of start["fixed"] are held; the rest are solved. The P half is solved and the N half mirrors it.
-    Newton steps with a numerical Jacobian, in units of the slot's MiM.
+    Damped Newton steps with a numerical Jacobian, in units of the slot's MiM.
     """
     unit = mim(kit, array.unit_w_um, array.unit_l_um)
     top = array.weighted_bits - 1
@@ -298,7 +298,7 @@ def change(new, old):
 
 # One candidate
 
-def evaluate(targets, kit, msb_bits, unit_um, echo=print, draws=DRAWS):
+def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS):
     vdd = float(targets["converter"]["vdd"])
     bits = int(targets["converter"]["bits"])
     candidate = Candidate(msb_bits, bits - 1 - msb_bits, unit_um, mim(kit, unit_um, unit_um))
@@ -418,7 +418,7 @@ def split_candidate(targets, kit, msb_bits, echo=print, sides=None):
     for side in sides or UNIT_SIDES_UM:
         ladder_bits = targets["converter"]["bits"] - 1 - msb_bits
         try:
-            candidate = evaluate(targets, kit, msb_bits, side, echo)
+            candidate = evaluate(targets, kit, msb_bits, side)
         except (SizingError, np.linalg.LinAlgError) as error:
             candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"no solve: {error}")
         except (montecarlo.MonteCarloError, linearity.LinearityError) as error:
@@ -452,9 +452,8 @@ def size(targets, kit, echo=print, splits=None):
 
 def record(candidate):
     keys = ("msb_bits", "ladder_bits", "unit_um", "unit_farads", "coupling_units", "coupling_farads", "term_units",
-            "term_farads",
-            "area_um2", "noise_lsb", "dnl_lsb", "inl_lsb", "yield_dnl", "yield_inl", "yield_both", "plain_dnl_lsb",
-            "plain_inl_lsb", "meets", "reason")
+            "term_farads", "area_um2", "noise_lsb", "dnl_lsb", "inl_lsb", "yield_dnl", "yield_inl", "yield_both",
+            "plain_dnl_lsb", "plain_inl_lsb", "meets", "reason")
     return {key: getattr(candidate, key) for key in keys}
 
 

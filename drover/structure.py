@@ -146,7 +146,8 @@ def snap(value):
 
 
 def array_params(design):
-    """The checked [array] table: the split, the slot size, the Cc slot count and the drawn size of every role."""
+    """The checked [array] table: the split, the slot size, the slot counts of Cc and of the termination, their drawn
+    sizes and the trimmed unit of each bit."""
     params = design["array"]
     unknown = sorted(set(params) - set(ARRAY_KEYS) - set(TRIMMED_KEYS) - {TRIMS_KEY, TERM_UNITS_KEY})
     if unknown:
@@ -195,7 +196,10 @@ def array_params(design):
 
     # Read the trimmed unit of each bit, by bit
     trims = {}
-    for key, size in params.get(TRIMS_KEY, {}).items():
+    given = params.get(TRIMS_KEY, {})
+    if not isinstance(given, dict):
+        raise ValueError(f"trims = {given!r} is not a table of bits")
+    for key, size in given.items():
         try:
             bit = int(key)
         except ValueError:

@@ -1,8 +1,5 @@
 # Capacitor array tiler
-import functools
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -12,9 +9,6 @@ from drover import structure
 DBU = 0.001
 GRID = 5                            # manufacturing grid in dbu
 VIA3_UM = 0.2
-
-# Magic rule for the capm enclosure of via3, which drover.kit does not read
-MIMCC_SURROUND = (r"^\s*surround\s+\*mimcc\s+\*mimcap\s+(\d+)", "capm.4")
 
 
 def um(value):
@@ -44,18 +38,6 @@ def via3_row(low, high, rules):
     first = start + (end - start - (count - 1) * pitch - size) // 2
     first -= first % GRID
     return [(first + k * pitch) * DBU for k in range(count)]
-
-
-@functools.lru_cache(maxsize=None)
-def magic_rule(tech_file, pattern, rule):
-    """One value of the kit's Magic technology file in um."""
-    path = Path(tech_file)
-    if not path.is_file():
-        raise kitdata.KitError(f"kit file missing: {path}")
-    match = re.search(pattern, path.read_text(errors="replace"), re.MULTILINE)
-    if not match:
-        raise kitdata.KitError(f"rule {rule} not found in the Magic technology file")
-    return int(match.group(1)) / 1000.0
 
 
 @dataclass(frozen=True)
@@ -551,8 +533,7 @@ def check_rules(array, rules, kit):
             raise ValueError(f"{what} of {size} um puts the slot edges off the {GRID} nm grid")
 
     # Check every unit's own capm in its slot, trimmed ones among them
-    tech_file = kit.root / "libs.tech" / "magic" / f"{kit.name}.tech"
-    via_least = magic_rule(str(tech_file), *MIMCC_SURROUND)
+    via_least = limits["capm_via3_enclosure"]
     for unit in (unit for half in array.halves for unit in half.units):
         for side, size, slot in (("width", unit.w_um, array.unit_w_um), ("length", unit.l_um, array.unit_l_um)):
             if um(size) % GRID:

@@ -379,7 +379,7 @@ def test_trimmed_capm_just_under_capm_1_fails():
 
 def test_trimmed_capm_via3_enclosure_just_under_capm_4_fails():
     kit = kitdata.load()
-    least = tiler.magic_rule(str(kit.root / "libs.tech" / "magic" / "sky130A.tech"), *tiler.MIMCC_SURROUND)
+    least = kit.rules_um["capm_via3_enclosure"]
     print(f"capm.4 of the kit: {least} um")
 
     # Size the termination so that three via3 leave exactly the tiler's margin on each side
@@ -511,15 +511,12 @@ def test_garbled_or_unknown_design_file_fails(tmp_path):
 
 
 def test_missing_magic_rule_fails(tmp_path):
-    print("reading capm.4 from a missing and a partial technology file")
-    with pytest.raises(kitdata.KitError, match="missing"):
-        tiler.magic_rule(str(tmp_path / "nokit.tech"), *tiler.MIMCC_SURROUND)
-    tech = tmp_path / "nokit.tech"
+    print("reading capm.4 from a partial technology file")
+    tech = tmp_path / "nokit" / "libs.tech" / "magic" / "nokit.tech"
+    tech.parent.mkdir(parents=True)
     tech.write_text("drc\n surround *mimcap *metal3/m3 140 absence_illegal\nend\n")
-    with pytest.raises(kitdata.KitError, match="capm.4"):
-        tiler.magic_rule(str(tech), *tiler.MIMCC_SURROUND)
-    tech.write_text("drc\n surround *mimcc *mimcap 80 absence_illegal\nend\n")
-    assert tiler.magic_rule(str(tech), *tiler.MIMCC_SURROUND) == pytest.approx(0.08)
+    with pytest.raises(kitdata.KitError, match="capm"):
+        kitdata.read_rules(tmp_path / "nokit")
 
 
 # Termination in more than one slot
@@ -561,3 +558,28 @@ def test_termination_slot_count_must_be_whole_and_positive():
         design["array"]["term_units"] = value
         with pytest.raises(ValueError):
             structure.build_array(design)
+
+
+@pytest.mark.parametrize("trims, says", [
+    ([[3.0, 3.0]], "is not a table of bits"),
+    ({"x": [3.0, 3.0]}, "the bit is not a number"),
+    ({"9": [3.0, 3.0]}, "no such weighted bit"),
+    ({"3": [3.0]}, "is not a positive width and length"),
+    ({"3": [3.0, 4.5]}, "larger than the slot"),
+])
+def test_garbled_trims_fail(trims, says):
+    design = structure.load_design(PLAIN)
+    design["array"]["trims"] = trims
+    with pytest.raises(ValueError, match=says) as error:
+        structure.build_array(design)
+    print(f"trims {trims!r}: {error.value}")
+
+
+def test_trim_lands_on_the_bits_first_unit_and_on_a_shunt():
+    design = structure.load_design(PLAIN)
+    design["array"]["trims"] = {"8": [3.5, 3.6], "1": [3.2, 3.3]}
+    array = structure.build_array(design)
+    for half in array.halves:
+        trimmed = [(unit.name, unit.role, unit.w_um, unit.l_um) for unit in half.units if unit.w_um != 4.0]
+        print(f"half {half.side}: {trimmed}")
+        assert trimmed == [(f"{half.side}_b8_1", "msb", 3.5, 3.6), (f"{half.side}_sh1_1", "shunt", 3.2, 3.3)]

@@ -339,7 +339,7 @@ def test_committed_prediction_is_binary_against_bit_8():
 # Choice of the unit and the split
 
 def fake_evaluate(meets_from, calls):
-    def evaluate(targets, kit, msb_bits, unit_um, echo=print, draws=sizing.DRAWS):
+    def evaluate(targets, kit, msb_bits, unit_um, draws=sizing.DRAWS):
         calls.append(unit_um)
         candidate = Candidate(msb_bits, 9 - msb_bits, unit_um, area_um2=unit_um ** 2)
         candidate.meets = unit_um >= meets_from
