@@ -5,30 +5,47 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from drover import linearity
+import numpy as np
+
+from drover import linearity, switchbank, timing
 from drover.structure import net_name
 
 CELL = "sar10_cdac"
-BITS = 9
+BITS = switchbank.WEIGHTED_BITS
 CODES = 2 ** (BITS + 1)
 SIDES = ("P", "N")
+STEP_NAMES = ["hold"] + [f"bit{bit}" for bit in range(BITS - 1, -1, -1)]
 
-# Timeline: one slot for sampling, one for hold, then a step slot and a rest slot for each step
-SLOT = 1e-9
-EDGE = 10e-12
-SWITCH_OPEN = 0.5 * SLOT
-BEFORE = -0.2 * SLOT
-AFTER = 0.5 * SLOT
+# Sampled differential input, as a share of vdd
+INPUT_SHARE = 0.3
 
-# Sample a zero differential input, so TP - TN sits near 0 V before every step and no digits are lost in the
-# differences. The weights and the gain of a capacitor array do not depend on the input.
-INPUT = 0.0
+# Stretch every decision cycle so that a step with a time constant of up to 2.7 ns settles to 0.005 LSB
+STRETCHED_CYCLE = 15e-9
+EDGE = 50e-12
+READ_BEFORE_EDGE = 0.1e-9
+END_WAIT = 3e-9
+
+# Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. A step of
+# 0.25 ns holds the weights within 0.001 LSB of a 0.1 ns step and reads a residual of 9 time constants about 20 % low.
+TRAN_STEP = 0.25e-9
+OPTIONS = "method=gear trtol=1"
+
+# Settling tail for the time constant, as a share of the step
+TAIL_HIGH = 0.2
+TAIL_LOW = 0.005
+LEAST_TAIL_POINTS = 5
 
 DECK = "linearity.sp"
 LOG = "linearity.log"
-ERROR_WORDS = re.compile(r"error|fatal|abort|failed|too small|singular", re.IGNORECASE)
+WAVES = "waveforms.txt"
+ERROR_WORDS = re.compile(r"error|fatal|abort|failed|too small|singular|no such vector", re.IGNORECASE)
+
+# A failed gmin step that a later stepping method recovers is no error
+RECOVERED = re.compile(r"^\s*Warning: Dynamic gmin stepping failed\s*$", re.IGNORECASE)
+RECOVERY = re.compile(r"^\s*Note: (True gmin|Source) stepping completed\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -41,8 +58,8 @@ def progress(text):
 
 # Netlist
 
-def read_ports(path, cell=CELL):
-    """Ports of the cell's .subckt line, continuation lines joined."""
+def subckt_lines(path, cell=CELL):
+    """The cell's .subckt line with its continuation lines joined, and the lines of its body."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: netlist not found")
@@ -51,141 +68,235 @@ def read_ports(path, cell=CELL):
         tokens = line.split()
         if len(tokens) < 2 or tokens[0].lower() != ".subckt" or tokens[1].lower() != cell.lower():
             continue
-        ports = tokens[2:]
+        head, body = line, []
         for more in lines[index + 1:]:
-            if not more.startswith("+"):
-                break
-            ports += more[1:].split()
-        return ports
+            words = more.split()
+            if more.startswith("+") and not body:
+                head += " " + more[1:]
+            elif words and words[0].lower() == ".ends":
+                return head, body
+            else:
+                body.append(more)
+        raise BenchError(f"{path}: .subckt {cell} has no .ends")
     raise BenchError(f"{path}: no .subckt {cell}")
 
 
-def find_nets(ports, where=CELL):
-    """Top plate, bit nets, input unit, termination and ladder nodes of each half, by port name."""
-    known = set(ports)
-    halves = {}
-    for side in SIDES:
-        ladder = []
-        while net_name(side, "ladder", len(ladder) + 1) in known:
-            ladder.append(net_name(side, "ladder", len(ladder) + 1))
-        half = {
-            "top": net_name(side, "top"),
-            "bits": [net_name(side, "bit", bit) for bit in range(BITS)],
-            "sample": net_name(side, "sample"),
-            "term": net_name(side, "term"),
-            "ladder": ladder,
-        }
-        wanted = [("top plate", half["top"]), ("input unit", half["sample"]), ("termination", half["term"])]
-        wanted += [(f"bit {bit}", net) for bit, net in enumerate(half["bits"])]
-        for role, net in wanted:
-            if net not in known:
-                raise BenchError(f"{where}: no port {net} (the {role} of half {side})")
-        if not ladder:
-            raise BenchError(f"{where}: no ladder node ports ({net_name(side, 'ladder', 1)} ...) in half {side}")
-        if len(ladder) >= BITS:
-            raise BenchError(f"{where}: half {side} has {len(ladder)} ladder nodes and no MSB above them")
-        halves[side] = half
-    if len(halves["P"]["ladder"]) != len(halves["N"]["ladder"]):
-        raise BenchError(f"{where}: the halves have {len(halves['P']['ladder'])} and {len(halves['N']['ladder'])} "
-                         "ladder nodes")
-    if "VSS" not in known:
-        raise BenchError(f"{where}: no port VSS")
+def read_ports(path, cell=CELL):
+    """Ports of the cell's .subckt line, without parameters."""
+    head, _ = subckt_lines(path, cell)
+    return [token for token in head.split()[2:] if "=" not in token]
 
-    # Refuse a port that the bench would leave floating
-    used = {"VSS"}
-    for half in halves.values():
-        used.update([half["top"], half["sample"], half["term"], *half["bits"], *half["ladder"]])
-    extra = [port for port in ports if port not in used]
+
+def check_ports(ports, where=CELL):
+    """The cell's ports must be the fixed list, each once, in any order."""
+    missing = [port for port in switchbank.PORTS if port not in ports]
+    if missing:
+        raise BenchError(f"{where}: no port {' '.join(missing)}")
+    extra = [port for port in ports if port not in switchbank.PORTS]
     if extra:
         raise BenchError(f"{where}: ports the bench does not drive: {' '.join(extra)}")
-    return halves
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise BenchError(f"{where}: port {' '.join(repeated)} appears more than once")
 
 
-def sampled_nets(half):
-    """Bottom plates on the top plate: the MSB bits, above the ladder's bits, and the input unit."""
-    return half["bits"][len(half["ladder"]):] + [half["sample"]]
+def ladder_bits(path, cell=CELL):
+    """Number of ladder nodes a half, from the nets L<side><n> in the cell's body."""
+    _, body = subckt_lines(path, cell)
+    found = {side: set() for side in SIDES}
+    for line in body:
+        for token in line.split():
+            match = re.fullmatch(r"L([PN])(\d+)", token, re.IGNORECASE)
+            if match:
+                found[match.group(1).upper()].add(int(match.group(2)))
+    counts = {}
+    for side, nodes in found.items():
+        if not nodes:
+            raise BenchError(f"{path}: no ladder node nets ({net_name(side, 'ladder', 1)} ...) in half {side}")
+        if sorted(nodes) != list(range(1, len(nodes) + 1)):
+            raise BenchError(f"{path}: the ladder nodes of half {side} are {sorted(nodes)}, not 1 to {len(nodes)}")
+        counts[side] = len(nodes)
+    if counts["P"] != counts["N"]:
+        raise BenchError(f"{path}: the halves have {counts['P']} and {counts['N']} ladder nodes")
+    if counts["P"] >= BITS:
+        raise BenchError(f"{path}: {counts['P']} ladder nodes a half leave no MSB above them")
+    return counts["P"]
 
 
-# Deck
+def bench_net(port):
+    """Net of the bench on a port: UP[8] on up8, VSS on ground."""
+    if port == "VSS":
+        return "0"
+    return re.sub(r"[\[\]]", "", port).lower()
 
-def steps():
-    """Name of each step and the bits it moves; None moves the sampled nets."""
-    return [(f"bit{bit}", bit) for bit in range(BITS - 1, -1, -1)] + [("input", None)]
+
+# Switches
+
+@dataclass(frozen=True)
+class Switch:
+    """One switch of a bottom plate and the nets of its gates in the cell."""
+    plate: str
+    state: str
+    nmos_gate: str | None
+    pmos_gate: str | None
+
+
+def plate_switches(ladder):
+    """Every switch of every bottom plate, from the switch bank's plates, states and kinds."""
+    switches = []
+    for side in SIDES:
+        for bit in list(range(BITS - 1, -1, -1)) + [None]:
+            plate = f"{side}{'S' if bit is None else bit}"
+            for state in switchbank.plate_states(bit, ladder):
+                kind = switchbank.state_kind(state)
+                nmos = f"{plate}_G_{state}" if kind in ("tg", "nfet") else None
+                pmos = f"{plate}_D1_{state}" if kind in ("tg", "pfet") else None
+                switches.append(Switch(plate, state, nmos, pmos))
+    return switches
+
+
+def gate_vector(net):
+    return f"v(xdut.{net.lower()})"
+
+
+def gate_vectors(switches):
+    return [gate_vector(net) for switch in switches for net in (switch.nmos_gate, switch.pmos_gate) if net]
+
+
+# Timeline
+
+def decisions(input_lsb, bits=BITS):
+    """UP (True) or DN of each weighted bit, as a SAR loop on ideal binary weights decides.
+
+    The held top plates sit at -input. A bit goes UP when the differential top-plate voltage is below zero before its
+    step, which brings it back toward zero.
+    """
+    top = -input_lsb
+    chosen = {}
+    for bit in range(bits - 1, -1, -1):
+        chosen[bit] = bool(top < 0)
+        top += 2 ** bit if chosen[bit] else -2 ** bit
+    return chosen
+
+
+@dataclass(frozen=True)
+class Timeline:
+    """The table's edges with each decision cycle stretched. The hold and every bit step keep their place in their
+    cycle, so the steps lie one stretched cycle apart."""
+    table: timing.Table
+    cycle: float = STRETCHED_CYCLE
+
+    @property
+    def sample_top_fall(self):
+        return self.table.sample_top_fall
+
+    @property
+    def hold(self):
+        return self.table.sample_fall
+
+    def step(self, bit):
+        return self.hold + (BITS - bit) * self.cycle
+
+    @property
+    def clear(self):
+        return self.step(0) + self.table.clear - self.table.bit_step(0)
+
+    @property
+    def restart(self):
+        return self.clear + self.table.period - self.table.clear
+
+    @property
+    def stop(self):
+        return self.restart + END_WAIT
+
+    def steps(self):
+        """(name, edge, next edge) of the hold step and of each bit step, bit 8 first."""
+        edges = [self.hold] + [self.step(bit) for bit in range(BITS - 1, -1, -1)]
+        return list(zip(STEP_NAMES, edges, edges[1:] + [self.clear]))
+
+
+def read_times(timeline):
+    """Name and time of every read of the differential top-plate voltage, in time order."""
+    reads = {"sampled_settled": timeline.hold - READ_BEFORE_EDGE}
+    for name, edge, end in timeline.steps():
+        reads[f"{name}_early"] = edge + timeline.table.settle
+        reads[f"{name}_settled"] = end - READ_BEFORE_EDGE
+    return reads
 
 
 def measure_names():
-    return [f"{name}_{when}" for name, _ in steps() for when in ("before", "after")]
+    names = ["sampled_settled"] + [f"{name}_{when}" for name in STEP_NAMES for when in ("early", "settled")]
+    return names + ["vcm_integral"]
 
 
-def levels(halves, vdd):
-    """Level of every bottom-plate net in each slot: sampling, hold, then a step and a rest for each step."""
+def pwl(changes, vdd):
+    """A control on VDDD levels from its (time, high) changes, with ramps EDGE long."""
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for moment, high in changes[1:]:
+        if high != level:
+            points += [(moment, level), (moment + EDGE, high)]
+            level = high
+    return "PWL(" + " ".join(f"{t:.6g} {vdd if high else 0}" for t, high in points) + ")"
+
+
+def controls(timeline, chosen):
+    """(time, high) changes of SAMPLE, SAMPLE_TOP and every UP and DN."""
+    waves = {
+        "sample": [(0.0, True), (timeline.hold, False), (timeline.restart, True)],
+        "sample_top": [(0.0, True), (timeline.sample_top_fall, False), (timeline.restart, True)],
+    }
+    for bit in range(BITS - 1, -1, -1):
+        for name, up in ((f"up{bit}", True), (f"dn{bit}", False)):
+            if chosen[bit] == up:
+                waves[name] = [(0.0, False), (timeline.step(bit), True), (timeline.clear, False)]
+            else:
+                waves[name] = [(0.0, False)]
+    return waves
+
+
+def deck(ports, ladder, header, netlist, vdd, table, input_volts):
+    """The ngspice deck of the bench, one transient over the hold step and every bit step."""
+    timeline = Timeline(table)
+    chosen = decisions(input_volts / (2 * vdd / CODES))
     vcm = vdd / 2
-    table = {}
-    for side, half in halves.items():
-        # A decision of 1 takes a P bit to VREFP and an N bit to VREFN
-        switched = vdd if side == "P" else 0.0
-        sampled = set(sampled_nets(half))
-        sample_level = vcm + INPUT / 2 if side == "P" else vcm - INPUT / 2
-        for net in [*half["bits"], half["sample"], half["term"]]:
-            slots = [sample_level if net in sampled else vcm, vcm]
-            for _, bit in steps():
-                moved = net in sampled if bit is None else net == half["bits"][bit]
-                slots += [switched if moved else vcm, vcm]
-            table[net] = slots
-    return table
-
-
-def pwl(slots):
-    points = [(0.0, slots[0])]
-    for index in range(1, len(slots)):
-        if slots[index] != slots[index - 1]:
-            points += [(index * SLOT, slots[index - 1]), (index * SLOT + EDGE, slots[index])]
-    return "PWL(" + " ".join(f"{t:.6g} {v:.9g}" for t, v in points) + ")"
-
-
-def step_time(index):
-    """Start of the step slot of step index."""
-    return (2 + 2 * index) * SLOT
-
-
-def deck(ports, halves, header, netlist, vdd):
-    """The ngspice deck of the bench, one transient over every step."""
-    table = levels(halves, vdd)
-    stop = (2 + 2 * len(steps())) * SLOT
     lines = [
         f"* {CELL} linearity bench, written by benches/linearity.py",
         f".include {header}",
         f".include {netlist}",
+        f".options {OPTIONS}",
         "",
-        f"Xdut {' '.join('0' if port == 'VSS' else port for port in ports)} {CELL}",
+        f"Xdut {' '.join(bench_net(port) for port in ports)} {CELL}",
         "",
-        "* Bottom plates",
+        "* Supplies, references and input",
+        f"Vvddd vddd 0 {vdd:.9g}",
+        f"Vvrefp vrefp 0 {vdd:.9g}",
+        "Vvrefn vrefn 0 0",
+        f"Vvcm vcm 0 {vcm:.9g}",
+        f"Vvinp vinp 0 {vcm + input_volts / 2:.9g}",
+        f"Vvinn vinn 0 {vcm - input_volts / 2:.9g}",
+        "",
+        "* Controls",
     ]
-    for port in ports:
-        if port in table:
-            lines.append(f"V{port} {port} 0 {pwl(table[port])}")
+    for name, changes in controls(timeline, chosen).items():
+        lines.append(f"V{name} {name} 0 {pwl(changes, vdd)}")
 
-    # Hold the top plates and ladder nodes at VCM until the end of sampling
-    lines += [
-        "",
-        "* Reset switches",
-        f"Vcm vcm 0 {vdd / 2:.9g}",
-        f"Vreset reset 0 PWL(0 1 {SWITCH_OPEN:.6g} 1 {SWITCH_OPEN + EDGE:.6g} 0)",
-        ".model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
-    ]
-    for half in halves.values():
-        for net in [half["top"], *half["ladder"]]:
-            lines.append(f"S{net} {net} vcm reset 0 bench_switch")
+    # Put a time point at every read, so that no measure is interpolated across a long step
+    reads = read_times(timeline)
+    lines += ["", "* Read times, apart from the cell",
+              "Vread read 0 PWL(0 0 " + " ".join(f"{moment:.6g} 0" for moment in reads.values()) + ")",
+              "Rread read 0 1"]
 
-    # Measure TP - TN around each step
-    top_p, top_n = halves["P"]["top"], halves["N"]["top"]
-    lines += ["", "* Differential top-plate voltage", f"Edifference difference 0 {top_p} {top_n} 1", "",
-              f".tran {EDGE:.6g} {stop:.6g}"]
-    for index, (name, _) in enumerate(steps()):
-        start = step_time(index)
-        lines.append(f".meas tran {name}_before FIND v(difference) AT={start + BEFORE:.6g}")
-        lines.append(f".meas tran {name}_after FIND v(difference) AT={start + AFTER:.6g}")
-    lines += [".end", ""]
+    # Save the top plates, the VCM current and every switch gate
+    gates = gate_vectors(plate_switches(ladder))
+    lines += ["", ".save v(tp) v(tn) i(vvcm)", *(f".save {vector}" for vector in gates), "",
+              f".tran {TRAN_STEP:.6g} {timeline.stop:.6g}", "", ".control", "run", "let difference = v(tp) - v(tn)"]
+    for name, moment in reads.items():
+        lines.append(f"meas tran {name} find difference at={moment:.6g}")
+    msb = timeline.step(BITS - 1)
+    lines.append(f"meas tran vcm_integral integ i(vvcm) from={msb:.6g} to={msb + table.settle:.6g}")
+    lines += ["set wr_vecnames", "set wr_singlescale", f"wrdata {WAVES} difference {' '.join(gates)}", ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
@@ -195,14 +306,16 @@ def run_ngspice(folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(text)
+    (folder / WAVES).unlink(missing_ok=True)
 
-    # Hold ngspice to one thread. It reads .spiceinit from the folder it starts in before the one that
-    # SPICE_USERINIT_DIR names, so carry the sign-off's own start-up lines over.
+    # Hold ngspice to one thread and the kit's compatibility mode. It reads .spiceinit from the folder it starts in
+    # before the one that SPICE_USERINIT_DIR names, so carry the sign-off's own start-up lines over.
     lines = []
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given and (Path(given) / ".spiceinit").is_file():
         lines = (Path(given) / ".spiceinit").read_text().splitlines()
-    (folder / ".spiceinit").write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
+    lines += [line for line in ("set ngbehavior=hsa", "set num_threads=1") if line not in lines]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True,
@@ -217,11 +330,24 @@ def run_ngspice(folder, text):
     return log
 
 
+def error_lines(log):
+    """Lines of an ngspice log that void the run; a failed dynamic gmin step counts only if no later stepping
+    completed."""
+    lines = log.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not ERROR_WORDS.search(line):
+            continue
+        if RECOVERED.match(line) and RECOVERY.search("\n".join(lines[index + 1:])):
+            continue
+        found.append(line.strip())
+    return found
+
+
 def read_measures(log, names):
     """Every named measure from an ngspice log; an error line, a missing, repeated or unreadable value fails."""
-    for line in log.splitlines():
-        if ERROR_WORDS.search(line):
-            raise BenchError(f"ngspice: {line.strip()}")
+    for line in error_lines(log):
+        raise BenchError(f"ngspice: {line}")
     values = {}
     for name in names:
         found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
@@ -239,13 +365,56 @@ def read_measures(log, names):
     return values
 
 
+def read_waves(path, vectors):
+    """Time and each named vector from a wrdata file with one time column and a header of vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: ngspice wrote no waveforms")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    header = [name.lower() for name in lines[0].split()] if lines else []
+    if not header or header[0] != "time":
+        raise BenchError(f"{path}: no header that begins with time")
+    missing = [vector for vector in vectors if vector.lower() not in header]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for line_number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise BenchError(f"{path}: line {line_number} has {len(words)} values for {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BenchError(f"{path}: line {line_number} holds a value that is not a number") from None
+    data = np.array(rows)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two time points")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not rise")
+    return data[:, 0], {vector: data[:, header.index(vector.lower())] for vector in vectors}
+
+
 # Figures
 
-def weights_and_gain(values, vdd):
-    """Differential step W[k] of each bit (bit 0 first) and the input gain G."""
-    weights = [values[f"bit{bit}_after"] - values[f"bit{bit}_before"] for bit in range(BITS)]
-    gain = (values["input_after"] - values["input_before"]) / vdd
-    return weights, gain
+def weights_and_gain(values, input_volts, chosen):
+    """Differential step of each bit (bit 0 first) and the input gain.
+
+    The hold step takes the differential top-plate voltage to -gain * input, so the gain is positive. A bit sent UP
+    moves that voltage up and one sent DN moves it down. A step the other way is a fault of the cell.
+    """
+    gain = (values["hold_settled"] - values["sampled_settled"]) / -input_volts
+    steps = {}
+    before = values["hold_settled"]
+    for bit in range(BITS - 1, -1, -1):
+        after = values[f"bit{bit}_settled"]
+        if (after > before) != chosen[bit]:
+            raise BenchError(f"bit {bit} went {'UP' if chosen[bit] else 'DN'} and moved the top plates by "
+                             f"{after - before:.6g} V, the wrong way")
+        steps[bit] = abs(after - before)
+        before = after
+    return [steps[bit] for bit in range(BITS)], gain
 
 
 def figures(weights, gain, vdd, dnl_limit, inl_limit):
@@ -263,6 +432,121 @@ def figures(weights, gain, vdd, dnl_limit, inl_limit):
     ]
     rows += [(f"weight_{bit}", weight / (gain * lsb)) for bit, weight in enumerate(weights)]
     return rows
+
+
+def residuals(values, gain, vdd):
+    """|early minus settled| of the hold step and each bit step, in LSB at the input."""
+    lsb = 2 * vdd / CODES
+    return {name: abs(values[f"{name}_early"] - values[f"{name}_settled"]) / (gain * lsb) for name in STEP_NAMES}
+
+
+def settling_tau(times, values, edge, end, before, settled, name="step"):
+    """Time constant of a step's tail, fitted to the log of the residual where it lies between TAIL_HIGH and TAIL_LOW
+    of the step. The tail starts after the last point above TAIL_HIGH and ends before the first point below TAIL_LOW."""
+    size = abs(settled - before)
+    if size == 0:
+        raise BenchError(f"{name}: the step is zero")
+    inside = (times > edge) & (times < end)
+    moments, residual = times[inside], np.abs(values[inside] - settled) / size
+    above = np.nonzero(residual > TAIL_HIGH)[0]
+    if not len(above):
+        raise BenchError(f"{name}: the residual never exceeds {TAIL_HIGH:g} of the step")
+    first = above[-1] + 1
+    below = np.nonzero(residual[first:] < TAIL_LOW)[0]
+    last = first + below[0] if len(below) else len(residual)
+    moments, residual = moments[first:last], residual[first:last]
+    if len(moments) < LEAST_TAIL_POINTS:
+        raise BenchError(f"{name}: {len(moments)} points between {TAIL_HIGH:g} and {TAIL_LOW:g} of the step, fewer "
+                         f"than {LEAST_TAIL_POINTS}")
+    slope, _ = np.polyfit(moments, np.log(residual), 1)
+    if not slope < 0:
+        raise BenchError(f"{name}: the residual does not decay")
+    return -1 / slope
+
+
+def settling_figures(values, times, difference, gain, vdd, timeline, ladder):
+    """Residual at the table's settling time and time constant of the hold, MSB and first ladder steps, and the
+    worst residual of all steps."""
+    residual = residuals(values, gain, vdd)
+    befores = dict(zip(STEP_NAMES, ["sampled_settled"] + [f"{name}_settled" for name in STEP_NAMES[:-1]]))
+    spans = {name: (edge, end) for name, edge, end in timeline.steps()}
+    rows = []
+    for label, name in (("hold", "hold"), ("msb", f"bit{BITS - 1}"), ("ladder", f"bit{ladder - 1}")):
+        edge, end = spans[name]
+        tau = settling_tau(times, difference, edge, end, values[befores[name]], values[f"{name}_settled"], name)
+        rows += [(f"{label}_tau_ns", tau * 1e9), (f"{label}_residual_lsb", residual[name])]
+    rows.append(("settling_lsb", max(residual.values())))
+    return rows
+
+
+def conduction(times, nmos, pmos, vdd):
+    """Intervals (on, off) in which a switch conducts: its NMOS gate above vdd/2 or its PMOS gate below it.
+
+    Crossings are interpolated between time points. An interval open at the start begins at -inf, and one open at
+    the end ends at +inf.
+    """
+    margins = [gate - vdd / 2 for gate in (nmos,) if gate is not None]
+    margins += [vdd / 2 - gate for gate in (pmos,) if gate is not None]
+    if not margins:
+        raise BenchError("a switch has no gate")
+    margin = np.max(margins, axis=0)
+    on = margin > 0
+    intervals, start = [], -math.inf if on[0] else None
+    for index in np.nonzero(on[1:] != on[:-1])[0]:
+        a, b = margin[index], margin[index + 1]
+        moment = times[index] + (times[index + 1] - times[index]) * a / (a - b)
+        if on[index + 1]:
+            start = moment
+        else:
+            intervals.append((start, moment))
+            start = None
+    if start is not None:
+        intervals.append((start, math.inf))
+    return intervals
+
+
+def overlaps(plates):
+    """Overlap count, longest overlap and least break over the switches of every plate.
+
+    plates maps a plate to {state: conduction intervals}. A break is the time from one switch of a plate opening to
+    another of the same plate closing, and it is negative when the other closes first.
+    """
+    count, longest, least = 0, 0.0, math.inf
+    for intervals in plates.values():
+        states = list(intervals)
+
+        # Count every stretch in which two switches conduct together
+        for index, first in enumerate(states):
+            for second in states[index + 1:]:
+                for start_a, end_a in intervals[first]:
+                    for start_b, end_b in intervals[second]:
+                        length = min(end_a, end_b) - max(start_a, start_b)
+                        if length > 0:
+                            count += 1
+                            longest = max(longest, length)
+
+        # Time each closing from the nearest opening of another switch; a closing before it gives a negative gap
+        for state in states:
+            openings = [off for other in states if other != state for _, off in intervals[other] if off < math.inf]
+            for start, _ in intervals[state]:
+                if start > -math.inf and openings:
+                    least = min(least, start - min(openings, key=lambda off: abs(start - off)))
+    if least == math.inf:
+        raise BenchError("no plate had one switch open and another close, so no break was seen")
+    return count, longest, least
+
+
+def switch_figures(times, waves, switches, vdd):
+    plates = {}
+    for switch in switches:
+        gates = []
+        for net in (switch.nmos_gate, switch.pmos_gate):
+            if net and gate_vector(net) not in waves:
+                raise BenchError(f"no waveform of {net}, the gate of switch {switch.state} of plate {switch.plate}")
+            gates.append(waves[gate_vector(net)] if net else None)
+        plates.setdefault(switch.plate, {})[switch.state] = conduction(times, *gates, vdd)
+    count, longest, least = overlaps(plates)
+    return [("overlap_count", count), ("overlap_ps", longest * 1e12), ("break_ps", least * 1e12)]
 
 
 def number(name, environment=os.environ):
@@ -291,37 +575,51 @@ def run(environment=os.environ):
     header = path("SIGNOFF_HEADER", environment)
     folder = path("SIGNOFF_DIR", environment)
     vdd = number("SIGNOFF_VDD", environment)
+    fs_msps = number("SIGNOFF_FS_MSPS", environment)
     dnl_limit = number("SIGNOFF_DNL_LIMIT_LSB", environment)
     inl_limit = number("SIGNOFF_INL_LIMIT_LSB", environment)
     if not header.is_file():
         raise BenchError(f"{header}: header not found")
 
-    # Find both halves in the cell's ports
+    # Check the ports and count the ladder nodes
     ports = read_ports(netlist)
-    halves = find_nets(ports, f"{netlist.name}: {CELL}")
-    ladder_bits = len(halves["P"]["ladder"])
+    check_ports(ports, f"{netlist.name}: {CELL}")
+    ladder = ladder_bits(netlist)
+    table = timing.table(fs_msps)
+    input_volts = INPUT_SHARE * vdd
+    chosen = decisions(input_volts / (2 * vdd / CODES))
     corner = environment.get("SIGNOFF_CORNER", "not given")
     seed = environment.get("SIGNOFF_SEED") or "none"
-    progress(f"{CELL} has {BITS - ladder_bits} MSBs and {ladder_bits} ladder bits a half, vdd {vdd:g} V, "
+    progress(f"{CELL} has {BITS - ladder} MSBs and {ladder} ladder bits a half, vdd {vdd:g} V, {fs_msps:g} MS/s, "
              f"corner {corner}, seed {seed}")
+    progress(f"input {input_volts:g} V; bits 8 to 0 go "
+             + " ".join("UP" if chosen[bit] else "DN" for bit in range(BITS - 1, -1, -1)))
 
-    # Simulate every step in one transient
+    # Simulate the hold and every bit step in one transient
     progress(f"running ngspice on {folder / DECK}")
     simulated = time.monotonic()
-    log = run_ngspice(folder, deck(ports, halves, header, netlist, vdd))
+    log = run_ngspice(folder, deck(ports, ladder, header, netlist, vdd, table, input_volts))
+    switches = plate_switches(ladder)
     try:
         values = read_measures(log, measure_names())
+        times, waves = read_waves(folder / WAVES, ["difference", *gate_vectors(switches)])
     except BenchError as error:
         raise BenchError(f"{error}; see {folder / LOG}") from None
-    progress(f"ngspice took {time.monotonic() - simulated:.1f} s, {len(values)} measures read")
+    progress(f"ngspice took {time.monotonic() - simulated:.1f} s; {len(values)} measures and {len(times)} time "
+             "points read")
 
     # Weigh the bits and the input
-    weights, gain = weights_and_gain(values, vdd)
+    weights, gain = weights_and_gain(values, input_volts, chosen)
     try:
         rows = figures(weights, gain, vdd, dnl_limit, inl_limit)
     except linearity.LinearityError as error:
         listed = ", ".join(f"{weight:.6g}" for weight in weights)
         raise BenchError(f"{error} (gain {gain:.6g}, bit steps {listed} V)") from None
+
+    # Time the settling, the switches and the charge that the VCM source delivers into the cell
+    rows += settling_figures(values, times, waves["difference"], gain, vdd, Timeline(table), ladder)
+    rows += switch_figures(times, waves, switches, vdd)
+    rows.append(("vcm_charge_pc", -values["vcm_integral"] * 1e12))
     for name, value in rows:
         print(f"{name} = {value if isinstance(value, int) else format(value, '.10g')}")
     progress(f"{time.monotonic() - started:.1f} s in all")

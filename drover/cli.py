@@ -5,32 +5,29 @@ import sys
 from pathlib import Path
 
 from drover import kit as kitdata
-from drover import couplings, lef, netlist, sizing, structure, tiler, worked
+from drover import couplings, lef, netlist, sizing, structure, switchbank, tiler, worked
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 
-def cdac_ports(array):
-    ports = []
-    for name in array.ports():
-        if name == "VSS":
-            ports.append((name, "INOUT", "GROUND"))
-        else:
-            ports.append((name, "INOUT", "SIGNAL"))
-    return ports
+def cdac_ports():
+    uses = {"VSS": "GROUND", "VDDD": "POWER"}
+    return [(name, "INOUT", uses.get(name, "SIGNAL")) for name in switchbank.PORTS]
 
 
 def build(args):
     kit = kitdata.load()
-    array = structure.build_array(structure.load_design(args.design))
+    design = structure.load_design(args.design)
+    array = structure.build_array(design)
+    bank = switchbank.bank_for(design, array)
     cell = "sar10_cdac"
 
     # Draw the layout first, so that a description the tiler refuses writes no file
-    layout, top = tiler.draw_cdac(array, kit, cell_name=cell)
+    layout, top = tiler.draw_cdac(array, kit, bank=bank, cell_name=cell)
 
     # Write the schematic netlist, the layout and its abstract from the same description
-    spice = netlist.write_cdac(array, BUILD / "spice" / f"{cell}.spice", cell)
+    spice = netlist.write_cdac(array, BUILD / "spice" / f"{cell}.spice", bank, cell)
     print(f"drover build: wrote {spice.relative_to(ROOT)}")
     gds = BUILD / "gds" / f"{cell}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -38,7 +35,7 @@ def build(args):
     print(f"drover build: wrote {gds.relative_to(ROOT)}")
     lef_path = BUILD / "lef" / f"{cell}.lef"
     lef_path.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_lef(layout, top, cdac_ports(array), lef_path)
+    lef.write_lef(layout, top, cdac_ports(), lef_path, internal=tiler.internal_labels(array))
     print(f"drover build: wrote {lef_path.relative_to(ROOT)}")
     return 0
 

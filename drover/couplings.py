@@ -32,6 +32,9 @@ class CouplingsError(Exception):
     pass
 
 
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?", re.IGNORECASE)
+
+
 @dataclass
 class Extraction:
     path: Path
@@ -160,6 +163,7 @@ def read_netlist(path, cell=CELL, kit=None):
         raise CouplingsError(f"{path}: netlist not found")
     kit = kit or kitdata.load()
     ports, mims, elements = None, [], []
+    driven = set()
     inside = ended = False
     subckt_line = 0
     for number, line in statements(path):
@@ -182,6 +186,10 @@ def read_netlist(path, cell=CELL, kit=None):
         if head.startswith("x") and len(tokens) >= 4 and tokens[3] == MIM:
             value = mim_value(tokens[4:], where, kit)
             mims.append(solver.Capacitor(tokens[0], tokens[1], tokens[2], value))
+        elif head.startswith("x") and len(tokens) >= 6 and MOS.fullmatch(tokens[5]):
+            # A switch or driver device: its junction and overlap capacitance lies in its model, which this
+            # study of the wiring leaves out
+            driven.update(tokens[1:5])
         elif head.startswith("c") and len(tokens) == 4:
             try:
                 value = spice_number(tokens[3])
@@ -195,11 +203,19 @@ def read_netlist(path, cell=CELL, kit=None):
     if not ended:
         raise CouplingsError(f"{path}:{subckt_line}: .subckt {cell} has no .ends")
 
+    # Name the array's nets as the schematic does; the extraction writes inner nets in lower case
+    known = canonical_names()
+    rename = lambda net: known.get(net.lower(), net)
+    mims = [solver.Capacitor(c.name, rename(c.plate_a), rename(c.plate_b), c.value) for c in mims]
+    elements = [solver.Capacitor(c.name, rename(c.plate_a), rename(c.plate_b), c.value) for c in elements]
     extraction = Extraction(path, cell, ports, mims, elements, subckt_line)
     side_nets(extraction)
 
-    # Check that every net is a port, because an inner net would float unseen
-    known = set(ports) | {solver.GROUND}
+    # Check that every net is a port, an inner net of the array or a net of a switch or driver, because any other
+    # inner net would float unseen
+    array_nets = set(canonical_names().values())
+    known = set(ports) | {solver.GROUND} | {rename(net) for net in driven} | {
+        net for cap in mims for net in (cap.plate_a, cap.plate_b) if net in array_nets}
     for cap in mims + elements:
         for net in (cap.plate_a, cap.plate_b):
             if net not in known:
@@ -207,14 +223,28 @@ def read_netlist(path, cell=CELL, kit=None):
     return extraction
 
 
+def canonical_names():
+    """The array's net names by their lower-case form."""
+    names = {}
+    for side in SIDES:
+        for kind, indices in (("top", [None]), ("bit", range(64)), ("ladder", range(1, 64)), ("sample", [None]),
+                              ("term", [None])):
+            for index in indices:
+                name = structure.net_name(side, kind, index)
+                names[name.lower()] = name
+    return names
+
+
 def side_nets(extraction):
-    """Top plate, bit nets, ladder nodes and termination of both halves."""
-    ports = set(extraction.ports)
+    """Top plate, bit nets, ladder nodes and termination of both halves, from the ports and, in a cell with its
+    switches, from the nets of its capacitors."""
+    listed = set(extraction.ports)
+    ports = listed | {net for cap in extraction.mims + extraction.elements for net in (cap.plate_a, cap.plate_b)}
     where = f"{extraction.path}:{extraction.subckt_line}"
     found = {}
     for side in SIDES:
         top = structure.net_name(side, "top")
-        if top not in ports:
+        if top not in listed:
             raise CouplingsError(f"{where}: the ports of {extraction.cell} lack the top plate {top}")
         bits = {k: structure.net_name(side, "bit", k) for k in range(64)
                 if structure.net_name(side, "bit", k) in ports}
@@ -224,6 +254,10 @@ def side_nets(extraction):
         while structure.net_name(side, "ladder", len(ladder) + 1) in ports:
             ladder.append(structure.net_name(side, "ladder", len(ladder) + 1))
         term = structure.net_name(side, "term")
+
+        # A cell with its switches ties the termination to VCM
+        if term not in ports and "VCM" in listed:
+            term = "VCM"
         if ladder and term not in ports:
             raise CouplingsError(f"{where}: side {side} has ladder ports but no termination {term}")
         if len(ladder) >= len(bits):

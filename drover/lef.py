@@ -72,8 +72,9 @@ def _check_ports(ports):
         names.append(name)
 
 
-def _pin_shapes(layout, cell, kit, metal):
-    """Return the pin polygons of one metal by label, with its whole pin and drawn regions."""
+def _pin_shapes(layout, cell, kit, metal, internal=()):
+    """Return the pin polygons of one metal by label, with its whole pin and drawn regions. Labels named in internal
+    name nets for the layout checks; they carry no pin shape and must lie on drawn metal."""
     drawn, _ = _layer_region(layout, cell, kit.layer(metal))
     pins, labels = _layer_region(layout, cell, kit.layer(f"{metal}_pin"))
     drawn.merge()
@@ -91,6 +92,13 @@ def _pin_shapes(layout, cell, kit, metal):
     names = [set() for _ in polygons]
     for label in labels.each():
         point = label.position()
+        if label.string in internal:
+            where = f"internal label {label.string} on {metal} pin at {_point_um(point)}"
+            if any(polygon.inside(point) for polygon in polygons):
+                raise LefError(f"{where} lies on a pin shape")
+            if not any(polygon.inside(point) for polygon in drawn.each()):
+                raise LefError(f"{where} lies on no {metal}")
+            continue
         hits = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
         if not hits:
             raise LefError(f"label {label.string} on {metal} pin at {_point_um(point)} lies on no pin shape")
@@ -107,10 +115,14 @@ def _pin_shapes(layout, cell, kit, metal):
     return by_name, pins, drawn
 
 
-def lef_text(layout, cell, ports, *, kit=None):
+def lef_text(layout, cell, ports, *, kit=None, internal=()):
     kit = kit or kit_module.load()
     ports = list(ports)
     _check_ports(ports)
+    internal = set(internal)
+    both = sorted(internal & {name for name, _, _ in ports})
+    if both:
+        raise LefError(f"{', '.join(both)} listed both as a port and as an internal label")
     if abs(layout.dbu - 1.0 / DATABASE_MICRONS) > 1e-12:
         raise LefError(f"layout dbu is {layout.dbu} um, the LEF needs {1.0 / DATABASE_MICRONS} um")
     if not NAME_PATTERN.match(cell.name):
@@ -128,7 +140,7 @@ def lef_text(layout, cell, ports, *, kit=None):
     pin_rects = {name: [] for name in port_names}
     obstructions = []
     for metal in METALS:
-        by_name, pins, drawn = _pin_shapes(layout, cell, kit, metal)
+        by_name, pins, drawn = _pin_shapes(layout, cell, kit, metal, internal)
         for name in sorted(by_name):
             if name not in pin_rects:
                 raise LefError(f"label {name} on {metal} pin is not a port of {cell.name}")
@@ -182,9 +194,9 @@ def lef_text(layout, cell, ports, *, kit=None):
     return "\n".join(lines)
 
 
-def write_lef(layout, cell, ports, path, *, kit=None):
+def write_lef(layout, cell, ports, path, *, kit=None, internal=()):
     path = Path(path)
-    path.write_text(lef_text(layout, cell, ports, kit=kit))
+    path.write_text(lef_text(layout, cell, ports, kit=kit, internal=internal))
     return path
 
 

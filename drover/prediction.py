@@ -15,7 +15,9 @@ DESIGN = ROOT / "design" / "sar10.json"
 CONFIG = "signoff/sar10.toml"
 BENCH = "linearity"
 CORNER = "tt"
-SIM_LOG = Path("build/signoff/sar10.sim.linearity/spec/linearity") / CORNER / "command.log"
+CORNERS = ("tt", "ss", "ss_cold", "ff")
+SIM_LOGS = Path("build/signoff/sar10.sim.linearity/spec/linearity")
+SIM_LOG = SIM_LOGS / CORNER / "command.log"
 VALUES = Path("build/signoff/sar10/spec/values.csv")
 YIELD_ROWS = ("dnl", "inl")
 
@@ -23,6 +25,18 @@ YIELD_ROWS = ("dnl", "inl")
 # about 0.003 LSB. The smallest fault shift aimed here is cc_quarter's 0.13 LSB on bit 0, so 0.02 LSB lies between.
 WEIGHT_TOLERANCE_LSB = 0.02
 GAIN_TOLERANCE = 1e-3
+
+# The settling model takes each switch at its small-signal resistance at the level it ends on and the driver delay
+# from a fanout-of-four inverter, while the bench's switches pass the whole step through their large-signal
+# resistance. A time constant may differ by TAU_TOLERANCE of the predicted one. A residual may differ by a factor of
+# RESIDUAL_FACTOR, which an error of TAU_TOLERANCE in a time constant gives about two time constants into the step,
+# and residuals both under RESIDUAL_FLOOR_LSB agree, as neither can move a decision.
+TAU_TOLERANCE = 0.35
+RESIDUAL_FACTOR = 3.0
+RESIDUAL_FLOOR_LSB = 0.02
+
+# Steps that the bench times, by its figure's prefix
+SETTLING_STEPS = ("hold", "msb", "ladder")
 
 # A Monte Carlo count of failures this unlikely under the predicted yield fails the check
 FAILURE_PROBABILITY = 1e-3
@@ -45,6 +59,21 @@ class Finding:
     def passed(self):
         return abs(self.measured - self.predicted) <= self.limit
 
+    def allowed(self):
+        return f"{self.limit:.5f}"
+
+
+@dataclass
+class Ratio(Finding):
+    """A finding that holds while the measured value lies within a factor (limit) of the predicted one."""
+
+    @property
+    def passed(self):
+        return self.predicted / self.limit <= self.measured <= self.predicted * self.limit
+
+    def allowed(self):
+        return f"a factor of {self.limit:g}"
+
 
 # Reading
 
@@ -64,6 +93,64 @@ def read_prediction(path=DESIGN):
     if not weights or not all(math.isfinite(value) for value in weights + [gain, *yields.values()]) or draws < 1:
         raise PredictionError(f"{path}: a predicted value is missing or not finite")
     return weights, gain, {row: (share, draws) for row, share in yields.items()}
+
+
+def read_settling_prediction(path=DESIGN, corners=CORNERS):
+    """Predicted time constant and residual of the hold step, the MSB step and the first ladder bit's step."""
+    path = Path(path)
+    try:
+        design = json.loads(path.read_text())
+        ladder_bits = int(design["array"]["ladder_bits"])
+        bits = int(design["converter"]["bits"]) - 1
+        names = {"hold": "hold", "msb": f"bit{bits - 1}", "ladder": f"bit{ladder_bits - 1}"}
+        found = {}
+        for corner in corners:
+            table = design["prediction"]["settling"][corner]
+            found[corner] = {step: (table[name]["tau_ns"], float(table[name]["residual_lsb"]))
+                             for step, name in names.items()}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PredictionError(f"{path}: no readable settling prediction ({error})") from None
+    return found
+
+
+def read_settling(path):
+    """The settling figures that one linearity run printed."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} not found: the linearity bench wrote no log")
+    wanted = {f"{step}_{kind}" for step in SETTLING_STEPS for kind in ("tau_ns", "residual_lsb")}
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
+            raise PredictionError(f"{path}: {name} = {text} is not a number")
+        if name in found:
+            raise PredictionError(f"{path}: {name} is printed twice")
+        found[name] = float(text)
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise PredictionError(f"{path}: {', '.join(missing)} not printed")
+    return {step: (found[f"{step}_tau_ns"], found[f"{step}_residual_lsb"]) for step in SETTLING_STEPS}
+
+
+def check_settling(corner, predicted, measured):
+    """Findings of one corner: each step's residual, and its time constant where the residual is above the floor."""
+    findings = []
+    for step in SETTLING_STEPS:
+        want_tau, want_residual = predicted[step]
+        tau, residual = measured[step]
+        if max(want_residual, residual) <= RESIDUAL_FLOOR_LSB:
+            findings.append(Finding(f"{corner} {step} residual (LSB)", want_residual, residual, RESIDUAL_FLOOR_LSB))
+            continue
+        findings.append(Ratio(f"{corner} {step} residual (LSB)", want_residual, residual, RESIDUAL_FACTOR))
+        if want_tau is None:
+            raise PredictionError(f"{corner} {step}: no predicted time constant for a residual of "
+                                  f"{want_residual:.3g} LSB")
+        findings.append(Finding(f"{corner} {step} time constant (ns)", want_tau, tau, TAU_TOLERANCE * want_tau))
+    return findings
 
 
 def read_figures(path, bits):
@@ -158,25 +245,39 @@ def check_yield(row, predicted, draws, share, samples):
 
 # Runs
 
-def simulate(root=ROOT, echo=print):
-    """Run the linearity bench on the extracted array at tt, without mismatch, through signoff."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0"]
-    log = Path(root) / SIM_LOG
-    log.unlink(missing_ok=True)
+def simulate(root=ROOT, echo=print, corners=(CORNER,)):
+    """Run the linearity bench on the extracted cell at the corners, without mismatch, through signoff; returns the
+    log of each corner."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(corners), "--samples", "0"]
+    logs = {corner: Path(root) / SIM_LOGS / corner / "command.log" for corner in corners}
+    for log in logs.values():
+        log.unlink(missing_ok=True)
     echo(f"check-prediction: {' '.join(command)}")
     couplings.run_signoff(command, root, PredictionError)
-    return log
+    return logs
 
 
-def run_weights(root=ROOT, design=DESIGN, echo=print):
-    predicted, gain, _ = read_prediction(design)
-    measured, measured_gain = read_figures(simulate(root, echo), len(predicted))
-    findings = check_weights(predicted, gain, measured, measured_gain)
+def report(findings, echo):
     for finding in findings:
         verdict = "ok" if finding.passed else "OFF"
         echo(f"check-prediction: {verdict} {finding.what}: predicted {finding.predicted:.5f}, ngspice "
-             f"{finding.measured:.5f}, allowed {finding.limit:.5f}")
+             f"{finding.measured:.5f}, allowed {finding.allowed()}")
     return all(finding.passed for finding in findings)
+
+
+def run_settling(logs, design=DESIGN, echo=print):
+    predicted = read_settling_prediction(design, list(logs))
+    findings = []
+    for corner, log in logs.items():
+        findings += check_settling(corner, predicted[corner], read_settling(log))
+    return report(findings, echo)
+
+
+def run_weights(root=ROOT, design=DESIGN, echo=print, corners=(CORNER,)):
+    predicted, gain, _ = read_prediction(design)
+    logs = simulate(root, echo, corners)
+    measured, measured_gain = read_figures(logs[CORNER], len(predicted))
+    return report(check_weights(predicted, gain, measured, measured_gain), echo), logs
 
 
 def run_yield(root=ROOT, design=DESIGN, echo=print):
@@ -221,8 +322,11 @@ def main(argv=None):
         if args.study:
             study(args.study)
             return 0
-        passed = run_weights()
-        if not args.weights:
+        if args.weights:
+            passed, _ = run_weights()
+        else:
+            passed, logs = run_weights(corners=CORNERS)
+            passed = run_settling(logs) and passed
             passed = run_yield() and passed
     except PredictionError as error:
         print(f"check-prediction: cannot run: {error}", file=sys.stderr)

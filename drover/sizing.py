@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from drover import kit as kitdata
-from drover import linearity, montecarlo, parasitics, solver, structure, tiler
+from drover import devicedata, linearity, montecarlo, parasitics, settling, solver, structure, switchbank, switchsizing, tiler
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_OUT = ROOT / "design" / "sar10.json"
@@ -34,6 +34,18 @@ CAP_CORNERS = ("nom", "high", "low")
 # Area of the top bit's trimmed unit, which the solve holds, so that the other trims have room to grow as well as
 # to shrink
 TOP_TRIM = 0.96
+
+
+# Load of the fanout-of-four inverter whose delay scales the drivers' delay: four times the input of a 0.42 um and
+# 0.84 um inverter at about 1.25 fF/um
+FO4_LOAD = 6.3e-15
+LOGIC_INVERTER = switchbank.LOGIC["inv"]
+
+# Top-plate reset gate of every candidate before its own switches are sized, in um
+FIRST_TOP_RESET = 8.0
+
+# Ladder nodes of the longest ladder, whose reset gates load every candidate
+MOST_LADDER_NODES = 8
 
 
 class SizingError(RuntimeError):
@@ -66,6 +78,10 @@ class Candidate:
     prediction: dict = field(default_factory=dict)
     parasitics: dict = field(default_factory=dict)
     design: dict = field(default_factory=dict)
+    tried: list = field(default_factory=list)
+    built: object = None
+    halves: list = field(default_factory=list)
+    switches: object = None
 
 
 # MiM values and drawn sizes
@@ -117,11 +133,12 @@ def design_for(targets, msb_bits, unit_um, slots, kit=None, values=None):
     return design
 
 
-def half_network(array, side, kit, pairs, values=None):
+def half_network(array, side, kit, pairs, values=None, extra=None):
     """One half's network: every MiM by its drawn size and every estimated parasitic of its floating nodes.
 
     values replaces the MiM values of Cc (in total), the termination and the trim units, so that the solve can vary
-    them without drawing. A parasitic to the other half is taken to ground.
+    them without drawing. A parasitic to the other half is taken to ground. extra adds the capacitance of the
+    switches at each floating node to ground.
     """
     half = next(h for h in array.halves if h.side == side)
     ladder = [half.net("ladder", j) for j in range(1, array.ladder_bits + 1)]
@@ -156,6 +173,11 @@ def half_network(array, side, kit, pairs, values=None):
         if first in ladder or second in ladder:
             farads = ladder_parasitic(farads)
         caps.append(solver.Capacitor(f"par_{first}_{second}", ends[0], ends[1], farads))
+
+    # Add the junction and overlap capacitance of the reset switches
+    for net, farads in sorted((extra or {}).items()):
+        if net in floating:
+            caps.append(solver.Capacitor(f"switch_{net}", net, solver.GROUND, farads))
     bit_nets = {bit: half.net("bit", bit) for bit in range(array.weighted_bits)}
     return solver.Network(side, caps, floating, bit_nets, half.net("sample"), half.net("term"))
 
@@ -206,7 +228,7 @@ def noise_lsb(network, gain, vdd, temp_c=NOISE_TEMP_C):
 
 # Solve Cc, the termination and the trims
 
-def solve_array(array, kit, pairs, start):
+def solve_array(array, kit, pairs, start, extra=None):
     """Capacitances of Cc, the termination and the trim units that make every bit exactly binary against bit M+K-1.
 
     The trims of start["fixed"] are held; the rest are solved. The P half is solved and the N half mirrors it.
@@ -222,7 +244,7 @@ def solve_array(array, kit, pairs, start):
         return {"coupling": vector[0] * unit, "term": vector[1] * unit, "trims": trims, "fixed": fixed}
 
     def residual(vector):
-        network = half_network(array, "P", kit, pairs, unpack(vector))
+        network = half_network(array, "P", kit, pairs, unpack(vector), extra)
         a = half_weights(network)
         reference = a[network.bit_nets[top]]
         return np.array([a[network.bit_nets[k]] / reference * 2 ** (top - k) - 1 for k in range(top)])
@@ -298,7 +320,7 @@ def change(new, old):
 
 # One candidate
 
-def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS):
+def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS, extra=None, resets=None):
     vdd = float(targets["converter"]["vdd"])
     bits = int(targets["converter"]["bits"])
     candidate = Candidate(msb_bits, bits - 1 - msb_bits, unit_um, mim(kit, unit_um, unit_um))
@@ -312,11 +334,11 @@ def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS):
     for _ in range(8):
         design = design_for(targets, msb_bits, unit_um, slots, kit, drawn)
         array = structure.build_array(design)
-        layout, top = tiler.draw_cdac(array, kit)
+        layout, top = tiler.draw_floating(array, kit, switchbank.build_bank(array, None, resets))
         estimate = parasitics.estimate(layout, top, kit)
         if plain is None:
             plain = (array, estimate.pairs)
-        solved = solve_array(array, kit, estimate.pairs, values)
+        solved = solve_array(array, kit, estimate.pairs, values, extra)
         shrunk = shrink_ladder(solved, array.ladder_bits, slot)
         if shrunk is not None:
             values, drawn = shrunk, None
@@ -355,10 +377,11 @@ def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS):
     candidate.trims_farads = {bit: mim(kit, structure.trim_unit(array.halves[0], bit).w_um,
                                        structure.trim_unit(array.halves[0], bit).l_um)
                               for bit in sorted(values["trims"])}
-    halves = [half_network(array, side, kit, estimate.pairs) for side in ("P", "N")]
+    halves = [half_network(array, side, kit, estimate.pairs, extra=extra) for side in ("P", "N")]
     weights, gain = differential(array, *halves, vdd)
     result = linearity.linearity(weights, gain)
     candidate.noise_lsb = noise_lsb(halves[0], gain, vdd)
+    candidate.built, candidate.halves = array, halves
     lsb = 2 * vdd / 1024
     candidate.prediction = {
         "weights_lsb": [float(w / gain / lsb) for w in weights],
@@ -373,7 +396,8 @@ def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS):
     for cap in CAP_CORNERS:
         area, dw = kitdata.read_mim_corner(kit.root, cap)
         corner_kit = dataclasses.replace(kit, mim_cap_per_um2=area, mim_dw_um=dw)
-        corner = linearity.linearity(*differential(array, *(half_network(array, side, corner_kit, estimate.pairs)
+        corner = linearity.linearity(*differential(array, *(half_network(array, side, corner_kit, estimate.pairs,
+                                                                         extra=extra)
                                                             for side in ("P", "N")), vdd))
         candidate.corners[cap] = {"dnl_lsb": corner.dnl, "dnl_code": corner.dnl_code, "inl_lsb": corner.inl,
                                   "inl_code": corner.inl_code}
@@ -412,13 +436,14 @@ def evaluate(targets, kit, msb_bits, unit_um, draws=DRAWS):
 
 # Every split
 
-def split_candidate(targets, kit, msb_bits, echo=print, sides=None):
-    """The smallest unit that meets every bound for one split, or the largest one tried with its reason."""
-    candidate = None
+def split_candidate(targets, kit, msb_bits, echo=print, sides=None, extra=None, resets=None):
+    """The smallest unit that meets every bound for one split, or the largest one tried with its reason. Every unit
+    tried is listed in the candidate's tried, with its reason."""
+    candidate, tried = None, []
     for side in sides or UNIT_SIDES_UM:
         ladder_bits = targets["converter"]["bits"] - 1 - msb_bits
         try:
-            candidate = evaluate(targets, kit, msb_bits, side)
+            candidate = evaluate(targets, kit, msb_bits, side, extra=extra, resets=resets)
         except (SizingError, np.linalg.LinAlgError) as error:
             candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"no solve: {error}")
         except (montecarlo.MonteCarloError, linearity.LinearityError) as error:
@@ -426,12 +451,14 @@ def split_candidate(targets, kit, msb_bits, echo=print, sides=None):
         except (ValueError, parasitics.ParasiticsError) as error:
             candidate = Candidate(msb_bits, ladder_bits, side, mim(kit, side, side), reason=f"not drawn: {error}")
         echo(f"drover size: M = {msb_bits}, unit {side:.1f} um: {candidate.reason}")
+        tried.append((side, candidate.reason))
         if candidate.meets:
             break
+    candidate.tried = tried
     return candidate
 
 
-def size(targets, kit, echo=print, splits=None):
+def size(targets, kit, echo=print, splits=None, extra=None, resets=None):
     bits = int(targets["converter"]["bits"])
     candidates = []
     for msb_bits in splits or range(0, bits):
@@ -440,7 +467,7 @@ def size(targets, kit, echo=print, splits=None):
             candidates.append(Candidate(msb_bits, ladder_bits, reason="not drawn: the array needs at least one MSB "
                                         "and two ladder nodes"))
             continue
-        candidates.append(split_candidate(targets, kit, msb_bits, echo))
+        candidates.append(split_candidate(targets, kit, msb_bits, echo, extra=extra, resets=resets))
     meeting = [c for c in candidates if c.meets]
     if not meeting:
         raise SizingError("no split meets every bound")
@@ -476,10 +503,43 @@ def design_json(targets, chosen, candidates):
                    "systematic_dnl_lsb": SYSTEMATIC_LIMIT_LSB, "sample_yield": YIELD_LIMIT,
                    "dnl_limit_lsb": DNL_LIMIT_LSB, "inl_limit_lsb": INL_LIMIT_LSB, "draws": DRAWS, "seed": SEED},
         "array": chosen.design,
-        "prediction": chosen.prediction,
+        "switches": switches_json(chosen.switches),
+        "prediction": {**chosen.prediction, **settling_json(chosen.switches)},
         "parasitics_farads": chosen.parasitics,
         "candidates": [record(c) for c in candidates],
     })
+
+
+def switches_json(found):
+    if found is None:
+        return None
+    plates = {("S" if bit is None else str(bit)): {state: list(pair) for state, pair in states.items()}
+              for bit, states in found.widths.plates.items()}
+    return {"plates": plates, "reset_top_um": found.widths.reset_top, "reset_ladder_um": found.widths.reset_ladder,
+            "unit_ohms": found.unit_ohms}
+
+
+def steps_json(steps):
+    return {step.name: {"residual_lsb": step.residual_lsb,
+                        "tau_ns": None if math.isnan(step.tau_s) else step.tau_s * 1e9, "delay_ns": step.delay_s * 1e9,
+                        "window_ns": step.window_s * 1e9} for step in steps}
+
+
+def settling_json(found):
+    if found is None:
+        return {}
+    reset = found.reset
+    return {
+        "settling": {corner: steps_json(steps) for corner, steps in found.corners.items()},
+        "settling_10msps": {corner: steps_json(steps) for corner, steps in found.fast.items()},
+        "driver_fo4_ns": {corner: delay * 1e9 for corner, delay in found.inverter.items()},
+        "reset": {"sampling_ns": reset["sampling_s"] * 1e9, "sampling_residual_lsb": reset["sampling_residual_lsb"],
+                  "ladder_tau_ns": {corner: tau * 1e9 for corner, tau in reset["ladder_tau_s"].items()}},
+        "power": {"charge_pc": {source: charge * 1e12 for source, charge in sorted(found.power["charge_c"].items())},
+                  "reference_energy_pj": found.power["reference_energy_j"] * 1e12,
+                  "driver_energy_pj": found.power["driver_energy_j"] * 1e12,
+                  "power_uw": found.power["power_w"] * 1e6, "fs_msps": found.power["fs_msps"]},
+    }
 
 
 def femto(value, digits=1):
@@ -586,6 +646,15 @@ def render(targets, chosen, candidates):
         out += ["", f"The predicted per-sample yield is {percent(y['dnl'])} % for DNL, {percent(y['inl'])} % for "
                 f"INL and {percent(y['both'])} % for both, from {y['draws']:,} draws (seed {y['seed']})."]
 
+    if chosen.switches is not None:
+        out += render_switches(chosen)
+    if chosen.tried:
+        out += ["", "## Units tried for the chosen split", "",
+                f"Every unit side tried for M = {chosen.msb_bits}, smallest first, with the bound that rejected it.",
+                "", "| Unit (um) | Verdict |", "|---|---|"]
+        for side, reason in chosen.tried:
+            out.append(f"| {side:.1f} | {reason} |")
+
     # Parasitics of the P half
     out += ["", "## Estimated parasitics", "",
             "Capacitance of each floating node of the P half to VSS and to every other net, where it is at least "
@@ -599,6 +668,82 @@ def render(targets, chosen, candidates):
     return "\n".join(out)
 
 
+def render_switches(chosen):
+    found = chosen.switches
+    widths = found.widths
+    out = ["", "## Switches", "",
+           "Every bottom plate has a switch to VCM and, if it samples, one to its input, both low-threshold "
+           "transmission gates (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an "
+           "nfet_01v8 to VREFN. The top plates and ladder nodes are reset to VCM by low-threshold transmission "
+           "gates. Each switch is sized from its small-signal on-resistance at the level it passes, read from the "
+           "kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A "
+           "plate's switches are scaled with its units, and no device is narrower than 0.42 um.", "",
+           "### VCM on the bottom plates", "",
+           "Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of "
+           f"{found.unit_ohms['CM'] / 1e3:,.1f} kohm at its worst corner. The energy is that of the gates of every "
+           "plate's VCM state in one conversion, with VDDD at its trough, and leaves the drivers out.", "",
+           "| Way | " + " | ".join(f"ohm um at {name}" for name in found.corners) + " | Gate (fF/um) | Width a unit "
+           "(um) | Energy (pJ) | Verdict |",
+           "|---|" + "---|" * len(found.corners) + "---|---|---|---|"]
+    for option in found.options:
+        out.append(f"| {option.name} | " + " | ".join(f"{option.ohm_um[name]:,.0f}" for name in found.corners)
+                   + f" | {option.gate_f_per_um * 1e15:.2f} | {option.width_um:.2f} | {option.energy_j * 1e12:.2f} | "
+                   f"{option.verdict} |")
+    out += ["", "### Widths", "",
+            f"The VCM and input switches have {found.unit_ohms['CM'] / 1e3:,.1f} kohm a unit and the reference "
+            f"switches {found.unit_ohms['RP'] / 1e3:,.1f} kohm a unit at their worst corner. Widths are those of "
+            "each device, in um.", "",
+            "| Plate | Input (n, p) | VCM (n, p) | VREFP (p) | VREFN (n) |", "|---|---|---|---|---|"]
+    for bit, states in widths.plates.items():
+        name = "input unit" if bit is None else f"bit {bit}"
+
+        def pair(state):
+            return f"{states[state][0]:.2f}, {states[state][1]:.2f}" if state in states else ""
+        rp = f"{states['RP'][1]:.2f}" if "RP" in states else ""
+        rn = f"{states['RN'][0]:.2f}" if "RN" in states else ""
+        out.append(f"| {name} | {pair('IN')} | {pair('CM')} | {rp} | {rn} |")
+    reset = found.reset
+    out += ["", f"The top-plate reset gates are {widths.reset_top:.2f} um, the smallest that settles the sampled "
+            f"charge of a full-scale input step to {switchsizing.RESIDUAL_LIMIT_LSB} LSB within "
+            f"{reset['sampling_s'] * 1e9:.2f} ns (the sampling phase less the drivers' delay). The ladder reset "
+            f"gates are {widths.reset_ladder:.2f} um, the least the kit allows, and give each ladder node a time "
+            "constant of " + ", ".join(f"{tau * 1e9:.2f} ns at {name}" for name, tau in reset['ladder_tau_s'].items())
+            + "."]
+
+    # Settling
+    out += ["", "### Settling", "",
+            "Each step is solved as a linear RC network of the half, the switches at their on-resistance and the "
+            "capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, "
+            "estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The "
+            "residual is the differential top-plate voltage against its final value at half a decision cycle after "
+            "the edge, in LSB at the input, and the time constant is fitted to the tail of the residual between "
+            f"{settling.FIT_HIGH:g} and {settling.FIT_LOW:g} of the step. A bit step is the worse of a decision of 1 "
+            "and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input "
+            "to VCM.", ""]
+    for title, table in (("5 MS/s", found.corners), ("10 MS/s, for the stretch rows", found.fast)):
+        names = list(table)
+        out += [f"Residual (LSB) and time constant (ns) at {title}:", "",
+                "| Step | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        for index, step in enumerate(table[names[0]]):
+            cells = []
+            for name in names:
+                found_step = table[name][index]
+                tau = "" if math.isnan(found_step.tau_s) else f", {found_step.tau_s * 1e9:.2f}"
+                cells.append(f"{found_step.residual_lsb:.3g}{tau}")
+            out.append(f"| {step.name} | " + " | ".join(cells) + " |")
+        out.append("")
+
+    # Power
+    power = found.power
+    charges = ", ".join(f"{source} {charge * 1e12:+.3f} pC" for source, charge in sorted(power["charge_c"].items()))
+    out += ["### Power", "",
+            f"Averaged over all 1024 codes by the charge model, one conversion draws {charges}. The references and VCM "
+            f"spend {power['reference_energy_j'] * 1e12:.2f} pJ and the switches' gates and their drivers "
+            f"{power['driver_energy_j'] * 1e12:.2f} pJ, so the array uses {power['power_w'] * 1e6:.1f} uW at "
+            f"{power['fs_msps']:g} MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead."]
+    return out
+
+
 def write(targets, chosen, candidates, design_out=DESIGN_OUT, page_out=PAGE_OUT):
     design_out, page_out = Path(design_out), Path(page_out)
     design_out.parent.mkdir(parents=True, exist_ok=True)
@@ -608,10 +753,64 @@ def write(targets, chosen, candidates, design_out=DESIGN_OUT, page_out=PAGE_OUT)
     return design_out, page_out
 
 
+# Switches
+
+def characterise(echo=print):
+    return devicedata.characterise(inverters=[(*LOGIC_INVERTER, FO4_LOAD)], echo=echo)
+
+
+def floating_extra(data, top_width, ladder_width, vdd):
+    """Capacitance of the reset gates at the top plates and ladder nodes, off, at VCM, at the typical corner."""
+    top = data.terminal_capacitance("tt", "tg_lvt", vdd / 2, top_width)
+    ladder = data.terminal_capacitance("tt", "tg_lvt", vdd / 2, ladder_width)
+    extra = {"TP": top, "TN": top}
+    for node in range(1, MOST_LADDER_NODES + 1):
+        extra[f"LP{node}"] = extra[f"LN{node}"] = ladder
+    return extra
+
+
+def size_switches(candidate, targets, data, echo=print):
+    array = candidate.built
+    networks = {"P": candidate.halves[0], "N": candidate.halves[1]}
+    corners = devicedata.corners()
+    gain = candidate.prediction["gain"]
+    inverter = {c.name: sum(data.inverter_delay(c.name, *LOGIC_INVERTER, FO4_LOAD, devicedata.trough(c))) / 2
+                for c in corners}
+    ladder = {side: {node: settling.floating_ground(network, network.floating[node])
+                     for node in range(1, len(network.floating))} for side, network in networks.items()}
+    fs_msps = float(targets["converter"]["fs_msps"])
+    found = switchsizing.size(array, networks, data, corners, lambda c: gain, lambda c: 2 * c.vdd / 1024,
+                              lambda c: inverter[c.name], {}, fs_msps, ladder, echo)
+    vdd = float(targets["converter"]["vdd"])
+    charges, energy = switchsizing.conversion_energy(array, networks, vdd)
+    drivers = switchsizing.driver_energy(array, found.widths, data, "tt", vdd)
+    found.inverter = inverter
+    found.options = switchsizing.vcm_options(array, data, corners, found.unit_ohms["CM"], vdd - devicedata.RIPPLE)
+    found.power = {"charge_c": charges, "reference_energy_j": energy, "driver_energy_j": drivers,
+                   "power_w": (energy + drivers) * fs_msps * 1e6, "fs_msps": fs_msps}
+    return found
+
+
 def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT, echo=print):
     kit = kitdata.load()
     targets = structure.load_targets(targets_path)
-    chosen, candidates = size(targets, kit, echo)
+    vdd = float(targets["converter"]["vdd"])
+    data = characterise(echo)
+    least = switchbank.LEAST_WIDTH
+
+    # Size the array with the reset gates that its switches ask for, until those gates no longer change
+    resets, extra = None, floating_extra(data, FIRST_TOP_RESET, least, vdd)
+    for _ in range(3):
+        chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets)
+        chosen.switches = size_switches(chosen, targets, data, echo)
+        wanted = chosen.switches.widths.reset_widths()
+        if wanted == resets:
+            break
+        resets = wanted
+        extra = floating_extra(data, chosen.switches.widths.reset_top, chosen.switches.widths.reset_ladder, vdd)
+        echo("drover size: sizing the array again with its reset gates")
+    else:
+        raise SizingError("the reset gates and the array they load do not settle")
     echo(f"drover size: chose M = {chosen.msb_bits}, K = {chosen.ladder_bits}, unit {chosen.unit_um:.1f} um, "
          f"Cc {femto(chosen.coupling_farads)} fF, termination {femto(chosen.term_farads)} fF")
     paths = write(targets, chosen, candidates, design_out, page_out)

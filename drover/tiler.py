@@ -3,12 +3,15 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from drover import bank as bankdraw
 from drover import kit as kitdata
-from drover import structure
+from drover import structure, switchbank
 
 DBU = 0.001
 GRID = 5                            # manufacturing grid in dbu
 VIA3_UM = 0.2
+RESET_GAP = 2.0                     # top ring to the reset strip
+BANK_GAP = 2.5                      # bottom ring to the first slice
 
 
 def um(value):
@@ -416,12 +419,16 @@ class HalfTiler:
                 tracks.append((net, ty, max(xs)))
         return tracks
 
-    def draw_trunks(self, shapes, tracks, bottom_y, order):
+    def trunk_xs(self, order):
         r = self.rules
         ring_left = self.capm(0, 0)[0] - r.plate_margin
-        xs = {}
-        for index, net in enumerate(order):
-            xs[net] = ring_left - r.field_margin - r.stub_width / 2 - index * r.trunk_pitch
+        return {net: ring_left - r.field_margin - r.stub_width / 2 - index * r.trunk_pitch
+                for index, net in enumerate(order)}
+
+    def draw_trunks(self, shapes, tracks, bottom_y, order):
+        """Met1 tracks onto met2 trunks; bottom_y is one bottom for every trunk or a bottom by net."""
+        r = self.rules
+        xs = self.trunk_xs(order)
         tops = {}
         for net, ty, xmax in tracks:
             x = xs[net]
@@ -433,7 +440,8 @@ class HalfTiler:
             if net not in tops:
                 raise ValueError(f"net {net} has no track")
             x = xs[net]
-            shapes.add("met2", box(x - r.stub_width / 2, bottom_y, x + r.stub_width / 2, tops[net] + 0.16))
+            bottom = bottom_y[net] if isinstance(bottom_y, dict) else bottom_y
+            shapes.add("met2", box(x - r.stub_width / 2, bottom, x + r.stub_width / 2, tops[net] + 0.16))
             pins.append((net, x))
         self.field_left = min(xs.values()) - r.stub_width / 2
         return pins
@@ -553,13 +561,42 @@ def check_rules(array, rules, kit):
                 raise ValueError(f"unit {unit.name}: no via3 fits a capm {side} of {size} um (capm.4)")
 
 
-def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
-    """Draws the whole array; returns the layout and its top cell."""
+def draw_array(array, kit=None, rules=None, cell_name="sar10_cdac"):
+    """The capacitor array alone, with a pin on every bottom plate, ladder node and top plate; returns the layout and
+    its top cell."""
+    return _draw(array, kit, rules, cell_name, "array")[:2]
+
+
+def draw_floating(array, kit=None, bank=None, rules=None, cell_name="sar10_cdac"):
+    """The array with the reset strip, all that touches a floating node, with its top plates and ladder nodes
+    labelled."""
+    return _draw(array, kit, rules, cell_name, "floating", bank)[:2]
+
+
+def draw_cdac(array, kit=None, bank=None, rules=None, cell_name="sar10_cdac"):
+    """The whole cell: the array, the reset strip, the switch bank and the pins of switchbank.PORTS."""
+    return _draw(array, kit, rules, cell_name, "full", bank)[:2]
+
+
+def draw_cdac_canvas(array, kit=None, bank=None, rules=None, cell_name="sar10_cdac"):
+    """The whole cell as draw_cdac draws it, with the bank's canvas: its placed leaves, nets and occupancy."""
+    return _draw(array, kit, rules, cell_name, "full", bank)
+
+
+def internal_labels(array):
+    """Ladder nodes labelled in the whole cell for the shield check, which are no ports."""
+    return [half.net("ladder", node) for half in array.halves for node in range(1, array.ladder_bits + 1)]
+
+
+def _draw(array, kit, rules, cell_name, mode, switch_bank=None):
     kit = kit or kitdata.load()
     rules = rules or Rules()
     check_rules(array, rules, kit)
     shapes = Shapes()
     p_half, n_half = array.halves
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(cell_name)
 
     # P half on the left, its comparator side at the axis
     x0, y0 = 0.0, 0.0
@@ -575,10 +612,40 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
 
     bottom_ring = p_tiler.capm(p_tiler.grid_rows - 1, 0)[1] - rules.plate_margin
     top_ring = p_tiler.capm(0, 0)[3] + rules.plate_margin
-    guard_bottom = bottom_ring - rules.guard_gap_bottom
-    guard_top = top_ring + rules.guard_gap_top
+    net_order = [net for net in array.ports() if net.startswith("BP")]
+    trunk_xs = p_tiler.trunk_xs(net_order)
+    field_left = min(trunk_xs.values()) - rules.stub_width / 2
+    field_right = max(trunk_xs.values()) + rules.stub_width / 2
+
+    # Room for the reset strip above the array and the switch bank below it
+    canvas = drawer = resets = None
+    exit_top = None
+    if mode == "array":
+        guard_bottom = bottom_ring - rules.guard_gap_bottom
+        guard_top = top_ring + rules.guard_gap_top
+    else:
+        switch_bank = switch_bank or switchbank.build_bank(array)
+        leaves = bankdraw.Leaves(layout, kit)
+        canvas = bankdraw.Canvas(layout, leaves.layers)
+        resets = bankdraw.ResetDrawer(switch_bank, leaves)
+        reset_base = round(top_ring + RESET_GAP, 3)
+        guard_top = reset_base + resets.height() + 0.5
+        exit_top = resets.node_y(reset_base) + 0.25
+        guard_bottom = bottom_ring - rules.guard_gap_bottom
+        if mode == "full":
+            drawer = bankdraw.BankDrawer(array, switch_bank, leaves)
+            bank_top = round(bottom_ring - BANK_GAP, 3)
+            guard_bottom = bank_top - drawer.height() - 0.5
     cell_bottom = guard_bottom - rules.guard_tap - rules.guard_implant - rules.edge_margin
     cell_top = guard_top + rules.guard_tap + rules.guard_implant + rules.edge_margin
+    trunk_bottoms = cell_bottom
+    if drawer is not None:
+        bases = drawer.slice_bases(bank_top)
+        trunk_bottoms = {plate.node: base + bankdraw.BAND + bankdraw.STRAP_LOW
+                         for plate, base in zip(drawer.plates["P"], bases)}
+        trunk_bottoms[p_half.net("term")] = bases[-1]
+        if set(trunk_bottoms) != set(net_order):
+            raise ValueError(f"the slices' plates {sorted(trunk_bottoms)} are not the trunks {net_order}")
 
     pins = {}
     exits = {}
@@ -586,27 +653,49 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
     for tiler, target, names in ((p_tiler, shapes, p_half), (n_tiler, n_shapes, n_half)):
         tracks = tiler.route_bottoms(target)
         net_order = [net for net in array.ports() if net.startswith("B" + names.side)]
-        pins[names.side] = tiler.draw_trunks(target, tracks, cell_bottom, net_order)
-        tiler.vss_stacks(target, guard_top)
+        bottoms = trunk_bottoms
+        if isinstance(bottoms, dict) and names.side == "N":
+            bottoms = {net.replace("BP", "BN"): y for net, y in bottoms.items()}
+        pins[names.side] = tiler.draw_trunks(target, tracks, bottoms, net_order)
+        tiler.vss_stacks(target, guard_top if resets is None else reset_base)
         met5, met5_bottom, met5_top = tiler.met5_grid(target, met5_strip_right)
         target.add("met5", met5)
         for net, region in tiler.groups.items():
             target.add("met4_" + net, region)
 
-        # Ladder exits: from the links up through the top ring to pins on the top edge, under met5
+        # Ladder exits: from the links up through the top ring to pins on the top edge or to their reset switches,
+        # under met5
         core_top = tiler.capm(tiler.series_row, 0)[3]
+        end = cell_top if exit_top is None else exit_top
+        cover = cell_top if exit_top is None else exit_top + 0.5
         outside = db.Region()
         for net, x in tiler.ladder_links(target).items():
             half_line = rules.line_width / 2
-            target.add("met4_" + net, box(x - half_line, tiler.exit_bottom, x + half_line, cell_top))
-            outside.insert(box(x - half_line, core_top, x + half_line, cell_top))
-            target.add("met5", box(x - 0.8, tiler.capm(0, 0)[1], x + 0.8, cell_top))
+            target.add("met4_" + net, box(x - half_line, tiler.exit_bottom, x + half_line, end))
+            outside.insert(box(x - half_line, core_top, x + half_line, end))
+            target.add("met5", box(x - 0.8, tiler.capm(0, 0)[1], x + 0.8, cover))
             exits.setdefault(names.side, []).append((net, x))
         tiler.exit_routes = outside
 
     # Mirror the N half onto the right
     for key, region in n_shapes.regions.items():
         shapes.add(key, mirror_region(region, um(axis)))
+
+    # Reset strip and switch bank
+    outer = {}
+    if resets is not None:
+        outer = {net: round(field_left + 0.7 + index * 1.6, 3) for index, net in enumerate(bankdraw.BankDrawer.OUTER)}
+        driver_left = round(field_right + 1.0, 3)
+        resets.draw(canvas, reset_base, axis, field_left - rules.guard_gap_inner, outer, driver_left,
+                    dict(exits["P"]), (bus_left + bus_right) / 2)
+    if drawer is not None:
+        switch_left = round(field_right + 0.8, 3)
+        if drawer.needed_width() > axis - switch_left:
+            raise ValueError(f"the switch bank needs {drawer.needed_width():.2f} um beside the axis, the array "
+                             f"leaves {axis - switch_left:.2f} um")
+        frame = bankdraw.Frame(axis, trunk_xs, bank_top, switch_left, field_left - rules.guard_gap_inner)
+        drawer.draw(canvas, frame)
+
     field_left = p_tiler.field_left
 
     # Buses of both top plates up to the top edge
@@ -660,20 +749,25 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
                       2 * axis - field_left + rules.guard_gap_inner, guard_top)
 
     # Pins
-    for side in ("P", "N"):
-        for net, x in pins[side]:
-            if side == "N":
-                x = 2 * axis - x
-            pin = box(x - rules.stub_width / 2, cell_bottom, x + rules.stub_width / 2, cell_bottom + rules.pin_length)
-            shapes.add("met2_pin", pin)
-            shapes.label("met2_pin", net, x, cell_bottom + rules.pin_length / 2)
+    if mode != "full":
+        for side in ("P", "N"):
+            for net, x in pins[side]:
+                if side == "N":
+                    x = 2 * axis - x
+                pin = box(x - rules.stub_width / 2, cell_bottom, x + rules.stub_width / 2,
+                          cell_bottom + rules.pin_length)
+                shapes.add("met2_pin", pin)
+                shapes.label("met2_pin", net, x, cell_bottom + rules.pin_length / 2)
     for side in ("P", "N"):
         for net, x in exits[side]:
             if side == "N":
                 x = 2 * axis - x
             half_line = rules.line_width / 2
-            shapes.add("met4_pin", box(x - half_line, cell_top - rules.pin_length, x + half_line, cell_top))
-            shapes.label("met4_pin", net, x, cell_top - rules.pin_length / 2)
+            if mode == "array":
+                shapes.add("met4_pin", box(x - half_line, cell_top - rules.pin_length, x + half_line, cell_top))
+                shapes.label("met4_pin", net, x, cell_top - rules.pin_length / 2)
+            else:
+                shapes.label("met4_pin", net, x, top_ring + RESET_GAP / 2)
     for side, (left, right) in (("P", p_tiler.bus_x), ("N", (2 * axis - p_tiler.bus_x[1], 2 * axis - p_tiler.bus_x[0]))):
         name = "T" + side
         pin = box(left, cell_top - rules.pin_length, right, cell_top)
@@ -682,11 +776,27 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
     vss_pin = box(axis - 1.0, guard_bottom - rules.guard_tap, axis + 1.0, guard_bottom)
     shapes.add("met1_pin", vss_pin)
     shapes.label("met1_pin", "VSS", axis, guard_bottom - rules.guard_tap / 2)
+    if drawer is not None:
+        bank_pins(shapes, drawer, rules, axis, outer, cell_left, cell_right, cell_bottom, reset_base)
+
+    # Label every net of the reset strip in each half for the parasitic estimate, which names each conductor by its
+    # label; the halves' supplies meet only in the whole cell
+    if mode == "floating":
+        named = {text for _, text, _, _ in shapes.labels}
+        for net, found in sorted(canvas.nets.items()):
+            if net in named:
+                continue
+            for left in (True, False):
+                metal = next(((key, piece) for key, piece in found
+                              if key.startswith("met") and (piece.center().x < um(axis)) == left), None)
+                if metal is not None:
+                    key, piece = metal
+                    shapes.label(key + "_pin", net, piece.center().x * DBU, piece.center().y * DBU)
 
     # Write the layout, moved so that its lower-left corner is the origin
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(cell_name)
+    if canvas is not None:
+        for key, region in canvas.regions.items():
+            shapes.add(key, region)
     shift = db.Trans(-um(cell_left), -um(cell_bottom))
     for key, region in shapes.regions.items():
         layer = layout.layer(*kit.layer(key))
@@ -695,4 +805,41 @@ def draw_cdac(array, kit=None, rules=None, cell_name="sar10_cdac"):
     for key, text, x, y in shapes.labels:
         layer = layout.layer(*kit.layer(key))
         top.shapes(layer).insert(db.Text(text, db.Trans(x - um(cell_left), y - um(cell_bottom))))
-    return layout, top
+    if canvas is not None:
+        canvas.shift = shift
+        for cell, trans in canvas.instances:
+            top.insert(db.CellInstArray(cell.cell_index(), shift * trans))
+    return layout, top, canvas
+
+
+def bank_pins(shapes, drawer, rules, axis, outer, cell_left, cell_right, cell_bottom, reset_base):
+    """Met3 buses across the bottom with pins on the side edges, the outer met4 lines up to the reset strip, and
+    the channel's controls down to met2 pins on the bottom edge."""
+    for net, _ in drawer.BUSES:
+        low, high = drawer.buses[net]
+        if net == "VIN":
+            pieces = (("VINP", cell_left, axis - 0.5), ("VINN", axis + 0.5, cell_right))
+        else:
+            pieces = ((net, cell_left, cell_right),)
+        for name, left, right in pieces:
+            shapes.add("met3", box(left, low, right, high))
+            at_left = left == cell_left
+            edge = left if at_left else right
+            pin = box(edge, low, edge + rules.pin_length if at_left else edge - rules.pin_length, high)
+            shapes.add("met3_pin", pin)
+            shapes.label("met3_pin", name, edge + (1 if at_left else -1) * rules.pin_length / 2, (low + high) / 2)
+
+    # Outer lines, mirrored for the N half
+    reset = bankdraw.ResetDrawer(drawer.bank, drawer.leaves)
+    for net, x in outer.items():
+        low, high = drawer.buses[net]
+        _, line_high = reset.line_y(reset_base, net)
+        for xs in (x, 2 * axis - x):
+            shapes.add("met4", box(xs - 0.5, low, xs + 0.5, line_high))
+            drawer.via3_array(xs - 0.5, low, xs + 0.5, high, net)
+
+    # Controls down to the bottom edge
+    for net, x, turn in drawer.pins:
+        shapes.add("met2", box(x - 0.15, cell_bottom, x + 0.15, turn))
+        shapes.add("met2_pin", box(x - 0.15, cell_bottom, x + 0.15, cell_bottom + rules.pin_length))
+        shapes.label("met2_pin", net, x, cell_bottom + rules.pin_length / 2)

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from drover import kit as kitdata
-from drover import lef, netlist, structure, tiler
+from drover import lef, netlist, structure, switchbank, tiler
 from drover.cli import cdac_ports
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -29,9 +29,10 @@ def drawn(array):
 
 
 def parse_devices(lines):
+    """The MiM capacitors of a netlist, whose lines carry two nets."""
     devices = []
     for line in lines:
-        if not line.startswith("X"):
+        if not line.startswith("X") or netlist.MIM not in line.split():
             continue
         name, top, bottom, model, *params = line.split()
         values = dict(param.split("=") for param in params)
@@ -155,7 +156,10 @@ def test_missing_and_garbled_design_fail(tmp_path):
 def test_netlist_units_and_sizes_match_the_description(array):
     print("checking the netlist against the description")
     devices = parse_devices(netlist.cdac_lines(array))
-    described = Counter((unit.top, unit.bottom) for half in array.halves for unit in half.units)
+    # The termination's bottom plate sits on VCM
+    terms = {half.net("term") for half in array.halves}
+    described = Counter((unit.top, "VCM" if unit.bottom in terms else unit.bottom)
+                        for half in array.halves for unit in half.units)
     listed = Counter((top, bottom) for _, top, bottom, _, _, _ in devices)
     assert listed == described
     sizes = {unit.name: (unit.w_um, unit.l_um) for half in array.halves for unit in half.units}
@@ -164,9 +168,9 @@ def test_netlist_units_and_sizes_match_the_description(array):
         assert (w, l) == sizes[name[1:]]
 
 
-def test_netlist_ports_are_the_array_ports(array):
+def test_netlist_ports_are_the_fixed_ports(array):
     header = [line for line in netlist.cdac_lines(array) if line.startswith(".subckt")][0]
-    assert header.split()[2:] == array.ports()
+    assert header.split()[2:] == switchbank.PORTS
 
 
 def centroid_errors(array, rules=tiler.Rules()):
@@ -213,19 +217,22 @@ def test_layout_capacitors_match_the_description(array, drawn):
 
 def test_lef_matches_the_layout(array, drawn):
     kit, layout, top = drawn
-    text = lef.lef_text(layout, top, cdac_ports(array), kit=kit)
+    text = lef.lef_text(layout, top, cdac_ports(), kit=kit, internal=tiler.internal_labels(array))
     macro = lef.read_lef(text)
     bbox = top.bbox()
     assert macro.size == pytest.approx((bbox.width() * layout.dbu, bbox.height() * layout.dbu))
-    assert list(macro.pins) == array.ports()
+    assert list(macro.pins) == switchbank.PORTS
     print("checking every LEF pin against its label in the layout")
-    for key in ("met1_pin", "met2_pin", "met4_pin"):
+    internal = set(tiler.internal_labels(array))
+    for key in ("met1_pin", "met2_pin", "met3_pin", "met4_pin"):
         layer = layout.layer(*kit.layer(key))
         drawn_pins = db.Region(top.shapes(layer))
         for shape in top.shapes(layer).each():
             if not shape.is_text():
                 continue
             name = shape.text.string
+            if name in internal:
+                continue
             point = shape.text.trans.disp
             region = macro.pin_region(name, key.split("_")[0])
             assert region.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1

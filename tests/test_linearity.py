@@ -1,24 +1,15 @@
-# Behavioural SAR loop and the linearity bench
+# Behavioural SAR loop and the linearity figures
 import importlib.util
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from drover import couplings, linearity, solver, structure
-from drover import kit as kitdata
+from drover import linearity
 
 REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
-SCHEMATIC = REPO / "build" / "spice" / "sar10_cdac.spice"
-PYTHON = sys.executable
 VDD = 1.8
 LSB = 2 * VDD / 1024
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def load_bench():
@@ -29,41 +20,6 @@ def load_bench():
 
 
 bench = load_bench()
-
-
-def environment(folder, netlist, header, **changes):
-    values = {
-        "SIGNOFF_NETLIST": str(netlist),
-        "SIGNOFF_HEADER": str(header),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_VDD": str(VDD),
-        "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_DNL_LIMIT_LSB": "0.5",
-        "SIGNOFF_INL_LIMIT_LSB": "1.0",
-    }
-    values.update(changes)
-    return {name: value for name, value in values.items() if value is not None}
-
-
-def run_script(folder, netlist, header, **changes):
-    """The bench as signoff starts it; returns the exit code, the printed figures and stderr."""
-    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    env.update(environment(folder, netlist, header, **changes))
-    result = subprocess.run([PYTHON, "benches/linearity.py"], cwd=REPO, env=env, capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    return result.returncode, printed, result.stderr
-
-
-@pytest.fixture
-def plain_header(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text("* header without models\n.temp 27\n.param vdd=1.8\n")
-    return path
 
 
 # Behavioural loop
@@ -210,156 +166,3 @@ def test_pass_just_past_each_limit(figure, factor, passed):
     print(f"worst |{figure.upper()}| {worst:.6f} LSB against a limit of {limits[figure]:.6f} LSB")
     rows = dict(bench.figures(*off_top_bit(0.5), VDD, limits["dnl"], limits["inl"]))
     assert rows[f"{figure}_pass"] == passed
-
-
-# Log and netlist
-
-def test_log_of_a_run_reads():
-    values = bench.read_measures((CASES / "linearity_log_good.txt").read_text(), bench.measure_names())
-    weights, gain = bench.weights_and_gain(values, VDD)
-    print(f"gain {gain:.6f}, bit 8 {weights[8]:.6f} V, bit 0 {weights[0]:.6e} V")
-    assert len(values) == 20
-    assert values["bit3_after"] == 2.094983e-02
-    assert gain == pytest.approx((1.546053 + 1.844926e-09) / VDD, rel=1e-12)
-    assert weights[3] == pytest.approx(2.094983e-02 + 1.358410e-09, rel=1e-12)
-
-
-@pytest.mark.parametrize("case, says", [
-    ("missing_measure", "bit3_after missing"),
-    ("garbled_number", "bit3_after is not a number"),
-    ("not_finite", "bit3_after is not finite"),
-    ("ngspice_error", "out of interval"),
-])
-def test_bad_log_fails(case, says):
-    print(f"reading linearity_log_{case}.txt")
-    with pytest.raises(bench.BenchError, match=says):
-        bench.read_measures((CASES / f"linearity_log_{case}.txt").read_text(), bench.measure_names())
-
-
-def test_netlist_without_the_subckt_fails():
-    with pytest.raises(bench.BenchError, match="no .subckt sar10_cdac"):
-        bench.read_ports(CASES / "linearity_no_subckt.spice")
-
-
-def test_netlist_without_a_bit_port_fails():
-    ports = bench.read_ports(CASES / "linearity_no_bit_port.spice")
-    with pytest.raises(bench.BenchError, match="no port BN3 .the bit 3 of half N."):
-        bench.find_nets(ports)
-
-
-@pytest.mark.parametrize("dropped, says", [
-    ("TN", "no port TN"),
-    ("BPS", "no port BPS"),
-    ("LP1", "no ladder node ports"),
-    ("LN4", "4 and 3 ladder nodes"),
-])
-def test_ports_missing_a_net_fail(dropped, says):
-    ports = [port for port in bench.read_ports(CASES / "linearity_ideal.spice") if port != dropped]
-    with pytest.raises(bench.BenchError, match=says):
-        bench.find_nets(ports)
-
-
-def test_deck_holds_every_floating_node_and_drives_every_bottom_plate(tmp_path):
-    ports = bench.read_ports(CASES / "linearity_ideal.spice")
-    text = bench.deck(ports, bench.find_nets(ports), tmp_path / "header.spice", CASES / "linearity_ideal.spice", VDD)
-    switched = re.findall(r"^S\S+ (\S+) vcm reset 0 bench_switch$", text, re.MULTILINE)
-    driven = re.findall(r"^V(\S+) \1 0 PWL\(", text, re.MULTILINE)
-    assert sorted(switched) == sorted(["TP", "TN", "LP1", "LP2", "LP3", "LP4", "LN1", "LN2", "LN3", "LN4"])
-    assert sorted(set(driven) & set(ports)) == sorted(port for port in ports if port[0] == "B")
-    assert "rshunt" not in text.lower()
-    assert len(re.findall(r"^\.meas tran ", text, re.MULTILINE)) == 20
-
-
-@pytest.mark.parametrize("name", ["SIGNOFF_DNL_LIMIT_LSB", "SIGNOFF_INL_LIMIT_LSB"])
-@pytest.mark.parametrize("value, says", [(None, "is not set"), ("half", "is not a number")])
-def test_missing_or_garbled_limit_fails(tmp_path, plain_header, name, value, says):
-    env = environment(tmp_path, CASES / "linearity_ideal.spice", plain_header, **{name: value})
-    with pytest.raises(bench.BenchError, match=f"{name} {says}"):
-        bench.run(env)
-
-
-# End to end
-
-def test_script_fails_without_figures_on_a_bad_netlist(tmp_path, plain_header):
-    print("the bench on a netlist without BN3")
-    code, printed, stderr = run_script(tmp_path, CASES / "linearity_no_bit_port.spice", plain_header)
-    assert code != 0
-    assert "no port BN3" in stderr
-    assert printed == {}
-
-
-def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header):
-    print("the bench on a netlist with a device that ngspice does not know")
-    code, printed, stderr = run_script(tmp_path, CASES / "linearity_unknown_device.spice", plain_header)
-    assert code != 0
-    assert "unknown subckt" in stderr
-    assert printed == {}
-
-
-def test_script_on_an_ideal_array_by_hand(tmp_path, plain_header):
-    print("the bench on ideal C elements, Cu = 10 fF, 3 Cu from each top plate to VSS")
-    code, printed, _ = run_script(tmp_path, CASES / "linearity_ideal.spice", plain_header)
-    assert code == 0
-
-    # 32 Cu sampled against 31 + 1 + 1 (the ladder through Cc) + 3 Cu on the top plate
-    assert printed["gain"] == pytest.approx(32 / 36, rel=1e-6)
-    for bit in range(9):
-        assert printed[f"weight_{bit}"] == pytest.approx(2 ** bit, rel=1e-5)
-    assert printed["dnl_lsb"] < 1e-3 and printed["inl_lsb"] < 1e-3
-    assert (printed["dnl_pass"], printed["inl_pass"]) == (1, 1)
-
-
-def schematic_model():
-    """Weight of each bit in LSB and the input gain of the built description, from the charge model."""
-    array = structure.build_array(structure.load_design())
-    kit = kitdata.load()
-    units = {unit.name: unit for half in array.halves for unit in half.units}
-    halves = {}
-    for side in ("P", "N"):
-        half = solver.array_half(array, side)
-        half.capacitors = [
-            solver.Capacitor(cap.name, cap.plate_a, cap.plate_b,
-                             couplings.mim_value([f"w={units[cap.name].w_um}", f"l={units[cap.name].l_um}"],
-                                                 cap.name, kit))
-            for cap in half.capacitors]
-        halves[side] = half
-    converter = solver.Converter(halves["P"], halves["N"], sampling="msb")
-
-    # P bit k goes up by vdd/2 and N bit k down by vdd/2; the sampled nets move the same way
-    steps = {side: solver.weights(half) for side, half in halves.items()}
-    sampled = {side: sum(solver.weights(half, sorted(converter.sampled_nets(half))).values())
-               for side, half in halves.items()}
-    gain = (sampled["P"] + sampled["N"]) / 2
-    weights = [(steps["P"][bit] + steps["N"][bit]) * VDD / 2 / (gain * LSB) for bit in range(array.weighted_bits)]
-    return weights, gain
-
-
-def test_script_on_the_schematic_against_the_charge_model(tmp_path):
-    if not SCHEMATIC.is_file():
-        print("building the schematic netlist")
-        subprocess.run([PYTHON, "-m", "drover.cli", "build"], cwd=REPO, check=True)
-    library = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt header\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-
-    print("the bench on the schematic netlist at tt")
-    code, printed, _ = run_script(tmp_path, SCHEMATIC, header)
-    assert code == 0
-    weights, gain = schematic_model()
-    print(f"  charge model: gain {gain:.8f}, weights {np.round(weights, 6)}")
-    assert printed["gain"] == pytest.approx(gain, rel=1e-4)
-    for bit, weight in enumerate(weights):
-        assert printed[f"weight_{bit}"] == pytest.approx(weight, rel=1e-4)
-
-
-def test_start_up_lines_of_the_sign_off_are_kept(tmp_path, monkeypatch):
-    """ngspice reads .spiceinit from its own folder first, so the bench's must carry the sign-off's lines over."""
-    given = tmp_path / "init"
-    given.mkdir()
-    (given / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
-    folder = tmp_path / "run"
-    bench.run_ngspice(folder, "* one resistor\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n")
-    written = (folder / ".spiceinit").read_text().splitlines()
-    print(f"the bench's .spiceinit: {written}")
-    assert written == ["set ngbehavior=hsa", "set numdgt=10", "set num_threads=1"]

@@ -7,12 +7,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from drover import couplings, parasitics, structure, tiler
+from drover import couplings, parasitics, structure, switchbank, tiler
 from drover import kit as kitdata
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ROOT / "build" / "gds" / "sar10_cdac.gds"
 CANDIDATE = ROOT / "tests" / "cases" / "design_plain.toml"
+DESIGN = ROOT / "design" / "sar10.json"
 
 # Agreement with Magic on the built cell. The estimate applies Magic's own rules and distance laws and comes within
 # 0.01 % of every floating node's capacitance on the built array, the residue being Magic's rounding of its printed
@@ -229,7 +229,7 @@ def test_slanted_shape_fails(kit, table):
 
 @pytest.fixture(scope="module")
 def array_layout(kit):
-    return tiler.draw_cdac(structure.build_array(structure.load_design(CANDIDATE)), kit)
+    return tiler.draw_floating(structure.build_array(structure.load_design(CANDIDATE)), kit)
 
 
 def relabelled(layout, top, kit, name, extra):
@@ -247,8 +247,8 @@ def relabelled(layout, top, kit, name, extra):
 
 
 @pytest.mark.parametrize("name, extra, says", [
-    ("LP1", None, r"an unlabelled net on met\d at \("),
-    ("TN", None, r"an unlabelled net on met\d at \("),
+    ("LP1", None, r"an unlabelled net on (li1|met\d) at \("),
+    ("TN", None, r"an unlabelled net on (li1|met\d) at \("),
     ("LN2", "LN1", "one net carries the labels LN1 and LN2"),
 ])
 def test_floating_node_label_fault_fails(kit, table, array_layout, name, extra, says):
@@ -291,7 +291,7 @@ def test_trimmed_capm_changes_nothing(kit, table, array_layout):
 def test_largest_array_is_estimated(kit, table):
     design = structure.load_design(CANDIDATE)
     design["array"]["msb_bits"], design["array"]["ladder_bits"] = 7, 2
-    layout, top = tiler.draw_cdac(structure.build_array(design), kit)
+    layout, top = tiler.draw_floating(structure.build_array(design), kit)
     start = time.perf_counter()
     result = parasitics.estimate(layout, top, kit, table)
     print(f"M = 7, K = 2: {len(result.pairs)} pairs in {time.perf_counter() - start:.3f} s")
@@ -304,35 +304,39 @@ def test_built_cell_against_magic(kit, table, tmp_path):
     print("extracting the built sar10_cdac with signoff")
     netlist, _ = couplings.extract(out=tmp_path / "signoff", to=tmp_path / "extracted")
     extraction = couplings.read_netlist(netlist, kit=kit)
-    layout = db.Layout()
-    layout.read(str(BUILT))
-    result = parasitics.estimate(layout, layout.top_cell(), kit, table)
-    assert sorted(result.nets) == sorted(extraction.ports)
+
+    # Estimate the view that the sizing draws: the array with its reset strip
+    design = structure.load_design(DESIGN)
+    array = structure.build_array(design)
+    layout, top = tiler.draw_floating(array, kit, switchbank.bank_for(design, array))
+    result = parasitics.estimate(layout, top, kit, table)
+    estimated_pairs = {tuple(sorted(net.lower() for net in key)): value for key, value in result.pairs.items()}
 
     # Add up Magic's parasitic capacitors by net pair, leaving out the MiM devices
     magic = {}
     for capacitor in extraction.elements:
         if capacitor.plate_a != capacitor.plate_b:
-            key = tuple(sorted((capacitor.plate_a, capacitor.plate_b)))
+            key = tuple(sorted((capacitor.plate_a.lower(), capacitor.plate_b.lower())))
             magic[key] = magic.get(key, 0.0) + capacitor.value
 
     halves = couplings.side_nets(extraction)
-    floating = [node for side in couplings.SIDES for node in halves[side].floating]
-    print(f"{'node':5} {'other':5} {'Magic fF':>10} {'estimate fF':>12} {'error fF':>9} {'error %':>8}")
+    floating = [node.lower() for side in couplings.SIDES for node in halves[side].floating]
+    others = sorted({net for key in list(magic) + list(estimated_pairs) for net in key})
+    print(f"{'node':5} {'other':12} {'Magic fF':>10} {'estimate fF':>12} {'error fF':>9} {'error %':>8}")
     misses, worst = [], (0.0, None)
     for node in floating:
-        for other in extraction.ports:
+        for other in others:
             if other == node:
                 continue
             key = tuple(sorted((node, other)))
-            extracted, estimated = femto(magic.get(key, 0.0)), femto(result.pairs.get(key, 0.0))
+            extracted, estimated = femto(magic.get(key, 0.0)), femto(estimated_pairs.get(key, 0.0))
             if not extracted and not estimated:
                 continue
             error = estimated - extracted
             relative = error / extracted if extracted else math.inf
             shown = f"{100 * relative:+8.3f}" if extracted else f"{'-':>8}"
-            print(f"{node:5} {other:5} {extracted:10.4f} {estimated:12.4f} {error:+9.4f} {shown}")
-            large = other == parasitics.GROUND or extracted > SMALL_PAIR_FF
+            print(f"{node:5} {other:12} {extracted:10.4f} {estimated:12.4f} {error:+9.4f} {shown}")
+            large = other == parasitics.GROUND.lower() or extracted > SMALL_PAIR_FF
             if (abs(relative) > RELATIVE_LIMIT) if large else (abs(error) > ABSOLUTE_LIMIT_FF):
                 misses.append((node, other, extracted, estimated))
             if large and abs(relative) > worst[0]:

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from drover import kit as kitdata
-from drover import couplings, parasitics, prediction, sizing, structure, tiler
+from drover import couplings, parasitics, prediction, sizing, structure, switchbank, tiler
 from drover.prediction import PredictionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,7 +175,7 @@ def test_built_cell_meets_the_predicted_weights():
         print("building the cell")
         subprocess.run(["make", "cells"], cwd=ROOT, check=True)
     started = time.perf_counter()
-    passed = prediction.run_weights()
+    passed, _ = prediction.run_weights()
     print(f"check-weights took {time.perf_counter() - started:.1f} s")
     assert passed
 
@@ -190,10 +190,13 @@ def test_tolerance_lies_below_half_of_the_cc_quarter_shift():
     piece = sizing.mim(kit, array["coupling_w_um"], array["coupling_l_um"])
     array["coupling_w_um"], array["coupling_l_um"] = sizing.drawn_size(kit, 0.75 * piece, array["unit_w_um"])
     built = structure.build_array(faulty)
-    layout, top = tiler.draw_cdac(built, kit)
+    layout, top = tiler.draw_floating(built, kit, switchbank.bank_for(faulty, built))
     pairs = parasitics.estimate(layout, top, kit).pairs
-    weights, gain = sizing.differential(built, *(sizing.half_network(built, side, kit, pairs) for side in "PN"),
-                                        design["converter"]["vdd"])
+    switches = design["switches"]
+    extra = sizing.floating_extra(sizing.characterise(), switches["reset_top_um"], switches["reset_ladder_um"],
+                                  design["converter"]["vdd"])
+    weights, gain = sizing.differential(built, *(sizing.half_network(built, side, kit, pairs, extra=extra)
+                                                 for side in "PN"), design["converter"]["vdd"])
     lsb = 2 * design["converter"]["vdd"] / 1024
     shifts = [weight / gain / lsb - want for weight, want in zip(weights, predicted)]
     print("cc_quarter shifts (LSB): " + " ".join(f"{shift:+.4f}" for shift in shifts))
@@ -212,3 +215,65 @@ def test_failed_simulation_fails(monkeypatch):
     monkeypatch.setattr(prediction, "CONFIG", "signoff/absent.toml")
     with pytest.raises(PredictionError, match="signoff sim returned"):
         prediction.simulate(echo=print)
+
+
+# Settling
+
+def test_settling_log_is_read():
+    found = prediction.read_settling(CASES / "prediction_log_settling_good.txt")
+    assert found["msb"] == (0.61, 0.044)
+    assert found["hold"] == (0.38, 0.0002)
+
+
+@pytest.mark.parametrize("case", ["prediction_log_settling_garbled.txt", "prediction_log_settling_missing.txt",
+                                  "prediction_log_absent.txt"])
+def test_broken_settling_log_fails(case):
+    with pytest.raises(PredictionError):
+        prediction.read_settling(CASES / case)
+
+
+def settling_findings(measured_residual, measured_tau=1.0, predicted_residual=0.09, predicted_tau=1.0):
+    small = (0.1, 0.001)
+    predicted = {"hold": small, "ladder": small, "msb": (predicted_tau, predicted_residual)}
+    measured = {"hold": small, "ladder": small, "msb": (measured_tau, measured_residual)}
+    return prediction.check_settling("ss_cold", predicted, measured)
+
+
+def test_settling_residual_within_its_factor_in_both_directions():
+    factor = prediction.RESIDUAL_FACTOR
+    for measured, passed in ((0.09 * factor * 0.999, True), (0.09 * factor * 1.001, False),
+                             (0.09 / factor * 1.001, True), (0.09 / factor * 0.999, False)):
+        findings = settling_findings(measured)
+        residual = next(f for f in findings if f.what == "ss_cold msb residual (LSB)")
+        assert residual.passed is passed, measured
+
+
+def test_settling_time_constant_just_past_its_tolerance():
+    for tau, passed in ((1 + prediction.TAU_TOLERANCE * 0.99, True), (1 + prediction.TAU_TOLERANCE * 1.01, False),
+                        (1 - prediction.TAU_TOLERANCE * 0.99, True), (1 - prediction.TAU_TOLERANCE * 1.01, False)):
+        findings = settling_findings(0.09, measured_tau=tau)
+        found = next(f for f in findings if f.what == "ss_cold msb time constant (ns)")
+        assert found.passed is passed, tau
+
+
+def test_small_residuals_agree_under_the_floor():
+    floor = prediction.RESIDUAL_FLOOR_LSB
+    findings = settling_findings(floor * 0.9, measured_tau=5.0, predicted_residual=floor * 0.01)
+    assert all(f.passed for f in findings)
+    assert not any("time constant" in f.what for f in findings)
+    findings = settling_findings(floor * 1.1, predicted_residual=floor * 0.01)
+    assert not all(f.passed for f in findings)
+
+
+def test_settling_without_a_predicted_time_constant_fails():
+    with pytest.raises(PredictionError):
+        settling_findings(0.09, predicted_tau=None)
+
+
+def test_settling_prediction_is_read_from_the_design():
+    found = prediction.read_settling_prediction(prediction.DESIGN)
+    assert set(found) == set(prediction.CORNERS)
+    for corner in found.values():
+        assert set(corner) == set(prediction.SETTLING_STEPS)
+    with pytest.raises(PredictionError):
+        prediction.read_settling_prediction(CASES / "prediction_design_no_prediction.json")

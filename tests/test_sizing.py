@@ -339,7 +339,7 @@ def test_committed_prediction_is_binary_against_bit_8():
 # Choice of the unit and the split
 
 def fake_evaluate(meets_from, calls):
-    def evaluate(targets, kit, msb_bits, unit_um, draws=sizing.DRAWS):
+    def evaluate(targets, kit, msb_bits, unit_um, draws=sizing.DRAWS, extra=None, resets=None):
         calls.append(unit_um)
         candidate = Candidate(msb_bits, 9 - msb_bits, unit_um, area_um2=unit_um ** 2)
         candidate.meets = unit_um >= meets_from
@@ -363,7 +363,7 @@ def test_split_candidate_keeps_the_smallest_unit_that_meets(monkeypatch):
 
 
 def fake_split(results):
-    def split_candidate(targets, kit, msb_bits, echo=print, sides=sizing.UNIT_SIDES_UM):
+    def split_candidate(targets, kit, msb_bits, echo=print, sides=sizing.UNIT_SIDES_UM, extra=None, resets=None):
         meets, area = results[msb_bits]
         return Candidate(msb_bits, 9 - msb_bits, 4.0, area_um2=area, meets=meets, reason=str(meets))
     return split_candidate
@@ -395,11 +395,18 @@ def test_size_marks_splits_the_tiler_cannot_draw(monkeypatch):
 
 def test_size_returns_the_committed_design(kit, monkeypatch):
     # Try the committed unit only, because the default sides are bound when split_candidate is defined
-    committed = json.loads(COMMITTED.read_text())["array"]
+    design = json.loads(COMMITTED.read_text())
+    committed, switches = design["array"], design["switches"]
     side = committed["unit_w_um"]
     monkeypatch.setattr(sizing, "split_candidate", functools.partial(sizing.split_candidate, sides=(side,)))
+
+    # Load the floating nodes with the committed reset gates, as the sizing's last pass does
+    top, ladder = switches["reset_top_um"], switches["reset_ladder_um"]
+    extra = sizing.floating_extra(sizing.characterise(), top, ladder, design["converter"]["vdd"])
+    resets = {"top": (top, top), "ladder": (ladder, ladder)}
     started = time.perf_counter()
-    chosen, _ = sizing.size(structure.load_targets(TARGETS), kit, splits=[committed["msb_bits"]])
+    chosen, _ = sizing.size(structure.load_targets(TARGETS), kit, splits=[committed["msb_bits"]], extra=extra,
+                            resets=resets)
     print(f"M = {chosen.msb_bits}, unit {side} um sized in {time.perf_counter() - started:.1f} s: {chosen.reason}")
     for key in sorted(set(chosen.design) | set(committed)):
         if chosen.design.get(key) != committed.get(key):
@@ -434,7 +441,7 @@ def test_slot_counts_settle_where_a_slot_less_asks_for_it_back(kit, monkeypatch)
     unit = sizing.mim(kit, 4.0, 4.0)
     targets = structure.load_targets()
 
-    def solve(array, kit, pairs, start):
+    def solve(array, kit, pairs, start, extra=None):
         terms = len(array.halves[0].by_role("term"))
         trims = {bit: unit for bit in sizing.trimmed_bits(array.msb_bits, array.ladder_bits)}
         trims[array.weighted_bits - 1] = sizing.TOP_TRIM * unit

@@ -1,0 +1,159 @@
+# Settling model, switch sizing and the charge of a conversion
+import math
+
+import numpy as np
+import pytest
+
+from drover import settling, solver, structure, switchbank, switchsizing, timing
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def series_network(plate=1e-12, top=1e-12):
+    """A bottom plate B coupled by plate to a floating top plate T, which has top to ground."""
+    return solver.Network("P", [solver.Capacitor("c1", "T", "B", plate), solver.Capacitor("c2", "T", "VSS", top)],
+                          ["T"], {0: "B"}, "BS", "BT")
+
+
+def test_one_switch_time_constant_by_hand():
+    # R = 1 kohm into 1 pF in series with 1 pF: tau = R C / 2 = 0.5 ns, and the top plate moves by half the step
+    rc = settling.rc_network(series_network(), {"B": 1000.0})
+    start = settling.step_start(rc, {"B": 1.0})
+    assert start == pytest.approx([-0.5, -1.0])
+    times = np.linspace(0.0, 5e-9, 2001)
+    residual = settling.response(rc, start, times)[:, 0]
+    assert residual[800] == pytest.approx(-0.5 * math.exp(-2e-9 / 0.5e-9), rel=1e-6)
+    assert settling.time_constant(times, residual) == pytest.approx(0.5e-9, rel=1e-6)
+
+
+def test_time_constant_needs_points_in_its_window():
+    times = np.linspace(0.0, 1e-9, 3)
+    with pytest.raises(settling.SettlingError):
+        settling.time_constant(times, np.exp(-times / 1e-10))
+    with pytest.raises(settling.SettlingError):
+        settling.time_constant(times, np.zeros(3))
+    with pytest.raises(settling.SettlingError):
+        settling.time_constant(times, [1.0, 0.5])
+
+
+def test_growing_residual_fails():
+    # A tail that falls into the window and then grows again gives no decay
+    times = np.linspace(0.0, 1e-9, 400)
+    residual = np.where(times < 0.1e-9, 1.0, 0.01 * np.exp((times - 0.1e-9) / 1e-9))
+    with pytest.raises(settling.SettlingError):
+        settling.time_constant(times, residual)
+
+
+def test_refused_inputs():
+    with pytest.raises(settling.SettlingError):
+        settling.rc_network(series_network(), {"B": 0.0})
+    rc = settling.rc_network(series_network(), {"B": 1000.0})
+    with pytest.raises(settling.SettlingError):
+        settling.step_start(rc, {"X": 1.0})
+    with pytest.raises(settling.SettlingError):
+        settling.step_start(rc, {"T": 1.0})
+
+
+def test_residual_read_after_the_driver_delay():
+    # The same step read one time constant later, counted from the switch closing, is e times smaller
+    halves = {side: settling.rc_network(series_network(), {"B": 1000.0}) for side in ("P", "N")}
+    moves = {"P": {"B": 0.5}, "N": {"B": -0.5}}
+    early = settling.differential_step("b", halves, moves, 1e-3, 1.0, 0.0, 2e-9)
+    late = settling.differential_step("b", halves, moves, 1e-3, 1.0, 0.5e-9, 2.5e-9)
+    assert late.residual_lsb == pytest.approx(early.residual_lsb, rel=1e-3)
+    assert early.residual_lsb == pytest.approx(0.5 * math.exp(-4) / 1e-3, rel=1e-3)
+
+
+def plain_networks():
+    from drover import kit as kitdata
+    from drover import sizing
+    array = structure.build_array(structure.load_design(REPO / "tests" / "cases" / "design_plain.toml"))
+    kit = kitdata.load()
+    return array, {half.side: sizing.half_network(array, half.side, kit, {}) for half in array.halves}
+
+
+def test_slower_reference_holds_the_higher_bits_in_both_orders():
+    array, networks = plain_networks()
+    widths = switchsizing.Widths(switchsizing.widths_for(array, {state: 2e4 for state in switchsizing.STATE_KINDS},
+                                                         {state: 4e4 for state in switchsizing.STATE_KINDS}),
+                                 1.0, 0.42)
+
+    def second_bit(ohm_um):
+        table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, **ohm_um}, 4e4)
+        return switchsizing.bit_steps(array, networks, widths, table, {}, 1.8, 0.9, 1.8 / 512, 0.0, 6.25e-9)[1]
+
+    slow_p = second_bit({"RP": 4e5, "RN": 4e3})
+    slow_n = second_bit({"RP": 4e3, "RN": 4e5})
+    fast = second_bit({"RP": 4e3, "RN": 4e3})
+    assert slow_p.residual_lsb == pytest.approx(slow_n.residual_lsb, rel=1e-6)
+    assert slow_p.residual_lsb > 10 * fast.residual_lsb
+
+
+def test_ladder_reset_just_past_its_limit():
+    vdd, lsb, window = 1.8, 3.6 / 1024, 36e-9
+    limit = window / math.log(vdd / 2 / (switchsizing.RESIDUAL_LIMIT_LSB * lsb))
+    assert switchsizing.reset_settles(limit * 0.999, window, vdd, lsb)
+    assert not switchsizing.reset_settles(limit * 1.001, window, vdd, lsb)
+
+
+def test_bit_step_energy_against_c_v_squared():
+    # One plate of 1 pF to ground steps from VCM to VREFP and back to VCM at the clear: VREFP gives C V/2 of charge
+    network = solver.Network("P", [solver.Capacitor("c", "B", "VSS", 1e-12)], [], {0: "B"}, "BS", "BT")
+    vdd = 1.8
+    states = [({"B": vdd / 2, "VSS": 0.0}, {"B": "VCM"}, True),
+              ({"B": vdd, "VSS": 0.0}, {"B": "VREFP"}, False),
+              ({"B": vdd / 2, "VSS": 0.0}, {"B": "VCM"}, False)]
+    charges = switchsizing.conversion_charges(network, states, vdd / 2)
+    assert charges["VREFP"] == pytest.approx(1e-12 * vdd / 2)
+    assert charges["VREFP"] * vdd == pytest.approx(1e-12 * vdd ** 2 / 2)
+    assert charges["VCM"] == pytest.approx(-1e-12 * vdd / 2)
+
+
+def test_conversion_must_start_sampling():
+    network = series_network()
+    with pytest.raises(switchsizing.SwitchSizingError):
+        switchsizing.conversion_charges(network, [({"B": 0.0, "VSS": 0.0}, {"B": "VCM"}, False)], 0.9)
+
+
+def test_timing_table_spacing():
+    table = timing.table(5)
+    assert table.clock == pytest.approx(12.5e-9)
+    assert table.sample_fall - table.sample_top_fall == pytest.approx(6.25e-9)
+    assert table.decision(0) - table.sample_fall == pytest.approx(table.settle)
+    assert table.bit_step(8) == pytest.approx(table.decision(0) + table.settle)
+    assert table.decision(1) - table.bit_step(8) == pytest.approx(6.25e-9)
+    assert table.bit_step(0) == pytest.approx(table.decision(8) + table.settle)
+    assert timing.table(10).settle == pytest.approx(3.125e-9)
+    with pytest.raises(ValueError):
+        table.bit_step(9)
+    with pytest.raises(ValueError):
+        timing.table(0)
+
+
+def test_design_widths_refused_when_garbled():
+    array = structure.build_array(structure.load_design(REPO / "tests" / "cases" / "design_plain.toml"))
+    good = {"plates": {("S" if bit is None else str(bit)): {state: [1.0, 1.0] for state in
+                                                            switchbank.plate_states(bit, array.ladder_bits)}
+                       for bit in list(range(array.weighted_bits)) + [None]},
+            "reset_top_um": 4.0, "reset_ladder_um": 0.42}
+    widths, resets = switchbank.widths_from_design({"switches": good}, array)
+    assert resets["top"] == (4.0, 4.0)
+    for change in ({"reset_ladder_um": 0.3}, {"reset_top_um": "wide"}):
+        with pytest.raises(ValueError):
+            switchbank.widths_from_design({"switches": {**good, **change}}, array)
+    broken = {**good, "plates": {key: value for key, value in good["plates"].items() if key != "S"}}
+    with pytest.raises(ValueError):
+        switchbank.widths_from_design({"switches": broken}, array)
+    bad_pair = {**good, "plates": {**good["plates"], "8": {**good["plates"]["8"], "CM": [1.0]}}}
+    with pytest.raises(ValueError):
+        switchbank.widths_from_design({"switches": bad_pair}, array)
+
+
+def test_drawable_widths_have_fingers_on_the_grid():
+    for width in (0.1, 0.42, 4.99, 5.0, 5.01, 12.34, 83.05):
+        drawn = switchbank.drawable(width)
+        count = switchbank.fingers(drawn)
+        assert drawn >= max(width, switchbank.LEAST_WIDTH) - 1e-9
+        assert drawn / count <= switchbank.FINGER_MAX + 1e-9
+        assert abs(round(drawn / count / 0.005) * 0.005 - drawn / count) < 1e-9
