@@ -2,7 +2,7 @@
 
 # Sizing of the capacitor array
 
-The chosen split is M = 7 binary MSBs and a K = 2 stage C-2C ladder, on a 4.0 um x 4.0 um cap_mim_m3_1 unit (34.4 fF). Cc is 89.1 fF, drawn as 3 MiMs of 3.700 um x 3.705 um, and the termination is 22.7 fF, drawn as 1 MiM of 3.220 um x 3.220 um. Of every split that meets all bounds, it has the smallest drawn area (21,659 um2).
+The chosen split is M = 7 binary MSBs and a K = 2 stage C-2C ladder, on a 4.5 um x 4.5 um cap_mim_m3_1 unit (43.2 fF). Cc is 114.8 fF, drawn as 3 MiMs of 4.225 um x 4.225 um, and the termination is 24.0 fF, drawn as 1 MiM of 3.315 um x 3.315 um. Of every split that meets all bounds, it has the smallest drawn area (29,061 um2).
 
 ## Method
 
@@ -27,10 +27,10 @@ Each split is listed with the smallest unit that meets every bound, or with the 
 | 1 | 8 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 9 tracks, room for 7 |  |
 | 2 | 7 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 8 tracks, room for 7 |  |
 | 3 | 6 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
-| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: a ladder of 5 nodes takes at most 1 termination slots, not 2 |  |
-| 5 | 4 | 10.0 | 206.0 | 549.8 | 212.0 | 34,139 | 0.012 | 0.185 | 0.347 |  |  | systematic DNL 0.185 LSB at the low MiM corner | 1.271 |
-| 6 | 3 | 9.0 | 167.4 | 416.3 | 159.7 | 36,666 | 0.009 | 0.090 | 0.171 | 100.00 | 100.00 | meets every bound | 0.623 |
-| 7 | 2 | 4.0 | 34.4 | 89.1 | 22.7 | 21,659 | 0.015 | 0.086 | 0.208 | 100.00 | 100.00 | chosen | 0.502 |
+| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
+| 5 | 4 | 10.0 | 206.0 | 580.1 | 210.1 | 39,404 | 0.012 | 0.208 | 0.392 |  |  | systematic DNL 0.208 LSB at the low MiM corner | 1.405 |
+| 6 | 3 | 10.0 | 206.0 | 517.3 | 192.7 | 47,301 | 0.008 | 0.094 | 0.172 | 100.00 | 100.00 | meets every bound | 0.620 |
+| 7 | 2 | 4.5 | 43.2 | 114.8 | 24.0 | 29,061 | 0.013 | 0.091 | 0.197 | 100.00 | 100.00 | chosen | 0.524 |
 | 8 | 1 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 | 9 | 0 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 
@@ -40,37 +40,121 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 | Bit | Width (um) | Length (um) | MiM (fF) | Against a unit |
 |---|---|---|---|---|
-| 8 | 3.915 | 3.915 | 33.05 | -4.05 % |
-| 7 | 3.895 | 3.900 | 32.76 | -4.88 % |
-| 6 | 3.780 | 3.775 | 30.85 | -10.44 % |
-| 5 | 3.920 | 3.920 | 33.13 | -3.82 % |
-| 4 | 3.925 | 3.920 | 33.17 | -3.70 % |
-| 3 | 3.955 | 3.955 | 33.70 | -2.16 % |
-| 2 | 3.975 | 3.980 | 34.07 | -1.08 % |
+| 8 | 4.405 | 4.405 | 41.50 | -4.04 % |
+| 7 | 4.395 | 4.395 | 41.31 | -4.47 % |
+| 6 | 4.285 | 4.285 | 39.34 | -9.03 % |
+| 5 | 4.420 | 4.425 | 41.82 | -3.31 % |
+| 4 | 4.425 | 4.425 | 41.86 | -3.20 % |
+| 3 | 4.455 | 4.455 | 42.41 | -1.93 % |
+| 2 | 4.475 | 4.480 | 42.83 | -0.97 % |
 
 ## Prediction
 
-The input gain is 0.8964 V of differential top-plate voltage per volt of differential input, and the ladder spans 0.999781 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8903 V of differential top-plate voltage per volt of differential input, and the ladder spans 0.999983 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
-| 8 | 255.9846 | -0.0154 |
-| 7 | 127.9944 | -0.0056 |
-| 6 | 63.9947 | -0.0053 |
-| 5 | 31.9972 | -0.0028 |
-| 4 | 15.9980 | -0.0020 |
-| 3 | 8.0016 | +0.0016 |
-| 2 | 4.0015 | +0.0015 |
-| 1 | 2.0003 | +0.0003 |
-| 0 | 1.0002 | +0.0002 |
+| 8 | 255.9856 | -0.0144 |
+| 7 | 127.9941 | -0.0059 |
+| 6 | 63.9974 | -0.0026 |
+| 5 | 31.9999 | -0.0001 |
+| 4 | 15.9989 | -0.0011 |
+| 3 | 7.9995 | -0.0005 |
+| 2 | 4.0002 | +0.0002 |
+| 1 | 2.0000 | -0.0000 |
+| 0 | 1.0001 | +0.0001 |
 
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
-| nom | -0.0056 | 159 | -0.0114 | 737 |
-| high | -0.0750 | 31 | -0.1682 | 505 |
-| low | +0.0863 | 24 | +0.2084 | 505 |
+| nom | -0.0044 | 511 | +0.0051 | 463 |
+| high | -0.0792 | 47 | +0.1567 | 519 |
+| low | +0.0913 | 88 | -0.1970 | 519 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
+
+## Switches
+
+Every bottom plate has a switch to VCM and, if it samples, one to its input, both low-threshold transmission gates (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an nfet_01v8 to VREFN. The top plates and ladder nodes are reset to VCM by low-threshold transmission gates. Each switch is sized from its small-signal on-resistance at the level it passes, read from the kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A plate's switches are scaled with its units, and no device is narrower than 0.42 um.
+
+### VCM on the bottom plates
+
+Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of 25.0 kohm at its worst corner. The energy is that of the gates of every plate's VCM state in one conversion, with VDDD at its trough, and leaves the drivers out.
+
+| Way | ohm um at tt | ohm um at ss | ohm um at ss_cold | ohm um at ff | Gate (fF/um) | Width a unit (um) | Energy (pJ) | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 1.54 | 4.40 | chosen: every terminal stays within the supply and the tiler draws it |
+| boosted gate drive | 839 | 1,446 | 859 | 555 | 0.82 | 0.06 | 0.08 | refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the kit's 1.8 V devices |
+| capacitor halves at VREFP and VREFN | 3,603 | 4,571 | 4,730 | 2,966 | 2.36 | 0.19 | 0.71 | refused: every unit needs two bottom plates and twice the bottom-plate tracks, which the array's channels (seven tracks each) cannot hold |
+
+### Widths
+
+The VCM and input switches have 25.0 kohm a unit and the reference switches 25.0 kohm a unit at their worst corner. Widths are those of each device, in um.
+
+| Plate | Input (n, p) | VCM (n, p) | VREFP (p) | VREFN (n) |
+|---|---|---|---|---|
+| bit 8 | 98.80, 98.80 | 98.80, 98.80 | 12.12 | 3.67 |
+| bit 7 | 49.40, 49.40 | 49.40, 49.40 | 6.06 | 1.84 |
+| bit 6 | 24.70, 24.70 | 24.70, 24.70 | 3.03 | 0.92 |
+| bit 5 | 12.35, 12.35 | 12.35, 12.35 | 1.51 | 0.46 |
+| bit 4 | 6.18, 6.18 | 6.18, 6.18 | 0.76 | 0.42 |
+| bit 3 | 3.09, 3.09 | 3.09, 3.09 | 0.42 | 0.42 |
+| bit 2 | 1.54, 1.54 | 1.54, 1.54 | 0.42 | 0.42 |
+| bit 1 |  | 1.54, 1.54 | 0.42 | 0.42 |
+| bit 0 |  | 1.54, 1.54 | 0.42 | 0.42 |
+| input unit | 1.54, 1.54 | 1.54, 1.54 |  |  |
+
+The top-plate reset gates are 76.16 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 36.69 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the least the kit allows, and give each ladder node a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.10 ns at ss_cold, 0.22 ns at ff.
+
+### Settling
+
+Each step is solved as a linear RC network of the half, the switches at their on-resistance and the capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The residual is the differential top-plate voltage against its final value at half a decision cycle after the edge, in LSB at the input, and the time constant is fitted to the tail of the residual between 0.2 and 0.005 of the step. A bit step is the worse of a decision of 1 and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input to VCM.
+
+Residual (LSB) and time constant (ns) at 5 MS/s:
+
+| Step | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| hold | 1.33e-14, 0.01 | 5.44e-10, 0.04 | 0.000949, 0.13 | 2.32e-14 |
+| bit8 | 0.00287, 0.49 | 0.137, 0.76 | 0.115, 1.09 | 0.000117, 0.38 |
+| bit7 | 0.0092, 0.63 | 0.0145, 0.53 | 0.0464, 0.95 | 0.000833, 0.83 |
+| bit6 | 0.00362, 1.03 | 0.0101, 0.39 | 0.0182, 0.88 | 0.000145, 0.74 |
+| bit5 | 0.00155, 1.00 | 0.00513, 0.28 | 0.00774, 0.85 | 3.98e-05, 0.63 |
+| bit4 | 5.53e-05, 0.51 | 0.00492, 0.85 | 0.000344, 0.51 | 9.7e-06, 0.36 |
+| bit3 | 0.000408, 0.42 | 0.00345, 0.64 | 0.00302, 0.58 | 7.02e-05, 0.36 |
+| bit2 | 3.61e-06, 0.40 | 0.000183, 0.55 | 0.000147, 0.53 | 2.67e-07, 0.33 |
+| bit1 | 6.37e-07, 0.34 | 3.79e-05, 0.46 | 0.000112, 0.38 | 8.8e-08, 0.27 |
+| bit0 | 1.56e-07, 0.19 | 1.4e-05, 0.42 | 3.37e-06, 0.26 | 3.35e-08, 0.16 |
+
+Residual (LSB) and time constant (ns) at 10 MS/s, for the stretch rows:
+
+| Step | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| hold | 3.19e-12, 0.01 | 4.32e-05, 0.04 | 0.0499, 0.13 | 2.32e-14, 0.01 |
+| bit8 | 1.22, 0.49 | 8.34, 0.76 | 3.33, 1.09 | 0.213, 0.38 |
+| bit7 | 0.541, 0.63 | 0.935, 0.53 | 2.16, 0.95 | 0.247, 0.82 |
+| bit6 | 0.309, 1.02 | 0.016, 0.39 | 1.14, 0.88 | 0.0951, 0.73 |
+| bit5 | 0.149, 1.00 | 0.0542, 0.28 | 0.578, 0.85 | 0.0381, 0.62 |
+| bit4 | 0.0257, 0.51 | 0.31, 0.85 | 0.111, 0.52 | 0.00162, 0.36 |
+| bit3 | 0.0215, 0.43 | 0.1, 0.65 | 0.0633, 0.58 | 0.00859, 0.36 |
+| bit2 | 0.00637, 0.40 | 0.0534, 0.55 | 0.052, 0.53 | 0.00106, 0.33 |
+| bit1 | 0.00123, 0.33 | 0.0159, 0.46 | 0.00967, 0.39 | 0.000149, 0.27 |
+| bit0 | 0.000344, 0.17 | 0.00545, 0.42 | 0.00173, 0.24 | 4.64e-05, 0.16 |
+
+### Power
+
+Averaged over all 1024 codes by the charge model, one conversion draws VCM -0.000 pC, VINN +0.000 pC, VINP -0.000 pC, VREFN -3.743 pC, VREFP +3.743 pC. The references and VCM spend 6.74 pJ and the switches' gates and their drivers 10.75 pJ, so the array uses 87.4 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
+
+## Units tried for the chosen split
+
+Every unit side tried for M = 7, smallest first, with the bound that rejected it.
+
+| Unit (um) | Verdict |
+|---|---|
+| 2.0 | not drawn: one net carries the labels LP1 and TP |
+| 2.5 | no solve: the solve finds no positive capacitances that lower its residual |
+| 3.0 | systematic DNL 0.163 LSB at the low MiM corner |
+| 3.5 | systematic DNL 0.126 LSB at the low MiM corner |
+| 4.0 | systematic DNL 0.108 LSB at the low MiM corner |
+| 4.5 | meets every bound |
 
 ## Estimated parasitics
 
@@ -78,20 +162,31 @@ Capacitance of each floating node of the P half to VSS and to every other net, w
 
 | Nets | Capacitance (fF) |
 |---|---|
-| BP0-LP2 | 1.725 |
-| BP1-LP1 | 1.769 |
-| BP2-TP | 2.646 |
-| BP3-TP | 5.276 |
-| BP4-TP | 10.293 |
-| BP5-TP | 19.364 |
-| BP6-TP | 39.695 |
-| BP7-TP | 73.927 |
-| BP8-TP | 145.851 |
-| BPS-TP | 2.516 |
-| BPT-LP2 | 1.783 |
-| BPT-TP | 0.081 |
-| LP1-LP2 | 4.606 |
-| LP1-TP | 6.078 |
-| LP1-VSS | 19.768 |
-| LP2-VSS | 12.732 |
-| TP-VSS | 495.779 |
+| BP0-LP2 | 2.128 |
+| BP1-LP1 | 2.172 |
+| BP2-TP | 3.129 |
+| BP3-TP | 6.246 |
+| BP4-TP | 12.208 |
+| BP5-TP | 23.102 |
+| BP6-TP | 47.224 |
+| BP7-TP | 88.558 |
+| BP8-TP | 174.973 |
+| BPS-TP | 2.990 |
+| BPT-LP2 | 2.190 |
+| BPT-TP | 0.084 |
+| LP1-LP2 | 5.537 |
+| LP1-P_RB | 0.603 |
+| LP1-P_RG | 0.492 |
+| LP1-TP | 7.380 |
+| LP1-VCM | 1.030 |
+| LP1-VSS | 23.629 |
+| LP2-P_RB | 0.603 |
+| LP2-P_RG | 0.492 |
+| LP2-VCM | 1.030 |
+| LP2-VSS | 15.878 |
+| P_RB-TP | 1.139 |
+| P_RG-TP | 0.163 |
+| TN-TP | 0.269 |
+| TP-VCM | 21.244 |
+| TP-VREFP | 0.351 |
+| TP-VSS | 561.386 |
