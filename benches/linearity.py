@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drover import linearity, switchbank, timing
+from drover import linearity, settling, switchbank, timing
 from drover.structure import net_name
 
 CELL = "sar10_cdac"
@@ -32,11 +32,6 @@ END_WAIT = 3e-9
 # 0.25 ns holds the weights within 0.001 LSB of a 0.1 ns step and reads a residual of 9 time constants about 20 % low.
 TRAN_STEP = 0.25e-9
 OPTIONS = "method=gear trtol=1"
-
-# Settling tail for the time constant, as a share of the step
-TAIL_HIGH = 0.2
-TAIL_LOW = 0.005
-LEAST_TAIL_POINTS = 5
 
 DECK = "linearity.sp"
 LOG = "linearity.log"
@@ -441,27 +436,16 @@ def residuals(values, gain, vdd):
 
 
 def settling_tau(times, values, edge, end, before, settled, name="step"):
-    """Time constant of a step's tail, fitted to the log of the residual where it lies between TAIL_HIGH and TAIL_LOW
-    of the step. The tail starts after the last point above TAIL_HIGH and ends before the first point below TAIL_LOW."""
+    """Time constant of a step between edge and end, from the time its residual takes to fall from 0.2 to 0.02 of
+    the step (drover.settling, as the sizing predicts it)."""
     size = abs(settled - before)
     if size == 0:
         raise BenchError(f"{name}: the step is zero")
     inside = (times > edge) & (times < end)
-    moments, residual = times[inside], np.abs(values[inside] - settled) / size
-    above = np.nonzero(residual > TAIL_HIGH)[0]
-    if not len(above):
-        raise BenchError(f"{name}: the residual never exceeds {TAIL_HIGH:g} of the step")
-    first = above[-1] + 1
-    below = np.nonzero(residual[first:] < TAIL_LOW)[0]
-    last = first + below[0] if len(below) else len(residual)
-    moments, residual = moments[first:last], residual[first:last]
-    if len(moments) < LEAST_TAIL_POINTS:
-        raise BenchError(f"{name}: {len(moments)} points between {TAIL_HIGH:g} and {TAIL_LOW:g} of the step, fewer "
-                         f"than {LEAST_TAIL_POINTS}")
-    slope, _ = np.polyfit(moments, np.log(residual), 1)
-    if not slope < 0:
-        raise BenchError(f"{name}: the residual does not decay")
-    return -1 / slope
+    try:
+        return settling.decay_time_constant(times[inside], (values[inside] - settled) / size)
+    except settling.SettlingError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def settling_figures(values, times, difference, gain, vdd, timeline, ladder):

@@ -382,14 +382,14 @@ def gate_terminals(placed_pins, gate, row):
 
 
 def plate_rows(plate):
-    """Gates of a plate for the lower row (second drivers, first feedback inverters, decoding) and the upper row
-    (first drivers, second feedback inverters, enables)."""
+    """Gates of a plate for the lower row (second drivers, first feedback inverters, the first drivers' buffers,
+    decoding) and the upper row (first drivers, second feedback inverters, enables)."""
     by_part = {gate.name[len(plate.name) + 1:]: gate for gate in plate.gates}
     states = [state.lower() for state in STATE_ORDER if f"g_{state.lower()}" in by_part]
-    row_a = [by_part[f"{part}_{state}"] for part in ("g", "f1") for state in states if f"{part}_{state}" in by_part]
-    row_a += [by_part[part] for part in ("wc", "wn", "wp", "db", "ub") if part in by_part]
-    row_b = [by_part[f"{part}_{state}"] for part in ("d1", "fb", "en") for state in states
+    row_a = [by_part[f"{part}_{state}"] for part in ("g", "f1", "d", "c", "b", "a") for state in states
              if f"{part}_{state}" in by_part]
+    row_a += [by_part[part] for part in ("wc", "wn", "wp", "db", "ub") if part in by_part]
+    row_b = [by_part[f"{part}_{state}"] for part in ("d1", "fb", "en") for state in states if f"{part}_{state}" in by_part]
     used = {id(gate) for gate in row_a + row_b}
     missing = [gate.name for gate in plate.gates if id(gate) not in used]
     if missing:
@@ -435,7 +435,7 @@ class BankDrawer:
         self.plates = {side: [plate for plate in bank.plates if plate.side == side] for side in ("P", "N")}
         if len(self.plates["P"]) != len(self.plates["N"]):
             raise BankError("the halves hold different numbers of plates")
-        self.sample_gates = {gate.name[0]: gate for gate in bank.sample_gates}
+        self.sample_gates = {side: [gate for gate in bank.sample_gates if gate.name[0] == side] for side in ("P", "N")}
 
         # Column widths of the switches, and the gate block
         self.columns = {}
@@ -448,7 +448,7 @@ class BankDrawer:
         self.block = 0.0
         for plate in bank.plates:
             row_a, row_b = plate_rows(plate)
-            extra = [self.sample_gates[plate.side]] if plate.bit is None else []
+            extra = self.sample_gates[plate.side] if plate.bit is None else []
             self.block = max(self.block, sum(leaves.gate(gate).width for gate in row_a + extra),
                              sum(leaves.gate(gate).width for gate in row_b))
         self.slice_count = len(self.plates["P"])
@@ -573,7 +573,7 @@ class BankDrawer:
         # Gates in two rows, the lower one upright and the upper one mirrored onto it
         row_a, row_b = plate_rows(plate)
         if plate.bit is None:
-            row_a = row_a + [self.sample_gates[plate.side]]
+            row_a = row_a + self.sample_gates[plate.side]
         for row, gates in (("A", row_a), ("B", row_b)):
             x = gate_left
             for gate in gates:

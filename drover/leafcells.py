@@ -233,6 +233,33 @@ def gate_cell(layout, layers, gate):
 
 
 # Switch cells
+def switch_pitch(kind):
+    """Gate pitch of a switch cell, shared by its NMOS and PMOS rows."""
+    models = {"tg": (sb.NFET_LVT, sb.PFET_LVT), "nfet": (sb.NFET,), "pfet": (sb.PFET,)}[kind]
+    pitch = max(dv.gate_pitch(sb.LENGTH[model]) for model in models)
+    return max(pitch, round(dv.metal_width() + R.met1_space, 3))
+
+
+def node_diffusion(kind, model, w_um):
+    """Total area (um2) and perimeter (um) of the diffusion on a switch device's node side, as switch_cell draws it
+    and as Magic shares it among the fingers. The node takes the even strips, so both outer strips are its own. The
+    perimeter counts each strip's two long edges, the gate edges among them, as the kit's models do."""
+    count = fingers(w_um)
+    width = finger_width(w_um, count)
+    pitch = switch_pitch(kind)
+    length = sb.LENGTH[model]
+    end = R.contact / 2 + R.diff_contact
+    end = max(end, dv.snap_up(R.diff_extension + length / 2 - pitch / 2))
+    area = perimeter = 0.0
+    for strip in range(0, count + 1, 2):
+        left = end if strip == 0 else (pitch - length) / 2
+        right = end if strip == count else (pitch - length) / 2
+        span = left + right
+        area += span * width
+        perimeter += 2 * (span + width)
+    return area, perimeter
+
+
 def switch_cell(layout, layers, switch):
     """A Leaf for a switchbank.Switch. layers is devices.read_layers(kit)."""
     if switch.kind not in sb.SWITCH_KINDS:
@@ -245,9 +272,7 @@ def switch_cell(layout, layers, switch):
     count_p = fingers(switch.wp_um) if has_p else 0
     width_n = finger_width(switch.wn_um, count_n) if has_n else 0.0
     width_p = finger_width(switch.wp_um, count_p) if has_p else 0.0
-    pitch = max(dv.gate_pitch(sb.LENGTH[model]) for model, present in ((model_n, has_n), (model_p, has_p))
-                if present)
-    pitch = max(pitch, round(dv.metal_width() + R.met1_space, 3))
+    pitch = switch_pitch(switch.kind)
     count = max(count_n, count_p)
     d = dv.Drawing()
     name = _name(f"sw_{switch.kind}", switch.wn_um if has_n else 0.0, switch.wp_um if has_p else 0.0)

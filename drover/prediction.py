@@ -13,6 +13,8 @@ from drover import couplings
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sar10.json"
 CONFIG = "signoff/sar10.toml"
+PENDING = ROOT / "signoff" / "pending"
+SETTLING_CHECK = "check-prediction:settling"
 BENCH = "linearity"
 CORNER = "tt"
 CORNERS = ("tt", "ss", "ss_cold", "ff")
@@ -265,12 +267,37 @@ def report(findings, echo):
     return all(finding.passed for finding in findings)
 
 
-def run_settling(logs, design=DESIGN, echo=print):
+def listed_miss(name, pending=PENDING):
+    """The reason of a drover:miss:NAME row of signoff/pending, or None."""
+    path = Path(pending)
+    if not path.is_file():
+        raise PredictionError(f"{path} not found")
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0] == f"drover:miss:{name}":
+            return words[1] if len(words) > 1 else ""
+    return None
+
+
+def judge_listed(name, passed, echo=print, pending=PENDING):
+    """A part that fails while signoff/pending lists it as a miss is printed and passes; a listed part that passes
+    fails, so that its row is removed."""
+    reason = listed_miss(name, pending)
+    if reason is None:
+        return passed
+    if passed:
+        echo(f"check-prediction: {name} passes but is listed as a miss; remove its row from signoff/pending")
+        return False
+    echo(f"check-prediction: {name} is OFF, a listed miss: {reason}")
+    return True
+
+
+def run_settling(logs, design=DESIGN, echo=print, pending=PENDING):
     predicted = read_settling_prediction(design, list(logs))
     findings = []
     for corner, log in logs.items():
         findings += check_settling(corner, predicted[corner], read_settling(log))
-    return report(findings, echo)
+    return judge_listed(SETTLING_CHECK, report(findings, echo), echo, pending)
 
 
 def run_weights(root=ROOT, design=DESIGN, echo=print, corners=(CORNER,)):

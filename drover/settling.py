@@ -4,9 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# Residual window of the time-constant fit, as shares of the step
+# Shares of the step between which a time constant is timed; the lower one stays above the undershoot of a ladder
+# step at ff, about 0.005 of the step
 FIT_HIGH = 0.2
-FIT_LOW = 0.005
+FIT_LOW = 0.02
 
 
 class SettlingError(RuntimeError):
@@ -93,24 +94,50 @@ def response(rc, start, times):
     return (decay * weights) @ vectors.T @ inverse
 
 
-def time_constant(times, residual, high=FIT_HIGH, low=FIT_LOW):
-    """Time constant of a residual's tail: a straight-line fit of its logarithm while it lies between low and high
-    shares of its first value."""
+def decay_time_constant(times, relative, high=FIT_HIGH, low=FIT_LOW):
+    """Time constant from the time that a residual, as a share of its step, takes to fall from high to low for good:
+    its last crossing of high and its last crossing of low, each interpolated in the logarithm between time points.
+    A single exponential gives its own time constant exactly. A tail that crosses zero and comes back, as the
+    difference of the two halves' exponentials can, is timed by its slower part."""
     times = np.asarray(times, float)
-    residual = np.abs(np.asarray(residual, float))
-    if len(times) != len(residual) or len(times) < 2:
+    relative = np.abs(np.asarray(relative, float))
+    if len(times) != len(relative) or len(times) < 2:
         raise SettlingError("the residual needs at least two points, with one time each")
-    first = residual[0]
+    if not np.all(np.isfinite(relative)):
+        raise SettlingError("the residual is not finite")
+    above = np.nonzero(relative > high)[0]
+    if not len(above):
+        raise SettlingError(f"the residual never exceeds {high:g} of the step")
+    start = above[-1]
+    end = np.nonzero(relative >= low)[0][-1] + 1
+    if end >= len(relative):
+        raise SettlingError(f"the residual never falls below {low:g} of the step for good")
+
+    def crossing(index, level):
+        # Between index and index + 1, where the residual passes level on its way down
+        first, second = relative[index], relative[index + 1]
+        if second <= 0:
+            share = (first - level) / first
+        else:
+            share = math.log(first / level) / math.log(first / second)
+        return times[index] + share * (times[index + 1] - times[index])
+
+    upper = crossing(start, high)
+    lower = crossing(end - 1, low)
+    if not lower > upper:
+        raise SettlingError("the residual does not decay between its crossings")
+    return (lower - upper) / math.log(high / low)
+
+
+def time_constant(times, residual, high=FIT_HIGH, low=FIT_LOW):
+    """Time constant of a residual's tail, as shares of its first value."""
+    residual = np.asarray(residual, float)
+    if len(residual) < 2:
+        raise SettlingError("the residual needs at least two points, with one time each")
+    first = abs(residual[0])
     if not first > 0:
         raise SettlingError("the residual starts at zero")
-    window = (residual <= high * first) & (residual >= low * first)
-    if np.count_nonzero(window) < 5:
-        raise SettlingError(f"only {np.count_nonzero(window)} points of the residual lie between {low:g} and "
-                            f"{high:g} of the step")
-    slope, _ = np.polyfit(times[window], np.log(residual[window]), 1)
-    if not slope < 0:
-        raise SettlingError("the residual does not decay in the fit window")
-    return -1.0 / slope
+    return decay_time_constant(times, residual / first, high, low)
 
 
 @dataclass

@@ -1,5 +1,7 @@
 # Sizing of the split, the unit, Cc, the termination and the trims
+import concurrent.futures
 import copy
+import os
 import dataclasses
 import json
 import math
@@ -9,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from drover import kit as kitdata
-from drover import devicedata, linearity, montecarlo, parasitics, settling, solver, structure, switchbank, switchsizing, tiler
+from drover import (devicedata, leafcells, linearity, montecarlo, parasitics, settling, solver, structure, switchbank,
+                    switchsizing, tiler)
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_OUT = ROOT / "design" / "sar10.json"
@@ -43,6 +46,9 @@ LOGIC_INVERTER = switchbank.LOGIC["inv"]
 
 # Top-plate reset gate of every candidate before its own switches are sized, in um
 FIRST_TOP_RESET = 8.0
+
+# Processes that size the splits at once
+JOBS = min(8, os.cpu_count() or 1)
 
 # Ladder nodes of the longest ladder, whose reset gates load every candidate
 MOST_LADDER_NODES = 8
@@ -458,16 +464,38 @@ def split_candidate(targets, kit, msb_bits, echo=print, sides=None, extra=None, 
     return candidate
 
 
-def size(targets, kit, echo=print, splits=None, extra=None, resets=None):
+def _split_job(job):
+    targets, kit, msb_bits, extra, resets = job
+    lines = []
+    return split_candidate(targets, kit, msb_bits, lines.append, extra=extra, resets=resets), lines
+
+
+def size(targets, kit, echo=print, splits=None, extra=None, resets=None, jobs=1):
+    """The chosen candidate and every split's candidate. With jobs above 1, the splits are sized in that many
+    processes, and each split's lines are echoed in order once it is done."""
     bits = int(targets["converter"]["bits"])
     candidates = []
+    drawable = []
     for msb_bits in splits or range(0, bits):
         ladder_bits = bits - 1 - msb_bits
         if msb_bits < 1 or ladder_bits < 2:
             candidates.append(Candidate(msb_bits, ladder_bits, reason="not drawn: the array needs at least one MSB "
                                         "and two ladder nodes"))
             continue
-        candidates.append(split_candidate(targets, kit, msb_bits, echo, extra=extra, resets=resets))
+        drawable.append(msb_bits)
+        candidates.append(None)
+    if jobs > 1:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+            results = list(pool.map(_split_job, [(targets, kit, msb_bits, extra, resets) for msb_bits in drawable]))
+        found = []
+        for candidate, lines in results:
+            for line in lines:
+                echo(line)
+            found.append(candidate)
+    else:
+        found = [split_candidate(targets, kit, msb_bits, echo, extra=extra, resets=resets) for msb_bits in drawable]
+    found = iter(found)
+    candidates = [candidate if candidate is not None else next(found) for candidate in candidates]
     meeting = [c for c in candidates if c.meets]
     if not meeting:
         raise SizingError("no split meets every bound")
@@ -706,9 +734,10 @@ def render_switches(chosen):
     out += ["", f"The top-plate reset gates are {widths.reset_top:.2f} um, the smallest that settles the sampled "
             f"charge of a full-scale input step to {switchsizing.RESIDUAL_LIMIT_LSB} LSB within "
             f"{reset['sampling_s'] * 1e9:.2f} ns (the sampling phase less the drivers' delay). The ladder reset "
-            f"gates are {widths.reset_ladder:.2f} um, the least the kit allows, and give each ladder node a time "
-            "constant of " + ", ".join(f"{tau * 1e9:.2f} ns at {name}" for name, tau in reset['ladder_tau_s'].items())
-            + "."]
+            f"gates are {widths.reset_ladder:.2f} um, the smallest that bring a ladder node of "
+            f"{reset['ladder_farads'] * 1e15:.1f} fF from half the supply to {switchsizing.RESIDUAL_LIMIT_LSB} LSB "
+            "in the same time at every corner. They give it a time constant of "
+            + ", ".join(f"{tau * 1e9:.2f} ns at {name}" for name, tau in reset['ladder_tau_s'].items()) + "."]
 
     # Settling
     out += ["", "### Settling", "",
@@ -716,8 +745,8 @@ def render_switches(chosen):
             "capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, "
             "estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The "
             "residual is the differential top-plate voltage against its final value at half a decision cycle after "
-            "the edge, in LSB at the input, and the time constant is fitted to the tail of the residual between "
-            f"{settling.FIT_HIGH:g} and {settling.FIT_LOW:g} of the step. A bit step is the worse of a decision of 1 "
+            "the edge, in LSB at the input, and the time constant is the time that the residual takes to fall from "
+            f"{settling.FIT_HIGH:g} to {settling.FIT_LOW:g} of the step, over ln({settling.FIT_HIGH / settling.FIT_LOW:g}). A bit step is the worse of a decision of 1 "
             "and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input "
             "to VCM.", ""]
     for title, table in (("5 MS/s", found.corners), ("10 MS/s, for the stretch rows", found.fast)):
@@ -728,14 +757,19 @@ def render_switches(chosen):
             cells = []
             for name in names:
                 found_step = table[name][index]
-                tau = "" if math.isnan(found_step.tau_s) else f", {found_step.tau_s * 1e9:.2f}"
+                tau = ", no fit" if math.isnan(found_step.tau_s) else f", {found_step.tau_s * 1e9:.2f}"
                 cells.append(f"{found_step.residual_lsb:.3g}{tau}")
             out.append(f"| {step.name} | " + " | ".join(cells) + " |")
         out.append("")
 
     # Power
     power = found.power
-    charges = ", ".join(f"{source} {charge * 1e12:+.3f} pC" for source, charge in sorted(power["charge_c"].items()))
+    drawn = {source: charge for source, charge in sorted(power["charge_c"].items()) if abs(charge) >= 1e-15}
+    idle = [source for source in sorted(power["charge_c"]) if source not in drawn]
+    charges = ", ".join(f"{source} {charge * 1e12:+.3f} pC" for source, charge in drawn.items())
+    if idle:
+        names = idle[0] if len(idle) == 1 else ", ".join(idle[:-1]) + " and " + idle[-1]
+        charges += f", while {names} draw less than 0.001 pC"
     out += ["### Power", "",
             f"Averaged over all 1024 codes by the charge model, one conversion draws {charges}. The references and VCM "
             f"spend {power['reference_energy_j'] * 1e12:.2f} pJ and the switches' gates and their drivers "
@@ -759,10 +793,22 @@ def characterise(echo=print):
     return devicedata.characterise(inverters=[(*LOGIC_INVERTER, FO4_LOAD)], echo=echo)
 
 
+def reset_gate_capacitance(data, width, vdd):
+    """Node-side capacitance of an open reset gate at VCM at the typical corner, junction and overlap, with the
+    diffusion that its fingers share as drawn."""
+    total = 0.0
+    for kind, model in (("nfet_lvt", switchbank.NFET_LVT), ("pfet_lvt", switchbank.PFET_LVT)):
+        count = switchbank.fingers(width)
+        area, perimeter = leafcells.node_diffusion("tg", model, width)
+        total += count * data.terminal_capacitance("tt", kind, vdd / 2, width / count, area / count,
+                                                   perimeter / count)
+    return total
+
+
 def floating_extra(data, top_width, ladder_width, vdd):
-    """Capacitance of the reset gates at the top plates and ladder nodes, off, at VCM, at the typical corner."""
-    top = data.terminal_capacitance("tt", "tg_lvt", vdd / 2, top_width)
-    ladder = data.terminal_capacitance("tt", "tg_lvt", vdd / 2, ladder_width)
+    """Capacitance of the reset gates at the top plates and ladder nodes."""
+    top = reset_gate_capacitance(data, top_width, vdd)
+    ladder = reset_gate_capacitance(data, ladder_width, vdd)
     extra = {"TP": top, "TN": top}
     for node in range(1, MOST_LADDER_NODES + 1):
         extra[f"LP{node}"] = extra[f"LN{node}"] = ladder
@@ -801,7 +847,7 @@ def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT
     # Size the array with the reset gates that its switches ask for, until those gates no longer change
     resets, extra = None, floating_extra(data, FIRST_TOP_RESET, least, vdd)
     for _ in range(3):
-        chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets)
+        chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets, jobs=JOBS)
         chosen.switches = size_switches(chosen, targets, data, echo)
         wanted = chosen.switches.widths.reset_widths()
         if wanted == resets:

@@ -33,6 +33,9 @@ STATES = ("IN", "CM", "RP", "RN")
 # biased when VDDD dips below VREFP
 SWITCH_WELL = "VREFP"
 
+# Names of the buffers ahead of a first driver, from the enable on
+BUFFER_PARTS = ("a", "b", "c", "d")
+
 # Logic widths (wn, wp) in um, by gate kind; the PMOS of a NOR stack and the NMOS of a NAND stack are widened
 LOGIC = {"inv": (0.42, 0.84), "nand2": (0.84, 0.84), "nand3": (0.84, 0.84), "nor2": (0.42, 1.26),
          "nor3": (0.42, 1.68), "nor4": (0.42, 2.1)}
@@ -191,6 +194,18 @@ def state_kind(state):
     return {"IN": "tg", "CM": "tg", "RP": "pfet", "RN": "nfet"}[state]
 
 
+def taper(load_um, fanout=4.0):
+    """Widths (wn, wp) of the inverters that drive load_um of gate from a gate of the logic's size, last first: each
+    drives about fanout times its own input, and an even count keeps the polarity."""
+    inv_n, inv_p = LOGIC["inv"]
+    stages, load = [], load_um
+    while load > fanout * (inv_n + inv_p) or len(stages) % 2:
+        wn = max(inv_n, load / fanout / (1 + inv_p / inv_n))
+        stages.append((round(wn, 2), round(wn * inv_p / inv_n, 2)))
+        load = sum(stages[-1])
+    return stages
+
+
 def driver_widths(load_wn, load_wp, fanout=4.0):
     """Widths of the two inverters that drive a switch: the second drives the NMOS gates, the first the PMOS gates
     and the second inverter. Each stage drives about fanout times its own input."""
@@ -253,7 +268,20 @@ def build_plate(side, bit, ladder_bits, widths, sample_bar):
         load_n = wn if kind_of_switch in ("tg", "nfet") else 0.0
         load_p = wp if kind_of_switch in ("tg", "pfet") else 0.0
         (first_n, first_p), (second_n, second_p) = driver_widths(load_n, load_p)
-        plate.gates += [Gate(f"{plate_name}_d1_{state.lower()}", "inv", (enable,), first, first_n, first_p),
+
+        # Buffer a large first driver, which the enable's narrow stack cannot drive quickly
+        buffers = taper(first_n + first_p)[::-1]
+        source = enable
+        if len(buffers) > len(BUFFER_PARTS):
+            raise ValueError(f"plate {plate_name}: the driver of {state} needs {len(buffers)} buffers, more than "
+                             f"{len(BUFFER_PARTS)}")
+        for index, (buffer_n, buffer_p) in enumerate(buffers):
+            part = BUFFER_PARTS[index]
+            buffered = f"{plate_name}_{part.upper()}_{state}"
+            plate.gates.append(Gate(f"{plate_name}_{part}_{state.lower()}", "inv", (source,), buffered, buffer_n,
+                                    buffer_p))
+            source = buffered
+        plate.gates += [Gate(f"{plate_name}_d1_{state.lower()}", "inv", (source,), first, first_n, first_p),
                         Gate(f"{plate_name}_g_{state.lower()}", "inv", (first,), second, second_n, second_p)]
         plate.switches.append(Switch(f"{plate_name}_sw_{state.lower()}", kind_of_switch, node,
                                      state_source(side, state), second, first,
@@ -285,9 +313,22 @@ def build_bank(array, widths=None, reset_widths=None):
     plates, resets, reset_gates, sample_gates = [], [], [], []
     for side in ("P", "N"):
         sample_bar = f"{side}_SB"
-        sample_gates.append(Gate(f"{side}_sb", "inv", ("SAMPLE",), sample_bar, *LOGIC["inv"]))
-        for bit in list(range(array.weighted_bits - 1, -1, -1)) + [None]:
-            plates.append(build_plate(side, bit, array.ladder_bits, widths[bit], sample_bar))
+        half_plates = [build_plate(side, bit, array.ladder_bits, widths[bit], sample_bar)
+                       for bit in list(range(array.weighted_bits - 1, -1, -1)) + [None]]
+        plates += half_plates
+
+        # SAMPLE inverted for every plate of the half, through a taper sized by the inputs it drives
+        load = sum(gate.wn_um + gate.wp_um for plate in half_plates for gate in plate.gates
+                   if sample_bar in gate.inputs)
+        stages = taper(load)
+        stages = stages + [LOGIC["inv"]] if len(stages) % 2 == 0 else stages
+        source = "SAMPLE"
+        for index, (stage_n, stage_p) in enumerate(stages[::-1]):
+            last = index == len(stages) - 1
+            output = sample_bar if last else f"{side}_SB{index + 1}"
+            name = f"{side}_sb" if last else f"{side}_sb{index + 1}"
+            sample_gates.append(Gate(name, "inv", (source,), output, stage_n, stage_p))
+            source = output
 
         # Top plate and ladder nodes reset to VCM on SAMPLE_TOP
         reset_bar, reset = f"{side}_RB", f"{side}_RG"

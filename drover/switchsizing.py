@@ -20,11 +20,15 @@ LADDER_STEPS = 60
 # delay; the bench measures the real driver delay
 GATE_DELAY = {"inv": 1.0, "nand2": 1.3, "nand3": 1.6, "nor2": 1.5, "nor3": 2.0, "nor4": 2.5}
 
-# Gates between an input edge and a switch closing: UP to a reference passes the decoding, the opening of the VCM
-# switch and the enable of the reference switch; SAMPLE falling passes the opening of the input switch first
-REFERENCE_PATH = ("nand3", "nand3", "nor4", "inv", "inv", "nor4", "inv", "inv")
-HOLD_PATH = ("inv", "nor4", "inv", "inv", "nor4", "inv", "inv")
-SAMPLE_PATH = ("inv", "nor4", "inv", "inv", "nor4", "inv", "inv")
+# Gates between an input edge and a switch closing. Opening a switch passes its enable, two buffers, its two
+# drivers and the two feedback inverters, and only then may the next switch's enable rise. UP to a reference
+# passes the decoding first, and SAMPLE the three inverters of its taper.
+OPENING = ("nor4", "inv", "inv", "inv", "inv", "inv", "inv")
+CLOSING = ("nor4", "inv", "inv", "inv", "inv")
+SAMPLE_TAPER = ("inv", "inv", "inv")
+REFERENCE_PATH = ("nand3", "nand3") + OPENING + CLOSING
+HOLD_PATH = SAMPLE_TAPER + OPENING + CLOSING
+SAMPLE_PATH = SAMPLE_TAPER + ("nand3",) + OPENING + CLOSING
 RESET_PATH = ("inv", "inv")
 
 # Input of a fanout-of-four inverter of the logic's size, whose delay sets the scale
@@ -437,7 +441,8 @@ def conversion_energy(array, networks, vdd, codes=range(1024)):
 
 
 def driver_energy(array, widths, data, corner, vdd_driver):
-    """Energy that the gates of the switches and their two driver inverters draw from VDDD in one conversion."""
+    """Energy that the gates of the switches, their drivers and the drivers' buffers draw from VDDD in one
+    conversion."""
     energy = 0.0
     for bit in plate_bits(array):
         for state in switchbank.plate_states(bit, array.ladder_bits):
@@ -448,8 +453,9 @@ def driver_energy(array, widths, data, corner, vdd_driver):
             gate = sum(data.gate_capacitance(corner, device) * width for device, width in parts)
             (first_n, first_p), (second_n, second_p) = switchbank.driver_widths(wn if kind != "pfet" else 0.0,
                                                                                wp if kind != "nfet" else 0.0)
-            gate += data.gate_capacitance(corner, "nfet") * (first_n + second_n)
-            gate += data.gate_capacitance(corner, "pfet") * (first_p + second_p)
+            buffers = switchbank.taper(first_n + first_p)
+            gate += data.gate_capacitance(corner, "nfet") * (first_n + second_n + sum(n for n, _ in buffers))
+            gate += data.gate_capacitance(corner, "pfet") * (first_p + second_p + sum(p for _, p in buffers))
             cycles = GATE_CYCLES[state]
             if bit is not None and bit < array.ladder_bits and state == "CM":
                 cycles = 1.0

@@ -329,18 +329,38 @@ def test_tau_of_a_synthetic_exponential():
     assert tau == pytest.approx(0.7 * NS, rel=0.01)
 
 
-@pytest.mark.parametrize("points, passes", [([0, 1, 2, 2.5, 3, 4, 5, 6], True), ([0, 1, 2, 3, 4, 5, 6], False)])
-def test_tau_window_just_past_the_least_points(points, passes):
-    """Between 0.2 and 0.005 of the step lie e^-2 .. e^-5: five points in the first case, four in the second."""
+def test_tau_from_two_sparse_points_by_hand():
+    """Points at 1 and 4 time constants: the crossings of 0.2 and 0.02 fall between them, log-linear."""
     tau = 1 * NS
-    times = np.array([0.0, *[(1 + t) * NS for t in points]])
+    times = np.array([0.0, 2 * NS, 5 * NS, 6 * NS])
     values = exponential(times, 1 * NS, 1.0, 0.0, tau)
-    print(f"time points at {points} time constants")
-    if passes:
-        assert bench.settling_tau(times, values, 1 * NS, 10 * NS, 1.0, 0.0) == pytest.approx(tau, rel=1e-9)
-    else:
-        with pytest.raises(bench.BenchError, match="4 points between 0.2 and 0.005 of the step, fewer than 5"):
-            bench.settling_tau(times, values, 1 * NS, 10 * NS, 1.0, 0.0)
+    assert bench.settling_tau(times, values, 1 * NS, 10 * NS, 1.0, 0.0) == pytest.approx(tau, rel=1e-9)
+
+
+def test_tau_of_a_step_that_crosses_zero_is_timed_by_its_slow_tail():
+    # Halves of 0.3 ns and 0.6 ns: the difference 2 e^(-t/0.3) - e^(-t/0.6) falls through zero to -0.125 of the
+    # step, and its slow part then decays through 0.02 at 0.6 ln(1 / 0.02) ns, near enough
+    times = np.arange(0, 20, 0.001) * NS
+    after = np.clip(times - 1 * NS, 0, None)
+    values = np.where(times < 1 * NS, 1.0, 2.0 * np.exp(-after / (0.3 * NS)) - np.exp(-after / (0.6 * NS)))
+    print(f"least residual {values.min():.4f} of the step")
+    assert values.min() < -0.1
+    tail = times > 2 * NS
+    last = times[tail][np.nonzero(np.abs(values[tail]) >= 0.02)[0][-1]]
+    first = times[np.nonzero(values > 0.2)[0][-1]]
+    expected = (last - first) / math.log(10)
+    print(f"0.2 crossed at {first / NS:.3f} ns, 0.02 last crossed at {last / NS:.3f} ns")
+    assert bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0) == pytest.approx(expected, rel=1e-3)
+    assert last - 1 * NS == pytest.approx(0.6 * NS * math.log(1 / 0.02), rel=0.02)
+
+
+def test_tau_fails_when_the_tail_stays_above_its_floor():
+    times = np.arange(0, 10, 0.1) * NS
+    values = np.where(times < 1 * NS, 1.0, 0.021)
+    with pytest.raises(bench.BenchError, match="never falls below 0.02"):
+        bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0)
+    values = np.where(times < 1 * NS, 1.0, 0.019)
+    assert bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0) > 0
 
 
 def test_tau_fit_fails_without_a_step_or_a_tail():
@@ -556,21 +576,48 @@ def test_script_fails_without_figures_when_the_gate_nets_are_missing(tmp_path, p
     assert printed == {}
 
 
-def test_script_on_the_schematic_at_tt(tmp_path, schematic):
-    """About 45 s: one transient of the schematic cell with its 1,344 transistors."""
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory, schematic):
+    """About 45 s on an idle core: one transient of the schematic cell at tt."""
+    folder = tmp_path_factory.mktemp("schematic_run")
     library = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    header = tmp_path / "header.spice"
+    header = folder / "header.spice"
     header.write_text(f"* tt header\n.lib {library} tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
                       ".param fs_msps=5\n.param dnl_limit_lsb=0.5\n.param inl_limit_lsb=1.0\n")
-
     print("the bench on the schematic netlist at tt")
     started = time.monotonic()
-    code, printed, _ = run_script(tmp_path, schematic, header)
+    code, printed, _ = run_script(folder, schematic, header)
     print(f"  {time.monotonic() - started:.1f} s")
+    return code, printed
+
+
+def test_script_on_the_schematic_at_tt(schematic_run):
+    code, printed = schematic_run
     assert code == 0
     assert sorted(printed) == sorted(FIGURES)
     assert printed["overlap_count"] == 0 and printed["overlap_ps"] == 0
     assert printed["break_ps"] > 0
+
+
+def test_schematic_weights_against_the_charge_model(schematic_run):
+    # The schematic has no layout parasitics, so compare it with the charge model of the same capacitors
+    from drover import sizing
+    code, printed = schematic_run
+    assert code == 0
+    array = structure.build_array()
+    halves = [sizing.half_network(array, side, kitdata.load(), {}) for side in ("P", "N")]
+    weights, gain = sizing.differential(array, *halves, VDD)
+    model = [weight / gain / LSB for weight in weights]
+    for bit in range(9):
+        print(f"bit {bit}: bench {printed[f'weight_{bit}']:.4f} LSB, charge model {model[bit]:.4f} LSB")
+        assert printed[f"weight_{bit}"] == pytest.approx(model[bit], abs=0.01)
+    print(f"gain: bench {printed['gain']:.5f}, charge model {gain:.5f}")
+    assert printed["gain"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_schematic_weights_are_binary(schematic_run):
+    code, printed = schematic_run
+    assert code == 0
     off = {bit: printed[f"weight_{bit}"] for bit in range(9) if abs(printed[f"weight_{bit}"] - 2 ** bit) > 0.05}
     assert not off, f"weights more than 0.05 LSB from binary: {off}"
 

@@ -310,7 +310,14 @@ def test_built_cell_against_magic(kit, table, tmp_path):
     array = structure.build_array(design)
     layout, top = tiler.draw_floating(array, kit, switchbank.bank_for(design, array))
     result = parasitics.estimate(layout, top, kit, table)
-    estimated_pairs = {tuple(sorted(net.lower() for net in key)): value for key, value in result.pairs.items()}
+
+    # Name each termination's bottom plate VCM, to which the whole cell ties it
+    tied = {half.net("term").lower(): "vcm" for half in array.halves}
+    estimated_pairs = {}
+    for key, value in result.pairs.items():
+        pair = tuple(sorted(tied.get(net.lower(), net.lower()) for net in key))
+        if pair[0] != pair[1]:
+            estimated_pairs[pair] = estimated_pairs.get(pair, 0.0) + value
 
     # Add up Magic's parasitic capacitors by net pair, leaving out the MiM devices
     magic = {}

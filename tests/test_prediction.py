@@ -277,3 +277,37 @@ def test_settling_prediction_is_read_from_the_design():
         assert set(corner) == set(prediction.SETTLING_STEPS)
     with pytest.raises(PredictionError):
         prediction.read_settling_prediction(CASES / "prediction_design_no_prediction.json")
+
+
+# Listed misses
+
+def pending_file(folder, rows):
+    path = folder / "pending"
+    path.write_text("# open items\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_listed_failing_part_passes_and_says_so(tmp_path):
+    pending = pending_file(tmp_path, ["drover:miss:check-prediction:settling  the model misses the ramp"])
+    said = []
+    assert prediction.judge_listed("check-prediction:settling", False, said.append, pending)
+    print(said)
+    assert "a listed miss: the model misses the ramp" in said[0]
+
+
+def test_listed_part_that_passes_fails(tmp_path):
+    pending = pending_file(tmp_path, ["drover:miss:check-prediction:settling  the model misses the ramp"])
+    said = []
+    assert not prediction.judge_listed("check-prediction:settling", True, said.append, pending)
+    assert "remove its row" in said[0]
+
+
+def test_unlisted_part_keeps_its_verdict(tmp_path):
+    pending = pending_file(tmp_path, ["drover:miss:check-prediction:settlingx  another row"])
+    assert not prediction.judge_listed("check-prediction:settling", False, print, pending)
+    assert prediction.judge_listed("check-prediction:settling", True, print, pending)
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(PredictionError, match="not found"):
+        prediction.judge_listed("check-prediction:settling", True, print, tmp_path / "absent")

@@ -27,20 +27,21 @@ def test_one_switch_time_constant_by_hand():
     assert settling.time_constant(times, residual) == pytest.approx(0.5e-9, rel=1e-6)
 
 
-def test_time_constant_needs_points_in_its_window():
+def test_time_constant_refuses_a_residual_without_a_tail():
     times = np.linspace(0.0, 1e-9, 3)
-    with pytest.raises(settling.SettlingError):
-        settling.time_constant(times, np.exp(-times / 1e-10))
     with pytest.raises(settling.SettlingError):
         settling.time_constant(times, np.zeros(3))
     with pytest.raises(settling.SettlingError):
         settling.time_constant(times, [1.0, 0.5])
+    with pytest.raises(settling.SettlingError, match="never falls below"):
+        settling.time_constant(times, [1.0, 0.1, 0.021])
+    assert settling.time_constant(times, [1.0, 0.1, 0.019]) > 0
 
 
 def test_growing_residual_fails():
-    # A tail that falls into the window and then grows again gives no decay
+    # A tail that never falls to the floor of the window gives no time constant
     times = np.linspace(0.0, 1e-9, 400)
-    residual = np.where(times < 0.1e-9, 1.0, 0.01 * np.exp((times - 0.1e-9) / 1e-9))
+    residual = np.where(times < 0.1e-9, 1.0, 0.1 * np.exp((times - 0.1e-9) / 1e-9))
     with pytest.raises(settling.SettlingError):
         settling.time_constant(times, residual)
 
@@ -157,3 +158,36 @@ def test_drawable_widths_have_fingers_on_the_grid():
         assert drawn >= max(width, switchbank.LEAST_WIDTH) - 1e-9
         assert drawn / count <= switchbank.FINGER_MAX + 1e-9
         assert abs(round(drawn / count / 0.005) * 0.005 - drawn / count) < 1e-9
+
+
+def test_committed_ladder_reset_settles_at_ss_cold():
+    # Reset each ladder node of the committed design from half the supply at ss_cold, VDDD at its trough
+    from drover import devicedata, parasitics, sizing, tiler
+    from drover import kit as kitdata
+    design = structure.load_design(REPO / "design" / "sar10.json")
+    array = structure.build_array(design)
+    kit = kitdata.load()
+    vdd = design["converter"]["vdd"]
+    layout, top = tiler.draw_floating(array, kit, switchbank.bank_for(design, array))
+    pairs = parasitics.estimate(layout, top, kit).pairs
+    data = sizing.characterise()
+    switches = design["switches"]
+    extra = sizing.floating_extra(data, switches["reset_top_um"], switches["reset_ladder_um"], vdd)
+
+    # Sampling phase of the timing table, less the slowest corner's delay from SAMPLE_TOP to the reset gates
+    corners = devicedata.corners()
+    inverter = max(sum(data.inverter_delay(c.name, *sizing.LOGIC_INVERTER, sizing.FO4_LOAD, devicedata.trough(c))) / 2
+                   for c in corners)
+    window = timing.table(5).sample_top_fall - switchsizing.path_delay(switchsizing.SAMPLE_PATH, inverter)
+    cold = next(c for c in corners if c.name == "ss_cold")
+    ohms = switchsizing.corner_resistances(data, cold).ohm_um["CM"] / switches["reset_ladder_um"]
+    lsb = 2 * cold.vdd / 1024
+    for half in array.halves:
+        network = sizing.half_network(array, half.side, kit, pairs, extra=extra)
+        for node in range(1, array.ladder_bits + 1):
+            net = half.net("ladder", node)
+            tau = ohms * settling.floating_ground(network, net)
+            needed = tau * math.log(cold.vdd / 2 / (switchsizing.RESIDUAL_LIMIT_LSB * lsb))
+            print(f"{net}: {ohms / 1e3:.1f} kohm, tau {tau * 1e9:.2f} ns, reset to 0.25 LSB in {needed * 1e9:.1f} ns "
+                  f"of {window * 1e9:.1f} ns")
+            assert needed <= window

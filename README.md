@@ -27,7 +27,7 @@ extracted array in docs/) and `make picture` (the layout picture in docs/).
 
 | Cell | Contents | State |
 |---|---|---|
-| sar10_cdac | both array halves with their dummy rings, the guard ring, the shields and the met5 cover | capacitor array built; switches and drivers not yet |
+| sar10_cdac | both array halves with their dummy rings, the switches and drivers of every plate, the reset gates of the top plates and ladder nodes, the guard ring, the shields and the met5 cover | built |
 | sar10_comp | preamplifier and latch | not built |
 | sar10_core | sar10_cdac and sar10_comp | not built |
 
@@ -38,9 +38,9 @@ Everything not built or not met yet is listed in signoff/pending, which `make te
 Each half of sar10_cdac holds M binary MSB capacitors (2^(M-1) units down to one unit), one input unit, the coupling
 capacitor Cc and a K-stage C-2C ladder, with M + K = 9. `make size` chooses the split, the unit, Cc and the
 termination and writes them into design/sar10.json, from which the netlist and the layout are built. design/sar10.toml
-holds only the converter's targets. The chosen array is M = 7, K = 2 on a 4 um x 4 um cap_mim_m3_1 unit (34.4 fF).
-Cc is 89.1 fF in three trimmed slots and the termination 22.7 fF in one, and one unit of each of bits 2 to 8 is
-trimmed by 1 to 10 %. docs/sizing.md gives every candidate and the reason for the choice. The input unit samples the
+holds only the converter's targets. The chosen array is M = 7, K = 2 on a 4.5 um x 4.5 um cap_mim_m3_1 unit
+(43.2 fF). Cc is 114.8 fF in three trimmed slots and the termination 24.0 fF in one, and one unit of each of bits 2
+to 8 is trimmed by 1 to 9 %. docs/sizing.md gives every candidate and the reason for the choice. The input unit samples the
 input with the MSBs while the ladder's bottom plates stay at VCM, so that the ladder nodes stay inside the rails near
 full scale, and it gives the input the same 128-unit weight as the DAC's full scale.
 
@@ -48,8 +48,8 @@ The units of each MSB bit and the input unit sit common-centroid in one block of
 and the input unit on two of the four sites around the block centre. The top plates of the block form one met4
 sheet, held 0.4 um from the grounded met4 around it, and a met4 bus takes each top plate out through the dummy ring
 to its pin, between grounded shields and under grounded met5. Bottom plates leave their units through a met3 tab and
-via2, and run in met1 tracks in the channel below each row to met2 trunks on the outer side of each half, which end
-in pins on the bottom edge. A ring of grounded dummy units surrounds each half.
+via2, and run in met1 tracks in the channel below each row to met2 trunks on the outer side of each half, which run
+down into the switch bank below the half. A ring of grounded dummy units surrounds each half.
 
 ### The ladder
 
@@ -77,8 +77,8 @@ one ladder unit moves a weight by at most about 4e LSB with K = 2 (16e LSB with 
 against 256e LSB for the same error on all of bit 8.
 
 Each ladder node leaves the array through the column gap of the series row that lies between its own top and bottom
-plates, then through the top dummy row, and runs on met4 to a pin on the top edge with grounded met4 on both sides and
-grounded met5 above. rules/guard_shield.py checks these exits as it checks the top-plate buses, from 0.5 um outside
+plates, then through the top dummy row, and runs on met4 to its reset gate in the strip above the array, with grounded
+met4 on both sides and grounded met5 above. rules/guard_shield.py checks these exits as it checks the top-plate buses, from 0.5 um outside
 the capacitor rows on. Inside the rows a ladder node's neighbours are its own plates and other floating nodes, so no
 grounded metal can sit between them. For a ladder of more than four nodes the shunts are spread out, one beside each
 exit, and the rows get wider than the block, which then gets dummy columns on its outer side.
@@ -97,17 +97,8 @@ extracted capacitance between a driven net and a floating node that none of that
 lists every one in fF and in LSB, and gives each bit's foreign share (its weight with and without the foreign
 couplings, relative to bit 8). tests/test_couplings.py holds every foreign share of the built cell within 0.05 LSB.
 
-| Port | Meaning |
-|---|---|
-| TP, TN | top plates of the P and N halves (the comparator inputs), met4 pins on the top edge |
-| BP8 to BP0, BN8 to BN0 | bottom plates of weighted bits 8 to 0, met2 pins on the bottom edge |
-| BPS, BNS | bottom plates of the input units |
-| BPT, BNT | bottom plates of the ladder terminations |
-| LP1, LP2, LN1, LN2 | ladder nodes (one pair for each of the K nodes), LP1 next to Cc, met4 pins on the top edge until their reset switches exist |
-| VSS | dummies, guard ring, shields and met5 cover |
-
-The netlist and the layout are both written from the one description in drover/structure.py. The netlist is never
-extracted from the layout.
+The netlist and the layout are both written from the one description of the array in drover/structure.py and of
+the switches in drover/switchbank.py. The netlist is never extracted from the layout.
 
 ### Trimmed units
 
@@ -118,6 +109,111 @@ bit, whose MiM absorbs the parasitic capacitance that the bit's routes add. Magi
 plate of every unit as overlap capacitance beside the MiM, about 2.3 fF for a 4 um unit, so a trimmed unit keeps
 that part whole. A trimmed unit under the top-plate sheet gets grounded met5 over its whole slot, because its strap
 reaches past its capm.
+
+## Switches and drivers
+
+Every bottom plate of both halves has its own switches, decoding and drivers on VDDD, in a switch bank below each
+half. The top plates and ladder nodes have reset gates in a strip above the array, and one guard ring closes around
+the array and both banks. The cell is 236.27 um x 273.90 um.
+
+| Port | Direction | Meaning | Pin |
+|---|---|---|---|
+| TP, TN | output | top plates of the P and N halves, the comparator inputs | met4, top edge |
+| VINP, VINN | input | differential input, sampled onto the MSBs and the input unit | met3, left edge (VINP) and right edge (VINN) |
+| VREFP, VREFN | supply | references, and VREFP is also the n-well of every switch PMOS | met3, left edge |
+| VCM | supply | mid-rail, (VREFP + VREFN) / 2 | met3, left edge |
+| VDDD | supply | decoding and drivers | met3, left edge |
+| VSS | ground | substrate, dummies, guard ring, shields and met5 cover | met1, on the guard ring |
+| SAMPLE | input | the bottom plates track the input while it is high | met2, bottom edge |
+| SAMPLE_TOP | input | the top plates and ladder nodes are held at VCM while it is high | met3, left edge |
+| UP[8:0], DN[8:0] | input | decision of each weighted bit | met2, bottom edge |
+
+The port order is fixed by a [[cell]] ports entry in signoff/sar10.toml and does not follow the split. The ladder
+nodes and bottom plates are internal nets.
+
+### Decoding
+
+A bottom plate of the P half goes to the state below. The N half swaps UP and DN, so one decision moves the two
+halves the opposite way. The input unit follows the input while SAMPLE is high and sits at VCM otherwise, and the
+ladder's termination is tied to VCM.
+
+| SAMPLE | UP | DN | Sampled bit (8 to K) | Ladder bit (K-1 to 0) |
+|---|---|---|---|---|
+| 1 | any | any | input | VCM |
+| 0 | 0 | 0 | VCM | VCM |
+| 0 | 1 | 0 | VREFP | VREFP |
+| 0 | 0 | 1 | VREFN | VREFN |
+| 0 | 1 | 1 | VCM | VCM |
+
+When UP and DN are both asserted, neither reference request is active, so the plate stays at VCM as if the bit were
+undecided. No plate is ever connected to both references. tests/test_decoding.py simulates the decoding of every
+plate kind in ngspice for every combination of SAMPLE, UP and DN.
+
+Each state of a plate is enabled by a NOR of its own active-low request and of the other states' feedback. The
+feedback of a state is its NMOS gate seen through two small inverters, so a state can close only once the NMOS gate
+of every other state of that plate has fallen below the inverter threshold. This breaks before it makes on both edges
+of SAMPLE and on every change between VCM and a reference. Each switch is driven by two inverters: the first drives
+the PMOS gate and the second, and the second drives the NMOS gate, so a switch opens its PMOS first. Where the first
+inverter is large, two buffers sit between it and the enable, so that every stage drives about four times its own
+input. SAMPLE reaches the plates of each half through a taper of three inverters, whose output (P_SB, N_SB) drives
+every plate's decoding. The linearity bench counts every time two switches of one plate conduct together (the row
+switch_overlap, which must be zero) and prints the shortest break it saw.
+
+### Gates, bodies and wells
+
+| Switch | Devices | NMOS gate | PMOS gate | NMOS body | PMOS n-well |
+|---|---|---|---|---|---|
+| input, on the MSBs and the input unit | nfet_01v8_lvt (L 0.15 um) and pfet_01v8_lvt (L 0.35 um) | second driver inverter | first driver inverter | VSS | VREFP |
+| VCM, on every plate | as the input switch | second driver inverter | first driver inverter | VSS | VREFP |
+| VREFP | pfet_01v8 (L 0.15 um) | | first driver inverter | | VREFP |
+| VREFN | nfet_01v8 (L 0.15 um) | second driver inverter | | VSS | |
+| top-plate and ladder reset | as the input switch | P_RG or N_RG, SAMPLE_TOP through two inverters | P_RB or N_RB, SAMPLE_TOP through one inverter | VSS | VREFP |
+| decoding, drivers and buffers | nfet_01v8 and pfet_01v8 (L 0.15 um) | | | VSS | VDDD |
+
+Every driver inverter runs on VDDD and VSS. The switch PMOS wells sit on VREFP, the highest level that any switch
+passes, so that no source junction of a VREFP switch is forward biased when VDDD dips below VREFP. A standard-threshold
+transmission gate cannot pass mid-rail at ss and -40 °C, so the VCM, input and reset switches use low-threshold
+devices. docs/sizing.md compares them with a boosted gate drive and with a VCM state made of capacitor halves.
+
+### How VDDD ripple reaches a floating node
+
+While the top plates and ladder nodes float, their reset gates are open. The NMOS gate (P_RG, N_RG) is then held at
+VSS by its driver's NMOS, and the PMOS gate (P_RB, N_RB) at VDDD by its driver's PMOS. VDDD ripple therefore reaches
+TP, TN and every ladder node through the gate overlap capacitance of each reset PMOS and through the wiring of the
+RB net beside the node. The sizing's estimate of the drawn wiring gives 1.14 fF from P_RB to TP and 0.60 fF from P_RB
+to each ladder node of the P half (docs/sizing.md, Estimated parasitics), to which the device overlaps add. The bottom
+plates give a second, weaker path. Each plate is held by its closed switch, while the gates of its open switches sit
+on VDDD or VSS and couple ripple onto it through their overlap capacitance. The closed switch shunts that with its
+on-resistance before any of it reaches a top plate through the array. No junction of a switch is tied to VDDD. Both
+halves have the same paths, so to first order the ripple is common mode at the comparator. The carry bench, which is
+not built yet, measures what is left (the rows ripple_decisions and ripple_settling).
+
+### Timing table
+
+The SAR controller runs 16 clock cycles a conversion, so the clock is 80 MHz at 5 MS/s. SAMPLE and SAMPLE_TOP rise
+together. SAMPLE_TOP falls at the end of cycle 3, so the top plates and ladder nodes float before the bottom plates
+leave the input, and SAMPLE falls half a cycle later. The comparator decides in the first half of each decision
+cycle, and UP or DN of the bit is set at the middle of the cycle, which leaves the second half (6.25 ns) for the DAC
+to settle. The hold step has the same half cycle before the first decision. drover/timing.py holds the table.
+
+| Edge | Time at 5 MS/s (ns) |
+|---|---|
+| SAMPLE and SAMPLE_TOP rise | 0.00 |
+| SAMPLE_TOP falls | 37.50 |
+| SAMPLE falls (hold step) | 43.75 |
+| first decision (bit 9) | 50.00 |
+| UP[8] or DN[8] set | 56.25 |
+| UP[7] or DN[7] set | 68.75 |
+| UP[6] or DN[6] set | 81.25 |
+| UP[5] or DN[5] set | 93.75 |
+| UP[4] or DN[4] set | 106.25 |
+| UP[3] or DN[3] set | 118.75 |
+| UP[2] or DN[2] set | 131.25 |
+| UP[1] or DN[1] set | 143.75 |
+| UP[0] or DN[0] set | 156.25 |
+| last decision (bit 0) | 162.50 |
+| UP and DN cleared | 193.75 |
+| next conversion starts | 200.00 |
 
 ## Sizing
 
@@ -146,22 +242,54 @@ the top-plate sheet need corrections of several percent, and a long ladder multi
 Note that the trims correct the parasitics as Magic's extraction rules give them, which is what the sign-off
 simulates. A parasitic that those rules miss in silicon is not corrected.
 
+The sizing then sizes the switches of the chosen array (drover/switchsizing.py). drover/devicedata.py reads the
+on-resistance, gate capacitance and off-state terminal capacitance of every switch kind from the kit's models with
+ngspice at each of the four corners, with the gates driven from VDDD at its trough (vdd - ripple_mv, so 50 mV below
+vdd), and the delay of a fanout-of-four inverter on the same supply. Each half becomes a linear RC network of its
+capacitors, their parasitics and the switches' on-resistance (drover/settling.py). The VCM and input switches are
+sized first, by the hold step, and the reference switches next, by every bit step. Each step must settle to 0.25 LSB
+within half a decision cycle after its edge, counting the delay of the drivers, at every corner. The switches of a
+plate scale with its units, and no device is narrower than 0.42 um.
+
+The top-plate reset gates are sized by the charge left on the floating nodes when SAMPLE_TOP falls, after a
+full-scale input of the opposite sign, and the ladder reset gates by their time constant against the same sampling
+phase. Their junction and overlap capacitance at VCM goes into the parasitic model as capacitance to ground at the
+top plates and ladder nodes, and the array is sized again with it, until the reset gates no longer change. That
+capacitance does not follow the MiM corners either, so with the reset gates in place the 4 um unit misses the bound
+on systematic DNL (0.108 LSB at the low MiM corner) and the sizing takes the 4.5 um unit. docs/sizing.md lists every
+unit tried, the switch widths, the predicted residual and time constant of every step at 5 MS/s and at the 10 MS/s of
+the stretch rows, and a power estimate at 5 MS/s from the charge model and the drivers' switching energy.
+
 ## Linearity bench
 
 The linearity bench (benches/linearity.py, a [[bench]] command of signoff) runs one ngspice transient on the
-extracted sar10_cdac. The bench's own ideal switches hold the top plates and ladder nodes at VCM while sampling and
-open at 0.5 ns, so every floating node starts from a defined charge without rshunt. The transient then steps every
-weighted bit of both halves (P up and N down together) and the sampled nets, and measures the differential top-plate
-voltage before and after each step. The steps give every bit's differential weight and the input gain, from which
-the behavioural SAR loop in drover/linearity.py finds every code transition. DNL and INL come from an endpoint fit
-over all 1024 codes. The bench prints dnl_lsb, inl_lsb, the pass flags against the corner parameters dnl_limit_lsb
-and inl_limit_lsb, the codes of the worst values, the gain and every weight in LSB. One run takes about 0.5 s under
-signoff, whose header loads only the kit's continuous models.
+extracted sar10_cdac with its switches and drivers. It drives SAMPLE, SAMPLE_TOP, UP and DN from the timing table,
+with a differential input of 0.3 vdd and the decisions of an ideal SAR for it, so every weighted bit steps once, up or
+down. Each decision cycle is stretched to 15 ns so that every step also settles fully before the next one. The bench
+reads the differential top-plate voltage before and after the hold step and every bit step, which gives every bit's
+differential weight and the input gain, and the behavioural SAR loop in drover/linearity.py finds every code
+transition from them. DNL and INL come from an endpoint fit over all 1024 codes.
 
-`make check-prediction` runs the bench through `signoff sim` at tt without mismatch and holds every weight within
-0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. It then holds the predicted yield
+The bench also reads the residual of each step at half a decision cycle after its edge, as the timing table leaves
+it, and prints the worst residual as settling_lsb. It times the hold step, the MSB step and the first ladder step by
+the time that each residual takes to fall from 0.2 to 0.02 of its step, over ln 10, which the sizing's prediction
+uses as well. A single exponential gives its own time constant, and a tail that undershoots, as the difference of the
+two halves' responses can, is timed to its first crossing of 0.02. It tracks the gate of every switch and counts every interval in which two switches of one plate
+conduct together (overlap_count), with the longest overlap and the shortest break. It also prints the charge drawn
+from VCM during the MSB step. The project's rows settling (at most 0.25 LSB) and switch_overlap (none) in
+signoff/sar10.toml hold these figures at every corner.
+
+The transient uses Gear integration, because the trapezoidal rule leaves a ringing on the floating top plates, with
+a step of at most 0.25 ns and trtol = 1, because a looser step jumps over the switching edges and reports false
+overlaps.
+
+`make check-prediction` runs the bench through `signoff sim` at tt, ss, ss_cold and ff without mismatch. At tt it holds
+every weight within 0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. At every corner it
+holds the residuals of the hold, MSB and first ladder steps within a factor of three of the prediction, and their
+time constants within 35 % of it. Where the predicted and measured residuals both lie under 0.02 LSB, which moves no
+decision, the time constant is not compared. It then holds the predicted yield
 against the failures of the last sign-off's 40-sample Monte Carlo, and fails when so many failures would happen with
-a chance under 0.1 %. `make check-weights` runs the first part alone.
+a chance under 0.1 %. `make check-weights` runs the weights alone.
 
 ## The charge model
 

@@ -2,7 +2,7 @@
 
 # Sizing of the capacitor array
 
-The chosen split is M = 7 binary MSBs and a K = 2 stage C-2C ladder, on a 4.5 um x 4.5 um cap_mim_m3_1 unit (43.2 fF). Cc is 114.8 fF, drawn as 3 MiMs of 4.225 um x 4.225 um, and the termination is 24.0 fF, drawn as 1 MiM of 3.315 um x 3.315 um. Of every split that meets all bounds, it has the smallest drawn area (29,061 um2).
+The chosen split is M = 7 binary MSBs and a K = 2 stage C-2C ladder, on a 4.5 um x 4.5 um cap_mim_m3_1 unit (43.2 fF). Cc is 115.0 fF, drawn as 3 MiMs of 4.225 um x 4.230 um, and the termination is 23.9 fF, drawn as 1 MiM of 3.310 um x 3.305 um. Of every split that meets all bounds, it has the smallest drawn area (29,061 um2).
 
 ## Method
 
@@ -28,9 +28,9 @@ Each split is listed with the smallest unit that meets every bound, or with the 
 | 2 | 7 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 8 tracks, room for 7 |  |
 | 3 | 6 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
 | 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
-| 5 | 4 | 10.0 | 206.0 | 580.1 | 210.1 | 39,404 | 0.012 | 0.208 | 0.392 |  |  | systematic DNL 0.208 LSB at the low MiM corner | 1.405 |
-| 6 | 3 | 10.0 | 206.0 | 517.3 | 192.7 | 47,301 | 0.008 | 0.094 | 0.172 | 100.00 | 100.00 | meets every bound | 0.620 |
-| 7 | 2 | 4.5 | 43.2 | 114.8 | 24.0 | 29,061 | 0.013 | 0.091 | 0.197 | 100.00 | 100.00 | chosen | 0.524 |
+| 5 | 4 | 10.0 | 206.0 | 580.4 | 210.1 | 39,404 | 0.012 | 0.212 | 0.399 |  |  | systematic DNL 0.212 LSB at the low MiM corner | 1.405 |
+| 6 | 3 | 10.0 | 206.0 | 517.5 | 192.6 | 47,301 | 0.008 | 0.094 | 0.171 | 100.00 | 100.00 | meets every bound | 0.620 |
+| 7 | 2 | 4.5 | 43.2 | 115.0 | 23.9 | 29,061 | 0.013 | 0.091 | 0.197 | 100.00 | 100.00 | chosen | 0.524 |
 | 8 | 1 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 | 9 | 0 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
 
@@ -50,7 +50,7 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 ## Prediction
 
-The input gain is 0.8903 V of differential top-plate voltage per volt of differential input, and the ladder spans 0.999983 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8923 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000028 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
@@ -61,14 +61,14 @@ The input gain is 0.8903 V of differential top-plate voltage per volt of differe
 | 4 | 15.9989 | -0.0011 |
 | 3 | 7.9995 | -0.0005 |
 | 2 | 4.0002 | +0.0002 |
-| 1 | 2.0000 | -0.0000 |
+| 1 | 2.0001 | +0.0001 |
 | 0 | 1.0001 | +0.0001 |
 
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
-| nom | -0.0044 | 511 | +0.0051 | 463 |
-| high | -0.0792 | 47 | +0.1567 | 519 |
-| low | +0.0913 | 88 | -0.1970 | 519 |
+| nom | -0.0045 | 511 | -0.0053 | 561 |
+| high | -0.0796 | 48 | +0.1571 | 519 |
+| low | +0.0914 | 88 | +0.1971 | 505 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
 
@@ -103,45 +103,45 @@ The VCM and input switches have 25.0 kohm a unit and the reference switches 25.0
 | bit 0 |  | 1.54, 1.54 | 0.42 | 0.42 |
 | input unit | 1.54, 1.54 | 1.54, 1.54 |  |  |
 
-The top-plate reset gates are 76.16 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 36.69 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the least the kit allows, and give each ladder node a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.10 ns at ss_cold, 0.22 ns at ff.
+The top-plate reset gates are 76.16 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
 
 ### Settling
 
-Each step is solved as a linear RC network of the half, the switches at their on-resistance and the capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The residual is the differential top-plate voltage against its final value at half a decision cycle after the edge, in LSB at the input, and the time constant is fitted to the tail of the residual between 0.2 and 0.005 of the step. A bit step is the worse of a decision of 1 and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input to VCM.
+Each step is solved as a linear RC network of the half, the switches at their on-resistance and the capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The residual is the differential top-plate voltage against its final value at half a decision cycle after the edge, in LSB at the input, and the time constant is the time that the residual takes to fall from 0.2 to 0.02 of the step, over ln(10). A bit step is the worse of a decision of 1 and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input to VCM.
 
 Residual (LSB) and time constant (ns) at 5 MS/s:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 1.33e-14, 0.01 | 5.44e-10, 0.04 | 0.000949, 0.13 | 2.32e-14 |
-| bit8 | 0.00287, 0.49 | 0.137, 0.76 | 0.115, 1.09 | 0.000117, 0.38 |
-| bit7 | 0.0092, 0.63 | 0.0145, 0.53 | 0.0464, 0.95 | 0.000833, 0.83 |
-| bit6 | 0.00362, 1.03 | 0.0101, 0.39 | 0.0182, 0.88 | 0.000145, 0.74 |
-| bit5 | 0.00155, 1.00 | 0.00513, 0.28 | 0.00774, 0.85 | 3.98e-05, 0.63 |
-| bit4 | 5.53e-05, 0.51 | 0.00492, 0.85 | 0.000344, 0.51 | 9.7e-06, 0.36 |
-| bit3 | 0.000408, 0.42 | 0.00345, 0.64 | 0.00302, 0.58 | 7.02e-05, 0.36 |
-| bit2 | 3.61e-06, 0.40 | 0.000183, 0.55 | 0.000147, 0.53 | 2.67e-07, 0.33 |
-| bit1 | 6.37e-07, 0.34 | 3.79e-05, 0.46 | 0.000112, 0.38 | 8.8e-08, 0.27 |
-| bit0 | 1.56e-07, 0.19 | 1.4e-05, 0.42 | 3.37e-06, 0.26 | 3.35e-08, 0.16 |
+| hold | 1.03e-13, 0.01 | 4.38e-09, 0.04 | 0.0021, 0.12 | 9.36e-14, 0.01 |
+| bit8 | 0.00517, 0.49 | 0.246, 0.76 | 0.194, 0.70 | 0.000203, 0.37 |
+| bit7 | 0.014, 0.22 | 0.018, 0.54 | 0.0839, 0.82 | 0.00129, 0.41 |
+| bit6 | 0.00566, 0.52 | 0.0149, 0.39 | 0.0344, 0.84 | 0.000238, 0.53 |
+| bit5 | 0.00245, 0.57 | 0.00766, 0.26 | 0.015, 0.85 | 6.72e-05, 0.54 |
+| bit4 | 8.54e-05, 0.42 | 0.00846, 0.90 | 0.000612, 0.42 | 1.35e-05, 0.27 |
+| bit3 | 0.000607, 0.30 | 0.00541, 0.49 | 0.00481, 0.34 | 0.000101, 0.22 |
+| bit2 | 7.12e-06, 0.36 | 0.000402, 0.49 | 0.000356, 0.49 | 4.33e-07, 0.30 |
+| bit1 | 1.07e-06, 0.31 | 8.19e-05, 0.42 | 0.000191, 0.37 | 1.29e-07, 0.26 |
+| bit0 | 1.84e-07, 0.18 | 2.89e-05, 0.38 | 1.17e-05, 0.23 | 4.77e-08, 0.15 |
 
 Residual (LSB) and time constant (ns) at 10 MS/s, for the stretch rows:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 3.19e-12, 0.01 | 4.32e-05, 0.04 | 0.0499, 0.13 | 2.32e-14, 0.01 |
-| bit8 | 1.22, 0.49 | 8.34, 0.76 | 3.33, 1.09 | 0.213, 0.38 |
-| bit7 | 0.541, 0.63 | 0.935, 0.53 | 2.16, 0.95 | 0.247, 0.82 |
-| bit6 | 0.309, 1.02 | 0.016, 0.39 | 1.14, 0.88 | 0.0951, 0.73 |
-| bit5 | 0.149, 1.00 | 0.0542, 0.28 | 0.578, 0.85 | 0.0381, 0.62 |
-| bit4 | 0.0257, 0.51 | 0.31, 0.85 | 0.111, 0.52 | 0.00162, 0.36 |
-| bit3 | 0.0215, 0.43 | 0.1, 0.65 | 0.0633, 0.58 | 0.00859, 0.36 |
-| bit2 | 0.00637, 0.40 | 0.0534, 0.55 | 0.052, 0.53 | 0.00106, 0.33 |
-| bit1 | 0.00123, 0.33 | 0.0159, 0.46 | 0.00967, 0.39 | 0.000149, 0.27 |
-| bit0 | 0.000344, 0.17 | 0.00545, 0.42 | 0.00173, 0.24 | 4.64e-05, 0.16 |
+| hold | 1.56e-10, 0.01 | 0.000484, 0.04 | 0.115, 0.12 | 9.36e-14, 0.01 |
+| bit8 | 2.27, 0.49 | 15, 0.76 | 5.6, 0.70 | 0.378, 0.37 |
+| bit7 | 0.758, 0.22 | 2.27, 0.54 | 3.91, 0.82 | 0.379, 0.41 |
+| bit6 | 0.479, 0.52 | 0.233, 0.39 | 2.16, 0.84 | 0.156, 0.53 |
+| bit5 | 0.235, 0.57 | 0.0341, 0.26 | 1.12, 0.85 | 0.0643, 0.54 |
+| bit4 | 0.0561, 0.42 | 0.583, 0.90 | 0.351, 0.42 | 0.00321, 0.27 |
+| bit3 | 0.0324, 0.30 | 0.201, 0.49 | 0.114, 0.34 | 0.0124, 0.22 |
+| bit2 | 0.0139, 0.36 | 0.125, 0.49 | 0.13, 0.49 | 0.00218, 0.30 |
+| bit1 | 0.00313, 0.31 | 0.0428, 0.42 | 0.0389, 0.37 | 0.000343, 0.26 |
+| bit0 | 0.000735, 0.18 | 0.016, 0.38 | 0.000639, 0.23 | 0.000107, 0.15 |
 
 ### Power
 
-Averaged over all 1024 codes by the charge model, one conversion draws VCM -0.000 pC, VINN +0.000 pC, VINP -0.000 pC, VREFN -3.743 pC, VREFP +3.743 pC. The references and VCM spend 6.74 pJ and the switches' gates and their drivers 10.75 pJ, so the array uses 87.4 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
+Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.740 pC, VREFP +3.740 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.73 pJ and the switches' gates and their drivers 11.15 pJ, so the array uses 89.4 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
 
 ## Units tried for the chosen split
 
