@@ -26,12 +26,18 @@ INPUT_SHARE = 0.3
 STRETCHED_CYCLE = 15e-9
 EDGE = 50e-12
 READ_BEFORE_EDGE = 0.1e-9
-END_WAIT = 3e-9
+
+# Run on past the next SAMPLE edge until the largest plates' input switches have closed, 6.5 ns at ss_cold
+END_WAIT = 10e-9
 
 # Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. A step of
 # 0.25 ns holds the weights within 0.001 LSB of a 0.1 ns step and reads a residual of 9 time constants about 20 % low.
 TRAN_STEP = 0.25e-9
 OPTIONS = "method=gear trtol=1"
+
+# Solve with KLU, which factors the extracted cell's matrix about six times faster than Sparse 1.3 and moves no
+# figure by more than 0.03 %
+SOLVER_OPTIONS = "klu"
 
 DECK = "linearity.sp"
 LOG = "linearity.log"
@@ -260,6 +266,7 @@ def deck(ports, ladder, header, netlist, vdd, table, input_volts):
         f".include {header}",
         f".include {netlist}",
         f".options {OPTIONS}",
+        f".options {SOLVER_OPTIONS}",
         "",
         f"Xdut {' '.join(bench_net(port) for port in ports)} {CELL}",
         "",
@@ -323,6 +330,12 @@ def run_ngspice(folder, text):
         first = next((line.strip() for line in log.splitlines() if ERROR_WORDS.search(line)), "no error line")
         raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {folder / LOG}")
     return log
+
+
+def solver(log):
+    """The direct linear solver that ngspice names in its log."""
+    found = re.search(r"^\s*Using (.+?) as Direct Linear Solver\s*$", log, re.IGNORECASE | re.MULTILINE)
+    return found.group(1) if found else "not named"
 
 
 def error_lines(log):
@@ -589,8 +602,8 @@ def run(environment=os.environ):
         times, waves = read_waves(folder / WAVES, ["difference", *gate_vectors(switches)])
     except BenchError as error:
         raise BenchError(f"{error}; see {folder / LOG}") from None
-    progress(f"ngspice took {time.monotonic() - simulated:.1f} s; {len(values)} measures and {len(times)} time "
-             "points read")
+    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {solver(log)}; {len(values)} measures and "
+             f"{len(times)} time points read")
 
     # Weigh the bits and the input
     weights, gain = weights_and_gain(values, input_volts, chosen)

@@ -112,8 +112,9 @@ def default_perimeter(width):
 
 
 def library(environment=os.environ):
-    root = Path(environment.get("PDK_ROOT") or "/opt/pdk")
-    path = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not environment.get("PDK_ROOT"):
+        raise DeviceDataError("PDK_ROOT is not set")
+    path = Path(environment["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise DeviceDataError(f"{path}: model library not found")
     return path

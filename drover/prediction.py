@@ -115,16 +115,15 @@ def read_settling_prediction(path=DESIGN, corners=CORNERS):
     return found
 
 
-def read_settling(path):
-    """The settling figures that one linearity run printed."""
+def read_printed(path, pattern):
+    """Every figure of a linearity log whose name matches pattern, each printed exactly once as a number."""
     path = Path(path)
     if not path.is_file():
         raise PredictionError(f"{path} not found: the linearity bench wrote no log")
-    wanted = {f"{step}_{kind}" for step in SETTLING_STEPS for kind in ("tau_ns", "residual_lsb")}
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in wanted:
+        if not match or not re.fullmatch(pattern, match.group(1)):
             continue
         name, text = match.groups()
         if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
@@ -132,6 +131,13 @@ def read_settling(path):
         if name in found:
             raise PredictionError(f"{path}: {name} is printed twice")
         found[name] = float(text)
+    return found
+
+
+def read_settling(path):
+    """The settling figures that one linearity run printed."""
+    wanted = {f"{step}_{kind}" for step in SETTLING_STEPS for kind in ("tau_ns", "residual_lsb")}
+    found = read_printed(path, "|".join(sorted(wanted)))
     missing = sorted(wanted - set(found))
     if missing:
         raise PredictionError(f"{path}: {', '.join(missing)} not printed")
@@ -157,20 +163,7 @@ def check_settling(corner, predicted, measured):
 
 def read_figures(path, bits):
     """Weights and gain that one linearity run printed, every one of them exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise PredictionError(f"{path} not found: the linearity bench wrote no log")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(rf"\s*(weight_\d+|gain)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        name, text = match.groups()
-        if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
-            raise PredictionError(f"{path}: {name} = {text} is not a number")
-        if name in found:
-            raise PredictionError(f"{path}: {name} is printed twice")
-        found[name] = float(text)
+    found = read_printed(path, r"weight_\d+|gain")
     missing = [name for name in [f"weight_{k}" for k in range(bits)] + ["gain"] if name not in found]
     if missing:
         raise PredictionError(f"{path}: {', '.join(missing)} not printed")

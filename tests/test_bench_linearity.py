@@ -183,6 +183,9 @@ def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, sche
     assert float(re.search(r"^Vvinp vinp 0 (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(0.9 + 0.27)
     assert float(re.search(r"^Vvinn vinn 0 (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(0.9 - 0.27)
 
+    # The accuracy options come first, then the solver
+    assert re.findall(r"^\.options (.*)$", text, re.MULTILINE) == ["method=gear trtol=1", "klu"]
+
     # Every gate is saved and written, and every read time is a breakpoint
     gates = bench.gate_vectors(bench.plate_switches(2))
     assert len(gates) == 2 * (7 * 6 + 2 * 4 + 4)
@@ -578,7 +581,7 @@ def test_script_fails_without_figures_when_the_gate_nets_are_missing(tmp_path, p
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory, schematic):
-    """About 45 s on an idle core: one transient of the schematic cell at tt."""
+    """About 60 s on an idle core: one transient of the schematic cell at tt."""
     folder = tmp_path_factory.mktemp("schematic_run")
     library = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     header = folder / "header.spice"
@@ -620,6 +623,13 @@ def test_schematic_weights_are_binary(schematic_run):
     assert code == 0
     off = {bit: printed[f"weight_{bit}"] for bit in range(9) if abs(printed[f"weight_{bit}"] - 2 ** bit) > 0.05}
     assert not off, f"weights more than 0.05 LSB from binary: {off}"
+
+
+def test_solver_named_in_the_log():
+    print("the solver lines of ngspice 45, and a log without one")
+    assert bench.solver("Doing analysis at TEMP = 27.000000\n\nUsing KLU as Direct Linear Solver\n") == "KLU"
+    assert bench.solver("Using SPARSE 1.3 as Direct Linear Solver\n") == "SPARSE 1.3"
+    assert bench.solver("Initial Transient Solution\n") == "not named"
 
 
 def test_recovered_gmin_step_is_no_error():

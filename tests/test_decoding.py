@@ -1,16 +1,16 @@
 # Decoding and drivers of the switch bank, simulated at the netlist level
 import itertools
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from drover import kit as kitdata
 from drover import netlist, structure, switchbank
 
 REPO = Path(__file__).resolve().parent.parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 VDD = 1.8
 HOLD = 20e-9
 EDGE = 50e-12

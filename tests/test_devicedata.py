@@ -1,7 +1,6 @@
 # Switch characterisation from the kit's models
 import json
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy as np
 import pytest
 
 from drover import devicedata
+from drover import kit as kitdata
 from drover.devicedata import Characterisation, Corner, CornerData, DeviceDataError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -36,8 +36,7 @@ def characterised():
 
 
 def models_text():
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    return (root / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
+    return (kitdata.kit_root() / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
 
 
 def diffusion_ohm(width):
@@ -334,3 +333,9 @@ def test_failed_run_names_corner_and_log():
     log = Path(message.split("see ")[-1])
     assert log.name == devicedata.LOG and log.is_file()
     shutil.rmtree(log.parent)
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DeviceDataError, match="PDK_ROOT is not set"):
+        devicedata.characterise([corner("tt")])

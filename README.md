@@ -225,8 +225,11 @@ smallest drawn area.
 
 For every candidate the tool draws the array and estimates the capacitance between every pair of nets from the drawn
 geometry with the coefficients of the kit's Magic technology file (drover/parasitics.py). The estimate follows
-Magic's own rules for area, overlap, fringe and sidewall capacitance, and tests/test_parasitics.py holds it within
-1 % of Magic's extraction of the built cell on every floating node and every pair above 1 fF. With these parasitics in
+Magic's own rules for area, overlap, fringe and sidewall capacitance on li1 and the five metals, and
+tests/test_parasitics.py holds it within 1 % of Magic's extraction of the built cell on every floating node and every
+pair above 1 fF. The estimate leaves out poly and diffusion, so it misses the couplings of the reset gates' poly to
+the top plates and ladder nodes (2.2 fF of TP to P_RB), and that test is a listed miss in signoff/pending. With these
+parasitics in
 place, a damped Newton solve of the charge model sets Cc (the ladder's top bit), the termination (its last bit) and
 the trimmed unit of every other bit, so that every bit weighs exactly its binary share of bit 8. Bit 8's own trimmed
 unit is held at 0.96 of a unit, which leaves the others room to grow as well as to shrink. The kT/C noise
@@ -287,9 +290,16 @@ overlaps.
 every weight within 0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. At every corner it
 holds the residuals of the hold, MSB and first ladder steps within a factor of three of the prediction, and their
 time constants within 35 % of it. Where the predicted and measured residuals both lie under 0.02 LSB, which moves no
-decision, the time constant is not compared. It then holds the predicted yield
-against the failures of the last sign-off's 40-sample Monte Carlo, and fails when so many failures would happen with
-a chance under 0.1 %. `make check-weights` runs the weights alone.
+decision, the time constant is not compared. It then holds the predicted yield against the failures of the last
+sign-off's 40-sample Monte Carlo, and fails when so many failures would happen with a chance under 0.1 %.
+`make check-weights` runs the weights alone. A part of the check that signoff/pending lists as a miss
+(drover:miss:check-prediction:settling) is printed with its reason and does not fail, and fails once it passes, so
+that its row is removed. The settling part is such a miss for now, because the sizing underestimates the delay of the
+drivers and leaves out the ramp of the reference switches' current.
+
+One run of the bench on the extracted cell takes about 3 to 5 minutes under signoff on the development machine,
+almost all of it ngspice evaluating the 1,688 transistors at about 7,600 transient iterations. That is far above the
+15 s aimed at, and signoff/pending lists it.
 
 ## The charge model
 
