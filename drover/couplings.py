@@ -409,12 +409,13 @@ def extract(root=ROOT, cell=CELL, echo=print, out=EXTRACT_OUT, to=EXTRACT_TO):
     return spice, shlex.join(command)
 
 
-def run_signoff(command, root, error):
-    """Run one signoff command in the project's root; a missing signoff or a failed run raises error."""
+def run_signoff(command, root, error, allowed=(0,)):
+    """Run one signoff command in the project's root; a missing signoff or an exit code outside allowed raises
+    error."""
     if shutil.which("signoff") is None:
         raise error("signoff is not on PATH")
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if done.returncode != 0:
+    if done.returncode not in allowed:
         tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
         raise error(f"{' '.join(command[:2])} returned {done.returncode}: " + " / ".join(tail))
     return done

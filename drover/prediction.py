@@ -248,8 +248,31 @@ def simulate(root=ROOT, echo=print, corners=(CORNER,)):
     for log in logs.values():
         log.unlink(missing_ok=True)
     echo(f"check-prediction: {' '.join(command)}")
-    couplings.run_signoff(command, root, PredictionError)
+    done = couplings.run_signoff(command, root, PredictionError, allowed=(0, 1))
+    if done.returncode == 1:
+        only_rows_missed(done.stdout, corners)
     return logs
+
+
+def only_rows_missed(output, corners):
+    """signoff sim exits with 1 when a row is missed as well as when a run fails. Accept the first only: every
+    corner printed its figures, and every other line is a row's verdict."""
+    printed = set()
+    missed = False
+    for line in output.splitlines():
+        run = re.fullmatch(rf"{BENCH} (\w+): (\w+=\S+)(, \w+=\S+)*", line.strip())
+        row = re.fullmatch(r"row \w+, (met|missed): .*", line.strip())
+        if run:
+            printed.add(run.group(1))
+        elif row:
+            missed = missed or row.group(1) == "missed"
+        elif line.strip() and not line.startswith("Not a sign-off"):
+            raise PredictionError(f"signoff sim failed: {line.strip()}")
+    absent = [corner for corner in corners if corner not in printed]
+    if absent:
+        raise PredictionError(f"signoff sim printed no figures at {', '.join(absent)}")
+    if not missed:
+        raise PredictionError("signoff sim returned 1 with every row met")
 
 
 def report(findings, echo):

@@ -311,3 +311,29 @@ def test_unlisted_part_keeps_its_verdict(tmp_path):
 def test_missing_pending_file_fails(tmp_path):
     with pytest.raises(PredictionError, match="not found"):
         prediction.judge_listed("check-prediction:settling", True, print, tmp_path / "absent")
+
+
+# Exit code of signoff sim
+
+def test_sim_exit_with_a_missed_row_is_accepted():
+    output = (CASES / "prediction_sim_rows_missed.txt").read_text()
+    print("signoff sim output with the settling row missed at ss and ss_cold")
+    prediction.only_rows_missed(output, ["tt", "ss", "ss_cold", "ff"])
+
+
+def test_sim_exit_with_a_failed_run_fails():
+    output = (CASES / "prediction_sim_run_failed.txt").read_text()
+    with pytest.raises(PredictionError, match="linearity ss: the command of bench linearity exited with 1"):
+        prediction.only_rows_missed(output, ["tt", "ss", "ss_cold", "ff"])
+
+
+def test_sim_exit_without_a_corner_fails():
+    output = (CASES / "prediction_sim_rows_missed.txt").read_text()
+    with pytest.raises(PredictionError, match="no figures at tn"):
+        prediction.only_rows_missed(output, ["tt", "tn"])
+
+
+def test_sim_exit_with_every_row_met_fails():
+    output = (CASES / "prediction_sim_rows_missed.txt").read_text().replace(", missed:", ", met:")
+    with pytest.raises(PredictionError, match="every row met"):
+        prediction.only_rows_missed(output, ["tt"])
