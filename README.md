@@ -297,9 +297,10 @@ sign-off's 40-sample Monte Carlo, and fails when so many failures would happen w
 that its row is removed. The settling part is such a miss for now, because the sizing underestimates the delay of the
 drivers and leaves out the ramp of the reference switches' current.
 
-One run of the bench on the extracted cell takes about 3 to 5 minutes under signoff on the development machine,
-almost all of it ngspice evaluating the 1,688 transistors at about 7,600 transient iterations. That is far above the
-15 s aimed at, and signoff/pending lists it.
+One run of the bench on the extracted cell took 95 to 166 s under signoff on the 8-core development machine, in two
+sign-off runs of commit 12d6f87. Almost all of it is ngspice evaluating the 1,688 transistors, at about
+7,000 Newton iterations for the twelve switching edges, and the KLU solver has already halved it. That is far above
+the 15 s aimed at, and signoff/pending lists it.
 
 ## The charge model
 

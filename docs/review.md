@@ -8,15 +8,15 @@ listed in signoff/pending.
 |---|---|---|---|
 | DR1 | the SNDR bench had no source for the comparator noise | the dynamic bench measures the noise itself and fails on a garbled noise log (order of work, step 7) | not built yet |
 | DR2 | the SNDR near fs/2 could not see the sampling switches | the dynamic bench's track-and-hold transient, checked against the hand value of the phase-mapped error (step 7) | not built yet |
-| DR3 | the switches were never run at low supply and low temperature | the locked corner ss_cold, which every row without its own corner list runs at. drover size sizes every switch from its on-resistance at all four corners with VDDD at its trough, and the linearity bench runs the extracted cell with its switches and drivers at all four corners. `make corners` for the other combinations comes later (step 7) | measured. In the sign-off run of commit @COMMIT@, the hold step leaves @HOLD_SSC@ LSB at ss_cold, but the bit 8 step leaves @MSB_SS@ LSB at ss and @MSB_SSC@ LSB at ss_cold, past the 0.25 LSB of the settling row, which signoff/pending lists |
+| DR3 | the switches were never run at low supply and low temperature | the locked corner ss_cold, which every row without its own corner list runs at. drover size sizes every switch from its on-resistance at all four corners with VDDD at its trough, and the linearity bench runs the extracted cell with its switches and drivers at all four corners. `make corners` for the other combinations comes later (step 7) | measured. In the sign-off run of the fresh-clone CI of commit 12d6f87, the hold step leaves 0.016 LSB at ss_cold, but the bit 8 step leaves 3.40 LSB at ss and 2.64 LSB at ss_cold, past the 0.25 LSB of the settling row, which signoff/pending lists |
 | DR4 | the sizing could not deliver the 95 % yield rows | drover size bounds the predicted per-sample yield at 99.5 % from its numpy Monte Carlo (drover/montecarlo.py, 10,000 draws with the kit's MiM mismatch on every instance, held against hand values of the midscale DNL in tests/test_montecarlo.py), and `make check-prediction` holds that yield against the failures of the sign-off's 40-sample Monte Carlo | built. The chosen array is predicted at 100.00 % for DNL and for INL (no failing draw of 10,000). The sign-off run of commit 0164218 had no failing sample of 40, and `make mc N=400` at the same commit had none of 400, with a median worst \|DNL\| of 0.0319 LSB against 0.0322 LSB from the numpy Monte Carlo and a median worst \|INL\| of 0.0521 LSB against 0.0521 LSB |
-| DR5 | the ladder nodes had no DC path | every ladder node has a low-threshold reset gate to VCM that opens with SAMPLE_TOP, like the top plate. The linearity bench finds the operating point of the extracted cell without rshunt at all four corners. tests/test_settling.py holds the reset time constant of every ladder node of the committed design at ss_cold with VDDD at its trough against the sampling phase of the timing table. The solver states the charge on every ladder node when its reset opens, in docs/worked-example.md | built. LP1 has 17.7 kohm and 288 fF at ss_cold, a time constant of 5.10 ns, and reaches 0.25 LSB from half the supply in 35.4 ns of the 35.9 ns that the drivers leave of the sampling phase (the pytest run of commit @COMMIT@) |
+| DR5 | the ladder nodes had no DC path | every ladder node has a low-threshold reset gate to VCM that opens with SAMPLE_TOP, like the top plate. The linearity bench finds the operating point of the extracted cell without rshunt at all four corners. tests/test_settling.py holds the reset time constant of every ladder node of the committed design at ss_cold with VDDD at its trough against the sampling phase of the timing table. The solver states the charge on every ladder node when its reset opens, in docs/worked-example.md | built. LP1 has 17.7 kohm and 288 fF at ss_cold, a time constant of 5.11 ns, and reaches 0.25 LSB from half the supply in 35.4 ns of the 35.9 ns that the drivers leave of the sampling phase (`pytest -s -k committed_ladder tests/test_settling.py` at commit 5271da3) |
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
-| DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves the worst DNL to 0.39 LSB at tt, 0.42 LSB at ss and 0.48 LSB at ff by the charge model, under the 0.5 LSB of dnl_nominal, and it moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB, past twice the weight tolerance of 0.02 LSB. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 6 on 7 um units, whose extracted DNL in the sign-off run of commit 0164218 is 0.84 to 1.02 LSB. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
+| DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB by the charge model of the array with its switches (tests/test_prediction.py at commit 5271da3), past twice the weight tolerance of 0.02 LSB, and `make check-weights` caught it in the fresh-clone CI of commit 12d6f87. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 6, K = 3 on 7 um units, whose extracted DNL in the same run is 1.07 to 1.26 LSB. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
-| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for steps 1 to 3 and the ladder repair |
+| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for steps 1 to 4 and the ladder repair |
 | DR10 | no standard-threshold switch can pass VCM at ss_cold, and the top-plate switch is in the tracking path | every VCM, input and reset switch is a low-threshold transmission gate with its n-well on VREFP. docs/sizing.md compares it with a boosted gate drive and with a VCM state of capacitor halves, both refused. The ladder reset's time constant at ss_cold is held by the test of DR5. The tracking row at ss_cold comes with the sampling front end (the next step), which chooses the input switch by its distortion | switches built; the tracking bench is not built yet and is listed in signoff/pending |
-| DR11 | the decoding closed the VCM switch and the input switch together while sampling | a sampled bit goes to VCM only while SAMPLE is low and neither or both of UP and DN are asserted, to VREFP on UP alone and to VREFN on DN alone, and a ladder bit stays at VCM while SAMPLE is high. Every state is enabled only after the other states' NMOS gates have fallen. tests/test_decoding.py simulates every plate kind for every combination of SAMPLE, UP and DN in ngspice, and the linearity bench counts every overlap of two switches of one plate on the extracted cell (the row switch_overlap) | built. No overlap at any corner in the sign-off run of commit @COMMIT@, with the shortest break @BREAK@ ps |
+| DR11 | the decoding closed the VCM switch and the input switch together while sampling | a sampled bit goes to VCM only while SAMPLE is low and neither or both of UP and DN are asserted, to VREFP on UP alone and to VREFN on DN alone, and a ladder bit stays at VCM while SAMPLE is high. Every state is enabled only after the other states' NMOS gates have fallen. tests/test_decoding.py simulates every plate kind for every combination of SAMPLE, UP and DN in ngspice, and the linearity bench counts every overlap of two switches of one plate on the extracted cell (the row switch_overlap) | built. No overlap at any corner in the sign-off run of the fresh-clone CI of commit 12d6f87, with the shortest break 282 ps (ff) |
 | Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.013 LSB (bit 3) on the new layout, in docs/couplings.md |
 | Systematic weights | the ladder nodes' own parasitics (13 to 20 fF each) and the couplings of the bottom-plate routes to the top-plate sheet moved the weights of the first array by up to 1.06 LSB, which no Cc alone could absorb | drover size estimates every parasitic of the drawn array with Magic's rules, which tests/test_parasitics.py holds within 1 % of Magic's extraction, and solves Cc, the termination and one trimmed unit of each bit with them in place, bounding the systematic DNL at 0.1 LSB at the MiM model's nominal, high and low corners. The linearity bench measures it on the extracted array at every corner, and `make check-prediction` holds every weight within 0.02 LSB of the prediction | repaired. In the sign-off run of commit 0164218, dnl_nominal is 0.006 LSB at tt, 0.075 LSB at ss and ss_cold and 0.086 LSB at ff, and inl_nominal at most 0.208 LSB (ff), as the sizing predicted to the third decimal |
 
@@ -53,3 +53,33 @@ SIGNOFF OPEN, with the rows dnl, inl, dnl_nominal and inl_nominal met, all seven
 items passed. `make build` now includes `drover size`, about 90 s of the CI time. A fresh clone of commit
 9535299 ran `bash .ci/run` with an empty HOME in 3 min 50 s on the same machine, with 459 pytest cases passed and
 `make check-prediction` passed.
+
+Step 4 (the switches and drivers of sar10_cdac) adds 1,688 transistors to the cell, which the linearity bench now
+simulates in every run: 4 nominal runs and 40 Monte Carlo runs of 95 to 144 s each. The timed
+`signoff run signoff/sar10.toml -j 2` of commit 12d6f87 took 55 min 4 s on the same machine: drc 11 s, lvs and pex
+17 s, the linearity rows 2,635 s and the seven planted faults 669 s. For the first 35 minutes of it, a fresh-clone CI
+run of the same commit shared the machine, so the figure is high. The verdict was SIGNOFF OPEN: the settling row is
+missed at ss and ss_cold and listed in signoff/pending, every other row of the cell is met, all seven faults were
+caught and all four [[rebuilt]] items passed. That fresh-clone CI run used all eight cores and took 35 min 53 s in
+all, of which the sign-off took about 25 minutes. It ended in `make check-prediction`, which then treated the exit
+code that `signoff sim` gives for a missed row as a failed simulation. The next commit accepts that exit code only
+when every corner printed its figures. On a machine with two cores the linearity rows alone would take about 44
+minutes, so the bench's run time is what DR9 has to watch from this step on.
+
+### Crossings of corners
+
+The linearity bench was run once on the extracted cell of commit 58ab997, which commit 12d6f87 leaves unchanged, at
+the crossings of corners that the specification does not pair, through `signoff sim` on a scratch configuration
+outside the repository. The MiM corner follows the res and cap settings of signoff's header.
+
+| Crossing | DNL (LSB) | INL (LSB) | Worst residual (LSB) | Overlaps | Shortest break (ps) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, 125 °C, MiM low | 0.113 | 0.187 | 1.29 | 0 | 592 |
+| ss, 1.62 V, -40 °C, MiM low | 0.101 | 0.195 | 0.96 | 0 | 647 |
+| ff, 1.98 V, -40 °C, MiM high | 0.083 | 0.159 | 0.069 | 0 | 282 |
+| ff, 1.62 V, 125 °C, MiM low | 0.337 | 0.532 | 0.126 | 0 | 379 |
+
+DNL and INL stay within 0.5 LSB and 1 LSB at every crossing, and no switch overlaps. The settling misses at the two
+slow crossings, as it does at ss and ss_cold, and signoff/pending lists it. The fast crossing at low supply and high
+temperature has the largest DNL and INL, with bits 3 to 8 between 0.8 % and 1.2 % under their binary weights,
+which no corner of the specification shows.
