@@ -4,8 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# Shares of the step between which a time constant is timed; the lower one stays above the undershoot of a ladder
-# step at ff, about 0.005 of the step
+# Shares of the step between which a time constant is timed
 FIT_HIGH = 0.2
 FIT_LOW = 0.02
 
@@ -16,8 +15,8 @@ class SettlingError(RuntimeError):
 
 @dataclass
 class RC:
-    """One half as a linear RC network: the capacitance matrix of its nodes (floating nodes first), the
-    conductance from each node to its driving source, and the index of the top plate."""
+    """One half as a linear RC network: the capacitance matrix of its nodes (floating nodes first, the top plate
+    the first of them) and the conductance from each node to its driving source."""
     nodes: list
     capacitance: np.ndarray
     conductance: np.ndarray
@@ -31,8 +30,7 @@ def rc_network(network, resistances, extra=None):
 
     resistances maps every driven bottom-plate net, and any floating node held by a reset switch, to the
     on-resistance of its closed switch; every other net (VSS, VCM on the termination, the other half) is an ideal
-    source. extra maps a floating node to capacitance to
-    ground that the switches add there.
+    source. extra maps a floating node to capacitance to ground that the switches add there.
     """
     nodes = list(network.floating) + sorted(net for net in resistances if net not in network.floating)
     index = {net: k for k, net in enumerate(nodes)}

@@ -640,3 +640,51 @@ def test_recovered_gmin_step_is_no_error():
                   "Error: Transient op failed\n"
     assert len(bench.error_lines(unrecovered)) == 2
     assert bench.error_lines("Warning: Dynamic gmin stepping failed\n") == ["Warning: Dynamic gmin stepping failed"]
+
+
+# Figures of the bench
+
+def off_top_bit(error_lsb, gain=0.8):
+    """Ten-bit weights in volts with bit 8 off by error_lsb."""
+    weights = list(linearity.ideal_weights(9, gain, LSB))
+    weights[8] = gain * LSB * (256 + error_lsb)
+    return weights, gain
+
+
+def hand_top_bit(error_lsb):
+    """Worst DNL and INL of bit 8 off by e, by hand.
+
+    Every transition below the centre moves down by e and every one above it up by e, so the end-point LSB is
+    1 + e/511 and the two codes beside the centre are 1 + e wide: DNL 510e / (511 + e). The INL reaches
+    -510e / (511 + e) at the last transition below the centre (code 511) and the same, positive, at code 513.
+    """
+    return 510 * error_lsb / (511 + error_lsb)
+
+
+def test_figures_by_hand():
+    print("bit 8 off by +0.5 LSB at a gain of 0.8")
+    weights, gain = off_top_bit(0.5)
+    rows = dict(bench.figures(weights, gain, VDD, 0.5, 1.0))
+    print(f"  {rows}")
+    assert rows["dnl_lsb"] == pytest.approx(hand_top_bit(0.5), rel=1e-9)
+    assert rows["inl_lsb"] == pytest.approx(hand_top_bit(0.5), rel=1e-9)
+    assert (rows["dnl_code"], rows["inl_code"]) == (511, 511)
+    assert rows["gain"] == 0.8
+    assert [rows[f"weight_{bit}"] for bit in range(9)] == pytest.approx([2 ** k for k in range(8)] + [256.5],
+                                                                      rel=1e-12)
+    assert (rows["dnl_pass"], rows["inl_pass"]) == (1, 1)
+
+    # Too few on bit 8 narrows the centre codes, and the worst magnitude differs from the +0.5 case
+    rows = dict(bench.figures(*off_top_bit(-0.5), VDD, 0.5, 1.0))
+    assert rows["dnl_lsb"] == pytest.approx(255 / 510.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("figure", ["dnl", "inl"])
+@pytest.mark.parametrize("factor, passed", [(1.001, 0), (0.999, 1)])
+def test_pass_just_past_each_limit(figure, factor, passed):
+    worst = hand_top_bit(0.5)
+    limits = {"dnl": 0.5, "inl": 1.0}
+    limits[figure] = worst / factor
+    print(f"worst |{figure.upper()}| {worst:.6f} LSB against a limit of {limits[figure]:.6f} LSB")
+    rows = dict(bench.figures(*off_top_bit(0.5), VDD, limits["dnl"], limits["inl"]))
+    assert rows[f"{figure}_pass"] == passed

@@ -1,25 +1,11 @@
 # Behavioural SAR loop and the linearity figures
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from drover import linearity
 
-REPO = Path(__file__).resolve().parent.parent
 VDD = 1.8
 LSB = 2 * VDD / 1024
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("linearity_bench", REPO / "benches" / "linearity.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
 
 
 # Behavioural loop
@@ -118,51 +104,3 @@ def test_too_few_transitions_and_a_batch_in_convert_fail():
         linearity.endpoint_fit([0.0, 1.0])
     with pytest.raises(linearity.LinearityError, match="one converter"):
         linearity.convert(0.0, [[1.0, 2.0]], [1.0])
-
-
-# Figures of the bench
-
-def off_top_bit(error_lsb, gain=0.8):
-    """Ten-bit weights in volts with bit 8 off by error_lsb."""
-    weights = list(linearity.ideal_weights(9, gain, LSB))
-    weights[8] = gain * LSB * (256 + error_lsb)
-    return weights, gain
-
-
-def hand_top_bit(error_lsb):
-    """Worst DNL and INL of bit 8 off by e, by hand.
-
-    Every transition below the centre moves down by e and every one above it up by e, so the end-point LSB is
-    1 + e/511 and the two codes beside the centre are 1 + e wide: DNL 510e / (511 + e). The INL reaches
-    -510e / (511 + e) at the last transition below the centre (code 511) and the same, positive, at code 513.
-    """
-    return 510 * error_lsb / (511 + error_lsb)
-
-
-def test_figures_by_hand():
-    print("bit 8 off by +0.5 LSB at a gain of 0.8")
-    weights, gain = off_top_bit(0.5)
-    rows = dict(bench.figures(weights, gain, VDD, 0.5, 1.0))
-    print(f"  {rows}")
-    assert rows["dnl_lsb"] == pytest.approx(hand_top_bit(0.5), rel=1e-9)
-    assert rows["inl_lsb"] == pytest.approx(hand_top_bit(0.5), rel=1e-9)
-    assert (rows["dnl_code"], rows["inl_code"]) == (511, 511)
-    assert rows["gain"] == 0.8
-    assert [rows[f"weight_{bit}"] for bit in range(9)] == pytest.approx([2 ** k for k in range(8)] + [256.5],
-                                                                      rel=1e-12)
-    assert (rows["dnl_pass"], rows["inl_pass"]) == (1, 1)
-
-    # Too few on bit 8 narrows the centre codes, and the worst magnitude differs from the +0.5 case
-    rows = dict(bench.figures(*off_top_bit(-0.5), VDD, 0.5, 1.0))
-    assert rows["dnl_lsb"] == pytest.approx(255 / 510.5, rel=1e-9)
-
-
-@pytest.mark.parametrize("figure", ["dnl", "inl"])
-@pytest.mark.parametrize("factor, passed", [(1.001, 0), (0.999, 1)])
-def test_pass_just_past_each_limit(figure, factor, passed):
-    worst = hand_top_bit(0.5)
-    limits = {"dnl": 0.5, "inl": 1.0}
-    limits[figure] = worst / factor
-    print(f"worst |{figure.upper()}| {worst:.6f} LSB against a limit of {limits[figure]:.6f} LSB")
-    rows = dict(bench.figures(*off_top_bit(0.5), VDD, limits["dnl"], limits["inl"]))
-    assert rows[f"{figure}_pass"] == passed
