@@ -6,7 +6,7 @@ CELLS := sar10_cdac
 N ?= 400
 
 .PHONY: all build cells size solve couplings views picture test pytest rules signoff check-prediction check-weights \
-	mc pending clean
+	bootstrap mc pending clean
 
 all: build
 
@@ -59,6 +59,10 @@ check-prediction: $(PYTHON)
 check-weights: $(PYTHON)
 	$(PYTHON) -m drover.prediction --weights
 
+# Simulate the chosen bootstrapped input switch at every corner and check every device's terminal voltages
+bootstrap: $(PYTHON)
+	$(PYTHON) benches/bootstrap.py --folder build/bootstrap
+
 # Run N more linearity samples at tt for a study; it gates nothing
 mc: cells
 	signoff sim signoff/sar10.toml linearity --corner tt --samples $(N)
@@ -68,7 +72,7 @@ pending:
 	@echo "signoff/pending: rows still open"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: build pytest rules signoff check-prediction pending
+test: build pytest rules signoff check-prediction bootstrap pending
 
 clean:
 	rm -rf build

@@ -40,6 +40,15 @@ RESIDUAL_FLOOR_LSB = 0.02
 # Steps that the bench times, by its figure's prefix
 SETTLING_STEPS = ("hold", "msb", "ladder")
 
+# The tracking model takes each switch at its on-resistance for its channel voltage and leaves out the charge that
+# the switches inject and the junctions' change with the level. Its THD with VDDD at vdd, as the bench drives it, is
+# held against the sign-off run's at ss_cold, where the switches distort most. On the cell of commit e7a7e30 the
+# model gave -51.7 dBc there against the bench's -53.6 dBc, and -70.7 against -67.2 dBc at tt. Input switches of half
+# or twice the width move the model's THD there by 5.7 and 5.6 dB, so 3 dB lies between.
+TRACKING_ROW = "tracking"
+TRACKING_CORNER = "ss_cold"
+TRACKING_TOLERANCE_DB = 3.0
+
 # A Monte Carlo count of failures this unlikely under the predicted yield fails the check
 FAILURE_PROBABILITY = 1e-3
 
@@ -208,6 +217,39 @@ def read_yields(path=VALUES):
     return found
 
 
+def read_tracking_prediction(path=DESIGN, corner=TRACKING_CORNER):
+    """The THD that the sizing predicts at a corner for the input switch as drawn."""
+    path = Path(path)
+    try:
+        value = float(json.loads(path.read_text())["tracking"]["drawn"]["thd_db_vddd_at_vdd"][corner])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PredictionError(f"{path}: no readable tracking prediction at {corner} ({error})") from None
+    if not math.isfinite(value):
+        raise PredictionError(f"{path}: the tracking prediction at {corner} is not finite")
+    return value
+
+
+def read_row(path=VALUES, row=TRACKING_ROW, corner=TRACKING_CORNER):
+    """The value of a row at a corner in the last sign-off run, given exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} not found: run signoff run {CONFIG} first")
+    found = None
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record.get("row") != row or record.get("where") != corner:
+                continue
+            if found is not None:
+                raise PredictionError(f"{path}: row {row} at {corner} is given twice")
+            text = record.get("value")
+            if text is None or not re.fullmatch(NUMBER, text.strip()) or not math.isfinite(float(text)):
+                raise PredictionError(f"{path}: row {row} at {corner} has the value {text!r}")
+            found = float(text)
+    if found is None:
+        raise PredictionError(f"{path}: no value of row {row} at {corner}")
+    return found
+
+
 # Checks
 
 def check_weights(predicted, gain, measured, measured_gain):
@@ -335,6 +377,13 @@ def run_yield(root=ROOT, design=DESIGN, echo=print):
     return passed
 
 
+def run_tracking(root=ROOT, design=DESIGN, echo=print):
+    predicted = read_tracking_prediction(design)
+    measured = read_row(Path(root) / VALUES)
+    return report([Finding(f"{TRACKING_CORNER} tracking THD (dBc)", predicted, measured, TRACKING_TOLERANCE_DB)],
+                  echo)
+
+
 def study(values, echo=print):
     """Summary of a longer Monte Carlo of the linearity bench."""
     values = Path(values)
@@ -371,6 +420,7 @@ def main(argv=None):
             passed, logs = run_weights(corners=CORNERS)
             passed = run_settling(logs) and passed
             passed = run_yield() and passed
+            passed = run_tracking() and passed
     except PredictionError as error:
         print(f"check-prediction: cannot run: {error}", file=sys.stderr)
         return 1

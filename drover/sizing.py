@@ -11,12 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from drover import kit as kitdata
-from drover import (devicedata, leafcells, linearity, montecarlo, parasitics, settling, solver, structure, switchbank,
-                    switchsizing, tiler)
+from drover import (devicedata, leafcells, linearity, montecarlo, ohmsplot, parasitics, settling, solver, structure,
+                    switchbank, switchsizing, tiler, timing, tracking)
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_OUT = ROOT / "design" / "sar10.json"
 PAGE_OUT = ROOT / "docs" / "sizing.md"
+PLOT_NAME = "input_switch_ohms.svg"
 
 BOLTZMANN = 1.380649e-23
 NOISE_TEMP_C = 125.0
@@ -46,6 +47,9 @@ LOGIC_INVERTER = switchbank.LOGIC["inv"]
 
 # Top-plate reset gate of every candidate before its own switches are sized, in um
 FIRST_TOP_RESET = 8.0
+
+# Points of the on-resistance table of the input switch candidates, from 0 to vdd
+RESISTANCE_POINTS = 9
 
 # Processes that size the splits at once
 JOBS = min(8, os.cpu_count() or 1)
@@ -533,6 +537,7 @@ def design_json(targets, chosen, candidates):
         "array": chosen.design,
         "switches": switches_json(chosen.switches),
         "prediction": {**chosen.prediction, **settling_json(chosen.switches)},
+        "tracking": None if chosen.switches is None else chosen.switches.tracking,
         "parasitics_farads": chosen.parasitics,
         "candidates": [record(c) for c in candidates],
     })
@@ -676,6 +681,7 @@ def render(targets, chosen, candidates):
 
     if chosen.switches is not None:
         out += render_switches(chosen)
+        out += render_tracking(chosen)
     if chosen.tried:
         out += ["", "## Units tried for the chosen split", "",
                 f"Every unit side tried for M = {chosen.msb_bits}, smallest first, with the bound that rejected it.",
@@ -694,6 +700,71 @@ def render(targets, chosen, candidates):
             out.append(f"| {first}-{second} | {femto(farads, 3)} |")
     out.append("")
     return "\n".join(out)
+
+
+KIND_NAMES = {"tg": "transmission gate (nfet_01v8, pfet_01v8)",
+              "tg_lvt": "low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt)",
+              "boost": "bootstrapped nfet_01v8_lvt"}
+
+
+def render_tracking(chosen):
+    found = chosen.switches
+    table = found.tracking
+    corners = list(table["drawn"]["thd_db"])
+    levels = table["levels_of_vdd"]
+    out = ["", "## Input switch", "",
+           f"The input switch is chosen by the distortion that it leaves on the sampled value, together with the "
+           f"top-plate switch, which carries the same current. The input is a {table['input_dbfs']:g} dBFS sine at "
+           f"2047/4096 of the sample rate, as the dynamic bench applies it. The model integrates each half's RC "
+           "network over the sampling window, every closed switch at its on-resistance for its channel voltage, "
+           "the input switches' junctions on their plates. It takes the held differential top-plate value of 32 "
+           "samples on evenly spaced phases of the input and the THD from harmonics 2 to 9. The tool chooses the "
+           f"candidate of least gate area that stays at or under {table['thd_target_db']:g} dBc at every corner.",
+           "",
+           "The bootstrapped switch is modelled with its gate at the level it passes plus VDDD at its trough and its "
+           "body at VSS. The model leaves out the charge that its boost capacitor shares with the gates, and the "
+           "body tie that the drawn switch needs to keep every terminal pair within the supply.", "",
+           "### On-resistance", "",
+           "On-resistance of 1 um of each device in kohm um, against the level it passes as a share of vdd, with "
+           "the gates driven from VDDD at its trough. The plot is input_switch_ohms.svg.", "",
+           "| Kind | Corner | " + " | ".join(f"{level:g}" for level in levels) + " |",
+           "|---|---|" + "---|" * len(levels)]
+    for kind, by_corner in table["on_resistance_ohm_um"].items():
+        for corner, values in by_corner.items():
+            out.append(f"| {kind} | {corner} | " + " | ".join(f"{value / 1e3:,.2f}" for value in values) + " |")
+    out += ["", "![On-resistance of the input switch candidates](input_switch_ohms.svg)", "",
+            "### Candidates", "",
+            "Each candidate is the narrowest on a ladder of 2^(1/4) steps from "
+            f"{tracking.UNIT_WIDTHS[0]:g} um to {tracking.UNIT_WIDTHS[-1]:g} um for a one-unit plate that meets the "
+            "target at every corner, with each plate's switch scaled by its units. A candidate that misses at the "
+            "widest is shown there. The gate area counts every device of one half's input switches.", "",
+            "| Kind | Width a unit (um) | Gate area a half (um2) | " + " | ".join(f"THD at {name} (dBc)"
+                                                                           for name in corners) + " | Verdict |",
+            "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for candidate in table["candidates"]:
+        width = "" if candidate["unit_width"] is None else f"{candidate['unit_width']:.3f}"
+        area = "" if candidate["gate_area_um2"] is None else f"{candidate['gate_area_um2']:,.1f}"
+        verdict = "meets" if candidate["meets"] else f"misses at {tracking.UNIT_WIDTHS[-1]:g} um"
+        out.append(f"| {candidate['kind']} | {width} | {area} | "
+                   + " | ".join(f"{candidate['thd_db'][name]:.1f}" for name in corners) + f" | {verdict} |")
+    chosen_kind = table["chosen"]
+    drawn = table["drawn"]
+    out.append("")
+    if chosen_kind is None:
+        out.append("No candidate meets the target at every corner.")
+    else:
+        out.append(f"The tool chooses the {KIND_NAMES[chosen_kind]}.")
+    drawn_figures = ", ".join(f"{value:.1f} dBc at {name}" for name, value in drawn["thd_db"].items())
+    if drawn["kind"] == chosen_kind:
+        out.append(f"The cell draws it, and the model gives {drawn_figures}.")
+    else:
+        out.append(f"The cell still draws the {KIND_NAMES[drawn['kind']]} of the widths above, sized for the hold "
+                   f"step, for which the model gives {drawn_figures}.")
+    out += ["", f"The top-plate reset gates are widened from {found.reset['top_width_um']:.2f} um, which the "
+            f"sampled charge asks for, to {table['top_width_um']:.2f} um. With a wide bootstrapped input switch "
+            f"they alone stay {tracking.TOP_MARGIN_DB:g} dB under the target at every corner, which leaves the "
+            "input switch half of the distortion's amplitude."]
+    return out
 
 
 def render_switches(chosen):
@@ -784,7 +855,13 @@ def write(targets, chosen, candidates, design_out=DESIGN_OUT, page_out=PAGE_OUT)
     design_out.write_text(json.dumps(design_json(targets, chosen, candidates), indent=1) + "\n")
     page_out.parent.mkdir(parents=True, exist_ok=True)
     page_out.write_text(render(targets, chosen, candidates))
-    return design_out, page_out
+    if chosen.switches is None:
+        return design_out, page_out
+    plot_out = page_out.parent / PLOT_NAME
+    table = chosen.switches.tracking
+    plot_out.write_text(ohmsplot.svg(table["on_resistance_ohm_um"], table["levels_of_vdd"],
+                                     "Input switch candidates: on-resistance of 1 um, gates from VDDD at its trough"))
+    return design_out, page_out, plot_out
 
 
 # Switches
@@ -834,7 +911,57 @@ def size_switches(candidate, targets, data, echo=print):
     found.options = switchsizing.vcm_options(array, data, corners, found.unit_ohms["CM"], vdd - devicedata.RIPPLE)
     found.power = {"charge_c": charges, "reference_energy_j": energy, "driver_energy_j": drivers,
                    "power_w": (energy + drivers) * fs_msps * 1e6, "fs_msps": fs_msps}
+    found.tracking = size_tracking(array, networks, data, found, targets, echo)
+    found.widths.reset_top = found.tracking["top_width_um"]
     return found
+
+
+def tracking_targets(targets):
+    table = targets.get("tracking")
+    if not isinstance(table, dict):
+        raise SizingError("the targets have no tracking table")
+    values = {}
+    for key in ("input_dbfs", "thd_target_db"):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value >= 0:
+            raise SizingError(f"tracking.{key} = {value!r} is not a negative number")
+        values[key] = float(value)
+    return values
+
+
+def size_tracking(array, networks, data, found, targets, echo=print):
+    """Choose the input switch by its tracking distortion, with the top-plate switch widened where it distorts."""
+    wanted = tracking_targets(targets)
+    corners = devicedata.corners()
+    vdd = float(targets["converter"]["vdd"])
+    fs_msps = float(targets["converter"]["fs_msps"])
+    widths = found.widths
+    cm_widths = {bit: widths.plates[bit]["CM"][0] for bit in range(array.ladder_bits)}
+    setup = tracking.Setup(array, networks, data, "tg_lvt", cm_widths, widths.reset_ladder, vdd,
+                           wanted["input_dbfs"], fs_msps * 1e6, timing.table(fs_msps).sample_top_fall)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(JOBS, len(corners))) as pool:
+        top, candidates, chosen = tracking.choose(setup, corners, widths.reset_top, wanted["thd_target_db"],
+                                                  pool.map, echo)
+        drawn_widths = {bit: widths.plates[bit]["IN"][0] for bit in setup.plate_widths(1.0)}
+        drawn = tracking.drawn_thd(setup, corners, switchsizing.STATE_KINDS["IN"], drawn_widths, top, pool.map)
+
+        # The benches hold VDDD at vdd, so predict the drawn switches there as well, for the prediction check
+        steady = dataclasses.replace(setup, data=devicedata.characterise(gate_high_of=lambda corner: corner.vdd,
+                                                                         echo=echo), drive="vdd")
+        at_vdd = tracking.drawn_thd(steady, corners, switchsizing.STATE_KINDS["IN"], drawn_widths, top, pool.map)
+    echo("drover size: the drawn input switches give " + ", ".join(f"{value:.1f} dBc at {name}"
+                                                                  for name, value in drawn.items())
+         + " with VDDD at its trough, and " + ", ".join(f"{value:.1f} dBc at {name}" for name, value in at_vdd.items())
+         + " with VDDD at vdd")
+    levels = np.linspace(0.0, 1.0, RESISTANCE_POINTS)
+    ohm_um = {kind: {corner.name: [float(value) for value in data.on_resistance(
+        corner.name, kind, levels * corner.vdd, devicedata.trough(corner))] for corner in corners}
+        for kind in tracking.CANDIDATES}
+    return {"input_dbfs": wanted["input_dbfs"], "thd_target_db": wanted["thd_target_db"], "top_width_um": top,
+            "candidates": [dataclasses.asdict(candidate) for candidate in candidates],
+            "chosen": None if chosen is None else chosen.kind,
+            "drawn": {"kind": switchsizing.STATE_KINDS["IN"], "thd_db": drawn, "thd_db_vddd_at_vdd": at_vdd},
+            "on_resistance_ohm_um": ohm_um, "levels_of_vdd": [float(level) for level in levels]}
 
 
 def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT, echo=print):

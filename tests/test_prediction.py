@@ -337,3 +337,37 @@ def test_sim_exit_with_every_row_met_fails():
     output = (CASES / "prediction_sim_rows_missed.txt").read_text().replace(", missed:", ", met:")
     with pytest.raises(PredictionError, match="every row met"):
         prediction.only_rows_missed(output, ["tt"])
+
+
+# Tracking
+
+def test_tracking_row_read_at_its_corner():
+    assert prediction.read_row(CASES / "prediction_values_tracking.csv") == -48.7
+    assert prediction.read_row(CASES / "prediction_values_tracking.csv", corner="tt") == -69.1
+
+
+@pytest.mark.parametrize("case, says", [
+    ("prediction_values_tracking_twice.csv", "given twice"),
+    ("prediction_values_tracking_garbled.csv", "has the value '-48.7dB'"),
+    ("prediction_values_tracking_other_corner.csv", "no value of row tracking at ss_cold"),
+    ("prediction_values_good.csv", "no value of row tracking"),
+    ("prediction_values_absent.csv", "not found"),
+])
+def test_bad_tracking_rows_fail(case, says):
+    with pytest.raises(prediction.PredictionError, match=says):
+        prediction.read_row(CASES / case)
+
+
+def test_tracking_prediction_read_from_the_design():
+    predicted = prediction.read_tracking_prediction()
+    print(f"predicted THD at {prediction.TRACKING_CORNER}: {predicted:.2f} dBc")
+    assert -120 < predicted < 0
+    with pytest.raises(prediction.PredictionError, match="no readable tracking prediction"):
+        prediction.read_tracking_prediction(CASES / "prediction_design_no_prediction.json")
+
+
+@pytest.mark.parametrize("offset, passed", [(0.0, True), (-2.99, True), (3.01, False), (-3.01, False)])
+def test_tracking_just_past_the_tolerance(offset, passed):
+    limit = prediction.TRACKING_TOLERANCE_DB
+    finding = prediction.Finding("ss_cold tracking THD (dBc)", -50.0, -50.0 + offset * limit / 3.0, limit)
+    assert finding.passed is passed

@@ -1,0 +1,395 @@
+# Tracking bench of sar10_cdac
+import argparse
+import csv
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from drover import timing, tracking
+
+
+def sibling(name):
+    """Another bench of this folder, loaded once as NAME_bench."""
+    module_name = f"{name}_bench"
+    if module_name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(module_name, Path(__file__).with_name(f"{name}.py"))
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[module_name] = module
+        spec.loader.exec_module(module)
+    return sys.modules[module_name]
+
+
+linearity_bench = sibling("linearity")
+BenchError = linearity_bench.BenchError
+CELL = linearity_bench.CELL
+CODES = linearity_bench.CODES
+EDGE = linearity_bench.EDGE
+READ_BEFORE_EDGE = linearity_bench.READ_BEFORE_EDGE
+
+# One sample ahead of the record, so that the first counted sample starts from a held conversion like the others
+LEAD_IN = 1
+
+# Use Gear integration and KLU as the linearity bench does. The edges of SAMPLE and SAMPLE_TOP set the time steps
+# around them, so a largest step of 5 ns costs little more than one of 20 ns, and it reads the THD within 0.02 dB and
+# every harmonic above -80 dBc within 0.1 dB of a 2.5 ns step. The default trtol of 7 saves about 40 % of the run but
+# moves the THD by 0.3 dB.
+TRAN_STEP = 5e-9
+OPTIONS = "method=gear trtol=1"
+SOLVER_OPTIONS = "klu"
+
+DECK = "tracking.sp"
+LOG = "tracking.log"
+WAVES = "waveforms.txt"
+HELD = "held.csv"
+
+
+def progress(text):
+    print(f"tracking: {text}", flush=True)
+
+
+# Record
+
+@dataclass(frozen=True)
+class Record:
+    """Edges of the stretched record. Sample 0 is the lead-in, and samples LEAD_IN on are counted. Every sample
+    keeps the table's sampling window from the start of its stretched period."""
+    table: timing.Table
+    samples: int = tracking.RECORD
+    sample_delay: float = 0.0
+
+    @property
+    def period(self):
+        return tracking.stretched_period(self.table.fs_hz)
+
+    @property
+    def frequency(self):
+        return tracking.input_frequency(self.table.fs_hz)
+
+    @property
+    def count(self):
+        return LEAD_IN + self.samples
+
+    def start(self, index):
+        return index * self.period
+
+    def sample_top_fall(self, index):
+        return self.start(index) + self.table.sample_top_fall
+
+    def sample_fall(self, index):
+        return self.start(index) + self.table.sample_fall + self.sample_delay
+
+    def read(self, index):
+        return self.start(index + 1) - READ_BEFORE_EDGE
+
+    @property
+    def counted(self):
+        return range(LEAD_IN, self.count)
+
+    @property
+    def stop(self):
+        return self.start(self.count)
+
+    def phases(self):
+        """Input phase of each counted sample at its SAMPLE_TOP fall, from the first counted one, in cycles."""
+        first = self.sample_top_fall(LEAD_IN)
+        return [(self.frequency * (self.sample_top_fall(index) - first)) % 1.0 for index in self.counted]
+
+
+def measure_names(record):
+    return [f"held_{index - LEAD_IN}" for index in record.counted]
+
+
+def pwl(changes, vdd):
+    """A control on VDDD levels from its (time, high) changes, with ramps EDGE long, to twelve digits."""
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for moment, high in changes[1:]:
+        if high != level:
+            points += [(moment, level), (moment + EDGE, high)]
+            level = high
+    return "PWL(" + " ".join(f"{t:.12g} {vdd if high else 0}" for t, high in points) + ")"
+
+
+def controls(record):
+    """(time, high) changes of SAMPLE and SAMPLE_TOP: both rise at the start of every period."""
+    sample, sample_top = [(0.0, True)], [(0.0, True)]
+    for index in range(record.count):
+        sample.append((record.sample_fall(index), False))
+        sample_top.append((record.sample_top_fall(index), False))
+        if index + 1 < record.count:
+            sample.append((record.start(index + 1), True))
+            sample_top.append((record.start(index + 1), True))
+    return {"sample": sample, "sample_top": sample_top}
+
+
+def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
+    """The ngspice deck of the bench, one transient over the lead-in and every counted sample."""
+    vcm = vdd / 2
+    lines = [
+        f"* {CELL} tracking bench, written by benches/tracking.py",
+        f".include {header}",
+        f".include {netlist}",
+        f".options {OPTIONS}",
+        f".options {SOLVER_OPTIONS}",
+        "",
+        f"Xdut {' '.join(linearity_bench.bench_net(port) for port in ports)} {CELL}",
+        "",
+        "* Supplies, references and input",
+        f"Vvddd vddd 0 {vdd:.9g}",
+        f"Vvrefp vrefp 0 {vdd:.9g}",
+        "Vvrefn vrefn 0 0",
+        f"Vvcm vcm 0 {vcm:.9g}",
+        f"Vvinp vinp 0 SIN({vcm:.9g} {peak:.12g} {record.frequency:.15g} 0 0 0)",
+        f"Vvinn vinn 0 SIN({vcm:.9g} {-peak:.12g} {record.frequency:.15g} 0 0 0)",
+        "",
+        "* Controls",
+    ]
+    for name, changes in controls(record).items():
+        lines.append(f"V{name} {name} 0 {pwl(changes, vdd)}")
+    bits = linearity_bench.BITS
+    lines += [f"V{name}{bit} {name}{bit} 0 0" for name in ("up", "dn") for bit in range(bits - 1, -1, -1)]
+
+    # Put a time point at every read, so that no measure is interpolated across a long step
+    reads = [record.read(index) for index in record.counted]
+    lines += ["", "* Read times, apart from the cell",
+              "Vread read 0 PWL(0 0 " + " ".join(f"{moment:.12g} 0" for moment in reads) + ")",
+              "Rread read 0 1"]
+
+    # Save the top plates and every switch gate
+    gates = linearity_bench.gate_vectors(linearity_bench.plate_switches(ladder))
+    lines += ["", ".save v(tp) v(tn)", *(f".save {vector}" for vector in gates), "",
+              f".tran {step:.6g} {record.stop:.12g}", "", ".control", "run", "let difference = v(tp) - v(tn)"]
+    for name, moment in zip(measure_names(record), reads):
+        lines.append(f"meas tran {name} find difference at={moment:.12g}")
+    lines += ["set wr_vecnames", "set wr_singlescale", f"wrdata {WAVES} difference {' '.join(gates)}", ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+# Simulation
+
+def run_ngspice(folder, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DECK).write_text(text)
+    (folder / WAVES).unlink(missing_ok=True)
+
+    # Hold ngspice to one thread and the kit's compatibility mode. It reads .spiceinit from the folder it starts in
+    # before the one that SPICE_USERINIT_DIR names, so carry the sign-off's own start-up lines over.
+    lines = []
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and (Path(given) / ".spiceinit").is_file():
+        lines = (Path(given) / ".spiceinit").read_text().splitlines()
+    lines += [line for line in ("set ngbehavior=hsa", "set num_threads=1") if line not in lines]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True,
+                                text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice not found on the PATH") from None
+    log = result.stdout + result.stderr
+    (folder / LOG).write_text(log)
+    if result.returncode != 0:
+        first = next((line.strip() for line in log.splitlines() if linearity_bench.ERROR_WORDS.search(line)),
+                     "no error line")
+        raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {folder / LOG}")
+    return log
+
+
+def read_held(log, record):
+    """Held differential top-plate voltage of every counted sample, in record order."""
+    values = linearity_bench.read_measures(log, measure_names(record))
+    return np.array([values[name] for name in measure_names(record)])
+
+
+# Figures
+
+def spectrum_figures(phases, held, peak):
+    """THD, each harmonic in dBc, the fundamental and the gain to the top plates.
+
+    The held top-plate difference is minus the gain times the sampled input, so the record is negated.
+    """
+    try:
+        result = tracking.spectrum(phases, -np.asarray(held))
+    except tracking.TrackingError as error:
+        raise BenchError(str(error)) from None
+    rows = [("thd_db", result.thd_db)]
+    rows += [(f"hd{k}_db", 20 * math.log10(max(level, 1e-150) / result.fundamental))
+             for k, level in sorted(result.harmonics.items())]
+    rows += [("fundamental_v", result.fundamental), ("gain", result.fundamental / (2 * peak))]
+    return rows
+
+
+def write_held(path, record, held):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "sample_top_fall_s", "phase", "held_v"])
+        for sample, (index, phase, value) in enumerate(zip(record.counted, record.phases(), held)):
+            writer.writerow([sample, f"{record.sample_top_fall(index):.12g}", f"{phase:.9f}", f"{value:.9g}"])
+
+
+def read_held_file(path):
+    """(SAMPLE_TOP fall times, held values) of a held.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no held values")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["sample", "sample_top_fall_s", "phase", "held_v"]:
+        raise BenchError(f"{path}: not a held-value file")
+    times, values = [], []
+    for line_number, row in enumerate(rows[1:], 2):
+        try:
+            if len(row) != 4 or int(row[0]) != line_number - 2:
+                raise ValueError
+            times.append(float(row[1]))
+            values.append(float(row[3]))
+        except ValueError:
+            raise BenchError(f"{path}: line {line_number} is not a sample") from None
+    if not values or not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: no samples, or a value that is not finite")
+    return np.array(times), np.array(values)
+
+
+def held_change(record, held, other_path, gain, vdd):
+    """Largest change of a held value against another run of the same record, in LSB at the input, and its
+    sample."""
+    times, values = read_held_file(other_path)
+    own = np.array([record.sample_top_fall(index) for index in record.counted])
+    if len(times) != len(own) or not np.allclose(times, own, rtol=0, atol=1e-12):
+        raise BenchError(f"{other_path}: its {len(times)} samples do not fall at the times of this record")
+    change = np.abs(np.asarray(held) - values) / (gain * 2 * vdd / CODES)
+    worst = int(np.argmax(change))
+    return float(change[worst]), worst
+
+
+# Environment
+
+def signed_number(name, environment=os.environ):
+    text = environment.get(name)
+    if text is None:
+        raise BenchError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite: {text!r}")
+    return value
+
+
+def input_dbfs(environment=os.environ):
+    value = signed_number("SIGNOFF_INPUT_DBFS", environment)
+    if value > 0:
+        raise BenchError(f"SIGNOFF_INPUT_DBFS of {value:g} dBFS is above full scale")
+    return value
+
+
+def options(arguments):
+    """Options of studies, which the sign-off never gives: --sample-delay NS lets SAMPLE fall NS later while
+    SAMPLE_TOP falls at its normal time, --samples N runs a record of N samples, which gives a spectrum only at 32,
+    --step NS sets the largest time step, and --compare FOLDER prints the largest change of a held value against
+    the held.csv of another run of the same record, in LSB at the input."""
+    parser = argparse.ArgumentParser(description="Tracking bench of sar10_cdac on the netlist that SIGNOFF_NETLIST "
+                                                 "names, at the corner of the SIGNOFF_ variables")
+    parser.add_argument("--sample-delay", type=float, default=0.0, metavar="NS",
+                        help="let SAMPLE fall NS later, and SAMPLE_TOP at its normal time (a study)")
+    parser.add_argument("--samples", type=int, default=tracking.RECORD, metavar="N",
+                        help=f"counted samples; any other count than {tracking.RECORD} prints no spectrum (a study)")
+    parser.add_argument("--step", type=float, default=TRAN_STEP * 1e9, metavar="NS",
+                        help=f"largest time step (default {TRAN_STEP * 1e9:g} ns)")
+    parser.add_argument("--compare", type=Path, metavar="FOLDER",
+                        help=f"print the largest change of a held value against the {HELD} of another run")
+    chosen = parser.parse_args(arguments)
+    if not math.isfinite(chosen.sample_delay) or chosen.sample_delay < 0:
+        parser.error("--sample-delay must be a number of ns, zero or more")
+    if chosen.samples < 1:
+        parser.error("--samples must be at least 1")
+    if not math.isfinite(chosen.step) or chosen.step <= 0:
+        parser.error("--step must be a positive number of ns")
+    return chosen
+
+
+def run(chosen, environment=os.environ):
+    started = time.monotonic()
+    netlist = linearity_bench.path("SIGNOFF_NETLIST", environment)
+    header = linearity_bench.path("SIGNOFF_HEADER", environment)
+    folder = linearity_bench.path("SIGNOFF_DIR", environment)
+    vdd = linearity_bench.number("SIGNOFF_VDD", environment)
+    fs_msps = linearity_bench.number("SIGNOFF_FS_MSPS", environment)
+    dbfs = input_dbfs(environment)
+    if not header.is_file():
+        raise BenchError(f"{header}: header not found")
+
+    # Check the ports and lay out the record
+    ports = linearity_bench.read_ports(netlist)
+    linearity_bench.check_ports(ports, f"{netlist.name}: {CELL}")
+    ladder = linearity_bench.ladder_bits(netlist)
+    record = Record(timing.table(fs_msps), chosen.samples, chosen.sample_delay * 1e-9)
+    peak = tracking.amplitude(vdd, dbfs)
+    corner = environment.get("SIGNOFF_CORNER", "not given")
+    progress(f"vdd {vdd:g} V, {fs_msps:g} MS/s, corner {corner}; input {record.frequency / 1e6:.9g} MHz at "
+             f"{dbfs:g} dBFS ({peak:.6g} V a side)")
+    progress(f"{record.samples} samples after {LEAD_IN} lead-in, {record.period * 1e9:.4f} ns apart; SAMPLE_TOP "
+             f"falls at {record.table.sample_top_fall * 1e9:g} ns and SAMPLE at "
+             f"{(record.table.sample_fall + record.sample_delay) * 1e9:g} ns; largest step {chosen.step:g} ns")
+
+    # Simulate the whole record in one transient
+    progress(f"running ngspice on {folder / DECK}")
+    simulated = time.monotonic()
+    log = run_ngspice(folder, deck(ports, ladder, header, netlist, vdd, record, peak, chosen.step * 1e-9))
+    switches = linearity_bench.plate_switches(ladder)
+    try:
+        held = read_held(log, record)
+        times, waves = linearity_bench.read_waves(folder / WAVES, ["difference",
+                                                                   *linearity_bench.gate_vectors(switches)])
+    except BenchError as error:
+        raise BenchError(f"{error}; see {folder / LOG}") from None
+    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {linearity_bench.solver(log)}; {len(held)} "
+             f"held values and {len(times)} time points read")
+    write_held(folder / HELD, record, held)
+
+    # Take the spectrum of a whole record only
+    rows = []
+    if record.samples == tracking.RECORD:
+        rows += spectrum_figures(record.phases(), held, peak)
+    else:
+        progress(f"a record of {record.samples} samples gives no spectrum")
+        rows += [(name, value) for name, value in zip(measure_names(record), held)]
+
+    # Look for two switches of one bottom plate closed together
+    rows += linearity_bench.switch_figures(times, waves, switches, vdd)
+
+    # Compare the held values with another run
+    if chosen.compare is not None:
+        gain = dict(rows).get("gain")
+        if gain is None:
+            raise BenchError("--compare needs the gain, which only a whole record gives")
+        change, worst = held_change(record, held, chosen.compare / HELD, gain, vdd)
+        progress(f"the largest change against {chosen.compare / HELD} is at sample {worst}")
+        rows.append(("held_change_lsb", change))
+    for name, value in rows:
+        print(f"{name} = {value if isinstance(value, int) else format(value, '.10g')}")
+    progress(f"{time.monotonic() - started:.1f} s in all")
+
+
+def main(arguments=None):
+    chosen = options(sys.argv[1:] if arguments is None else arguments)
+    try:
+        run(chosen)
+    except (BenchError, tracking.TrackingError, ValueError, OSError) as error:
+        print(f"tracking bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+# Tracking bench of sar10_cdac
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drover import netlist, structure, switchbank, timing, tracking
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
+PYTHON = sys.executable
+VDD = 1.8
+NS = 1e-9
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("tracking_bench", REPO / "benches" / "tracking.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def environment(folder, netlist_path, header, **changes):
+    values = {
+        "SIGNOFF_NETLIST": str(netlist_path),
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_VDD": str(VDD),
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_FS_MSPS": "5",
+        "SIGNOFF_INPUT_DBFS": "-0.5",
+    }
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def run_script(folder, netlist_path, header, *arguments, **changes):
+    """The bench as signoff starts it; returns the exit code, the printed figures and stderr."""
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env.update(environment(folder, netlist_path, header, **changes))
+    result = subprocess.run([PYTHON, "benches/tracking.py", *arguments], cwd=REPO, env=env, capture_output=True,
+                            text=True)
+    print(result.stdout + result.stderr)
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return result.returncode, printed, result.stderr
+
+
+@pytest.fixture
+def plain_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* header without models\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    path = tmp_path_factory.mktemp("schematic") / "sar10_cdac.spice"
+    netlist.write_cdac(structure.build_array(), path)
+    return path
+
+
+def write_deck(folder, schematic, fs_msps=5, delay=0.0, samples=tracking.RECORD):
+    record = bench.Record(timing.table(fs_msps), samples, delay)
+    peak = tracking.amplitude(VDD, -0.5)
+    text = bench.deck(bench.linearity_bench.read_ports(schematic), 2, folder / "header.spice", schematic, VDD,
+                      record, peak)
+    return record, text
+
+
+def pwl_edges(text):
+    """(time, level after) of every change of a PWL source, each at the start of its ramp."""
+    numbers = [float(value) for value in re.search(r"PWL\((.*)\)", text).group(1).split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    return [(t, w) for (t, v), (_, w) in zip(points, points[1:]) if v != w], points[0][1]
+
+
+def source(text, name):
+    return re.search(rf"^V{name} {name} 0 (.*)$", text, re.MULTILINE).group(1)
+
+
+# Stimulus and record
+
+@pytest.mark.parametrize("fs_msps", [5, 10])
+def test_the_input_is_exactly_at_bin_2047_of_4096(tmp_path, schematic, fs_msps):
+    _, text = write_deck(tmp_path, schematic, fs_msps)
+    wanted = 2047 / 4096 * fs_msps * 1e6
+    peak = tracking.amplitude(VDD, -0.5)
+    for name, sign in (("vinp", 1), ("vinn", -1)):
+        offset, amplitude, frequency, delay, damping, phase = (
+            float(value) for value in re.fullmatch(r"SIN\((.*)\)", source(text, name)).group(1).split())
+        print(f"{name}: {offset} V + {amplitude} V at {frequency!r} Hz")
+        assert frequency == wanted
+        assert offset == VDD / 2 and amplitude == pytest.approx(sign * peak, rel=1e-11)
+        assert (delay, damping, phase) == (0, 0, 0)
+    assert peak == pytest.approx(0.9 * 10 ** (-0.5 / 20))
+
+
+@pytest.mark.parametrize("fs_msps, period_ns", [(5, 212.6038105), (10, 106.3019052)])
+def test_sampling_edges_lie_one_stretched_period_apart_with_the_normal_window(tmp_path, schematic, fs_msps,
+                                                                               period_ns):
+    record, text = write_deck(tmp_path, schematic, fs_msps)
+    table = timing.table(fs_msps)
+    period = tracking.stretched_period(fs_msps * 1e6)
+    print(f"{fs_msps} MS/s: period {period / NS:.7f} ns, SAMPLE_TOP falls at {table.sample_top_fall / NS} ns, "
+          f"SAMPLE at {table.sample_fall / NS} ns")
+    assert period == pytest.approx(period_ns * NS, abs=1e-16)
+    assert record.period == period
+    if fs_msps == 5:
+        assert (table.sample_top_fall, table.sample_fall) == pytest.approx((37.5 * NS, 43.75 * NS))
+    count = tracking.RECORD + bench.LEAD_IN
+    for name, fall in (("sample_top", table.sample_top_fall), ("sample", table.sample_fall)):
+        edges, first = pwl_edges(source(text, name))
+        falls = [t for t, level in edges if level == 0]
+        rises = [t for t, level in edges if level == VDD]
+        assert first == VDD and len(edges) == 2 * count - 1
+        assert falls == pytest.approx([k * period + fall for k in range(count)], abs=1e-16)
+        assert rises == pytest.approx([k * period for k in range(1, count)], abs=1e-16)
+    assert np.diff([t for t, level in pwl_edges(source(text, "sample_top"))[0] if level == 0]) == pytest.approx(
+        [period] * (count - 1), rel=1e-9)
+
+    # UP and DN stay low, and the run ends at the last sample's next period
+    for bit in range(switchbank.WEIGHTED_BITS):
+        assert source(text, f"up{bit}") == "0" and source(text, f"dn{bit}") == "0"
+    assert float(re.search(r"^\.tran \S+ (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(count * period)
+
+
+def test_phases_of_the_deck_cover_the_grid(tmp_path, schematic):
+    record, text = write_deck(tmp_path, schematic)
+    frequency = float(re.fullmatch(r"SIN\((.*)\)", source(text, "vinp")).group(1).split()[2])
+    falls = [t for t, level in pwl_edges(source(text, "sample_top"))[0] if level == 0][bench.LEAD_IN:]
+    phases = [(frequency * (t - falls[0])) % 1.0 for t in falls]
+    order = tracking.grid_order(phases)
+    print(f"{len(phases)} samples, grid order {order.tolist()}")
+    assert len(phases) == tracking.RECORD
+    assert sorted(order.tolist()) == list(range(tracking.RECORD))
+    assert phases == pytest.approx(record.phases(), abs=1e-9)
+    assert phases == pytest.approx(tracking.record_phases(), abs=1e-9)
+
+
+def test_each_sample_is_read_just_before_the_next_sample_rise(tmp_path, schematic):
+    record, text = write_deck(tmp_path, schematic)
+    reads = [float(value) for value in re.search(r"^Vread read 0 PWL\((.*)\)$", text, re.MULTILINE)
+             .group(1).split()[2::2]]
+    measured = re.findall(r"^meas tran (held_\d+) find difference at=(\S+)$", text, re.MULTILINE)
+    rises = [t for t, level in pwl_edges(source(text, "sample"))[0] if level == VDD]
+    wanted = [t - bench.READ_BEFORE_EDGE for t in rises[bench.LEAD_IN:]] + [record.stop - bench.READ_BEFORE_EDGE]
+    assert [name for name, _ in measured] == [f"held_{k}" for k in range(tracking.RECORD)]
+    assert [float(moment) for _, moment in measured] == pytest.approx(wanted, abs=1e-16)
+    assert reads == pytest.approx(wanted, abs=1e-16)
+
+
+def test_sample_delay_moves_the_sample_fall_alone(tmp_path, schematic):
+    _, normal = write_deck(tmp_path, schematic)
+    _, delayed = write_deck(tmp_path, schematic, delay=5 * NS)
+    assert source(delayed, "sample_top") == source(normal, "sample_top")
+    before, after = pwl_edges(source(normal, "sample"))[0], pwl_edges(source(delayed, "sample"))[0]
+    for (t0, level0), (t1, level1) in zip(before, after):
+        assert level0 == level1
+        assert t1 - t0 == pytest.approx(5 * NS if level0 == 0 else 0, abs=1e-16)
+
+
+def test_a_record_off_the_grid_fails():
+    phases = tracking.record_phases()
+    phases[5] = phases[6]
+    held = -np.sin(2 * np.pi * np.array(tracking.record_phases()))
+    with pytest.raises(bench.BenchError, match="same phase"):
+        bench.spectrum_figures(phases, held, 1.0)
+    with pytest.raises(bench.BenchError, match="cannot resolve"):
+        bench.spectrum_figures(tracking.record_phases(16), held[:16], 1.0)
+
+
+def test_figures_of_a_record_with_a_third_harmonic():
+    phases = np.array(tracking.record_phases())
+    angle = 2 * np.pi * phases
+    held = -0.8 * (np.sin(angle) + 1e-3 * np.sin(3 * angle + 0.4))
+    rows = dict(bench.spectrum_figures(phases, held, 0.9))
+    print({name: round(value, 4) for name, value in rows.items()})
+    assert rows["thd_db"] == pytest.approx(-60, abs=1e-9)
+    assert rows["hd3_db"] == pytest.approx(-60, abs=1e-9)
+    assert rows["hd2_db"] < -250 and rows["hd9_db"] < -250
+    assert rows["fundamental_v"] == pytest.approx(0.8) and rows["gain"] == pytest.approx(0.8 / 1.8)
+    assert list(rows) == ["thd_db"] + [f"hd{k}_db" for k in range(2, 10)] + ["fundamental_v", "gain"]
+
+
+# Measures
+
+def record_of_logs():
+    return bench.Record(timing.table(5))
+
+
+def test_log_of_a_run_reads():
+    held = bench.read_held((CASES / "tracking_log_good.txt").read_text(), record_of_logs())
+    print(f"held values {held[:4]} ...")
+    assert len(held) == tracking.RECORD
+    assert held[0] == 1.068594
+    assert held[12] == 5.289135e-03
+    assert held[31] == -8.379882e-01
+
+    # The run printed these figures from the same values
+    rows = dict(bench.spectrum_figures(tracking.record_phases(), held, tracking.amplitude(VDD, -0.5)))
+    assert rows["thd_db"] == pytest.approx(-67.2190654, abs=1e-6)
+    assert rows["hd3_db"] == pytest.approx(-69.25348347, abs=1e-6)
+    assert rows["gain"] == pytest.approx(0.8924420378, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing_measure", "held_17 missing"),
+    ("garbled_number", "held_17 is not a number"),
+    ("measure_failed", "out of interval"),
+])
+def test_bad_log_fails(case, says):
+    print(f"reading tracking_log_{case}.txt")
+    with pytest.raises(bench.BenchError, match=says):
+        bench.read_held((CASES / f"tracking_log_{case}.txt").read_text(), record_of_logs())
+
+
+# Held values of two runs
+
+def test_held_values_compare_by_hand(tmp_path):
+    record = record_of_logs()
+    held = np.linspace(-0.7, 0.7, tracking.RECORD)
+    bench.write_held(tmp_path / "held.csv", record, held)
+    lsb = 2 * VDD / 1024
+    moved = held.copy()
+    moved[7] += 0.5 * 0.9 * lsb
+    moved[20] -= 0.25 * 0.9 * lsb
+    change, worst = bench.held_change(record, moved, tmp_path / "held.csv", 0.9, VDD)
+    assert (change, worst) == (pytest.approx(0.5, rel=1e-6), 7)
+    moved[20] -= 0.5 * 0.9 * lsb
+    assert bench.held_change(record, moved, tmp_path / "held.csv", 0.9, VDD) == (pytest.approx(0.75, rel=1e-6), 20)
+
+
+def test_held_values_of_another_record_fail(tmp_path):
+    bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(5), 20), np.zeros(20))
+    with pytest.raises(bench.BenchError, match="do not fall at the times"):
+        bench.held_change(record_of_logs(), np.zeros(32), tmp_path / "held.csv", 0.9, VDD)
+    bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(10)), np.zeros(32))
+    with pytest.raises(bench.BenchError, match="do not fall at the times"):
+        bench.held_change(record_of_logs(), np.zeros(32), tmp_path / "held.csv", 0.9, VDD)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no held values"),
+    ("", "not a held-value file"),
+    ("sample,sample_top_fall_s,phase,held_v\n0,1e-9,0,x\n", "line 2 is not a sample"),
+    ("sample,sample_top_fall_s,phase,held_v\n1,1e-9,0,0.1\n", "line 2 is not a sample"),
+    ("sample,sample_top_fall_s,phase,held_v\n0,1e-9,0,nan\n", "not finite"),
+])
+def test_garbled_held_file_fails(tmp_path, text, says):
+    if text is not None:
+        (tmp_path / "held.csv").write_text(text)
+    with pytest.raises(bench.BenchError, match=says):
+        bench.read_held_file(tmp_path / "held.csv")
+
+
+# Environment and script
+
+@pytest.mark.parametrize("value, says", [(None, "is not set"), ("minus half", "is not a number"),
+                                         ("nan", "is not finite"), ("0.01", "above full scale")])
+def test_missing_or_garbled_input_level_fails(tmp_path, plain_header, schematic, value, says):
+    env = environment(tmp_path, schematic, plain_header, SIGNOFF_INPUT_DBFS=value)
+    with pytest.raises(bench.BenchError, match=f"SIGNOFF_INPUT_DBFS {says}|SIGNOFF_INPUT_DBFS of .* {says}"):
+        bench.run(bench.options([]), env)
+
+
+@pytest.mark.parametrize("value, level", [("-0.5", -0.5), ("0", 0.0), ("-6.02", -6.02)])
+def test_input_level_at_or_below_full_scale_reads(value, level):
+    assert bench.input_dbfs({"SIGNOFF_INPUT_DBFS": value}) == level
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_FS_MSPS", "SIGNOFF_VDD"])
+@pytest.mark.parametrize("value, says", [(None, "is not set"), ("fast", "is not a number"), ("-5", "positive")])
+def test_missing_or_garbled_parameter_fails(tmp_path, plain_header, schematic, name, value, says):
+    env = environment(tmp_path, schematic, plain_header, **{name: value})
+    with pytest.raises(bench.BenchError, match=f"{name} {says}|{name} must be a {says}"):
+        bench.run(bench.options([]), env)
+
+
+@pytest.mark.parametrize("arguments", [["--sample-delay", "-1"], ["--samples", "0"], ["--step", "0"],
+                                       ["--step", "nan"]])
+def test_bad_study_option_fails(arguments):
+    with pytest.raises(SystemExit):
+        bench.options(arguments)
+
+
+def cell_without_switches(folder, body):
+    ports = " ".join(switchbank.PORTS)
+    path = folder / "cell.spice"
+    path.write_text(f".subckt sar10_cdac {ports}\n{body}\n.ends sar10_cdac\n")
+    return path
+
+
+def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header):
+    print("the bench on a cell with a device that ngspice does not know")
+    path = cell_without_switches(tmp_path, "Xa TP LP1 LP2 nosuchcell\nXb TN LN1 LN2 nosuchcell")
+    code, printed, stderr = run_script(tmp_path, path, plain_header)
+    assert code != 0
+    assert "nosuchcell" in stderr.lower()
+    assert printed == {}
+
+
+def test_script_fails_without_figures_on_a_missing_input_level(tmp_path, plain_header, schematic):
+    code, printed, stderr = run_script(tmp_path, schematic, plain_header, SIGNOFF_INPUT_DBFS=None)
+    assert code != 0
+    assert "SIGNOFF_INPUT_DBFS is not set" in stderr
+    assert printed == {}

@@ -15,8 +15,9 @@ SIGNOFF PASS is signed off.
 |---|---|
 | `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout and pytest, and builds every cell into build/ |
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
-| `make size` | sizes the capacitor array and rewrites design/sar10.json and docs/sizing.md |
+| `make size` | sizes the capacitor array and its switches and rewrites design/sar10.json, docs/sizing.md and docs/input_switch_ohms.svg |
 | `make check-prediction` | holds the sizing's weights against ngspice on the extracted array, and its yield against the last sign-off's Monte Carlo |
+| `make bootstrap` | simulates the chosen bootstrapped input switch at every corner and checks every device's terminal voltages |
 | `make mc N=400` | runs N more linearity samples at tt through `signoff sim` and prints their spread, for a study that gates nothing |
 
 Other targets are `make build`, `make cells`, `make pytest`, `make rules`, `make signoff`, `make check-weights` (the
@@ -263,6 +264,29 @@ on systematic DNL (0.108 LSB at the low MiM corner) and the sizing takes the 4.5
 unit tried, the switch widths, the predicted residual and time constant of every step at 5 MS/s and at the 10 MS/s of
 the stretch rows, and a power estimate at 5 MS/s from the charge model and the drivers' switching energy.
 
+## Sampling front end
+
+The input switches and the top-plate reset gate carry the sampling current of each half (about 5.5 pF), and their
+on-resistance changes with the level they pass. The sampled value therefore carries harmonics that grow with the
+input frequency, and bottom-plate sampling does not remove them. `make size` predicts this tracking distortion
+(drover/tracking.py) for a -0.5 dBFS input at 2047/4096 of the sample rate, the input of the dynamic bench. The model
+integrates each half's RC network over the sampling window with every closed switch at its on-resistance for its
+channel voltage, samples 32 evenly spaced phases of the input and takes the THD of the held differential top-plate
+value from harmonics 2 to 9. The [tracking] table of design/sar10.toml gives the input level and the target, -70 dBc
+at every corner, which leaves margin under the -64 dBc of the project's tracking row.
+
+The tool first widens the top-plate reset gates until, with a wide bootstrapped input switch, they alone stay 6 dB
+under the target. It then sizes three input switch candidates to the target: the standard and the low-threshold
+transmission gate and a bootstrapped nfet_01v8_lvt. It chooses the one of least gate area and writes the choice, the
+figures of every candidate and the on-resistance of each kind into design/sar10.json and docs/sizing.md, with the
+plot docs/input_switch_ohms.svg.
+
+The tool chooses the bootstrapped switch. The standard gate misses the target at every width up to 32 um a unit,
+because at ss_cold it barely conducts at mid-rail. The low-threshold gate needs 32 um a unit, over 2 mm of devices a
+half. The cell does not draw the bootstrapped switch yet. It still draws the low-threshold gates sized for the hold
+step, which the model puts at about -49 dBc at ss_cold, and signoff/pending lists the bootstrapped switch and the
+tracking row.
+
 ## Linearity bench
 
 The linearity bench (benches/linearity.py, a [[bench]] command of signoff) runs one ngspice transient on the
@@ -301,6 +325,45 @@ One run of the bench on the extracted cell took 95 to 166 s under signoff on the
 sign-off runs of commit 12d6f87. Almost all of it is ngspice evaluating the 1,688 transistors, at about
 7,000 Newton iterations for the twelve switching edges, and the KLU solver has already halved it. That is far above
 the 15 s aimed at, and signoff/pending lists it.
+
+## Tracking bench
+
+The tracking bench (benches/tracking.py, a [[bench]] command of signoff) runs one ngspice transient on the extracted
+sar10_cdac. It drives VINP and VINN with a differential sine at exactly 2047/4096 of fs and at the corner's
+input_dbfs (-0.5 dBFS), the input of the dynamic bench. Only the sampling period is stretched, to 17/32 of an input
+period (212.6 ns at 5 MS/s), and each period keeps the normal window of the timing table, so the 32 samples land on
+32 evenly spaced phases of the input. UP and DN stay low, so every bottom plate goes to VCM in the hold. One lead-in
+sample comes first, so that every counted sample starts from a held conversion.
+
+The bench reads each held differential top-plate voltage 0.1 ns before the next SAMPLE rise, orders the 32 values by
+phase and prints the THD from harmonics 2 to 9 (thd_db), each harmonic (hd2_db to hd9_db), the fundamental and the
+gain. It also counts overlaps of two switches of one plate, as the linearity bench does. The project's row tracking
+in signoff/sar10.toml holds thd_db at -64 dBc or less at every corner, the share of distortion that 57 dB of SNDR
+leaves at -0.5 dBFS.
+
+The transient uses Gear integration, trtol = 1 and KLU, with a largest step of 5 ns. At tt a 2.5 ns step moved the
+THD by 0.013 dB and no held value by more than 0.011 LSB. One run takes 11 to 13 minutes, far over the 2 minutes of
+the plan, and signoff/pending lists that. Most of the time points sit at the SAMPLE and SAMPLE_TOP edges.
+
+The bench takes options for studies, which signoff never passes: `--sample-delay NS` moves only the SAMPLE fall
+later, `--samples N` shortens the record, `--step NS` sets the largest step, and `--compare FOLDER` prints the
+largest change of any held value against another run. Because the top plates float before SAMPLE falls, the charge
+that the input switches inject when they open lands on bottom plates that are then driven to VCM, and it does not
+reach the held value. With SAMPLE falling 5 ns late, over which the input moves by up to 37.9 LSB, the largest change
+of a held value was 0.004 LSB at tt and 0.037 LSB at ss_cold (runs of commit e7a7e30).
+
+`make check-prediction` holds the THD of the sign-off run at ss_cold within 3 dB of the model's prediction for the
+drawn input switches with VDDD at vdd, as the bench drives it.
+
+## The bootstrapped switch and its device voltages
+
+benches/bootstrap/boot_switch.spice is the schematic of the chosen bootstrapped input switch for one half, from kit
+devices only, and benches/bootstrap/README.md describes it. A bootstrapped gate rises above the supply, so the
+project checks every device's voltages itself, because signoff does not judge them. drover/voltages.py reads a
+transient of every node that a kit device touches and fails when any terminal pair of any device exceeds 1.05 times
+the corner's vdd, or when a node is missing or the data is garbled. `make bootstrap`, part of `make test`, simulates
+the switch at every corner on a 5.5 pF load, with a -0.5 dBFS sine near fs/2 and with a staircase of input levels,
+and runs the check on every device.
 
 ## The charge model
 
