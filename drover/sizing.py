@@ -749,21 +749,26 @@ def render_tracking(chosen):
                    + " | ".join(f"{candidate['thd_db'][name]:.1f}" for name in corners) + f" | {verdict} |")
     chosen_kind = table["chosen"]
     drawn = table["drawn"]
-    out.append("")
+    top_alone = table["top_alone_thd_db"]
+    worst_top = max(top_alone, key=top_alone.get)
+    out += ["", f"The top-plate reset gates stay at the {table['top_width_um']:.2f} um that the sampled charge asks for. "
+            f"With a wide bootstrapped input switch they alone give {top_alone[worst_top]:.1f} dBc at {worst_top} "
+            "in the model. Wider gates give less in the model but more in the tracking bench, whose figures are "
+            "in the README.", ""]
     if chosen_kind is None:
-        out.append("No candidate meets the target at every corner.")
+        nearest = next(candidate for candidate in table["candidates"] if candidate["kind"] == table["nearest"])
+        out.append(f"No candidate meets the target at every corner. The nearest is the {KIND_NAMES[table['nearest']]}, "
+                   f"with {max(nearest['thd_db'].values()):.1f} dBc at its worst corner at the widest width tried.")
     else:
         out.append(f"The tool chooses the {KIND_NAMES[chosen_kind]}.")
     drawn_figures = ", ".join(f"{value:.1f} dBc at {name}" for name, value in drawn["thd_db"].items())
+    steady = ", ".join(f"{value:.1f} dBc at {name}" for name, value in drawn["thd_db_vddd_at_vdd"].items())
     if drawn["kind"] == chosen_kind:
         out.append(f"The cell draws it, and the model gives {drawn_figures}.")
     else:
-        out.append(f"The cell still draws the {KIND_NAMES[drawn['kind']]} of the widths above, sized for the hold "
-                   f"step, for which the model gives {drawn_figures}.")
-    out += ["", f"The top-plate reset gates are widened from {found.reset['top_width_um']:.2f} um, which the "
-            f"sampled charge asks for, to {table['top_width_um']:.2f} um. With a wide bootstrapped input switch "
-            f"they alone stay {tracking.TOP_MARGIN_DB:g} dB under the target at every corner, which leaves the "
-            "input switch half of the distortion's amplitude."]
+        out.append(f"The cell draws the {KIND_NAMES[drawn['kind']]} of the widths above, sized for the hold "
+                   f"step, for which the model gives {drawn_figures} with VDDD at its trough, and {steady} with "
+                   "VDDD at vdd as the benches drive it.")
     return out
 
 
@@ -912,7 +917,6 @@ def size_switches(candidate, targets, data, echo=print):
     found.power = {"charge_c": charges, "reference_energy_j": energy, "driver_energy_j": drivers,
                    "power_w": (energy + drivers) * fs_msps * 1e6, "fs_msps": fs_msps}
     found.tracking = size_tracking(array, networks, data, found, targets, echo)
-    found.widths.reset_top = found.tracking["top_width_um"]
     return found
 
 
@@ -940,8 +944,9 @@ def size_tracking(array, networks, data, found, targets, echo=print):
     setup = tracking.Setup(array, networks, data, "tg_lvt", cm_widths, widths.reset_ladder, vdd,
                            wanted["input_dbfs"], fs_msps * 1e6, timing.table(fs_msps).sample_top_fall)
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(JOBS, len(corners))) as pool:
-        top, candidates, chosen = tracking.choose(setup, corners, widths.reset_top, wanted["thd_target_db"],
-                                                  pool.map, echo)
+        top = widths.reset_top
+        top_alone, candidates, chosen, nearest = tracking.choose(setup, corners, top, wanted["thd_target_db"],
+                                                                 pool.map, echo)
         drawn_widths = {bit: widths.plates[bit]["IN"][0] for bit in setup.plate_widths(1.0)}
         drawn = tracking.drawn_thd(setup, corners, switchsizing.STATE_KINDS["IN"], drawn_widths, top, pool.map)
 
@@ -958,8 +963,8 @@ def size_tracking(array, networks, data, found, targets, echo=print):
         corner.name, kind, levels * corner.vdd, devicedata.trough(corner))] for corner in corners}
         for kind in tracking.CANDIDATES}
     return {"input_dbfs": wanted["input_dbfs"], "thd_target_db": wanted["thd_target_db"], "top_width_um": top,
-            "candidates": [dataclasses.asdict(candidate) for candidate in candidates],
-            "chosen": None if chosen is None else chosen.kind,
+            "top_alone_thd_db": top_alone, "candidates": [dataclasses.asdict(candidate) for candidate in candidates],
+            "chosen": None if chosen is None else chosen.kind, "nearest": nearest,
             "drawn": {"kind": switchsizing.STATE_KINDS["IN"], "thd_db": drawn, "thd_db_vddd_at_vdd": at_vdd},
             "on_resistance_ohm_um": ohm_um, "levels_of_vdd": [float(level) for level in levels]}
 

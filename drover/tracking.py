@@ -245,9 +245,7 @@ TOP_KIND = "tg_lvt"
 # Width of a one-unit plate's input switch tried, by a factor of 2^(1/4) a step
 UNIT_WIDTHS = tuple(0.125 * 2 ** (step / 4) for step in range(33))
 
-# The top-plate switch alone is held 6 dB under the target, with a wide boosted input switch, so that the input
-# switch keeps half of the distortion's amplitude
-TOP_MARGIN_DB = 6.0
+# The top-plate switch's own distortion is reported with a wide bootstrapped input switch
 REFERENCE_INPUT = ("boost", 2.0)
 
 # Model's integration step for the sizing; 5 ps to 40 ps move no THD by more than 0.01 dB
@@ -321,41 +319,35 @@ def gate_area(kind, plate_widths):
     return sum(plate_widths.values()) * length
 
 
-def choose(setup, corners, top_start, target_db, mapper=map, echo=print):
-    """Widen the top-plate switch until it alone keeps TOP_MARGIN_DB under the target, then size every candidate
-    input switch to the target at every corner and choose the one of least gate area.
+def choose(setup, corners, top_width, target_db, mapper=map, echo=print):
+    """Size every candidate input switch to the target at every corner, with the top-plate switch as drawn, and
+    choose the one of least gate area.
 
-    Returns the top-plate width, the candidates and the chosen one (None when no candidate meets the target).
+    Returns the top-plate switch's own THD at each corner (with a wide bootstrapped input switch), the candidates,
+    the chosen one (None when none meets the target) and the nearest, whose worst corner is the best at its widest.
     """
-    def thd(kind, unit_width, top_width):
+    def thd(kind, unit_width):
         jobs = [(setup, corner, kind, setup.plate_widths(unit_width), top_width) for corner in corners]
         return dict(zip((corner.name for corner in corners), mapper(corner_thd, jobs)))
 
-    # Widen the top-plate switch
-    top_width = top_start
-    for _ in range(24):
-        figures = thd(*REFERENCE_INPUT, top_width)
-        if max(figures.values()) <= target_db - TOP_MARGIN_DB:
-            break
-        top_width = switchsizing.grid(top_width * 2 ** 0.25)
-    else:
-        raise TrackingError("no top-plate switch keeps its distortion under the target")
-    echo(f"drover size: top-plate switch of {top_width:.2f} um for tracking (worst {max(figures.values()):.1f} dBc "
-         "with a wide boosted input switch)")
+    top_alone = thd(*REFERENCE_INPUT)
+    echo(f"drover size: the top-plate switch of {top_width:.2f} um alone gives {max(top_alone.values()):.1f} dBc at "
+         "its worst corner")
 
     # Size each candidate by bisection over the widths, whose distortion falls as they widen
     candidates = []
+    widest = {}
     for kind in CANDIDATES:
-        widest = thd(kind, UNIT_WIDTHS[-1], top_width)
-        if max(widest.values()) > target_db:
-            candidates.append(Candidate(kind, None, widest, None, False))
+        widest[kind] = thd(kind, UNIT_WIDTHS[-1])
+        if max(widest[kind].values()) > target_db:
+            candidates.append(Candidate(kind, None, widest[kind], None, False))
             echo(f"drover size: {kind} input switch misses {target_db:g} dBc even at {UNIT_WIDTHS[-1]:.1f} um a "
-                 f"unit (worst {max(widest.values()):.1f} dBc)")
+                 f"unit (worst {max(widest[kind].values()):.1f} dBc)")
             continue
-        low, high, best = -1, len(UNIT_WIDTHS) - 1, widest
+        low, high, best = -1, len(UNIT_WIDTHS) - 1, widest[kind]
         while high - low > 1:
             middle = (low + high) // 2
-            figures = thd(kind, UNIT_WIDTHS[middle], top_width)
+            figures = thd(kind, UNIT_WIDTHS[middle])
             if max(figures.values()) <= target_db:
                 high, best = middle, figures
             else:
@@ -366,7 +358,8 @@ def choose(setup, corners, top_start, target_db, mapper=map, echo=print):
              f"{max(best.values()):.1f} dBc)")
     met = [candidate for candidate in candidates if candidate.meets]
     chosen = min(met, key=lambda candidate: candidate.gate_area_um2) if met else None
-    return top_width, candidates, chosen
+    nearest = min(CANDIDATES, key=lambda kind: max(widest[kind].values()))
+    return top_alone, candidates, chosen, nearest
 
 
 def drawn_thd(setup, corners, kind, plate_widths, top_width, mapper=map):

@@ -196,7 +196,8 @@ CORNERS = [Corner("tt"), Corner("ss_cold")]
 
 
 def law_with(needs):
-    """THD -80 dBc where a kind's width reaches needs[kind][corner], -60 dBc below it; the top plate always fine."""
+    """THD -80 dBc where a kind's width reaches needs[kind][corner], -60 dBc below it, and -90 dBc for the top-plate
+    switch alone."""
     def law(kind, width, corner, top):
         if kind == tracking.REFERENCE_INPUT[0] and width == tracking.REFERENCE_INPUT[1]:
             return -90.0
@@ -212,7 +213,7 @@ def test_the_candidate_of_least_gate_area_is_chosen_in_either_order():
     lengths = {"tg": 0.3, "tg_lvt": 0.5, "boost": 0.15}
     widths = {kind: tracking.UNIT_WIDTHS[step] for kind, step in (("tg", 30), ("tg_lvt", 10), ("boost", 20))}
     needs = {kind: {"tt": width, "ss_cold": width} for kind, width in widths.items()}
-    top, candidates, chosen = choose(needs)
+    _, candidates, chosen, _ = choose(needs)
     areas = {candidate.kind: candidate.gate_area_um2 for candidate in candidates}
     assert areas["tg_lvt"] == pytest.approx(4 * widths["tg_lvt"] * lengths["tg_lvt"])
     assert chosen.kind == "tg_lvt"
@@ -221,17 +222,29 @@ def test_the_candidate_of_least_gate_area_is_chosen_in_either_order():
     assert choose(needs)[2].kind == "boost"
 
 
+def test_the_nearest_candidate_is_the_best_at_its_widest_in_either_order():
+    for better, worse in (("tg_lvt", "boost"), ("boost", "tg_lvt")):
+        def law(kind, width, corner, top):
+            if kind == tracking.REFERENCE_INPUT[0] and width == tracking.REFERENCE_INPUT[1]:
+                return -90.0
+            return {better: -68.0, worse: -66.0}.get(kind, -40.0) + (1.0 if corner == "ss_cold" else 0.0)
+        top_alone, candidates, chosen, nearest = tracking.choose(FakeSetup(), CORNERS, 10.0, -70.0,
+                                                                 fake_mapper(law), echo=lambda text: None)
+        assert chosen is None and nearest == better
+        assert top_alone == {"tt": -90.0, "ss_cold": -90.0}
+
+
 def test_every_corner_must_meet_in_either_order():
     wide, narrow = tracking.UNIT_WIDTHS[20], tracking.UNIT_WIDTHS[5]
     for first, second in ((wide, narrow), (narrow, wide)):
         needs = {kind: {"tt": first, "ss_cold": second} for kind in tracking.CANDIDATES}
-        _, candidates, chosen = choose(needs)
+        _, candidates, chosen, _ = choose(needs)
         assert all(candidate.unit_width == wide for candidate in candidates)
 
 
 def test_a_candidate_just_past_the_target_misses():
     needs = {kind: {"tt": 1e9, "ss_cold": 1e9} for kind in tracking.CANDIDATES}
-    _, candidates, chosen = choose(needs, target=-60.01)
+    _, candidates, chosen, _ = choose(needs, target=-60.01)
     assert chosen is None and not any(candidate.meets for candidate in candidates)
-    _, candidates, chosen = choose(needs, target=-60.0)
+    _, candidates, chosen, _ = choose(needs, target=-60.0)
     assert all(candidate.unit_width == tracking.UNIT_WIDTHS[0] for candidate in candidates)

@@ -17,7 +17,7 @@ SIGNOFF PASS is signed off.
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
 | `make size` | sizes the capacitor array and its switches and rewrites design/sar10.json, docs/sizing.md and docs/input_switch_ohms.svg |
 | `make check-prediction` | holds the sizing's weights against ngspice on the extracted array, and its yield against the last sign-off's Monte Carlo |
-| `make bootstrap` | simulates the chosen bootstrapped input switch at every corner and checks every device's terminal voltages |
+| `make bootstrap` | simulates the bootstrapped input switch at every corner and checks every device's terminal voltages |
 | `make mc N=400` | runs N more linearity samples at tt through `signoff sim` and prints their spread, for a study that gates nothing |
 
 Other targets are `make build`, `make cells`, `make pytest`, `make rules`, `make signoff`, `make check-weights` (the
@@ -275,17 +275,22 @@ channel voltage, samples 32 evenly spaced phases of the input and takes the THD 
 value from harmonics 2 to 9. The [tracking] table of design/sar10.toml gives the input level and the target, -70 dBc
 at every corner, which leaves margin under the -64 dBc of the project's tracking row.
 
-The tool first widens the top-plate reset gates until, with a wide bootstrapped input switch, they alone stay 6 dB
-under the target. It then sizes three input switch candidates to the target: the standard and the low-threshold
-transmission gate and a bootstrapped nfet_01v8_lvt. It chooses the one of least gate area and writes the choice, the
-figures of every candidate and the on-resistance of each kind into design/sar10.json and docs/sizing.md, with the
-plot docs/input_switch_ohms.svg.
+The tool sizes three input switch candidates to the target, each together with the top-plate reset gates as drawn:
+the standard and the low-threshold transmission gate and a bootstrapped nfet_01v8_lvt. It chooses the one of least
+gate area that meets the target at every corner, and writes the figures of every candidate, the top-plate gates' own
+distortion and the on-resistance of each kind into design/sar10.json and docs/sizing.md, with the plot
+docs/input_switch_ohms.svg.
 
-The tool chooses the bootstrapped switch. The standard gate misses the target at every width up to 32 um a unit,
-because at ss_cold it barely conducts at mid-rail. The low-threshold gate needs 32 um a unit, over 2 mm of devices a
-half. The cell does not draw the bootstrapped switch yet. It still draws the low-threshold gates sized for the hold
-step, which the model puts at about -49 dBc at ss_cold, and signoff/pending lists the bootstrapped switch and the
-tracking row.
+No candidate meets the target yet, because the top-plate reset gates (76.16 um, sized for the sampled charge) alone
+give -66.9 dBc at ss_cold in the model. The bootstrapped switch reaches that figure, and the standard gate misses by
+far at ss_cold, where it barely conducts at mid-rail. Widening the top-plate gates helps in the model but not in
+the tracking bench. With 128.31 um gates and the switches of that sizing, the bench gave -63.9 dBc at tt and
+-65.6 dBc at ff, against -67.2 and -68.2 dBc with 76.16 um gates (the fresh-clone CI of commit a3c4fec and signoff
+sim runs of commit e7a7e30). The a3c4fec cell with only its top-plate gates narrowed to 76.16 um gave -68.0 and
+-69.0 dBc in signoff sim runs. The model takes each switch at its
+on-resistance while it is closed, so it does not see the top-plate gates opening, which appears to set the
+distortion at tt and ff. The cell therefore keeps the 76.16 um gates and its low-threshold input switches, and
+signoff/pending lists the tracking row and the front end's open parts.
 
 ## Linearity bench
 
@@ -357,7 +362,7 @@ drawn input switches with VDDD at vdd, as the bench drives it.
 
 ## The bootstrapped switch and its device voltages
 
-benches/bootstrap/boot_switch.spice is the schematic of the chosen bootstrapped input switch for one half, from kit
+benches/bootstrap/boot_switch.spice is the schematic of a bootstrapped input switch for one half, from kit
 devices only, and benches/bootstrap/README.md describes it. A bootstrapped gate rises above the supply, so the
 project checks every device's voltages itself, because signoff does not judge them. drover/voltages.py reads a
 transient of every node that a kit device touches and fails when any terminal pair of any device exceeds 1.05 times

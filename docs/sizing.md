@@ -27,8 +27,8 @@ Each split is listed with the smallest unit that meets every bound, or with the 
 | 1 | 8 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 9 tracks, room for 7 |  |
 | 2 | 7 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 8 tracks, room for 7 |  |
 | 3 | 6 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
-| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: a ladder of 5 nodes takes at most 1 termination slots, not 2 |  |
-| 5 | 4 | 10.0 | 206.0 | 580.4 | 210.1 | 39,404 | 0.012 | 0.212 | 0.399 |  |  | systematic DNL 0.212 LSB at the low MiM corner | 1.404 |
+| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
+| 5 | 4 | 10.0 | 206.0 | 580.4 | 210.1 | 39,404 | 0.012 | 0.212 | 0.399 |  |  | systematic DNL 0.212 LSB at the low MiM corner | 1.405 |
 | 6 | 3 | 10.0 | 206.0 | 517.5 | 192.6 | 47,301 | 0.008 | 0.094 | 0.171 | 100.00 | 100.00 | meets every bound | 0.620 |
 | 7 | 2 | 4.5 | 43.2 | 115.0 | 23.9 | 29,061 | 0.013 | 0.091 | 0.197 | 100.00 | 100.00 | chosen | 0.524 |
 | 8 | 1 |  |  |  |  |  |  |  |  |  |  | not drawn: the array needs at least one MSB and two ladder nodes |  |
@@ -50,7 +50,7 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 ## Prediction
 
-The input gain is 0.8845 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000028 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8923 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000028 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
@@ -66,9 +66,9 @@ The input gain is 0.8845 V of differential top-plate voltage per volt of differe
 
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
-| nom | -0.0045 | 511 | +0.0053 | 463 |
-| high | -0.0796 | 112 | +0.1571 | 519 |
-| low | +0.0914 | 23 | +0.1971 | 505 |
+| nom | -0.0045 | 511 | -0.0053 | 561 |
+| high | -0.0796 | 48 | +0.1571 | 519 |
+| low | +0.0914 | 88 | +0.1971 | 505 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
 
@@ -78,32 +78,32 @@ Every bottom plate has a switch to VCM and, if it samples, one to its input, bot
 
 ### VCM on the bottom plates
 
-Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of 21.0 kohm at its worst corner. The energy is that of the gates of every plate's VCM state in one conversion, with VDDD at its trough, and leaves the drivers out.
+Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of 25.0 kohm at its worst corner. The energy is that of the gates of every plate's VCM state in one conversion, with VDDD at its trough, and leaves the drivers out.
 
 | Way | ohm um at tt | ohm um at ss | ohm um at ss_cold | ohm um at ff | Gate (fF/um) | Width a unit (um) | Energy (pJ) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 1.83 | 5.24 | chosen: every terminal stays within the supply and the tiler draws it |
-| boosted gate drive | 839 | 1,446 | 859 | 555 | 0.82 | 0.07 | 0.09 | refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the kit's 1.8 V devices |
-| capacitor halves at VREFP and VREFN | 3,603 | 4,571 | 4,730 | 2,966 | 2.36 | 0.22 | 0.84 | refused: every unit needs two bottom plates and twice the bottom-plate tracks, which the array's channels (seven tracks each) cannot hold |
+| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 1.54 | 4.40 | chosen: every terminal stays within the supply and the tiler draws it |
+| boosted gate drive | 839 | 1,446 | 859 | 555 | 0.82 | 0.06 | 0.08 | refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the kit's 1.8 V devices |
+| capacitor halves at VREFP and VREFN | 3,603 | 4,571 | 4,730 | 2,966 | 2.36 | 0.19 | 0.71 | refused: every unit needs two bottom plates and twice the bottom-plate tracks, which the array's channels (seven tracks each) cannot hold |
 
 ### Widths
 
-The VCM and input switches have 21.0 kohm a unit and the reference switches 21.0 kohm a unit at their worst corner. Widths are those of each device, in um.
+The VCM and input switches have 25.0 kohm a unit and the reference switches 25.0 kohm a unit at their worst corner. Widths are those of each device, in um.
 
 | Plate | Input (n, p) | VCM (n, p) | VREFP (p) | VREFN (n) |
 |---|---|---|---|---|
-| bit 8 | 117.48, 117.48 | 117.48, 117.48 | 14.40 | 4.37 |
-| bit 7 | 58.74, 58.74 | 58.74, 58.74 | 7.20 | 2.19 |
-| bit 6 | 29.37, 29.37 | 29.37, 29.37 | 3.60 | 1.09 |
-| bit 5 | 14.69, 14.69 | 14.69, 14.69 | 1.80 | 0.55 |
-| bit 4 | 7.34, 7.34 | 7.34, 7.34 | 0.90 | 0.42 |
-| bit 3 | 3.67, 3.67 | 3.67, 3.67 | 0.45 | 0.42 |
-| bit 2 | 1.83, 1.83 | 1.83, 1.83 | 0.42 | 0.42 |
-| bit 1 |  | 1.83, 1.83 | 0.42 | 0.42 |
-| bit 0 |  | 1.83, 1.83 | 0.42 | 0.42 |
-| input unit | 1.83, 1.83 | 1.83, 1.83 |  |  |
+| bit 8 | 98.80, 98.80 | 98.80, 98.80 | 12.12 | 3.67 |
+| bit 7 | 49.40, 49.40 | 49.40, 49.40 | 6.06 | 1.84 |
+| bit 6 | 24.70, 24.70 | 24.70, 24.70 | 3.03 | 0.92 |
+| bit 5 | 12.35, 12.35 | 12.35, 12.35 | 1.51 | 0.46 |
+| bit 4 | 6.18, 6.18 | 6.18, 6.18 | 0.76 | 0.42 |
+| bit 3 | 3.09, 3.09 | 3.09, 3.09 | 0.42 | 0.42 |
+| bit 2 | 1.54, 1.54 | 1.54, 1.54 | 0.42 | 0.42 |
+| bit 1 |  | 1.54, 1.54 | 0.42 | 0.42 |
+| bit 0 |  | 1.54, 1.54 | 0.42 | 0.42 |
+| input unit | 1.54, 1.54 | 1.54, 1.54 |  |  |
 
-The top-plate reset gates are 128.31 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
+The top-plate reset gates are 76.16 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
 
 ### Settling
 
@@ -113,35 +113,35 @@ Residual (LSB) and time constant (ns) at 5 MS/s:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 9.93e-14, 0.01 | 1.82e-10, 0.03 | 0.000699, 0.11 | 5.59e-15, 0.00 |
-| bit8 | 0.000822, 0.41 | 0.0751, 0.64 | 0.0734, 0.59 | 1.84e-05, 0.31 |
-| bit7 | 0.00372, 0.19 | 0.0098, 0.46 | 0.028, 0.69 | 0.000197, 0.34 |
-| bit6 | 0.00138, 0.43 | 0.00699, 0.33 | 0.0105, 0.71 | 2.77e-05, 0.45 |
-| bit5 | 0.000563, 0.49 | 0.00398, 0.22 | 0.00429, 0.71 | 6.52e-06, 0.45 |
-| bit4 | 9.64e-06, 0.54 | 0.00414, 0.75 | 0.000107, 0.41 | 2.4e-08, 0.27 |
-| bit3 | 3.23e-08, 0.21 | 0.000835, 0.37 | 3.67e-07, 0.22 | 4.72e-09, 0.14 |
-| bit2 | 3.61e-06, 0.34 | 0.000217, 0.45 | 0.000229, 0.46 | 1.03e-07, 0.29 |
-| bit1 | 1.94e-07, 0.30 | 3.61e-05, 0.39 | 6.02e-05, 0.36 | 3.68e-09, 0.25 |
-| bit0 | 8.48e-08, 0.18 | 1.12e-05, 0.36 | 1.05e-05, 0.24 | 1.22e-09, 0.15 |
+| hold | 1.03e-13, 0.01 | 4.38e-09, 0.04 | 0.0021, 0.12 | 9.36e-14, 0.01 |
+| bit8 | 0.00517, 0.49 | 0.246, 0.76 | 0.194, 0.70 | 0.000203, 0.37 |
+| bit7 | 0.014, 0.22 | 0.018, 0.54 | 0.0839, 0.82 | 0.00129, 0.41 |
+| bit6 | 0.00566, 0.52 | 0.0149, 0.39 | 0.0344, 0.84 | 0.000238, 0.53 |
+| bit5 | 0.00245, 0.57 | 0.00766, 0.26 | 0.015, 0.85 | 6.72e-05, 0.54 |
+| bit4 | 8.54e-05, 0.42 | 0.00846, 0.90 | 0.000612, 0.42 | 1.35e-05, 0.27 |
+| bit3 | 0.000607, 0.30 | 0.00541, 0.49 | 0.00481, 0.34 | 0.000101, 0.22 |
+| bit2 | 7.12e-06, 0.36 | 0.000402, 0.49 | 0.000356, 0.49 | 4.33e-07, 0.30 |
+| bit1 | 1.07e-06, 0.31 | 8.19e-05, 0.42 | 0.000191, 0.37 | 1.29e-07, 0.26 |
+| bit0 | 1.84e-07, 0.18 | 2.89e-05, 0.38 | 1.17e-05, 0.23 | 4.77e-08, 0.15 |
 
 Residual (LSB) and time constant (ns) at 10 MS/s, for the stretch rows:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 3.66e-12, 0.01 | 0.000127, 0.03 | 0.0775, 0.11 | 5.59e-15, 0.00 |
-| bit8 | 1.03, 0.41 | 9.87, 0.64 | 4.01, 0.59 | 0.132, 0.31 |
-| bit7 | 0.486, 0.19 | 1.25, 0.46 | 2.68, 0.69 | 0.17, 0.34 |
-| bit6 | 0.274, 0.43 | 0.0534, 0.33 | 1.45, 0.71 | 0.0619, 0.45 |
-| bit5 | 0.132, 0.49 | 0.0667, 0.22 | 0.741, 0.71 | 0.0239, 0.45 |
-| bit4 | 0.0347, 0.54 | 0.368, 0.75 | 0.243, 0.41 | 0.0013, 0.27 |
-| bit3 | 0.000389, 0.21 | 0.08, 0.37 | 0.0103, 0.22 | 1.45e-06, 0.14 |
-| bit2 | 0.00941, 0.34 | 0.0817, 0.45 | 0.0897, 0.46 | 0.00145, 0.29 |
-| bit1 | 0.00213, 0.30 | 0.0288, 0.39 | 0.0276, 0.36 | 0.00022, 0.25 |
-| bit0 | 0.000559, 0.18 | 0.0103, 0.36 | 0.000513, 0.24 | 8.38e-05, 0.15 |
+| hold | 1.56e-10, 0.01 | 0.000484, 0.04 | 0.115, 0.12 | 9.36e-14, 0.01 |
+| bit8 | 2.27, 0.49 | 15, 0.76 | 5.6, 0.70 | 0.378, 0.37 |
+| bit7 | 0.758, 0.22 | 2.27, 0.54 | 3.91, 0.82 | 0.379, 0.41 |
+| bit6 | 0.479, 0.52 | 0.233, 0.39 | 2.16, 0.84 | 0.156, 0.53 |
+| bit5 | 0.235, 0.57 | 0.0341, 0.26 | 1.12, 0.85 | 0.0643, 0.54 |
+| bit4 | 0.0561, 0.42 | 0.583, 0.90 | 0.351, 0.42 | 0.00321, 0.27 |
+| bit3 | 0.0324, 0.30 | 0.201, 0.49 | 0.114, 0.34 | 0.0124, 0.22 |
+| bit2 | 0.0139, 0.36 | 0.125, 0.49 | 0.13, 0.49 | 0.00218, 0.30 |
+| bit1 | 0.00313, 0.31 | 0.0428, 0.42 | 0.0389, 0.37 | 0.000343, 0.26 |
+| bit0 | 0.000735, 0.18 | 0.016, 0.38 | 0.000639, 0.23 | 0.000107, 0.15 |
 
 ### Power
 
-Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.754 pC, VREFP +3.754 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.76 pJ and the switches' gates and their drivers 13.00 pJ, so the array uses 98.8 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
+Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.740 pC, VREFP +3.740 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.73 pJ and the switches' gates and their drivers 11.15 pJ, so the array uses 89.4 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
 
 ## Input switch
 
@@ -176,14 +176,14 @@ Each candidate is the narrowest on a ladder of 2^(1/4) steps from 0.125 um to 32
 
 | Kind | Width a unit (um) | Gate area a half (um2) | THD at tt (dBc) | THD at ss (dBc) | THD at ss_cold (dBc) | THD at ff (dBc) | Verdict |
 |---|---|---|---|---|---|---|---|
-| tg |  |  | -73.9 | -70.4 | -37.6 | -83.6 | misses at 32 um |
-| tg_lvt | 32.000 | 2,049.8 | -89.8 | -80.6 | -70.7 | -97.1 | meets |
-| boost | 0.125 | 2.5 | -94.5 | -89.3 | -81.8 | -100.2 | meets |
+| tg |  |  | -73.9 | -70.4 | -38.1 | -83.6 | misses at 32 um |
+| tg_lvt |  |  | -89.8 | -80.5 | -69.5 | -97.1 | misses at 32 um |
+| boost |  |  | -125.1 | -111.0 | -66.8 | -141.9 | misses at 32 um |
 
-The tool chooses the bootstrapped nfet_01v8_lvt.
-The cell still draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -69.4 dBc at tt, -60.2 dBc at ss, -49.4 dBc at ss_cold, -76.6 dBc at ff.
+The top-plate reset gates stay at the 76.16 um that the sampled charge asks for. With a wide bootstrapped input switch they alone give -66.9 dBc at ss_cold in the model. Wider gates give less in the model but more in the tracking bench, whose figures are in the README.
 
-The top-plate reset gates are widened from 76.16 um, which the sampled charge asks for, to 128.31 um. With a wide bootstrapped input switch they alone stay 6 dB under the target at every corner, which leaves the input switch half of the distortion's amplitude.
+No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -69.5 dBc at its worst corner at the widest width tried.
+The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -68.0 dBc at tt, -58.8 dBc at ss, -49.0 dBc at ss_cold, -75.2 dBc at ff with VDDD at its trough, and -70.7 dBc at tt, -62.2 dBc at ss, -51.7 dBc at ss_cold, -73.5 dBc at ff with VDDD at vdd as the benches drive it.
 
 ## Units tried for the chosen split
 
@@ -191,10 +191,10 @@ Every unit side tried for M = 7, smallest first, with the bound that rejected it
 
 | Unit (um) | Verdict |
 |---|---|
-| 2.0 | not drawn: reset strip P: no free track in row B for P_RB (first try meets ~P_reset_top on met1 at (47670,10045;47930,10365)) |
-| 2.5 | not drawn: reset strip P: no free track in row B for P_RB (first try meets ~P_reset_top on met1 at (54420,10295;54680,10615)) |
-| 3.0 | not drawn: reset strip P: no free track in row B for P_RB (first try meets ~P_reset_l1 on met1 at (61600,10545;61860,10865)) |
-| 3.5 | not drawn: one net carries the labels N_RG and P_RG and VREFP and VSS |
+| 2.0 | not drawn: one net carries the labels LP1 and TP |
+| 2.5 | no solve: the solve finds no positive capacitances that lower its residual |
+| 3.0 | systematic DNL 0.163 LSB at the low MiM corner |
+| 3.5 | systematic DNL 0.126 LSB at the low MiM corner |
 | 4.0 | systematic DNL 0.108 LSB at the low MiM corner |
 | 4.5 | meets every bound |
 
@@ -226,9 +226,9 @@ Capacitance of each floating node of the P half to VSS and to every other net, w
 | LP2-P_RG | 0.492 |
 | LP2-VCM | 1.030 |
 | LP2-VSS | 15.878 |
-| P_RB-TP | 1.176 |
-| P_RG-TP | 0.164 |
-| TN-TP | 0.264 |
-| TP-VCM | 34.870 |
-| TP-VREFP | 0.503 |
-| TP-VSS | 563.733 |
+| P_RB-TP | 1.139 |
+| P_RG-TP | 0.163 |
+| TN-TP | 0.269 |
+| TP-VCM | 21.244 |
+| TP-VREFP | 0.351 |
+| TP-VSS | 561.386 |

@@ -51,16 +51,17 @@ Only Xmain and Xdischarge touch the boosted gate with an NMOS, so only they need
 benches/bootstrap.py runs one transient a corner with three copies of the switch (W = `--wmain`): one samples a -0.5 dBFS sine at 2.4988 MHz onto 5.5 pF and 300 ohm to VCM, one samples a staircase of 9 levels from 0 to vdd (two periods each) onto the same load, and one tracks the staircase with its drain held 1 mV above the input through 10 ohm, which gives the on-resistance. SAMPLE is high 43.75 ns of every 200 ns, on VDDD at vdd - 0.05 V, with 200 ps edges. The deck saves every node that a device touches, and drover/voltages.py reads them back.
 
 ```
-PYTHONPATH=. /work/main/.venv/bin/python benches/bootstrap.py --folder runs/bootstrap
-PYTHONPATH=. /work/main/.venv/bin/python -m drover.voltages runs/bootstrap/ss_cold/bootstrap.sp \
-    runs/bootstrap/ss_cold/nodes.txt --vdd 1.62
+make bootstrap
+.venv/bin/python -m drover.voltages build/bootstrap/ss_cold/bootstrap.sp build/bootstrap/ss_cold/nodes.txt --vdd 1.62
 ```
 
 The bench exits non-zero when a run fails or a device pair exceeds 1.05 vdd. drover.voltages exits with 1 on a pair past the limit and 2 on a missing node or unreadable data.
 
 ## Results
 
-These figures come from the first command above with W = 64 um.
+These figures come from `make bootstrap` at commit a3c4fec, with W = 64 um. That is about four times the 16.8 um of
+input switches a half that drover size chooses, so the boost share is lower here than it would be with the chosen
+width.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
