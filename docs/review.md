@@ -84,3 +84,14 @@ DNL and INL stay within 0.5 LSB and 1 LSB at every crossing, and no switch overl
 slow crossings, as it does at ss and ss_cold, and signoff/pending lists it. The fast crossing at low supply and high
 temperature has the largest DNL and INL, with bits 3 to 8 between 0.8 % and 1.2 % under their binary weights,
 which no corner of the specification shows.
+
+Step 5 (the sampling front end) adds the tracking bench, 4 runs of 11 to 17 minutes on the extracted cell, and
+`make bootstrap`, about 65 s. `drover size` now also predicts the tracking distortion of every input switch
+candidate, which brings it to about 4 minutes, and the planted faults cc_quarter and ladder_sign run it too. The
+timed `signoff run signoff/sar10.toml -j 2` of commit a3c4fec took 1 h 29 min 40 s on the same machine, sharing it
+with a fresh-clone CI for its first 45 minutes: drc 13 s, lvs and pex 22 s, the spec rows 4,637 s and the seven
+planted faults 742 s. All seven faults were caught. The spec rows were open only on rows of signoff/pending. The
+verdict was SIGNOFF FAIL, because that commit's sizing had widened the top-plate gates and the committed LEF in views/
+was not rewritten for them, so [[rebuilt]] failed. The next commit returns the gates to 76.16 um, whose cell matches
+the committed LEF again. Neither this run nor the CI fits the plan's budget: one tracking run takes about six times
+its 2 minutes, and signoff/pending lists that.
