@@ -304,11 +304,12 @@ def deck(ports, ladder, header, netlist, vdd, table, input_volts):
 
 # Simulation
 
-def run_ngspice(folder, text):
+def run_ngspice(folder, text, deck_name=DECK, log_name=LOG, waves_name=WAVES):
+    """Write the deck into folder and run ngspice on it at one thread; returns the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(text)
-    (folder / WAVES).unlink(missing_ok=True)
+    (folder / deck_name).write_text(text)
+    (folder / waves_name).unlink(missing_ok=True)
 
     # Hold ngspice to one thread and the kit's compatibility mode. It reads .spiceinit from the folder it starts in
     # before the one that SPICE_USERINIT_DIR names, so carry the sign-off's own start-up lines over.
@@ -320,15 +321,15 @@ def run_ngspice(folder, text):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True,
                                 text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found on the PATH") from None
     log = result.stdout + result.stderr
-    (folder / LOG).write_text(log)
+    (folder / log_name).write_text(log)
     if result.returncode != 0:
         first = next((line.strip() for line in log.splitlines() if ERROR_WORDS.search(line)), "no error line")
-        raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {folder / LOG}")
+        raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {folder / log_name}")
     return log
 
 

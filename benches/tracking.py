@@ -4,7 +4,6 @@ import csv
 import importlib.util
 import math
 import os
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -176,32 +175,7 @@ def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
 # Simulation
 
 def run_ngspice(folder, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(text)
-    (folder / WAVES).unlink(missing_ok=True)
-
-    # Hold ngspice to one thread and the kit's compatibility mode. It reads .spiceinit from the folder it starts in
-    # before the one that SPICE_USERINIT_DIR names, so carry the sign-off's own start-up lines over.
-    lines = []
-    given = os.environ.get("SPICE_USERINIT_DIR")
-    if given and (Path(given) / ".spiceinit").is_file():
-        lines = (Path(given) / ".spiceinit").read_text().splitlines()
-    lines += [line for line in ("set ngbehavior=hsa", "set num_threads=1") if line not in lines]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, capture_output=True,
-                                text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found on the PATH") from None
-    log = result.stdout + result.stderr
-    (folder / LOG).write_text(log)
-    if result.returncode != 0:
-        first = next((line.strip() for line in log.splitlines() if linearity_bench.ERROR_WORDS.search(line)),
-                     "no error line")
-        raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {folder / LOG}")
-    return log
+    return linearity_bench.run_ngspice(folder, text, DECK, LOG, WAVES)
 
 
 def read_held(log, record):
