@@ -230,15 +230,16 @@ def measure_names():
     return names + ["vcm_integral"]
 
 
-def pwl(changes, vdd):
-    """A control on VDDD levels from its (time, high) changes, with ramps EDGE long."""
+def pwl(changes, vdd, digits=6):
+    """A control on VDDD levels from its (time, high) changes, with ramps EDGE long and times to the given
+    significant digits."""
     level = changes[0][1]
     points = [(0.0, level)]
     for moment, high in changes[1:]:
         if high != level:
             points += [(moment, level), (moment + EDGE, high)]
             level = high
-    return "PWL(" + " ".join(f"{t:.6g} {vdd if high else 0}" for t, high in points) + ")"
+    return "PWL(" + " ".join(f"{t:.{digits}g} {vdd if high else 0}" for t, high in points) + ")"
 
 
 def controls(timeline, chosen):

@@ -29,7 +29,6 @@ linearity_bench = sibling("linearity")
 BenchError = linearity_bench.BenchError
 CELL = linearity_bench.CELL
 CODES = linearity_bench.CODES
-EDGE = linearity_bench.EDGE
 READ_BEFORE_EDGE = linearity_bench.READ_BEFORE_EDGE
 
 # One sample ahead of the record, so that the first counted sample starts from a held conversion like the others
@@ -105,17 +104,6 @@ def measure_names(record):
     return [f"held_{index - LEAD_IN}" for index in record.counted]
 
 
-def pwl(changes, vdd):
-    """A control on VDDD levels from its (time, high) changes, with ramps EDGE long, to twelve digits."""
-    level = changes[0][1]
-    points = [(0.0, level)]
-    for moment, high in changes[1:]:
-        if high != level:
-            points += [(moment, level), (moment + EDGE, high)]
-            level = high
-    return "PWL(" + " ".join(f"{t:.12g} {vdd if high else 0}" for t, high in points) + ")"
-
-
 def controls(record):
     """(time, high) changes of SAMPLE and SAMPLE_TOP: both rise at the start of every period."""
     sample, sample_top = [(0.0, True)], [(0.0, True)]
@@ -151,7 +139,7 @@ def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
         "* Controls",
     ]
     for name, changes in controls(record).items():
-        lines.append(f"V{name} {name} 0 {pwl(changes, vdd)}")
+        lines.append(f"V{name} {name} 0 {linearity_bench.pwl(changes, vdd, digits=12)}")
     bits = linearity_bench.BITS
     lines += [f"V{name}{bit} {name}{bit} 0 0" for name in ("up", "dn") for bit in range(bits - 1, -1, -1)]
 

@@ -1,10 +1,18 @@
-# Listed misses
+# Shared test setup
+import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+from drover import netlist, structure, switchbank
+
+REPO = Path(__file__).resolve().parent.parent
+PENDING = REPO / "signoff" / "pending"
 PREFIX = "drover:miss:"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def listed_misses(path=PENDING):
@@ -24,3 +32,54 @@ def pytest_collection_modifyitems(config, items):
         name = getattr(item, "originalname", None) or item.name
         if name in misses:
             item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[name]}", strict=True))
+
+
+# Bench inputs
+
+@pytest.fixture
+def plain_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* header without models\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    path = tmp_path_factory.mktemp("schematic") / "sar10_cdac.spice"
+    netlist.write_cdac(structure.build_array(), path)
+    return path
+
+
+@pytest.fixture
+def cell_without_switches():
+    """Writes a sar10_cdac with the cell's ports around the given body."""
+    def write(folder, body):
+        ports = " ".join(switchbank.PORTS)
+        path = folder / "cell.spice"
+        path.write_text(f".subckt sar10_cdac {ports}\n{body}\n.ends sar10_cdac\n")
+        return path
+    return write
+
+
+# Bench script
+
+@pytest.fixture(scope="module")
+def run_script(request):
+    """Runs the test module's SCRIPT as signoff starts it, with the SIGNOFF_ variables of the module's
+    environment(folder, netlist, header, **changes). Gives the exit code, the printed figures and stderr."""
+    script = request.module.SCRIPT
+    environment = request.module.environment
+
+    def run(folder, netlist_path, header, *arguments, **changes):
+        env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        env.update(environment(folder, netlist_path, header, **changes))
+        result = subprocess.run([sys.executable, script, *arguments], cwd=REPO, env=env, capture_output=True,
+                                text=True)
+        print(result.stdout + result.stderr)
+        printed = {}
+        for line in result.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                printed[match.group(1)] = float(match.group(2))
+        return result.returncode, printed, result.stderr
+    return run

@@ -1,26 +1,22 @@
 # Linearity bench on the cell with its switches
 import importlib.util
 import math
-import os
 import re
-import subprocess
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from drover import linearity, netlist, structure, switchbank, timing
+from drover import linearity, structure, switchbank, timing
 from drover import kit as kitdata
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
-PYTHON = sys.executable
+SCRIPT = "benches/linearity.py"
 VDD = 1.8
 LSB = 2 * VDD / 1024
 NS = 1e-9
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FIGURES = (["dnl_lsb", "inl_lsb", "dnl_pass", "inl_pass", "dnl_code", "inl_code", "gain"]
            + [f"weight_{bit}" for bit in range(9)]
            + ["hold_tau_ns", "hold_residual_lsb", "msb_tau_ns", "msb_residual_lsb", "ladder_tau_ns",
@@ -28,7 +24,7 @@ FIGURES = (["dnl_lsb", "inl_lsb", "dnl_pass", "inl_pass", "dnl_code", "inl_code"
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("linearity_bench", REPO / "benches" / "linearity.py")
+    spec = importlib.util.spec_from_file_location("linearity_bench", REPO / SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -50,34 +46,6 @@ def environment(folder, netlist_path, header, **changes):
     }
     values.update(changes)
     return {name: value for name, value in values.items() if value is not None}
-
-
-def run_script(folder, netlist_path, header, **changes):
-    """The bench as signoff starts it; returns the exit code, the printed figures and stderr."""
-    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    env.update(environment(folder, netlist_path, header, **changes))
-    result = subprocess.run([PYTHON, "benches/linearity.py"], cwd=REPO, env=env, capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    return result.returncode, printed, result.stderr
-
-
-@pytest.fixture
-def plain_header(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text("* header without models\n.temp 27\n.param vdd=1.8\n")
-    return path
-
-
-@pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    path = tmp_path_factory.mktemp("schematic") / "sar10_cdac.spice"
-    netlist.write_cdac(structure.build_array(), path)
-    return path
 
 
 def edited(schematic, folder, *changes):
@@ -545,7 +513,7 @@ def test_start_up_lines_of_the_sign_off_are_kept(tmp_path, monkeypatch):
     assert written == ["set ngbehavior=hsa", "set numdgt=10", "set num_threads=1"]
 
 
-def test_script_fails_without_figures_on_a_bad_netlist(tmp_path, plain_header, schematic):
+def test_script_fails_without_figures_on_a_bad_netlist(tmp_path, plain_header, schematic, run_script):
     print("the bench on a netlist without DN[0]")
     code, printed, stderr = run_script(tmp_path, edited(schematic, tmp_path, ("DN[0]", "")), plain_header)
     assert code != 0
@@ -553,14 +521,8 @@ def test_script_fails_without_figures_on_a_bad_netlist(tmp_path, plain_header, s
     assert printed == {}
 
 
-def cell_without_switches(folder, body):
-    ports = " ".join(switchbank.PORTS)
-    path = folder / "cell.spice"
-    path.write_text(f".subckt sar10_cdac {ports}\n{body}\n.ends sar10_cdac\n")
-    return path
-
-
-def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header):
+def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header, cell_without_switches,
+                                                          run_script):
     print("the bench on a cell with a device that ngspice does not know")
     path = cell_without_switches(tmp_path, "Xa TP LP1 LP2 nosuchcell\nXb TN LN1 LN2 nosuchcell")
     code, printed, stderr = run_script(tmp_path, path, plain_header)
@@ -569,7 +531,8 @@ def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header
     assert printed == {}
 
 
-def test_script_fails_without_figures_when_the_gate_nets_are_missing(tmp_path, plain_header):
+def test_script_fails_without_figures_when_the_gate_nets_are_missing(tmp_path, plain_header,
+                                                                     cell_without_switches, run_script):
     print("the bench on resistors and capacitors with the cell's ports and ladder nodes, and no switch gates")
     body = "\n".join([f"R{net} {net} VCM 1k" for net in ("TP", "TN", "LP1", "LP2", "LN1", "LN2")]
                      + ["CP TP VINP 1p", "CN TN VINN 1p"])
@@ -580,7 +543,7 @@ def test_script_fails_without_figures_when_the_gate_nets_are_missing(tmp_path, p
 
 
 @pytest.fixture(scope="module")
-def schematic_run(tmp_path_factory, schematic):
+def schematic_run(tmp_path_factory, schematic, run_script):
     """About 60 s on an idle core: one transient of the schematic cell at tt."""
     folder = tmp_path_factory.mktemp("schematic_run")
     library = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"

@@ -1,26 +1,22 @@
 # Tracking bench of sar10_cdac
 import importlib.util
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from drover import netlist, structure, switchbank, timing, tracking
+from drover import switchbank, timing, tracking
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
-PYTHON = sys.executable
+SCRIPT = "benches/tracking.py"
 VDD = 1.8
 NS = 1e-9
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("tracking_bench", REPO / "benches" / "tracking.py")
+    spec = importlib.util.spec_from_file_location("tracking_bench", REPO / SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -41,35 +37,6 @@ def environment(folder, netlist_path, header, **changes):
     }
     values.update(changes)
     return {name: value for name, value in values.items() if value is not None}
-
-
-def run_script(folder, netlist_path, header, *arguments, **changes):
-    """The bench as signoff starts it; returns the exit code, the printed figures and stderr."""
-    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    env.update(environment(folder, netlist_path, header, **changes))
-    result = subprocess.run([PYTHON, "benches/tracking.py", *arguments], cwd=REPO, env=env, capture_output=True,
-                            text=True)
-    print(result.stdout + result.stderr)
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    return result.returncode, printed, result.stderr
-
-
-@pytest.fixture
-def plain_header(tmp_path):
-    path = tmp_path / "header.spice"
-    path.write_text("* header without models\n.temp 27\n.param vdd=1.8\n")
-    return path
-
-
-@pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    path = tmp_path_factory.mktemp("schematic") / "sar10_cdac.spice"
-    netlist.write_cdac(structure.build_array(), path)
-    return path
 
 
 def write_deck(folder, schematic, fs_msps=5, delay=0.0, samples=tracking.RECORD):
@@ -296,14 +263,8 @@ def test_bad_study_option_fails(arguments):
         bench.options(arguments)
 
 
-def cell_without_switches(folder, body):
-    ports = " ".join(switchbank.PORTS)
-    path = folder / "cell.spice"
-    path.write_text(f".subckt sar10_cdac {ports}\n{body}\n.ends sar10_cdac\n")
-    return path
-
-
-def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header):
+def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header, cell_without_switches,
+                                                          run_script):
     print("the bench on a cell with a device that ngspice does not know")
     path = cell_without_switches(tmp_path, "Xa TP LP1 LP2 nosuchcell\nXb TN LN1 LN2 nosuchcell")
     code, printed, stderr = run_script(tmp_path, path, plain_header)
@@ -312,7 +273,7 @@ def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header
     assert printed == {}
 
 
-def test_script_fails_without_figures_on_a_missing_input_level(tmp_path, plain_header, schematic):
+def test_script_fails_without_figures_on_a_missing_input_level(tmp_path, plain_header, schematic, run_script):
     code, printed, stderr = run_script(tmp_path, schematic, plain_header, SIGNOFF_INPUT_DBFS=None)
     assert code != 0
     assert "SIGNOFF_INPUT_DBFS is not set" in stderr
