@@ -35,6 +35,9 @@ LINE_PITCH = 0.68
 PAD_REACH = 0.2
 STRAP_CLEAR = 0.27              # a track's centre from a switch strap
 SOURCE_INSET = 0.15             # source met3 pad inside the cell edge
+VIA2_PITCH = 0.6
+VIA2_HALF = 0.1
+VIA2_MET3_ENCLOSURE = 0.065
 STATE_ORDER = ("IN", "CM", "RP", "RN")
 
 
@@ -180,6 +183,14 @@ def via3(x, y, net, met3=True):
     if met3:
         shapes.append(("met3", centred(x, y, 0.38, 0.32), net))
     return shapes
+
+
+def source_via_xs(left, width):
+    """Centres of the via2 row along a source pad from left + SOURCE_INSET to left + width - SOURCE_INSET, each
+    enclosed by the pad's met3."""
+    span = width - 2 * SOURCE_INSET - 0.3 - VIA2_HALF - VIA2_MET3_ENCLOSURE
+    count = max(1, int(span / VIA2_PITCH + 1e-9) + 1)
+    return [round(left + SOURCE_INSET + 0.3 + k * VIA2_PITCH, 3) for k in range(count)]
 
 
 @dataclass
@@ -622,10 +633,8 @@ class BankDrawer:
         y = round((y1 + y2) / 2, 3)
         x1, x2 = mirror.span(left + SOURCE_INSET, left + width - SOURCE_INSET)
         self.canvas.draw("met3", dbox(x1, y1, x2, y2), net)
-        count = max(1, int((width - 2 * SOURCE_INSET - 0.4) // 0.6) + 1)
-        for k in range(count):
-            x = mirror.x(left + SOURCE_INSET + 0.3 + k * 0.6)
-            self.canvas.draw("via2", centred(x, y, 0.2, 0.2), None)
+        for x in source_via_xs(left, width):
+            self.canvas.draw("via2", centred(mirror.x(x), y, 0.2, 0.2), None)
         column = self.column_span(state)
         k = 0
         while column[0] + 0.25 + k * 0.6 + 0.1 <= column[1] - 0.15:
@@ -716,15 +725,17 @@ class ResetDrawer:
     def node_y(self, base):
         return round(base + BAND + STRAP_LOW + leafcells.STRAP / 2, 3)
 
-    def draw(self, canvas, base, axis, guard_left, outer, driver_left, exits, bus_centre):
+    def draw(self, canvas, base, axis, guard_left, outer, driver_left, exits, bus_centre, bus_edge=None):
         """outer maps a line to the x of its met4 line up the side, exits maps a ladder node of the P half to the x
-        of its exit, and bus_centre is the x of the top-plate bus, all in the P half's drawing."""
+        of its exit, bus_centre is the x of the top-plate bus and bus_edge the x beside it that the top-plate
+        switch ends at (the axis unless the halves were moved apart), all in the P half's drawing."""
         self.canvas = canvas
         for side in ("P", "N"):
             mirror = Mirror(side, axis)
-            self.draw_half(mirror, side, base, axis, guard_left, outer, driver_left, exits, bus_centre)
+            self.draw_half(mirror, side, base, axis, guard_left, outer, driver_left, exits, bus_centre,
+                           axis if bus_edge is None else bus_edge)
 
-    def draw_half(self, mirror, side, base, axis, guard_left, outer, driver_left, exits, bus_centre):
+    def draw_half(self, mirror, side, base, axis, guard_left, outer, driver_left, exits, bus_centre, bus_edge):
         canvas = self.canvas
         name = f"reset strip {side}"
         gates = {gate.name: gate for gate in self.bank.reset_gates}
@@ -749,7 +760,7 @@ class ResetDrawer:
         for switch in switches:
             leaf = self.leaves.switch(switch)
             if switch.node.startswith("T"):
-                left = round(axis - 0.5 - leaf.width, 3)
+                left = round(bus_edge - 0.5 - leaf.width, 3)
                 node_x, drop_x = bus_centre, left + 0.6
             else:
                 node_x = exits[switch.node.replace("LN", "LP")]

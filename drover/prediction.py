@@ -28,9 +28,9 @@ YIELD_ROWS = ("dnl", "inl")
 WEIGHT_TOLERANCE_LSB = 0.02
 GAIN_TOLERANCE = 1e-3
 
-# The settling model takes each switch at its small-signal resistance at the level it ends on and the driver delay
-# from a fanout-of-four inverter, while the bench's switches pass the whole step through their large-signal
-# resistance. A time constant may differ by TAU_TOLERANCE of the predicted one. A residual may differ by a factor of
+# The settling model takes each switch at its small-signal resistance at the level it ends on, after a delay that an
+# ngspice transient of the plate's drivers gives, with the wiring estimated per net, while the bench's switches pass
+# the whole step through their large-signal resistance on the extracted wiring. A time constant may differ by TAU_TOLERANCE of the predicted one. A residual may differ by a factor of
 # RESIDUAL_FACTOR, which an error of TAU_TOLERANCE in a time constant gives about two time constants into the step,
 # and residuals both under RESIDUAL_FLOOR_LSB agree, as neither can move a decision.
 TAU_TOLERANCE = 0.35
@@ -43,8 +43,9 @@ SETTLING_STEPS = ("hold", "msb", "ladder")
 # The tracking model takes each switch at its on-resistance for its channel voltage and leaves out the charge that
 # the switches inject and the junctions' change with the level. Its THD with VDDD at vdd, as the bench drives it, is
 # held against the sign-off run's at ss_cold, where the switches distort most. On the cell of commit e7a7e30 the
-# model gave -51.7 dBc there against the bench's -53.6 dBc, and -70.7 against -67.2 dBc at tt. Input switches of half
-# or twice the width move the model's THD there by 5.7 and 5.6 dB, so 3 dB lies between.
+# model gave -51.7 dBc there against the bench's -53.6 dBc, and -70.7 against -67.2 dBc at tt, and on the cell of
+# 10.5 kohm switches -58.7 against -60.6 dBc at ss_cold. Input switches of half or twice the width move the model's THD
+# there by 5.7 and 5.6 dB, so 3 dB lies between.
 TRACKING_ROW = "tracking"
 TRACKING_CORNER = "ss_cold"
 TRACKING_TOLERANCE_DB = 3.0

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from drover import kit as kitdata
-from drover import (devicedata, leafcells, linearity, montecarlo, ohmsplot, parasitics, settling, solver, structure,
-                    switchbank, switchsizing, tiler, timing, tracking)
+from drover import (devicedata, leafcells, linearity, montecarlo, ohmsplot, parasitics, settling, solver, stepdelay,
+                    structure, switchbank, switchsizing, tiler, timing, tracking)
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_OUT = ROOT / "design" / "sar10.json"
@@ -818,13 +818,28 @@ def render_switches(chosen):
     # Settling
     out += ["", "### Settling", "",
             "Each step is solved as a linear RC network of the half, the switches at their on-resistance and the "
-            "capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, "
-            "estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The "
+            "capacitors and parasitics of the sizing's model. Each bottom plate also carries the junctions of its "
+            "own switches at VCM and the wiring that the bank's routing puts on it. The switches close a driver delay after the edge. "
+            "The hold step takes it from the delay of a fanout-of-four inverter at the corner and the gates on its "
+            "path. Each bit step takes it from an ngspice transient of its plates' decoding, drivers and switches, "
+            "with VDDD at its trough, the diffusion of every device and the wiring that the bank's routing puts on "
+            "each driver net, into the capacitance that each plate drives. The delay is that of an ideal switch of "
+            "the sizing's on-resistance that leaves the same share of the step at the time the simulated plate last "
+            "passes it, the share that is the residual limit or a tenth, whichever is smaller. The "
             "residual is the differential top-plate voltage against its final value at half a decision cycle after "
             "the edge, in LSB at the input, and the time constant is the time that the residual takes to fall from "
             f"{settling.FIT_HIGH:g} to {settling.FIT_LOW:g} of the step, over ln({settling.FIT_HIGH / settling.FIT_LOW:g}). A bit step is the worse of a decision of 1 "
-            "and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input "
+            "and of 0, with the higher bits held at the slower reference, and the worse of the other plates on "
+            "their switches and held stiffly. Their switches' resistance at VCM moves several times with VDDD, and "
+            "a slow one hides part of the stepping plate's tail from the top plate. The hold step takes a full-scale input "
             "to VCM.", ""]
+    if found.delays is not None:
+        names = list(found.delays)
+        out += ["Simulated delay of each bit step (ns), the later of the two halves:", "",
+                "| Bit | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        for bit in sorted(found.delays[names[0]], reverse=True):
+            out.append(f"| {bit} | " + " | ".join(f"{found.delays[name][bit] * 1e9:.2f}" for name in names) + " |")
+        out.append("")
     for title, table in (("5 MS/s", found.corners), ("10 MS/s, for the stretch rows", found.fast)):
         names = list(table)
         out += [f"Residual (LSB) and time constant (ns) at {title}:", "",
@@ -897,7 +912,7 @@ def floating_extra(data, top_width, ladder_width, vdd):
     return extra
 
 
-def size_switches(candidate, targets, data, echo=print):
+def size_switches(candidate, targets, data, echo=print, start_ohms=None):
     array = candidate.built
     networks = {"P": candidate.halves[0], "N": candidate.halves[1]}
     corners = devicedata.corners()
@@ -907,8 +922,21 @@ def size_switches(candidate, targets, data, echo=print):
     ladder = {side: {node: settling.floating_ground(network, network.floating[node])
                      for node in range(1, len(network.floating))} for side, network in networks.items()}
     fs_msps = float(targets["converter"]["fs_msps"])
+    window = timing.table(fs_msps).settle
+
+    def step_delays(widths, tables):
+        steps = stepdelay.plate_steps(array, networks, widths)
+        junctions = {corner.name: {bit: switchsizing.plate_junctions(widths, bit, data, corner)
+                                   for bit in range(array.weighted_bits)} for corner in corners}
+        with concurrent.futures.ProcessPoolExecutor(max_workers=JOBS) as pool:
+            found = stepdelay.delays(array, widths, steps, corners, tables, window, junctions, pool.map)
+        echo("drover size: simulated bit step delays of " + ", ".join(
+            f"{min(delays.values()) * 1e9:.2f} to {max(delays.values()) * 1e9:.2f} ns at {name}"
+            for name, delays in found.items()))
+        return found
+
     found = switchsizing.size(array, networks, data, corners, lambda c: gain, lambda c: 2 * c.vdd / 1024,
-                              lambda c: inverter[c.name], {}, fs_msps, ladder, echo)
+                              lambda c: inverter[c.name], {}, fs_msps, ladder, echo, step_delays, start_ohms)
     vdd = float(targets["converter"]["vdd"])
     charges, energy = switchsizing.conversion_energy(array, networks, vdd)
     drivers = switchsizing.driver_energy(array, found.widths, data, "tt", vdd)
@@ -978,9 +1006,11 @@ def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT
 
     # Size the array with the reset gates that its switches ask for, until those gates no longer change
     resets, extra = None, floating_extra(data, FIRST_TOP_RESET, least, vdd)
+    start_ohms = None
     for _ in range(3):
         chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets, jobs=JOBS)
-        chosen.switches = size_switches(chosen, targets, data, echo)
+        chosen.switches = size_switches(chosen, targets, data, echo, start_ohms)
+        start_ohms = chosen.switches.unit_ohms["RP"]
         wanted = chosen.switches.widths.reset_widths()
         if wanted == resets:
             break

@@ -16,6 +16,17 @@ STATE_KINDS = {"IN": "tg_lvt", "CM": "tg_lvt", "RP": "pfet", "RN": "nfet"}
 LADDER_START_OHM = 200e3
 LADDER_STEPS = 60
 
+# Wiring that the switch bank's routing puts on a bottom plate, fixed and per um of the plate's switches: a line
+# fitted within 6.5 fF to Magic's extraction of every plate of a cell with 14.9 kohm switches a unit (a signoff sim
+# of the linearity bench), less the array's own parasitics
+PLATE_WIRE_F = (29.65e-15, 0.156e-15)
+
+# Share of their resistance that the other plates' switches keep when a step is solved with them held stiffly
+STIFF_SHARE = 1e-3
+
+# Rounds of simulated driver delays and the switches sized to them, before the sizing gives up
+STEP_DELAY_ROUNDS = 6
+
 # Rough delay of each gate kind in delays of a fanout-of-four inverter, after its logical effort and parasitic
 # delay; the bench measures the real driver delay
 GATE_DELAY = {"inv": 1.0, "nand2": 1.3, "nand3": 1.6, "nor2": 1.5, "nor3": 2.0, "nor4": 2.5}
@@ -128,14 +139,43 @@ def plate_width(widths, bit, state):
     return wp if state == "RP" else wn
 
 
-def step_networks(array, networks, widths, table, held, extra):
+def plate_wiring(widths, bit):
+    """Wiring that the switch bank's routing puts on a bottom plate."""
+    total = sum(wn + wp for wn, wp in widths.plates[bit].values())
+    return PLATE_WIRE_F[0] + PLATE_WIRE_F[1] * total
+
+
+def plate_junctions(widths, bit, data, corner):
+    """Junction and overlap capacitance of a bottom plate's open switches, with the plate at VCM."""
+    total = 0.0
+    for state, (wn, wp) in widths.plates[bit].items():
+        width = wp if state == "RP" else wn
+        total += data.terminal_capacitance(corner.name, STATE_KINDS[state], corner.vdd / 2, width)
+    return total
+
+
+def with_plates(array, widths, data, corner, extra):
+    """extra (side -> net -> F) with every bottom plate's switches and bank wiring added."""
+    found = {side: dict(nets) for side, nets in extra.items()}
+    for half in array.halves:
+        nets = found.setdefault(half.side, {})
+        for bit in plate_bits(array):
+            net = plate_net(half, bit)
+            nets[net] = nets.get(net, 0.0) + plate_wiring(widths, bit) + plate_junctions(widths, bit, data, corner)
+    return found
+
+
+def step_networks(array, networks, widths, table, held, extra, stiff=None):
     """The RC network of each half, with each plate's switch as held gives it (side -> bit -> state)."""
     halves = {}
     for half in array.halves:
         resistances = {}
         for bit in plate_bits(array):
             state = held[half.side][bit]
-            resistances[plate_net(half, bit)] = switch_ohms(table, state, plate_width(widths, bit, state))
+            ohms = switch_ohms(table, state, plate_width(widths, bit, state))
+            if stiff is not None and bit != stiff:
+                ohms *= STIFF_SHARE
+            resistances[plate_net(half, bit)] = ohms
         halves[half.side] = settling.rc_network(networks[half.side], resistances, extra.get(half.side))
     return halves
 
@@ -149,8 +189,14 @@ def path_delay(path, inverter_delay):
     return inverter_delay * sum(GATE_DELAY[kind] for kind in path)
 
 
-def bit_steps(array, networks, widths, table, extra, vdd, gain, lsb, delay, window):
-    """Every bit step, for a decision of 1 and of 0, with the higher bits held at the slower reference."""
+def bit_steps(array, networks, widths, table, extra, vdd, gain, lsb, delays, window):
+    """Every bit step, for a decision of 1 and of 0, with the higher bits held at the slower reference. delays gives
+    each bit's driver delay.
+
+    The other plates' switches, slow at VCM, take part of the stepping plate's tail off the top plate, and how much
+    depends on their resistance, which moves several times with VDDD. So each step is also solved with the other
+    plates held stiffly, and the worse is taken.
+    """
     slower = "RP" if plate_width(widths, array.weighted_bits - 1, "RP") * table.ohm_um["RN"] <= \
         plate_width(widths, array.weighted_bits - 1, "RN") * table.ohm_um["RP"] else "RN"
     steps = []
@@ -170,10 +216,11 @@ def bit_steps(array, networks, widths, table, extra, vdd, gain, lsb, delay, wind
                 held[half.side] = states
                 level = state_level(states[bit], vdd) - vdd / 2
                 moves[half.side] = {plate_net(half, bit): level}
-            halves = step_networks(array, networks, widths, table, held, extra)
-            step = settling.differential_step(f"bit{bit}", halves, moves, lsb, gain, delay, window)
-            if worst is None or step.residual_lsb > worst.residual_lsb:
-                worst = step
+            for stiff in (None, bit):
+                halves = step_networks(array, networks, widths, table, held, extra, stiff)
+                step = settling.differential_step(f"bit{bit}", halves, moves, lsb, gain, delays[bit], window)
+                if worst is None or step.residual_lsb > worst.residual_lsb:
+                    worst = step
         steps.append(worst)
     return steps
 
@@ -243,14 +290,16 @@ class Prediction:
     reset: dict = field(default_factory=dict)
 
 
-def corner_figures(array, networks, widths, table, extra, corner, gain, lsb, inverter, fs_msps):
-    """Residual and time constant of the hold step and every bit step at one corner and sample rate."""
+def corner_figures(array, networks, widths, table, extra, corner, gain, lsb, inverter, fs_msps, delays=None):
+    """Residual and time constant of the hold step and every bit step at one corner and sample rate. delays gives
+    each bit's simulated driver delay; without it, every bit takes the delay of the gates on its path."""
     table_of_times = timing.table(fs_msps)
     window = table_of_times.settle
-    reference_delay = path_delay(REFERENCE_PATH, inverter)
+    if delays is None:
+        delays = {bit: path_delay(REFERENCE_PATH, inverter) for bit in range(array.weighted_bits)}
     hold_delay = path_delay(HOLD_PATH, inverter)
     steps = [hold_step(array, networks, widths, table, extra, corner.vdd, gain, lsb, hold_delay, window)]
-    steps += bit_steps(array, networks, widths, table, extra, corner.vdd, gain, lsb, reference_delay, window)
+    steps += bit_steps(array, networks, widths, table, extra, corner.vdd, gain, lsb, delays, window)
     return steps
 
 
@@ -259,23 +308,27 @@ def meets(steps):
 
 
 def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs_msps, ladder_capacitance,
-         echo=print):
+         echo=print, step_delays=None, start_ohms=None):
     """Smallest switches that settle every step at every corner.
 
     networks maps a side to its capacitor network, gain_of and lsb_of give the input gain and LSB of a corner,
     inverter_of the delay of a fanout-of-four inverter there, and ladder_capacitance the total capacitance of each
-    ladder node (side -> node -> farads).
+    ladder node (side -> node -> farads). step_delays, given the widths and the tables of on-resistance, returns
+    each bit's simulated driver delay at every corner (name -> bit -> seconds); without it, the bit steps take the
+    delay of the gates on their path. start_ohms, the switches of an earlier pass, starts the search there.
     """
     tables = {corner.name: corner_resistances(data, corner) for corner in corners}
     worst = {state: max(tables[c.name].ohm_um[state] for c in corners) for state in STATE_KINDS}
     worst_input = max(tables[c.name].input_worst for c in corners)
 
-    def evaluate(unit_ohms):
+    def evaluate(unit_ohms, delays=None):
         widths = Widths(widths_for(array, unit_ohms, {**worst, "IN": worst_input}), 0.0, switchbank.LEAST_WIDTH)
         figures = {}
         for corner in corners:
-            figures[corner.name] = corner_figures(array, networks, widths, tables[corner.name], extra, corner,
-                                                  gain_of(corner), lsb_of(corner), inverter_of(corner), fs_msps)
+            loads = with_plates(array, widths, data, corner, extra)
+            figures[corner.name] = corner_figures(array, networks, widths, tables[corner.name], loads, corner,
+                                                  gain_of(corner), lsb_of(corner), inverter_of(corner), fs_msps,
+                                                  None if delays is None else delays[corner.name])
         return widths, figures
 
     # Size the VCM switches by the hold step, then the references by the bit steps. The current of a bit step
@@ -287,16 +340,69 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
             break
     else:
         raise SwitchSizingError("no VCM switch width settles the hold step")
-    for ohms in ladder:
-        unit_ohms = {"RP": ohms, "RN": ohms, "CM": min(hold_ohms, ohms), "IN": min(hold_ohms, ohms)}
-        widths, figures = evaluate(unit_ohms)
-        if meets([step for found in figures.values() for step in found]):
-            break
-    else:
+
+    def step_units(ohms):
+        return {"RP": ohms, "RN": ohms, "CM": min(hold_ohms, ohms), "IN": min(hold_ohms, ohms)}
+
+    def settles(at, delays):
+        widths, figures = evaluate(step_units(ladder[at]), delays)
+        return meets([step for found in figures.values() for step in found])
+
+    def weakest_settling(around, delays):
+        at = around
+        if settles(at, delays):
+            while at > 0 and settles(at - 1, delays):
+                at -= 1
+            return at
+        for at in range(around + 1, len(ladder)):
+            if settles(at, delays):
+                return at
         raise SwitchSizingError("no reference switch width settles every bit step")
+
+    # The gates' delay, or the switches of an earlier pass, give a first choice. The simulated delays of its
+    # drivers, which grow with their wiring, then choose again near it, until the choice no longer moves. The
+    # drivers of weaker switches are slower than those the delays were simulated with, so the choice must finally
+    # settle with its own drivers.
+    if start_ohms is None:
+        index = weakest_settling(0, None)
+    else:
+        index = min(range(len(ladder)), key=lambda at: abs(math.log(ladder[at] / start_ohms)))
+        if step_delays is None:
+            index = weakest_settling(index, None)
+    delays = None
+    if step_delays is not None:
+        simulated = {}
+
+        def own_delays(at):
+            if at not in simulated:
+                widths, _ = evaluate(step_units(ladder[at]))
+                simulated[at] = step_delays(widths, tables)
+            return simulated[at]
+
+        for _ in range(STEP_DELAY_ROUNDS):
+            found = weakest_settling(index, own_delays(index))
+            if found == index:
+                break
+            if found in simulated:
+                index = max(index, found)
+                break
+            index = found
+        else:
+            raise SwitchSizingError(f"the switches and their simulated delays do not settle in {STEP_DELAY_ROUNDS} "
+                                    "rounds")
+        while True:
+            widths, figures = evaluate(step_units(ladder[index]), own_delays(index))
+            if meets([step for found in figures.values() for step in found]):
+                break
+            if index + 1 >= len(ladder):
+                raise SwitchSizingError("no reference switch width settles every bit step with its own drivers")
+            index += 1
+        delays = own_delays(index)
+    ohms = ladder[index]
+    unit_ohms = step_units(ohms)
     echo(f"drover size: switches of {unit_ohms['CM']:,.0f} ohm (VCM and input) and {ohms:,.0f} ohm (references) "
          "a unit at the worst corner")
-    widths, figures = evaluate(unit_ohms)
+    widths, figures = evaluate(unit_ohms, delays)
 
     # Size the ladder reset gates by their time constant, then the top-plate reset gate by the sampled charge
     sampling = timing.table(fs_msps).sample_top_fall - path_delay(SAMPLE_PATH, max(map(inverter_of, corners)))
@@ -314,7 +420,8 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
             table = tables[corner.name]
             top_ohm = table.ohm_um["CM"] / top_width
             ladder_ohm = table.ohm_um["CM"] / ladder_width
-            residuals[corner.name] = sampling_residual(array, networks, widths, table, extra, corner.vdd,
+            residuals[corner.name] = sampling_residual(array, networks, widths, table,
+                                                       with_plates(array, widths, data, corner, extra), corner.vdd,
                                                        gain_of(corner), lsb_of(corner), top_ohm, ladder_ohm,
                                                        sampling)
         if max(residuals.values()) <= RESIDUAL_LIMIT_LSB:
@@ -329,10 +436,12 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
     # The same switches at the stretch rows' 10 MS/s
     prediction = Prediction(widths, unit_ohms, figures, reset=reset)
     for corner in corners:
-        prediction.fast[corner.name] = corner_figures(array, networks, widths, tables[corner.name], extra, corner,
+        prediction.fast[corner.name] = corner_figures(array, networks, widths, tables[corner.name],
+                                                      with_plates(array, widths, data, corner, extra), corner,
                                                       gain_of(corner), lsb_of(corner), inverter_of(corner),
-                                                      2 * fs_msps)
+                                                      2 * fs_msps, None if delays is None else delays[corner.name])
     prediction.tables = tables
+    prediction.delays = delays
     return prediction
 
 

@@ -1,4 +1,5 @@
 # Capacitor array tiler
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -12,6 +13,8 @@ GRID = 5                            # manufacturing grid in dbu
 VIA3_UM = 0.2
 RESET_GAP = 2.0                     # top ring to the reset strip
 BANK_GAP = 2.5                      # bottom ring to the first slice
+BANK_LEFT_GAP = 0.8                 # trunk field to the switch bank
+AXIS_GRID = 0.01
 
 
 def um(value):
@@ -604,6 +607,7 @@ def _draw(array, kit, rules, cell_name, mode, switch_bank=None):
     p_tiler.draw(shapes)
     bus_left, bus_right = p_tiler.bus_x
     axis = bus_right + rules.m4_space + rules.shield_width / 2
+    shield_x = axis
 
     # N half, drawn on its own and mirrored about the axis
     n_shapes = Shapes()
@@ -636,6 +640,11 @@ def _draw(array, kit, rules, cell_name, mode, switch_bank=None):
             drawer = bankdraw.BankDrawer(array, switch_bank, leaves)
             bank_top = round(bottom_ring - BANK_GAP, 3)
             guard_bottom = bank_top - drawer.height() - 0.5
+
+            # Move the halves apart where the switch bank needs more room beside the axis than the array leaves
+            needed = round(field_right + BANK_LEFT_GAP + drawer.needed_width(), 3)
+            if needed > axis:
+                axis = round(math.ceil(needed / AXIS_GRID) * AXIS_GRID, 3)
     cell_bottom = guard_bottom - rules.guard_tap - rules.guard_implant - rules.edge_margin
     cell_top = guard_top + rules.guard_tap + rules.guard_implant + rules.edge_margin
     trunk_bottoms = cell_bottom
@@ -687,9 +696,9 @@ def _draw(array, kit, rules, cell_name, mode, switch_bank=None):
         outer = {net: round(field_left + 0.7 + index * 1.6, 3) for index, net in enumerate(bankdraw.BankDrawer.OUTER)}
         driver_left = round(field_right + 1.0, 3)
         resets.draw(canvas, reset_base, axis, field_left - rules.guard_gap_inner, outer, driver_left,
-                    dict(exits["P"]), (bus_left + bus_right) / 2)
+                    dict(exits["P"]), (bus_left + bus_right) / 2, shield_x)
     if drawer is not None:
-        switch_left = round(field_right + 0.8, 3)
+        switch_left = round(field_right + BANK_LEFT_GAP, 3)
         if drawer.needed_width() > axis - switch_left:
             raise ValueError(f"the switch bank needs {drawer.needed_width():.2f} um beside the axis, the array "
                              f"leaves {axis - switch_left:.2f} um")
@@ -735,13 +744,15 @@ def _draw(array, kit, rules, cell_name, mode, switch_bank=None):
         if key.startswith("met4_"):
             shapes.add("met4", shapes.regions.pop(key))
 
-    # Met5 strip over both buses, with via4 onto the shield between them
+    # Met5 strip over both buses, with via4 onto the shield beside each, which is one shield on the axis unless the
+    # halves were moved apart
     strip_left = bus_left - 0.05
     strip = db.Region(box(strip_left, met5_bottom, 2 * axis - strip_left, cell_top))
     shapes.add("met5", strip)
     y = met5_top + 1.0
     while y + 0.4 < cell_top - 0.5:
-        shapes.add("via4", box(axis - 0.4, y - 0.4, axis + 0.4, y + 0.4))
+        for x in sorted({shield_x, round(2 * axis - shield_x, 3)}):
+            shapes.add("via4", box(x - 0.4, y - 0.4, x + 0.4, y + 0.4))
         y += 2.0
 
     # Guard ring around everything

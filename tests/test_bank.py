@@ -190,12 +190,27 @@ def test_router_refuses_a_full_row():
         router.route()
 
 
-def test_bank_wider_than_the_half_fails(array, kit):
-    wide = {bit: {state: (400.0, 400.0) for state in switchbank.STATES}
-            for bit in list(range(array.weighted_bits)) + [None]}
-    bank = switchbank.build_bank(array, wide)
-    with pytest.raises(ValueError, match="beside the axis"):
-        tiler.draw_cdac(array, kit, bank=bank)
+def test_bank_wider_than_the_array_leaves_moves_the_halves_apart(array, kit, bank):
+    wide = switchbank.default_widths(array)
+    top = array.weighted_bits - 1
+    wide[top] = dict(wide[top], IN=(300.0, 300.0), CM=(300.0, 300.0))
+    print("test_bank: drawing the cell with 300 um input and VCM switches on the MSB")
+    narrow_layout, narrow_cell = tiler.draw_cdac(array, kit, bank=bank)
+    wide_layout, wide_cell = tiler.draw_cdac(array, kit, bank=switchbank.build_bank(array, wide))
+    narrow_box, wide_box = narrow_cell.dbbox(), wide_cell.dbbox()
+    assert wide_box.width() > narrow_box.width() + 1.0
+    assert wide_box.left == pytest.approx(narrow_box.left)
+
+
+def test_source_vias_stay_enclosed_and_fill_the_pad():
+    for step in range(1, 6000):
+        width = round(0.9 + step * 0.005, 3)
+        xs = bankdraw.source_via_xs(0.0, width)
+        pad_left, pad_right = bankdraw.SOURCE_INSET, width - bankdraw.SOURCE_INSET
+        assert xs[0] - bankdraw.VIA2_HALF >= pad_left + bankdraw.VIA2_MET3_ENCLOSURE - 1e-9
+        assert xs[-1] + bankdraw.VIA2_HALF <= pad_right - bankdraw.VIA2_MET3_ENCLOSURE + 1e-9, width
+        # One more via would pass the pad's enclosure
+        assert xs[-1] + bankdraw.VIA2_PITCH + bankdraw.VIA2_HALF > pad_right - bankdraw.VIA2_MET3_ENCLOSURE, width
 
 
 def test_floating_drawing_names_every_conductor(array, kit, bank):

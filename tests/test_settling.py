@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from drover import settling, solver, structure, switchbank, switchsizing, timing
+from drover import devicedata, settling, solver, structure, switchbank, switchsizing, timing
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -82,7 +82,8 @@ def test_slower_reference_holds_the_higher_bits_in_both_orders():
 
     def second_bit(ohm_um):
         table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, **ohm_um}, 4e4)
-        return switchsizing.bit_steps(array, networks, widths, table, {}, 1.8, 0.9, 1.8 / 512, 0.0, 6.25e-9)[1]
+        delays = {bit: 0.0 for bit in range(array.weighted_bits)}
+        return switchsizing.bit_steps(array, networks, widths, table, {}, 1.8, 0.9, 1.8 / 512, delays, 6.25e-9)[1]
 
     slow_p = second_bit({"RP": 4e5, "RN": 4e3})
     slow_n = second_bit({"RP": 4e3, "RN": 4e5})
@@ -191,3 +192,152 @@ def test_committed_ladder_reset_settles_at_ss_cold():
             print(f"{net}: {ohms / 1e3:.1f} kohm, tau {tau * 1e9:.2f} ns, reset to 0.25 LSB in {needed * 1e9:.1f} ns "
                   f"of {window * 1e9:.1f} ns")
             assert needed <= window
+
+
+class FlatJunctions:
+    """Device data whose every open switch has 1 fF per um at any level."""
+    def terminal_capacitance(self, corner, kind, voltage, width, ad=None, pd=None):
+        return 1e-15 * width * (2 if kind == "tg_lvt" else 1)
+
+
+def test_plate_loads_by_hand():
+    array, _ = plain_networks()
+    widths = switchsizing.Widths(switchsizing.widths_for(array, {state: 2e4 for state in switchsizing.STATE_KINDS},
+                                                         {state: 4e4 for state in switchsizing.STATE_KINDS}),
+                                 1.0, 0.42)
+    bit = array.weighted_bits - 1
+    states = widths.plates[bit]
+    total = sum(wn + wp for wn, wp in states.values())
+    assert switchsizing.plate_wiring(widths, bit) == pytest.approx(switchsizing.PLATE_WIRE_F[0]
+                                                                     + switchsizing.PLATE_WIRE_F[1] * total)
+    corner = devicedata.corners()[0]
+    junctions = switchsizing.plate_junctions(widths, bit, FlatJunctions(), corner)
+    # Both devices of the input and VCM gates, the one device of each reference switch
+    expected = 1e-15 * (2 * states["IN"][0] + 2 * states["CM"][0] + states["RP"][1] + states["RN"][0])
+    assert junctions == pytest.approx(expected)
+    before = {"P": {"TP": 1e-15}}
+    loads = switchsizing.with_plates(array, widths, FlatJunctions(), corner, before)
+    assert before == {"P": {"TP": 1e-15}}
+    net = switchsizing.plate_net(array.halves[0], bit)
+    assert loads["P"]["TP"] == 1e-15
+    assert loads["P"][net] == pytest.approx(switchsizing.plate_wiring(widths, bit) + expected)
+    assert set(loads) == {"P", "N"}
+
+
+def test_bit_step_takes_the_worse_of_slow_and_stiff_other_plates():
+    array, networks = plain_networks()
+    widths = switchsizing.Widths(switchsizing.widths_for(array, {state: 2e4 for state in switchsizing.STATE_KINDS},
+                                                         {state: 4e4 for state in switchsizing.STATE_KINDS}),
+                                 1.0, 0.42)
+    delays = {bit: 0.0 for bit in range(array.weighted_bits)}
+    bit = array.weighted_bits - 3
+    for cm_ohm_um in (4e3, 4e5):
+        table = switchsizing.Resistances("test", {"IN": 4e4, "CM": cm_ohm_um, "RP": 4e4, "RN": 4e4}, 4e4)
+        found = switchsizing.bit_steps(array, networks, widths, table, {}, 1.8, 0.9, 1.8 / 512, delays, 6.25e-9)
+        step = next(step for step in found if step.name == f"bit{bit}")
+        each = []
+        for up in (True, False):
+            held, moves = {}, {}
+            for half in array.halves:
+                states = {other: "CM" if other is None or other < bit else ("RP" if other > bit else
+                          switchsizing.reference_state(half.side, up)) for other in switchsizing.plate_bits(array)}
+                held[half.side] = states
+                moves[half.side] = {switchsizing.plate_net(half, bit):
+                                    switchsizing.state_level(states[bit], 1.8) - 0.9}
+            for stiff in (None, bit):
+                halves = switchsizing.step_networks(array, networks, widths, table, held, {}, stiff)
+                each.append(settling.differential_step("b", halves, moves, 1.8 / 512, 0.9, 0.0, 6.25e-9).residual_lsb)
+        assert step.residual_lsb == pytest.approx(max(each), rel=1e-9)
+    # With slow VCM switches on the other plates, the two ways of holding them give different residuals
+    slow = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e5, "RP": 4e4, "RN": 4e4}, 4e4)
+    held = {half.side: {other: "CM" if other is None or other != bit else switchsizing.reference_state(half.side, True)
+                        for other in switchsizing.plate_bits(array)} for half in array.halves}
+    moves = {half.side: {switchsizing.plate_net(half, bit): 0.9 if half.side == "P" else -0.9}
+             for half in array.halves}
+    plain = settling.differential_step("b", switchsizing.step_networks(array, networks, widths, slow, held, {}),
+                                       moves, 1.8 / 512, 0.9, 0.0, 3e-9)
+    stiff = settling.differential_step("b", switchsizing.step_networks(array, networks, widths, slow, held, {}, bit),
+                                       moves, 1.8 / 512, 0.9, 0.0, 3e-9)
+    print(f"plain {plain.residual_lsb:.4g} LSB, stiff {stiff.residual_lsb:.4g} LSB")
+    assert stiff.residual_lsb != pytest.approx(plain.residual_lsb, rel=0.01)
+
+
+def test_stiff_network_scales_only_the_other_plates():
+    array, networks = plain_networks()
+    widths = switchsizing.Widths(switchsizing.widths_for(array, {state: 2e4 for state in switchsizing.STATE_KINDS},
+                                                         {state: 4e4 for state in switchsizing.STATE_KINDS}),
+                                 1.0, 0.42)
+    table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, "RP": 4e4, "RN": 4e4}, 4e4)
+    held = {half.side: {other: "CM" for other in switchsizing.plate_bits(array)} for half in array.halves}
+    plain = switchsizing.step_networks(array, networks, widths, table, held, {})["P"]
+    stiff = switchsizing.step_networks(array, networks, widths, table, held, {}, 5)["P"]
+    for net in plain.nodes:
+        ratio = stiff.conductance[plain.index(net)] / plain.conductance[plain.index(net)] \
+            if plain.conductance[plain.index(net)] else 1.0
+        expected = 1.0 if net == switchsizing.plate_net(array.halves[0], 5) or not plain.conductance[
+            plain.index(net)] else 1 / switchsizing.STIFF_SHARE
+        assert ratio == pytest.approx(expected)
+
+
+class FlatSwitches(FlatJunctions):
+    """Device data whose every switch has 2 kohm um at any level, with the gates at 1.75 V."""
+    class Found:
+        gate_high = 1.75
+
+    def corner(self, name):
+        return self.Found()
+
+    def on_resistance(self, corner, kind, voltages, gate_high):
+        return np.full(len(voltages), 2e3)
+
+
+def sized(array, networks, step_delays=None, start_ohms=None):
+    corner = devicedata.corners()[0]
+    ladder = {side: {1: 50e-15, 2: 50e-15} for side in networks}
+    return switchsizing.size(array, networks, FlatSwitches(), [corner], lambda c: 0.9, lambda c: 2 * c.vdd / 1024,
+                             lambda c: 30e-12, {}, 5.0, ladder, echo=print, step_delays=step_delays,
+                             start_ohms=start_ohms)
+
+
+def test_slower_simulated_drivers_choose_stronger_switches():
+    array, networks = plain_networks()
+    estimated = sized(array, networks)
+    assert estimated.delays is None
+    calls = []
+
+    def slow(widths, tables):
+        calls.append(widths.plates[array.weighted_bits - 1]["RP"][1])
+        return {"tt": {bit: 3.5e-9 for bit in range(array.weighted_bits)}}
+    simulated = sized(array, networks, slow)
+    assert simulated.unit_ohms["RP"] < estimated.unit_ohms["RP"]
+    assert simulated.delays == {"tt": {bit: 3.5e-9 for bit in range(array.weighted_bits)}}
+    assert all(step.residual_lsb <= switchsizing.RESIDUAL_LIMIT_LSB for step in simulated.corners["tt"])
+
+    # One step weaker misses with the same delays
+    weaker = simulated.unit_ohms["RP"] * 2 ** 0.25
+    widths = switchsizing.Widths(switchsizing.widths_for(array, {state: weaker for state in switchsizing.STATE_KINDS},
+                                                         {state: 2e3 for state in switchsizing.STATE_KINDS}),
+                                 0.0, 0.42)
+    corner = devicedata.corners()[0]
+    table = switchsizing.corner_resistances(FlatSwitches(), corner)
+    loads = switchsizing.with_plates(array, widths, FlatSwitches(), corner, {})
+    steps = switchsizing.corner_figures(array, networks, widths, table, loads, corner, 0.9, 2 * corner.vdd / 1024,
+                                        30e-12, 5.0, simulated.delays["tt"])
+    assert max(step.residual_lsb for step in steps) > switchsizing.RESIDUAL_LIMIT_LSB
+
+
+def test_drivers_that_never_settle_fail():
+    array, networks = plain_networks()
+    with pytest.raises(switchsizing.SwitchSizingError):
+        sized(array, networks, lambda widths, tables: {"tt": {bit: 7e-9 for bit in range(array.weighted_bits)}})
+
+
+def test_search_from_an_earlier_pass_lands_on_the_same_switches():
+    array, networks = plain_networks()
+
+    def slow(widths, tables):
+        return {"tt": {bit: 3.5e-9 for bit in range(array.weighted_bits)}}
+    reference = sized(array, networks, slow).unit_ohms["RP"]
+    for start in (reference * 4, reference / 4):
+        assert sized(array, networks, slow, start).unit_ohms["RP"] == pytest.approx(reference)
+        assert sized(array, networks, None, start).unit_ohms["RP"] == pytest.approx(sized(array, networks).unit_ohms["RP"])

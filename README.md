@@ -255,6 +255,19 @@ sized first, by the hold step, and the reference switches next, by every bit ste
 within half a decision cycle after its edge, counting the delay of the drivers, at every corner. The switches of a
 plate scale with its units, and no device is narrower than 0.42 um.
 
+The delay of the hold step is estimated from the fanout-of-four delay and the gates on its path. The bit steps take
+theirs from ngspice (drover/stepdelay.py). Every weighted bit's plate of each half is simulated with its decoding,
+break-before-make drivers and switches, with VDDD at its trough, into the capacitance that the plate drives in the
+array. Every device carries its drain and source diffusion, and every driver net carries the wiring that the bank's
+routing puts on it, taken from Magic's extraction of the drawn cell (a median for each kind of logic net, and a
+line in the gate width for the two drivers of a switch). The delay is that of an ideal switch of the sizing's
+on-resistance that leaves the same share of the step when the simulated plate last passes it. That share is 0.25 LSB
+of the step, or a tenth of the step for the small bits. The wiring roughly doubles the delay, which is why the sizing
+first takes the gates' estimate and then strengthens the switches until each step settles with its own simulated
+drivers.
+
+Where the switch bank needs more room beside the axis than the array leaves, the tiler moves the two halves apart.
+
 The top-plate reset gates are sized by the charge left on the floating nodes when SAMPLE_TOP falls, after a
 full-scale input of the opposite sign, and the ladder reset gates by their time constant against the same sampling
 phase. Their junction and overlap capacitance at VCM goes into the parasitic model as capacitance to ground at the
@@ -281,16 +294,18 @@ gate area that meets the target at every corner, and writes the figures of every
 distortion and the on-resistance of each kind into design/sar10.json and docs/sizing.md, with the plot
 docs/input_switch_ohms.svg.
 
-No candidate meets the target yet, because the top-plate reset gates (76.16 um, sized for the sampled charge) alone
-give -66.9 dBc at ss_cold in the model. The bootstrapped switch reaches that figure, and the standard gate misses by
-far at ss_cold, where it barely conducts at mid-rail. Widening the top-plate gates helps in the model but not in
-the tracking bench. With 128.31 um gates and the switches of that sizing, the bench gave -63.9 dBc at tt and
--65.6 dBc at ff, against -67.2 and -68.2 dBc with 76.16 um gates (the fresh-clone CI of commit a3c4fec and signoff
-sim runs of commit e7a7e30). The a3c4fec cell with only its top-plate gates narrowed to 76.16 um gave -68.0 and
--69.0 dBc in signoff sim runs. The model takes each switch at its
-on-resistance while it is closed, so it does not see the top-plate gates opening, which appears to set the
-distortion at tt and ff. The cell therefore keeps the 76.16 um gates and its low-threshold input switches, and
-signoff/pending lists the tracking row and the front end's open parts.
+No candidate meets the target yet, because the top-plate reset gates (64.03 um, sized for the sampled charge) alone
+give -62.9 dBc at ss_cold in the model. The bootstrapped switch reaches that figure, and the standard gate misses by
+far at ss_cold, where it barely conducts at mid-rail. Widening the top-plate gates helps in the model but not in the
+tracking bench. With 128.31 um gates and the switches of that sizing, the bench gave -63.9 dBc at tt and -65.6 dBc
+at ff (the fresh-clone CI of commit a3c4fec), and the same cell with only its top-plate gates narrowed to 76.16 um
+gave -68.0 and -69.0 dBc in signoff sim runs. The model takes each switch at its on-resistance while it is closed, so
+it does not see the top-plate gates opening, which appears to set the distortion at tt and ff.
+
+The cell draws low-threshold input switches of the width that the settling asks for, 10.5 kohm a unit (235 um for
+bit 8). In signoff sim runs of the tracking bench on that cell they gave -72.8 dBc at tt, -67.2 dBc at ss,
+-60.6 dBc at ss_cold and -73.8 dBc at ff, against -77.8, -69.3, -58.7 and -80.6 dBc in the model with VDDD at vdd.
+The tracking row is met except at ss_cold, and signoff/pending lists it with the front end's open parts.
 
 ## Linearity bench
 
@@ -323,8 +338,9 @@ decision, the time constant is not compared. It then holds the predicted yield a
 sign-off's 40-sample Monte Carlo, and fails when so many failures would happen with a chance under 0.1 %.
 `make check-weights` runs the weights alone. A part of the check that signoff/pending lists as a miss
 (drover:miss:check-prediction:settling) is printed with its reason and does not fail, and fails once it passes, so
-that its row is removed. The settling part is such a miss for now, because the sizing underestimates the delay of the
-drivers and leaves out the ramp of the reference switches' current.
+that its row is removed. The settling part is such a miss for now. Its model is cautious for the MSB step, because
+it also holds the other plates stiffly, and short for the first ladder step, whose tail is about twice as slow on the
+extracted cell as in the model.
 
 One run of the bench on the extracted cell took 95 to 166 s under signoff on the 8-core development machine, in two
 sign-off runs of commit 12d6f87. Almost all of it is ngspice evaluating the 1,688 transistors, at about
@@ -347,8 +363,8 @@ in signoff/sar10.toml holds thd_db at -64 dBc or less at every corner, the share
 leaves at -0.5 dBFS.
 
 The transient uses Gear integration, trtol = 1 and KLU, with a largest step of 5 ns. At tt a 2.5 ns step moved the
-THD by 0.013 dB and no held value by more than 0.011 LSB. One run takes 11 to 13 minutes, far over the 2 minutes of
-the plan, and signoff/pending lists that. Most of the time points sit at the SAMPLE and SAMPLE_TOP edges.
+THD by 0.013 dB and no held value by more than 0.011 LSB. On the cell of 10.5 kohm switches, ngspice took 1,027 to 1,204 s a run with the four corners run at
+once, far over the 2 minutes of the plan, and signoff/pending lists that. Most of the time points sit at the SAMPLE and SAMPLE_TOP edges.
 
 The bench takes options for studies, which signoff never passes: `--sample-delay NS` moves only the SAMPLE fall
 later, `--samples N` shortens the record, `--step NS` sets the largest step, and `--compare FOLDER` prints the

@@ -8,16 +8,16 @@ listed in signoff/pending.
 |---|---|---|---|
 | DR1 | the SNDR bench had no source for the comparator noise | the dynamic bench measures the noise itself and fails on a garbled noise log (order of work, step 7) | not built yet |
 | DR2 | the SNDR near fs/2 could not see the sampling switches | the tracking bench on the extracted sar10_cdac (benches/tracking.py) measures the THD that the input and top-plate switches leave on the held value at -0.5 dBFS and 2047/4096 of fs, at every corner, under the project's row tracking. The sizing's model of the same distortion is held against the hand values of a first-order RC (amplitude and phase) and of the second and third harmonics of a switch unequal at its ends or highest at mid-rail, within 2 %, in tests/test_tracking.py. The dynamic bench takes its sampling error from the same phase grid (step 8) | tracking measured; the dynamic bench is not built yet. See DR12 for the figures |
-| DR3 | the switches were never run at low supply and low temperature | the locked corner ss_cold, which every row without its own corner list runs at. drover size sizes every switch from its on-resistance at all four corners with VDDD at its trough, and the linearity bench runs the extracted cell with its switches and drivers at all four corners. `make corners` for the other combinations comes later (step 7) | measured. In the sign-off run of the fresh-clone CI of commit 12d6f87, the hold step leaves 0.016 LSB at ss_cold, but the bit 8 step leaves 3.40 LSB at ss and 2.64 LSB at ss_cold, past the 0.25 LSB of the settling row, which signoff/pending lists |
+| DR3 | the switches were never run at low supply and low temperature | the locked corner ss_cold, which every row without its own corner list runs at. drover size sizes every switch from its on-resistance at all four corners with VDDD at its trough, and the linearity bench runs the extracted cell with its switches and drivers at all four corners. `make corners` for the other combinations comes later (step 7) | met. In the sign-off run of the fresh-clone CI of commit 12d6f87, the bit 8 step left 3.40 LSB at ss and 2.64 LSB at ss_cold. The sizing had taken the drivers' delay from fanout-of-four delays, which the schematic confirms (0.249 LSB at ss in a signoff sim of the schematic), but the routed driver nets carry two to four times the gate load, and the extracted cell's break-before-make gap was about three times the schematic's. The bit steps now take their delay from an ngspice transient of each plate's drivers with the bank's wiring, each plate carries its switches' junctions and its routing, and each step is also solved with the other plates held stiffly. The switches went from 25 kohm to 10.5 kohm a unit, and in signoff sim runs of the linearity bench on the extracted cell the worst step leaves 0.0086 LSB at tt, 0.164 LSB at ss, 0.122 LSB at ss_cold and 0.0007 LSB at ff |
 | DR4 | the sizing could not deliver the 95 % yield rows | drover size bounds the predicted per-sample yield at 99.5 % from its numpy Monte Carlo (drover/montecarlo.py, 10,000 draws with the kit's MiM mismatch on every instance, held against hand values of the midscale DNL in tests/test_montecarlo.py), and `make check-prediction` holds that yield against the failures of the sign-off's 40-sample Monte Carlo | built. The chosen array is predicted at 100.00 % for DNL and for INL (no failing draw of 10,000). The sign-off run of commit 0164218 had no failing sample of 40, and `make mc N=400` at the same commit had none of 400, with a median worst \|DNL\| of 0.0319 LSB against 0.0322 LSB from the numpy Monte Carlo and a median worst \|INL\| of 0.0521 LSB against 0.0521 LSB |
 | DR5 | the ladder nodes had no DC path | every ladder node has a low-threshold reset gate to VCM that opens with SAMPLE_TOP, like the top plate. The linearity bench finds the operating point of the extracted cell without rshunt at all four corners. tests/test_settling.py holds the reset time constant of every ladder node of the committed design at ss_cold with VDDD at its trough against the sampling phase of the timing table. The solver states the charge on every ladder node when its reset opens, in docs/worked-example.md | built. LP1 has 17.7 kohm and 288 fF at ss_cold, a time constant of 5.11 ns, and reaches 0.25 LSB from half the supply in 35.4 ns of the 35.9 ns that the drivers leave of the sampling phase (`pytest -s -k committed_ladder tests/test_settling.py` at commit 5271da3) |
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
 | DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB by the charge model of the array with its switches (tests/test_prediction.py at commit 5271da3), past twice the weight tolerance of 0.02 LSB, and `make check-weights` caught it in the fresh-clone CI of commit 12d6f87. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 6, K = 3 on 7 um units, whose extracted DNL in the same run is 1.07 to 1.26 LSB. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
 | DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for steps 1 to 4 and the ladder repair |
-| DR10 | no standard-threshold switch can pass VCM at ss_cold, and the top-plate switch is in the tracking path | every VCM and reset switch is a low-threshold transmission gate with its n-well on VREFP. docs/sizing.md compares it with a boosted gate drive and with a VCM state of capacitor halves, both refused. The ladder reset's time constant at ss_cold is held by the test of DR5. drover size predicts the tracking distortion of the input and top-plate switches together at every corner and sizes the standard and low-threshold transmission gates and a bootstrapped NMOS as input switches (docs/sizing.md). The standard gate misses the -70 dBc target by far at ss_cold, and no candidate meets it, because the top-plate reset gates alone give -66.9 dBc there. The tracking row at every corner measures the two switches together on the extracted cell | open. The tracking row is missed at ss and ss_cold, and wider top-plate gates made the bench worse at tt and ff, so signoff/pending lists the top-plate switch and the bootstrapped input switch |
+| DR10 | no standard-threshold switch can pass VCM at ss_cold, and the top-plate switch is in the tracking path | every VCM and reset switch is a low-threshold transmission gate with its n-well on VREFP. docs/sizing.md compares it with a boosted gate drive and with a VCM state of capacitor halves, both refused. The ladder reset's time constant at ss_cold is held by the test of DR5. drover size predicts the tracking distortion of the input and top-plate switches together at every corner and sizes the standard and low-threshold transmission gates and a bootstrapped NMOS as input switches (docs/sizing.md). The standard gate misses the -70 dBc target by far at ss_cold, and no candidate meets it, because the top-plate reset gates alone give -62.9 dBc there. The tracking row at every corner measures the two switches together on the extracted cell | open. With the input switches that the settling now asks for (10.5 kohm a unit), the tracking row is met at tt, ss and ff (-72.8, -67.2 and -73.8 dBc) and missed at ss_cold (-60.6 dBc) in signoff sim runs of the tracking bench. Wider top-plate gates made the bench worse at tt and ff, so signoff/pending lists the top-plate switch and the bootstrapped input switch |
 | DR11 | the decoding closed the VCM switch and the input switch together while sampling | a sampled bit goes to VCM only while SAMPLE is low and neither or both of UP and DN are asserted, to VREFP on UP alone and to VREFN on DN alone, and a ladder bit stays at VCM while SAMPLE is high. Every state is enabled only after the other states' NMOS gates have fallen. tests/test_decoding.py simulates every plate kind for every combination of SAMPLE, UP and DN in ngspice, and the linearity bench counts every overlap of two switches of one plate on the extracted cell (the row switch_overlap) | built. No overlap at any corner in the sign-off run of the fresh-clone CI of commit 12d6f87, with the shortest break 282 ps (ff) |
-| DR12 | a 32-sample coherent record ran below the SNDR frequency and read optimistic | the tracking bench drives the input at exactly 2047/4096 of fs and stretches only the sampling period to 17/32 of an input period, and tests/test_bench_tracking.py asserts the input frequency, the stretched period, the window and that the 32 sample phases cover the 32-point grid. tests/test_tracking.py holds the THD of a known third harmonic and fails a record with a phase left empty, a phase off the grid or fewer than 20 samples. `make check-prediction` holds the bench's THD at ss_cold within 3 dB of the model's | measured. In signoff sim runs of the tracking bench on the cell of commit e7a7e30, thd_db was -67.2 dBc at tt, -61.9 at ss, -53.6 at ss_cold and -68.2 at ff, against the model's -70.7, -62.2, -51.7 and -73.5 dBc for the same cell with VDDD at vdd. The cell of commit a3c4fec, whose top-plate gates the sizing had widened to 128.31 um, gave -63.9, -61.0, -54.9 and -65.6 dBc in its fresh-clone CI, and with only those gates narrowed back to 76.16 um it gave -68.0 dBc at tt and -69.0 dBc at ff. With SAMPLE falling 5 ns late, no held value moved by more than 0.004 LSB at tt and 0.037 LSB at ss_cold, while the input moves by up to 37.9 LSB in those 5 ns |
+| DR12 | a 32-sample coherent record ran below the SNDR frequency and read optimistic | the tracking bench drives the input at exactly 2047/4096 of fs and stretches only the sampling period to 17/32 of an input period, and tests/test_bench_tracking.py asserts the input frequency, the stretched period, the window and that the 32 sample phases cover the 32-point grid. tests/test_tracking.py holds the THD of a known third harmonic and fails a record with a phase left empty, a phase off the grid or fewer than 20 samples. `make check-prediction` holds the bench's THD at ss_cold within 3 dB of the model's | measured. In signoff sim runs of the tracking bench on the cell of commit e7a7e30, thd_db was -67.2 dBc at tt, -61.9 at ss, -53.6 at ss_cold and -68.2 at ff, against the model's -70.7, -62.2, -51.7 and -73.5 dBc for the same cell with VDDD at vdd. The cell of 10.5 kohm switches, which the settling now asks for, gave -72.8, -67.2, -60.6 and -73.8 dBc against the model's -77.8, -69.3, -58.7 and -80.6 dBc. The cell of commit a3c4fec, whose top-plate gates the sizing had widened to 128.31 um, gave -63.9, -61.0, -54.9 and -65.6 dBc in its fresh-clone CI, and with only those gates narrowed back to 76.16 um it gave -68.0 dBc at tt and -69.0 dBc at ff. With SAMPLE falling 5 ns late, no held value moved by more than 0.004 LSB at tt and 0.037 LSB at ss_cold, while the input moves by up to 37.9 LSB in those 5 ns |
 | Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.013 LSB (bit 3) on the new layout, in docs/couplings.md |
 | Systematic weights | the ladder nodes' own parasitics (13 to 20 fF each) and the couplings of the bottom-plate routes to the top-plate sheet moved the weights of the first array by up to 1.06 LSB, which no Cc alone could absorb | drover size estimates every parasitic of the drawn array with Magic's rules, which tests/test_parasitics.py holds within 1 % of Magic's extraction, and solves Cc, the termination and one trimmed unit of each bit with them in place, bounding the systematic DNL at 0.1 LSB at the MiM model's nominal, high and low corners. The linearity bench measures it on the extracted array at every corner, and `make check-prediction` holds every weight within 0.02 LSB of the prediction | repaired. In the sign-off run of commit 0164218, dnl_nominal is 0.006 LSB at tt, 0.075 LSB at ss and ss_cold and 0.086 LSB at ff, and inl_nominal at most 0.208 LSB (ff), as the sizing predicted to the third decimal |
 

@@ -50,7 +50,7 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 ## Prediction
 
-The input gain is 0.8923 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000028 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8945 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000028 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
@@ -67,8 +67,8 @@ The input gain is 0.8923 V of differential top-plate voltage per volt of differe
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
 | nom | -0.0045 | 511 | -0.0053 | 561 |
-| high | -0.0796 | 48 | +0.1571 | 519 |
-| low | +0.0914 | 88 | +0.1971 | 505 |
+| high | -0.0796 | 15 | +0.1571 | 519 |
+| low | +0.0914 | 39 | +0.1971 | 505 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
 
@@ -78,70 +78,84 @@ Every bottom plate has a switch to VCM and, if it samples, one to its input, bot
 
 ### VCM on the bottom plates
 
-Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of 25.0 kohm at its worst corner. The energy is that of the gates of every plate's VCM state in one conversion, with VDDD at its trough, and leaves the drivers out.
+Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of 10.5 kohm at its worst corner. The energy is that of the gates of every plate's VCM state in one conversion, with VDDD at its trough, and leaves the drivers out.
 
 | Way | ohm um at tt | ohm um at ss | ohm um at ss_cold | ohm um at ff | Gate (fF/um) | Width a unit (um) | Energy (pJ) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 1.54 | 4.40 | chosen: every terminal stays within the supply and the tiler draws it |
-| boosted gate drive | 839 | 1,446 | 859 | 555 | 0.82 | 0.06 | 0.08 | refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the kit's 1.8 V devices |
-| capacitor halves at VREFP and VREFN | 3,603 | 4,571 | 4,730 | 2,966 | 2.36 | 0.19 | 0.71 | refused: every unit needs two bottom plates and twice the bottom-plate tracks, which the array's channels (seven tracks each) cannot hold |
+| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 3.67 | 10.48 | chosen: every terminal stays within the supply and the tiler draws it |
+| boosted gate drive | 839 | 1,446 | 859 | 555 | 0.82 | 0.14 | 0.18 | refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the kit's 1.8 V devices |
+| capacitor halves at VREFP and VREFN | 3,603 | 4,571 | 4,730 | 2,966 | 2.36 | 0.45 | 1.69 | refused: every unit needs two bottom plates and twice the bottom-plate tracks, which the array's channels (seven tracks each) cannot hold |
 
 ### Widths
 
-The VCM and input switches have 25.0 kohm a unit and the reference switches 25.0 kohm a unit at their worst corner. Widths are those of each device, in um.
+The VCM and input switches have 10.5 kohm a unit and the reference switches 10.5 kohm a unit at their worst corner. Widths are those of each device, in um.
 
 | Plate | Input (n, p) | VCM (n, p) | VREFP (p) | VREFN (n) |
 |---|---|---|---|---|
-| bit 8 | 98.80, 98.80 | 98.80, 98.80 | 12.12 | 3.67 |
-| bit 7 | 49.40, 49.40 | 49.40, 49.40 | 6.06 | 1.84 |
-| bit 6 | 24.70, 24.70 | 24.70, 24.70 | 3.03 | 0.92 |
-| bit 5 | 12.35, 12.35 | 12.35, 12.35 | 1.51 | 0.46 |
-| bit 4 | 6.18, 6.18 | 6.18, 6.18 | 0.76 | 0.42 |
-| bit 3 | 3.09, 3.09 | 3.09, 3.09 | 0.42 | 0.42 |
-| bit 2 | 1.54, 1.54 | 1.54, 1.54 | 0.42 | 0.42 |
-| bit 1 |  | 1.54, 1.54 | 0.42 | 0.42 |
-| bit 0 |  | 1.54, 1.54 | 0.42 | 0.42 |
-| input unit | 1.54, 1.54 | 1.54, 1.54 |  |  |
+| bit 8 | 235.00, 235.00 | 235.00, 235.00 | 28.80 | 8.74 |
+| bit 7 | 117.48, 117.48 | 117.48, 117.48 | 14.40 | 4.37 |
+| bit 6 | 58.74, 58.74 | 58.74, 58.74 | 7.20 | 2.19 |
+| bit 5 | 29.37, 29.37 | 29.37, 29.37 | 3.60 | 1.09 |
+| bit 4 | 14.69, 14.69 | 14.69, 14.69 | 1.80 | 0.55 |
+| bit 3 | 7.34, 7.34 | 7.34, 7.34 | 0.90 | 0.42 |
+| bit 2 | 3.67, 3.67 | 3.67, 3.67 | 0.45 | 0.42 |
+| bit 1 |  | 3.67, 3.67 | 0.45 | 0.42 |
+| bit 0 |  | 3.67, 3.67 | 0.45 | 0.42 |
+| input unit | 3.67, 3.67 | 3.67, 3.67 |  |  |
 
-The top-plate reset gates are 76.16 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
+The top-plate reset gates are 64.03 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
 
 ### Settling
 
-Each step is solved as a linear RC network of the half, the switches at their on-resistance and the capacitors and parasitics of the sizing's model. The switches close a driver delay after the edge, estimated from the delay of a fanout-of-four inverter at the corner and the gates on the path. The residual is the differential top-plate voltage against its final value at half a decision cycle after the edge, in LSB at the input, and the time constant is the time that the residual takes to fall from 0.2 to 0.02 of the step, over ln(10). A bit step is the worse of a decision of 1 and of 0, with the higher bits held at the slower reference. The hold step takes a full-scale input to VCM.
+Each step is solved as a linear RC network of the half, the switches at their on-resistance and the capacitors and parasitics of the sizing's model. Each bottom plate also carries the junctions of its own switches at VCM and the wiring that the bank's routing puts on it. The switches close a driver delay after the edge. The hold step takes it from the delay of a fanout-of-four inverter at the corner and the gates on its path. Each bit step takes it from an ngspice transient of its plates' decoding, drivers and switches, with VDDD at its trough, the diffusion of every device and the wiring that the bank's routing puts on each driver net, into the capacitance that each plate drives. The delay is that of an ideal switch of the sizing's on-resistance that leaves the same share of the step at the time the simulated plate last passes it, the share that is the residual limit or a tenth, whichever is smaller. The residual is the differential top-plate voltage against its final value at half a decision cycle after the edge, in LSB at the input, and the time constant is the time that the residual takes to fall from 0.2 to 0.02 of the step, over ln(10). A bit step is the worse of a decision of 1 and of 0, with the higher bits held at the slower reference, and the worse of the other plates on their switches and held stiffly. Their switches' resistance at VCM moves several times with VDDD, and a slow one hides part of the stepping plate's tail from the top plate. The hold step takes a full-scale input to VCM.
+
+Simulated delay of each bit step (ns), the later of the two halves:
+
+| Bit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| 8 | 1.65 | 2.30 | 2.60 | 1.12 |
+| 7 | 1.73 | 2.30 | 2.72 | 1.11 |
+| 6 | 1.79 | 2.54 | 2.79 | 1.31 |
+| 5 | 1.88 | 2.82 | 2.95 | 1.34 |
+| 4 | 2.06 | 3.24 | 3.21 | 1.40 |
+| 3 | 1.85 | 2.98 | 3.04 | 1.29 |
+| 2 | 1.76 | 2.67 | 3.10 | 1.19 |
+| 1 | 1.57 | 2.41 | 2.76 | 1.08 |
+| 0 | 1.55 | 2.38 | 2.71 | 1.07 |
 
 Residual (LSB) and time constant (ns) at 5 MS/s:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 1.03e-13, 0.01 | 4.38e-09, 0.04 | 0.0021, 0.12 | 9.36e-14, 0.01 |
-| bit8 | 0.00517, 0.49 | 0.246, 0.76 | 0.194, 0.70 | 0.000203, 0.37 |
-| bit7 | 0.014, 0.22 | 0.018, 0.54 | 0.0839, 0.82 | 0.00129, 0.41 |
-| bit6 | 0.00566, 0.52 | 0.0149, 0.39 | 0.0344, 0.84 | 0.000238, 0.53 |
-| bit5 | 0.00245, 0.57 | 0.00766, 0.26 | 0.015, 0.85 | 6.72e-05, 0.54 |
-| bit4 | 8.54e-05, 0.42 | 0.00846, 0.90 | 0.000612, 0.42 | 1.35e-05, 0.27 |
-| bit3 | 0.000607, 0.30 | 0.00541, 0.49 | 0.00481, 0.34 | 0.000101, 0.22 |
-| bit2 | 7.12e-06, 0.36 | 0.000402, 0.49 | 0.000356, 0.49 | 4.33e-07, 0.30 |
-| bit1 | 1.07e-06, 0.31 | 8.19e-05, 0.42 | 0.000191, 0.37 | 1.29e-07, 0.26 |
-| bit0 | 1.84e-07, 0.18 | 2.89e-05, 0.38 | 1.17e-05, 0.23 | 4.77e-08, 0.15 |
+| hold | 8.96e-15, 0.02 | 1.74e-08, 0.06 | 0.00768, 0.19 | 1.42e-13, 0.01 |
+| bit8 | 3.17e-05, 0.28 | 0.0176, 0.43 | 0.0573, 0.37 | 5.64e-08, 0.21 |
+| bit7 | 0.000391, 0.34 | 0.0433, 0.49 | 0.0555, 0.44 | 2.87e-06, 0.27 |
+| bit6 | 0.000918, 0.39 | 0.0829, 0.56 | 0.0705, 0.50 | 1.84e-05, 0.31 |
+| bit5 | 0.00126, 0.42 | 0.107, 0.60 | 0.0732, 0.54 | 3.05e-05, 0.33 |
+| bit4 | 0.00198, 0.45 | 0.158, 0.65 | 0.0854, 0.59 | 5.2e-05, 0.36 |
+| bit3 | 0.00168, 0.51 | 0.0493, 0.65 | 0.0551, 0.69 | 8.16e-05, 0.43 |
+| bit2 | 0.00293, 0.67 | 0.0347, 0.84 | 0.0629, 0.90 | 0.00024, 0.56 |
+| bit1 | 0.000307, 0.57 | 0.00553, 0.70 | 0.0102, 0.76 | 1.77e-05, 0.47 |
+| bit0 | 8.29e-05, 0.53 | 0.00184, 0.65 | 0.00346, 0.71 | 3.95e-06, 0.44 |
 
 Residual (LSB) and time constant (ns) at 10 MS/s, for the stretch rows:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 1.56e-10, 0.01 | 0.000484, 0.04 | 0.115, 0.12 | 9.36e-14, 0.01 |
-| bit8 | 2.27, 0.49 | 15, 0.76 | 5.6, 0.70 | 0.378, 0.37 |
-| bit7 | 0.758, 0.22 | 2.27, 0.54 | 3.91, 0.82 | 0.379, 0.41 |
-| bit6 | 0.479, 0.52 | 0.233, 0.39 | 2.16, 0.84 | 0.156, 0.53 |
-| bit5 | 0.235, 0.57 | 0.0341, 0.26 | 1.12, 0.85 | 0.0643, 0.54 |
-| bit4 | 0.0561, 0.42 | 0.583, 0.90 | 0.351, 0.42 | 0.00321, 0.27 |
-| bit3 | 0.0324, 0.30 | 0.201, 0.49 | 0.114, 0.34 | 0.0124, 0.22 |
-| bit2 | 0.0139, 0.36 | 0.125, 0.49 | 0.13, 0.49 | 0.00218, 0.30 |
-| bit1 | 0.00313, 0.31 | 0.0428, 0.42 | 0.0389, 0.37 | 0.000343, 0.26 |
-| bit0 | 0.000735, 0.18 | 0.016, 0.38 | 0.000639, 0.23 | 0.000107, 0.15 |
+| hold | 3.88e-10, 0.02 | 0.00205, 0.06 | 0.337, 0.19 | 1.42e-13, 0.01 |
+| bit8 | 1.09, 0.28 | 30.1, 0.38 | 46.3, 0.34 | 0.0275, 0.21 |
+| bit7 | 2.05, 0.34 | 23.9, 0.49 | 45.5, no fit | 0.085, 0.27 |
+| bit6 | 1.92, 0.39 | 22.6, 0.56 | 29.9, no fit | 0.167, 0.31 |
+| bit5 | 1.53, 0.42 | 19.1, no fit | 21.8, no fit | 0.138, 0.33 |
+| bit4 | 1.44, 0.45 | 16, no fit | 16, no fit | 0.121, 0.36 |
+| bit3 | 0.465, 0.51 | 6.23, no fit | 6.61, no fit | 0.0732, 0.43 |
+| bit2 | 0.275, 0.67 | 1.62, no fit | 3.68, no fit | 0.063, 0.56 |
+| bit1 | 0.0683, 0.57 | 0.437, 0.70 | 0.703, no fit | 0.0131, 0.47 |
+| bit0 | 0.0271, 0.53 | 0.191, 0.65 | 0.304, no fit | 0.0047, 0.44 |
 
 ### Power
 
-Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.740 pC, VREFP +3.740 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.73 pJ and the switches' gates and their drivers 11.15 pJ, so the array uses 89.4 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
+Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.736 pC, VREFP +3.736 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.72 pJ and the switches' gates and their drivers 24.66 pJ, so the array uses 156.9 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
 
 ## Input switch
 
@@ -176,14 +190,14 @@ Each candidate is the narrowest on a ladder of 2^(1/4) steps from 0.125 um to 32
 
 | Kind | Width a unit (um) | Gate area a half (um2) | THD at tt (dBc) | THD at ss (dBc) | THD at ss_cold (dBc) | THD at ff (dBc) | Verdict |
 |---|---|---|---|---|---|---|---|
-| tg |  |  | -73.9 | -70.4 | -38.1 | -83.6 | misses at 32 um |
-| tg_lvt |  |  | -89.8 | -80.5 | -69.5 | -97.1 | misses at 32 um |
-| boost |  |  | -125.1 | -111.0 | -66.8 | -141.9 | misses at 32 um |
+| tg |  |  | -73.9 | -70.4 | -38.4 | -83.6 | misses at 32 um |
+| tg_lvt |  |  | -89.7 | -80.4 | -65.1 | -97.1 | misses at 32 um |
+| boost |  |  | -121.6 | -108.4 | -62.9 | -140.6 | misses at 32 um |
 
-The top-plate reset gates stay at the 76.16 um that the sampled charge asks for. With a wide bootstrapped input switch they alone give -66.9 dBc at ss_cold in the model. Wider gates give less in the model but more in the tracking bench, whose figures are in the README.
+The top-plate reset gates stay at the 64.03 um that the sampled charge asks for. With a wide bootstrapped input switch they alone give -62.9 dBc at ss_cold in the model. Wider gates give less in the model but more in the tracking bench, whose figures are in the README.
 
-No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -69.5 dBc at its worst corner at the widest width tried.
-The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -68.0 dBc at tt, -58.8 dBc at ss, -49.0 dBc at ss_cold, -75.2 dBc at ff with VDDD at its trough, and -70.7 dBc at tt, -62.2 dBc at ss, -51.7 dBc at ss_cold, -73.5 dBc at ff with VDDD at vdd as the benches drive it.
+No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -65.1 dBc at its worst corner at the widest width tried.
+The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -75.1 dBc at tt, -65.9 dBc at ss, -57.4 dBc at ss_cold, -82.3 dBc at ff with VDDD at its trough, and -77.8 dBc at tt, -69.3 dBc at ss, -58.7 dBc at ss_cold, -80.6 dBc at ff with VDDD at vdd as the benches drive it.
 
 ## Units tried for the chosen split
 
@@ -191,7 +205,7 @@ Every unit side tried for M = 7, smallest first, with the bound that rejected it
 
 | Unit (um) | Verdict |
 |---|---|
-| 2.0 | not drawn: one net carries the labels LP1 and TP |
+| 2.0 | no solve: the solve finds no positive capacitances that lower its residual |
 | 2.5 | no solve: the solve finds no positive capacitances that lower its residual |
 | 3.0 | systematic DNL 0.163 LSB at the low MiM corner |
 | 3.5 | systematic DNL 0.126 LSB at the low MiM corner |
@@ -226,9 +240,8 @@ Capacitance of each floating node of the P half to VSS and to every other net, w
 | LP2-P_RG | 0.492 |
 | LP2-VCM | 1.030 |
 | LP2-VSS | 15.878 |
-| P_RB-TP | 1.139 |
-| P_RG-TP | 0.163 |
-| TN-TP | 0.269 |
-| TP-VCM | 21.244 |
-| TP-VREFP | 0.351 |
-| TP-VSS | 561.386 |
+| P_RB-TP | 1.174 |
+| P_RG-TP | 0.164 |
+| TP-VCM | 17.745 |
+| TP-VREFP | 0.270 |
+| TP-VSS | 560.102 |
