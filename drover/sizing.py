@@ -819,7 +819,8 @@ def render_switches(chosen):
     out += ["", "### Settling", "",
             "Each step is solved as a linear RC network of the half, the switches at their on-resistance and the "
             "capacitors and parasitics of the sizing's model. Each bottom plate also carries the junctions of its "
-            "own switches at VCM and the wiring that the bank's routing puts on it. The switches close a driver delay after the edge. "
+            "own switches at VCM and the wiring that the bank's routing puts on it. The switches close a driver "
+            "delay after the edge. "
             "The hold step takes it from the delay of a fanout-of-four inverter at the corner and the gates on its "
             "path. Each bit step takes it from an ngspice transient of its plates' decoding, drivers and switches, "
             "with VDDD at its trough, the diffusion of every device and the wiring that the bank's routing puts on "
@@ -831,8 +832,8 @@ def render_switches(chosen):
             f"{settling.FIT_HIGH:g} to {settling.FIT_LOW:g} of the step, over ln({settling.FIT_HIGH / settling.FIT_LOW:g}). A bit step is the worse of a decision of 1 "
             "and of 0, with the higher bits held at the slower reference, and the worse of the other plates on "
             "their switches and held stiffly. Their switches' resistance at VCM moves several times with VDDD, and "
-            "a slow one hides part of the stepping plate's tail from the top plate. The hold step takes a full-scale input "
-            "to VCM.", ""]
+            "a slow one hides part of the stepping plate's tail from the top plate. The hold step takes a "
+            "full-scale input to VCM.", ""]
     if found.delays is not None:
         names = list(found.delays)
         out += ["Simulated delay of each bit step (ns), the later of the two halves:", "",

@@ -31,7 +31,8 @@ WAVES = "plates.txt"
 
 # Wiring on each driver net as the bank routes it, in F: the median over the nets of each part of a plate's logic
 # in Magic's extraction of the cell of commit 3e6bbc3, and for the two drivers of a switch a line in the width of
-# the gates they drive, fitted to the same extraction within 4.6 fF
+# the gates they drive, fitted to the same extraction within 4.6 fF. That cell had no third or fourth buffer, so
+# those take the second buffer's wiring.
 WIRE_F = {"UB": 4.26e-15, "DB": 3.34e-15, "WP": 7.54e-15, "WN": 6.81e-15, "WC": 5.24e-15, "EN": 7.05e-15,
           "F1": 3.83e-15, "FB": 9.13e-15, "A": 3.83e-15, "B": 8.60e-15, "C": 8.60e-15, "D": 8.60e-15}
 DRIVER_WIRE_F = {"D1": (7.09e-15, 0.247e-15), "G": (7.33e-15, 0.178e-15)}
@@ -174,8 +175,8 @@ def deck(corner, array, widths, steps, gate_high, window):
         inputs = {net: False for gate in plate.gates for net in gate.inputs}
         inputs[f"{step.side}_SB"] = True
         levels = logic_levels(plate, inputs)
-        lines.append(".nodeset " + " ".join(f"v({spice_net(gate.output)})={gate_high if levels[gate.output] else 0:.6g}"
-                                            for gate in plate.gates))
+        held = {gate.output: gate_high if levels[gate.output] else 0.0 for gate in plate.gates}
+        lines.append(".nodeset " + " ".join(f"v({spice_net(net)})={volts:.6g}" for net, volts in held.items()))
         lines.append(f"C{step.name} {step.net} 0 {step.farads:.6g}")
 
     # Every plate's waveform, for the crossing of its share left

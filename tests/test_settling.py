@@ -340,4 +340,5 @@ def test_search_from_an_earlier_pass_lands_on_the_same_switches():
     reference = sized(array, networks, slow).unit_ohms["RP"]
     for start in (reference * 4, reference / 4):
         assert sized(array, networks, slow, start).unit_ohms["RP"] == pytest.approx(reference)
-        assert sized(array, networks, None, start).unit_ohms["RP"] == pytest.approx(sized(array, networks).unit_ohms["RP"])
+        estimated = sized(array, networks).unit_ohms["RP"]
+        assert sized(array, networks, None, start).unit_ohms["RP"] == pytest.approx(estimated)

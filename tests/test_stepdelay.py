@@ -177,8 +177,8 @@ def test_simulated_delay_of_one_plate_against_the_gates_estimate():
     # Without wiring, the MSB plate's simulated delay at tt lands near the estimate from the gates on its path
     array = structure.build_array()
     widths = switchsizing.Widths({bit: states for bit, states in switchbank.default_widths(array).items()}, 8.0, 0.42)
-    network = solver.Network("P", [solver.Capacitor("c8", "TP", "BP8", 1e-12), solver.Capacitor("ct", "TP", "VSS", 1e-12)],
-                             ["TP"], {8: "BP8"}, "BPS", "BPT")
+    capacitors = [solver.Capacitor("c8", "TP", "BP8", 1e-12), solver.Capacitor("ct", "TP", "VSS", 1e-12)]
+    network = solver.Network("P", capacitors, ["TP"], {8: "BP8"}, "BPS", "BPT")
     load = stepdelay.driving_capacitance(network, ["BP8"])["BP8"]
     step = stepdelay.PlateStep("P", 8, "RP", "BP8", load, stepdelay.share_left(8))
     corner = devicedata.corners()[0]
