@@ -1,6 +1,5 @@
 # Simulated delay of the bit steps
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -172,7 +171,6 @@ def test_delays_take_the_later_half_in_both_orders():
         assert found == {corner.name: {8: 2e-9}}
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the PATH")
 def test_simulated_delay_of_one_plate_against_the_gates_estimate():
     # Without wiring, the MSB plate's simulated delay at tt lands near the estimate from the gates on its path
     array = structure.build_array()
