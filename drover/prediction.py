@@ -30,9 +30,10 @@ GAIN_TOLERANCE = 1e-3
 
 # The settling model takes each switch at its small-signal resistance at the level it ends on, after a delay that an
 # ngspice transient of the plate's drivers gives, with the wiring estimated per net, while the bench's switches pass
-# the whole step through their large-signal resistance on the extracted wiring. A time constant may differ by TAU_TOLERANCE of the predicted one. A residual may differ by a factor of
-# RESIDUAL_FACTOR, which an error of TAU_TOLERANCE in a time constant gives about two time constants into the step,
-# and residuals both under RESIDUAL_FLOOR_LSB agree, as neither can move a decision.
+# the whole step through their large-signal resistance on the extracted wiring. A time constant may differ by
+# TAU_TOLERANCE of the predicted one. A residual may differ by a factor of RESIDUAL_FACTOR, which an error of
+# TAU_TOLERANCE in a time constant gives about two time constants into the step, and residuals both under
+# RESIDUAL_FLOOR_LSB agree, as neither can move a decision.
 TAU_TOLERANCE = 0.35
 RESIDUAL_FACTOR = 3.0
 RESIDUAL_FLOOR_LSB = 0.02

@@ -262,9 +262,10 @@ array. Every device carries its drain and source diffusion, and every driver net
 routing puts on it, taken from Magic's extraction of the drawn cell (a median for each kind of logic net, and a
 line in the gate width for the two drivers of a switch). The delay is that of an ideal switch of the sizing's
 on-resistance that leaves the same share of the step when the simulated plate last passes it. That share is 0.25 LSB
-of the step, or a tenth of the step for the small bits. The wiring roughly doubles the delay, which is why the sizing
-first takes the gates' estimate and then strengthens the switches until each step settles with its own simulated
-drivers.
+of the step, or a tenth of the step for the small bits. In the sizing's own transients the wiring and the diffusion
+about double the delay (bit 8 at ss on the cell of 25 kohm switches: 1.35 ns without them, 2.89 ns with them), which
+is why the sizing first takes the gates' estimate and then strengthens the switches until each step settles with its
+own simulated drivers.
 
 Where the switch bank needs more room beside the axis than the array leaves, the tiler moves the two halves apart.
 
@@ -363,8 +364,9 @@ in signoff/sar10.toml holds thd_db at -64 dBc or less at every corner, the share
 leaves at -0.5 dBFS.
 
 The transient uses Gear integration, trtol = 1 and KLU, with a largest step of 5 ns. At tt a 2.5 ns step moved the
-THD by 0.013 dB and no held value by more than 0.011 LSB. On the cell of 10.5 kohm switches, ngspice took 1,027 to 1,204 s a run with the four corners run at
-once, far over the 2 minutes of the plan, and signoff/pending lists that. Most of the time points sit at the SAMPLE and SAMPLE_TOP edges.
+THD by 0.013 dB and no held value by more than 0.011 LSB. On the cell of 10.5 kohm switches, ngspice took 1,027 to
+1,204 s a run with the four corners run at once, far over the 2 minutes of the plan, and signoff/pending lists that.
+In the runs of commit e7a7e30, most of the time points sat at the SAMPLE and SAMPLE_TOP edges.
 
 The bench takes options for studies, which signoff never passes: `--sample-delay NS` moves only the SAMPLE fall
 later, `--samples N` shortens the record, `--step NS` sets the largest step, and `--compare FOLDER` prints the
