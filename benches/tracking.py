@@ -1,7 +1,6 @@
 # Tracking bench of sar10_cdac
 import argparse
 import csv
-import importlib.util
 import math
 import os
 import sys
@@ -11,25 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from drover import timing, tracking
-
-
-def sibling(name):
-    """Another bench of this folder, loaded once as NAME_bench."""
-    module_name = f"{name}_bench"
-    if module_name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(module_name, Path(__file__).with_name(f"{name}.py"))
-        module = importlib.util.module_from_spec(spec)
-        sys.modules[module_name] = module
-        spec.loader.exec_module(module)
-    return sys.modules[module_name]
-
-
-linearity_bench = sibling("linearity")
-BenchError = linearity_bench.BenchError
-CELL = linearity_bench.CELL
-CODES = linearity_bench.CODES
-READ_BEFORE_EDGE = linearity_bench.READ_BEFORE_EDGE
+from drover import bench, timing, tracking
+from drover.bench import BITS, CODES, READ_BEFORE_EDGE, BenchError
 
 # One sample ahead of the record, so that the first counted sample starts from a held conversion like the others
 LEAD_IN = 1
@@ -119,15 +101,9 @@ def controls(record):
 def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
     """The ngspice deck of the bench, one transient over the lead-in and every counted sample."""
     vcm = vdd / 2
-    lines = [
-        f"* {CELL} tracking bench, written by benches/tracking.py",
-        f".include {header}",
-        f".include {netlist}",
-        f".options {OPTIONS}",
-        f".options {SOLVER_OPTIONS}",
-        "",
-        f"Xdut {' '.join(linearity_bench.bench_net(port) for port in ports)} {CELL}",
-        "",
+    lines = bench.deck_head("tracking bench, written by benches/tracking.py", header, netlist, ports,
+                            (OPTIONS, SOLVER_OPTIONS))
+    lines += [
         "* Supplies, references and input",
         f"Vvddd vddd 0 {vdd:.9g}",
         f"Vvrefp vrefp 0 {vdd:.9g}",
@@ -139,18 +115,15 @@ def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
         "* Controls",
     ]
     for name, changes in controls(record).items():
-        lines.append(f"V{name} {name} 0 {linearity_bench.pwl(changes, vdd, digits=12)}")
-    bits = linearity_bench.BITS
-    lines += [f"V{name}{bit} {name}{bit} 0 0" for name in ("up", "dn") for bit in range(bits - 1, -1, -1)]
+        lines.append(f"V{name} {name} 0 {bench.pwl(changes, vdd, digits=12)}")
+    lines += [f"V{name}{bit} {name}{bit} 0 0" for name in ("up", "dn") for bit in range(BITS - 1, -1, -1)]
 
     # Put a time point at every read, so that no measure is interpolated across a long step
     reads = [record.read(index) for index in record.counted]
-    lines += ["", "* Read times, apart from the cell",
-              "Vread read 0 PWL(0 0 " + " ".join(f"{moment:.12g} 0" for moment in reads) + ")",
-              "Rread read 0 1"]
+    lines += ["", *bench.read_points(reads, digits=12)]
 
     # Save the top plates and every switch gate
-    gates = linearity_bench.gate_vectors(linearity_bench.plate_switches(ladder))
+    gates = bench.gate_vectors(bench.plate_switches(ladder))
     lines += ["", ".save v(tp) v(tn)", *(f".save {vector}" for vector in gates), "",
               f".tran {step:.6g} {record.stop:.12g}", "", ".control", "run", "let difference = v(tp) - v(tn)"]
     for name, moment in zip(measure_names(record), reads):
@@ -163,12 +136,12 @@ def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
 # Simulation
 
 def run_ngspice(folder, text):
-    return linearity_bench.run_ngspice(folder, text, DECK, LOG, WAVES)
+    return bench.run_ngspice(folder, text, DECK, LOG, WAVES)
 
 
 def read_held(log, record):
     """Held differential top-plate voltage of every counted sample, in record order."""
-    values = linearity_bench.read_measures(log, measure_names(record))
+    values = bench.read_measures(log, measure_names(record))
     return np.array([values[name] for name in measure_names(record)])
 
 
@@ -235,21 +208,8 @@ def held_change(record, held, other_path, gain, vdd):
 
 # Environment
 
-def signed_number(name, environment=os.environ):
-    text = environment.get(name)
-    if text is None:
-        raise BenchError(f"{name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite: {text!r}")
-    return value
-
-
 def input_dbfs(environment=os.environ):
-    value = signed_number("SIGNOFF_INPUT_DBFS", environment)
+    value = bench.signed_number("SIGNOFF_INPUT_DBFS", environment)
     if value > 0:
         raise BenchError(f"SIGNOFF_INPUT_DBFS of {value:g} dBFS is above full scale")
     return value
@@ -282,22 +242,13 @@ def options(arguments):
 
 def run(chosen, environment=os.environ):
     started = time.monotonic()
-    netlist = linearity_bench.path("SIGNOFF_NETLIST", environment)
-    header = linearity_bench.path("SIGNOFF_HEADER", environment)
-    folder = linearity_bench.path("SIGNOFF_DIR", environment)
-    vdd = linearity_bench.number("SIGNOFF_VDD", environment)
-    fs_msps = linearity_bench.number("SIGNOFF_FS_MSPS", environment)
+    run_data = bench.start(environment)
     dbfs = input_dbfs(environment)
-    if not header.is_file():
-        raise BenchError(f"{header}: header not found")
-
-    # Check the ports and lay out the record
-    ports = linearity_bench.read_ports(netlist)
-    linearity_bench.check_ports(ports, f"{netlist.name}: {CELL}")
-    ladder = linearity_bench.ladder_bits(netlist)
+    netlist, header, folder, vdd = run_data.netlist, run_data.header, run_data.folder, run_data.vdd
+    ports, ladder, fs_msps = list(run_data.ports), run_data.ladder, run_data.fs_msps
     record = Record(timing.table(fs_msps), chosen.samples, chosen.sample_delay * 1e-9)
     peak = tracking.amplitude(vdd, dbfs)
-    corner = environment.get("SIGNOFF_CORNER", "not given")
+    corner = run_data.corner
     progress(f"vdd {vdd:g} V, {fs_msps:g} MS/s, corner {corner}; input {record.frequency / 1e6:.9g} MHz at "
              f"{dbfs:g} dBFS ({peak:.6g} V a side)")
     progress(f"{record.samples} samples after {LEAD_IN} lead-in, {record.period * 1e9:.4f} ns apart; SAMPLE_TOP "
@@ -308,14 +259,13 @@ def run(chosen, environment=os.environ):
     progress(f"running ngspice on {folder / DECK}")
     simulated = time.monotonic()
     log = run_ngspice(folder, deck(ports, ladder, header, netlist, vdd, record, peak, chosen.step * 1e-9))
-    switches = linearity_bench.plate_switches(ladder)
+    switches = bench.plate_switches(ladder)
     try:
         held = read_held(log, record)
-        times, waves = linearity_bench.read_waves(folder / WAVES, ["difference",
-                                                                   *linearity_bench.gate_vectors(switches)])
+        times, waves = bench.read_waves(folder / WAVES, ["difference", *bench.gate_vectors(switches)])
     except BenchError as error:
         raise BenchError(f"{error}; see {folder / LOG}") from None
-    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {linearity_bench.solver(log)}; {len(held)} "
+    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {bench.solver(log)}; {len(held)} "
              f"held values and {len(times)} time points read")
     write_held(folder / HELD, record, held)
 
@@ -328,7 +278,7 @@ def run(chosen, environment=os.environ):
         rows += [(name, value) for name, value in zip(measure_names(record), held)]
 
     # Look for two switches of one bottom plate closed together
-    rows += linearity_bench.switch_figures(times, waves, switches, vdd)
+    rows += bench.switch_figures(times, waves, switches, vdd)
 
     # Compare the held values with another run
     if chosen.compare is not None:
@@ -338,8 +288,7 @@ def run(chosen, environment=os.environ):
         change, worst = held_change(record, held, chosen.compare / HELD, gain, vdd)
         progress(f"the largest change against {chosen.compare / HELD} is at sample {worst}")
         rows.append(("held_change_lsb", change))
-    for name, value in rows:
-        print(f"{name} = {value if isinstance(value, int) else format(value, '.10g')}")
+    bench.print_figures(rows)
     progress(f"{time.monotonic() - started:.1f} s in all")
 
 

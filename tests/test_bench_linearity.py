@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from drover import bench as runner
 from drover import linearity, structure, switchbank, timing
 from drover import kit as kitdata
 
@@ -107,7 +108,7 @@ def test_timeline_keeps_the_table_and_stretches_each_cycle(fs_msps):
     reads = bench.read_times(timeline)
     for name, edge, end in timeline.steps():
         assert reads[f"{name}_early"] == pytest.approx(edge + table.settle)
-        assert end - bench.READ_BEFORE_EDGE > edge + table.settle
+        assert end - runner.READ_BEFORE_EDGE > edge + table.settle
     assert list(reads.values()) == sorted(reads.values())
     assert sorted(reads) == sorted(bench.measure_names()[:-1])
 
@@ -120,7 +121,7 @@ def pwl_edges(text):
 
 
 def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, schematic):
-    ports = bench.read_ports(schematic)
+    ports = runner.read_ports(schematic)
     table = timing.table(5)
     timeline = bench.Timeline(table)
     input_volts = bench.INPUT_SHARE * VDD
@@ -129,7 +130,7 @@ def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, sche
 
     # Every port but the top plates and VSS is on a bench source, VSS on ground, and nothing else touches the cell
     instance = re.search(r"^Xdut (.*) sar10_cdac$", text, re.MULTILINE).group(1).split()
-    assert instance == [bench.bench_net(port) for port in ports]
+    assert instance == [runner.bench_net(port) for port in ports]
     assert sorted(set(instance) - {"0", "tp", "tn"}) == sorted(set(sources.values()) - {"read"})
     assert len(sources) == len(set(sources.values()))
     netlist_part = text.split(".control")[0].splitlines()
@@ -155,7 +156,7 @@ def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, sche
     assert re.findall(r"^\.options (.*)$", text, re.MULTILINE) == ["method=gear trtol=1", "klu"]
 
     # Every gate is saved and written, and every read time is a breakpoint
-    gates = bench.gate_vectors(bench.plate_switches(2))
+    gates = runner.gate_vectors(runner.plate_switches(2))
     assert len(gates) == 2 * (7 * 6 + 2 * 4 + 4)
     for vector in gates:
         assert f".save {vector}\n" in text
@@ -166,11 +167,11 @@ def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, sche
 
 
 def test_plate_switches_follow_the_switch_bank():
-    switches = {(switch.plate, switch.state): switch for switch in bench.plate_switches(2)}
+    switches = {(switch.plate, switch.state): switch for switch in runner.plate_switches(2)}
     print(f"{len(switches)} switches")
-    assert switches["P8", "RP"] == bench.Switch("P8", "RP", None, "P8_D1_RP")
-    assert switches["N8", "RN"] == bench.Switch("N8", "RN", "N8_G_RN", None)
-    assert switches["P1", "CM"] == bench.Switch("P1", "CM", "P1_G_CM", "P1_D1_CM")
+    assert switches["P8", "RP"] == runner.Switch("P8", "RP", None, "P8_D1_RP")
+    assert switches["N8", "RN"] == runner.Switch("N8", "RN", "N8_G_RN", None)
+    assert switches["P1", "CM"] == runner.Switch("P1", "CM", "P1_G_CM", "P1_D1_CM")
     assert ("P1", "IN") not in switches
     assert sorted(state for plate, state in switches if plate == "NS") == ["CM", "IN"]
     assert len(switches) == 2 * (7 * 4 + 2 * 3 + 2)
@@ -184,10 +185,10 @@ def test_plate_switches_follow_the_switch_bank():
 # Netlist
 
 def test_schematic_ports_and_ladder(schematic):
-    ports = bench.read_ports(schematic)
-    bench.check_ports(ports)
-    assert bench.ladder_bits(schematic) == 2
-    assert bench.bench_net("UP[8]") == "up8" and bench.bench_net("VSS") == "0"
+    ports = runner.read_ports(schematic)
+    runner.check_ports(ports)
+    assert runner.ladder_bits(schematic) == 2
+    assert runner.bench_net("UP[8]") == "up8" and runner.bench_net("VSS") == "0"
 
 
 @pytest.mark.parametrize("changes, says", [
@@ -203,17 +204,17 @@ def test_schematic_ports_and_ladder(schematic):
 def test_netlist_faults_fail(tmp_path, schematic, changes, says):
     path = edited(schematic, tmp_path, *changes)
     print(f"netlist with {changes}")
-    with pytest.raises(bench.BenchError, match=says):
-        bench.check_ports(bench.read_ports(path))
-        bench.ladder_bits(path)
+    with pytest.raises(runner.BenchError, match=says):
+        runner.check_ports(runner.read_ports(path))
+        runner.ladder_bits(path)
 
 
 def test_ports_in_another_order_are_driven_by_name(tmp_path, schematic):
     text = schematic.read_text().replace("TP TN VINP VINN", "VINN TN VINP TP", 1)
     path = tmp_path / "reordered.spice"
     path.write_text(text)
-    ports = bench.read_ports(path)
-    bench.check_ports(ports)
+    ports = runner.read_ports(path)
+    runner.check_ports(ports)
     deck = bench.deck(ports, 2, tmp_path / "header.spice", path, VDD, timing.table(5), 0.54)
     assert re.search(r"^Xdut vinn tn vinp tp ", deck, re.MULTILINE)
 
@@ -221,7 +222,7 @@ def test_ports_in_another_order_are_driven_by_name(tmp_path, schematic):
 # Measures and waveforms
 
 def test_log_of_a_run_reads():
-    values = bench.read_measures((CASES / "linearity_switched_log_good.txt").read_text(), bench.measure_names())
+    values = runner.read_measures((CASES / "linearity_switched_log_good.txt").read_text(), bench.measure_names())
     chosen = bench.decisions(0.3 * 512)
     weights, gain = bench.weights_and_gain(values, 0.54, chosen)
     print(f"gain {gain:.6f}, weights in LSB {np.round(np.array(weights) / (gain * LSB), 4)}")
@@ -240,15 +241,15 @@ def test_log_of_a_run_reads():
 ])
 def test_bad_log_fails(case, says):
     print(f"reading linearity_switched_log_{case}.txt")
-    with pytest.raises(bench.BenchError, match=says):
-        bench.read_measures((CASES / f"linearity_switched_log_{case}.txt").read_text(), bench.measure_names())
+    with pytest.raises(runner.BenchError, match=says):
+        runner.read_measures((CASES / f"linearity_switched_log_{case}.txt").read_text(), bench.measure_names())
 
 
 def test_a_step_the_wrong_way_fails():
-    values = bench.read_measures((CASES / "linearity_switched_log_good.txt").read_text(), bench.measure_names())
+    values = runner.read_measures((CASES / "linearity_switched_log_good.txt").read_text(), bench.measure_names())
     chosen = bench.decisions(0.3 * 512)
     chosen[5] = not chosen[5]
-    with pytest.raises(bench.BenchError, match="bit 5 went UP .* the wrong way"):
+    with pytest.raises(runner.BenchError, match="bit 5 went UP .* the wrong way"):
         bench.weights_and_gain(values, 0.54, chosen)
 
 
@@ -271,19 +272,19 @@ def test_waveform_file(tmp_path, rows, says):
     path.write_text("time difference v(xdut.p8_g_cm)\n" + "".join(" ".join(str(v) for v in row) + "\n"
                                                                   for row in rows))
     if says is None:
-        times, waves = bench.read_waves(path, ["difference", "v(xdut.p8_g_cm)"])
+        times, waves = runner.read_waves(path, ["difference", "v(xdut.p8_g_cm)"])
         assert list(times) == [0, 1e-9] and list(waves["v(xdut.p8_g_cm)"]) == [2, 2]
     else:
-        with pytest.raises(bench.BenchError, match=says):
-            bench.read_waves(path, ["difference", "v(xdut.p8_g_cm)"])
+        with pytest.raises(runner.BenchError, match=says):
+            runner.read_waves(path, ["difference", "v(xdut.p8_g_cm)"])
 
 
 def test_waveform_file_missing_a_gate_net_fails(tmp_path):
     path = write_waves(tmp_path / "waves.txt", ["difference", "v(xdut.p8_g_cm)"], [[0, 0, 0], [1e-9, 0, 0]])
-    with pytest.raises(bench.BenchError, match=r"no column v\(xdut.p8_d1_cm\)"):
-        bench.read_waves(path, ["difference", "v(xdut.p8_g_cm)", "v(xdut.p8_d1_cm)"])
-    with pytest.raises(bench.BenchError, match="ngspice wrote no waveforms"):
-        bench.read_waves(tmp_path / "none.txt", ["difference"])
+    with pytest.raises(runner.BenchError, match=r"no column v\(xdut.p8_d1_cm\)"):
+        runner.read_waves(path, ["difference", "v(xdut.p8_g_cm)", "v(xdut.p8_d1_cm)"])
+    with pytest.raises(runner.BenchError, match="ngspice wrote no waveforms"):
+        runner.read_waves(tmp_path / "none.txt", ["difference"])
 
 
 # Settling
@@ -328,7 +329,7 @@ def test_tau_of_a_step_that_crosses_zero_is_timed_by_its_slow_tail():
 def test_tau_fails_when_the_tail_stays_above_its_floor():
     times = np.arange(0, 10, 0.1) * NS
     values = np.where(times < 1 * NS, 1.0, 0.021)
-    with pytest.raises(bench.BenchError, match="never falls below 0.02"):
+    with pytest.raises(runner.BenchError, match="never falls below 0.02"):
         bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0)
     values = np.where(times < 1 * NS, 1.0, 0.019)
     assert bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0) > 0
@@ -336,9 +337,9 @@ def test_tau_fails_when_the_tail_stays_above_its_floor():
 
 def test_tau_fit_fails_without_a_step_or_a_tail():
     times = np.arange(0, 10, 0.1) * NS
-    with pytest.raises(bench.BenchError, match="the step is zero"):
+    with pytest.raises(runner.BenchError, match="the step is zero"):
         bench.settling_tau(times, np.zeros_like(times), 1 * NS, 10 * NS, 0.0, 0.0)
-    with pytest.raises(bench.BenchError, match="never exceeds"):
+    with pytest.raises(runner.BenchError, match="never exceeds"):
         bench.settling_tau(times, np.full_like(times, 0.99), 1 * NS, 10 * NS, 0.0, 1.0)
 
 
@@ -415,11 +416,11 @@ def figures_of(plates):
         for state, (nmos, pmos) in states.items():
             nmos_net = f"{plate}_G_{state}" if nmos is not None else None
             pmos_net = f"{plate}_D1_{state}" if pmos is not None else None
-            switches.append(bench.Switch(plate, state, nmos_net, pmos_net))
+            switches.append(runner.Switch(plate, state, nmos_net, pmos_net))
             for net, wave in ((nmos_net, nmos), (pmos_net, pmos)):
                 if net:
-                    waves[bench.gate_vector(net)] = wave
-    rows = dict(bench.switch_figures(TIMES, waves, switches, VDD))
+                    waves[runner.gate_vector(net)] = wave
+    rows = dict(runner.switch_figures(TIMES, waves, switches, VDD))
     print(rows)
     return rows
 
@@ -473,20 +474,20 @@ def test_least_break_in_both_orders(order):
 def test_a_transmission_gate_conducts_on_either_device():
     # Each device alone keeps the gate on: the NMOS gate falls at 2 ns and the PMOS gate rises at 5 ns
     nmos, pmos = gate(TIMES, [2 * NS], True), gate(TIMES, [5 * NS], False)
-    assert bench.conduction(TIMES, nmos, pmos, VDD) == [(-math.inf, pytest.approx(5.05 * NS, rel=1e-6))]
-    assert bench.conduction(TIMES, nmos, None, VDD) == [(-math.inf, pytest.approx(2.05 * NS, rel=1e-6))]
-    assert bench.conduction(TIMES, None, pmos, VDD) == [(-math.inf, pytest.approx(5.05 * NS, rel=1e-6))]
+    assert runner.conduction(TIMES, nmos, pmos, VDD) == [(-math.inf, pytest.approx(5.05 * NS, rel=1e-6))]
+    assert runner.conduction(TIMES, nmos, None, VDD) == [(-math.inf, pytest.approx(2.05 * NS, rel=1e-6))]
+    assert runner.conduction(TIMES, None, pmos, VDD) == [(-math.inf, pytest.approx(5.05 * NS, rel=1e-6))]
 
 
 def test_a_missing_gate_net_fails():
-    switches = [bench.Switch("P8", "CM", "P8_G_CM", "P8_D1_CM"), bench.Switch("P8", "RP", None, "P8_D1_RP")]
-    waves = {bench.gate_vector("P8_G_CM"): tg(off=[2 * NS])[0], bench.gate_vector("P8_D1_CM"): tg(off=[2 * NS])[1]}
-    with pytest.raises(bench.BenchError, match="no waveform of P8_D1_RP"):
-        bench.switch_figures(TIMES, waves, switches, VDD)
+    switches = [runner.Switch("P8", "CM", "P8_G_CM", "P8_D1_CM"), runner.Switch("P8", "RP", None, "P8_D1_RP")]
+    waves = {runner.gate_vector("P8_G_CM"): tg(off=[2 * NS])[0], runner.gate_vector("P8_D1_CM"): tg(off=[2 * NS])[1]}
+    with pytest.raises(runner.BenchError, match="no waveform of P8_D1_RP"):
+        runner.switch_figures(TIMES, waves, switches, VDD)
 
 
 def test_no_switching_fails():
-    with pytest.raises(bench.BenchError, match="no break was seen"):
+    with pytest.raises(runner.BenchError, match="no break was seen"):
         figures_of({"P8": {"CM": tg(start=True), "RP": (None, np.full_like(TIMES, VDD))}})
 
 
@@ -496,7 +497,7 @@ def test_no_switching_fails():
 @pytest.mark.parametrize("value, says", [(None, "is not set"), ("half", "is not a number"), ("0", "positive")])
 def test_missing_or_garbled_parameter_fails(tmp_path, plain_header, schematic, name, value, says):
     env = environment(tmp_path, schematic, plain_header, **{name: value})
-    with pytest.raises(bench.BenchError, match=f"{name} {says}|{name} must be a {says}"):
+    with pytest.raises(runner.BenchError, match=f"{name} {says}|{name} must be a {says}"):
         bench.run(env)
 
 
@@ -507,7 +508,7 @@ def test_start_up_lines_of_the_sign_off_are_kept(tmp_path, monkeypatch):
     (given / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
     folder = tmp_path / "run"
-    bench.run_ngspice(folder, "* one resistor\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n")
+    runner.run_ngspice(folder, "* one resistor\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n", "deck.sp", "deck.log")
     written = (folder / ".spiceinit").read_text().splitlines()
     print(f"the bench's .spiceinit: {written}")
     assert written == ["set ngbehavior=hsa", "set numdgt=10", "set num_threads=1"]
@@ -590,19 +591,19 @@ def test_schematic_weights_are_binary(schematic_run):
 
 def test_solver_named_in_the_log():
     print("the solver lines of ngspice 45, and a log without one")
-    assert bench.solver("Doing analysis at TEMP = 27.000000\n\nUsing KLU as Direct Linear Solver\n") == "KLU"
-    assert bench.solver("Using SPARSE 1.3 as Direct Linear Solver\n") == "SPARSE 1.3"
-    assert bench.solver("Initial Transient Solution\n") == "not named"
+    assert runner.solver("Doing analysis at TEMP = 27.000000\n\nUsing KLU as Direct Linear Solver\n") == "KLU"
+    assert runner.solver("Using SPARSE 1.3 as Direct Linear Solver\n") == "SPARSE 1.3"
+    assert runner.solver("Initial Transient Solution\n") == "not named"
 
 
 def test_recovered_gmin_step_is_no_error():
     recovered = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
                 "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
-    assert bench.error_lines(recovered) == []
+    assert runner.error_lines(recovered) == []
     unrecovered = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
                   "Error: Transient op failed\n"
-    assert len(bench.error_lines(unrecovered)) == 2
-    assert bench.error_lines("Warning: Dynamic gmin stepping failed\n") == ["Warning: Dynamic gmin stepping failed"]
+    assert len(runner.error_lines(unrecovered)) == 2
+    assert runner.error_lines("Warning: Dynamic gmin stepping failed\n") == ["Warning: Dynamic gmin stepping failed"]
 
 
 # Figures of the bench

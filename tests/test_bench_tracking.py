@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from drover import bench as runner
 from drover import switchbank, timing, tracking
 
 REPO = Path(__file__).resolve().parent.parent
@@ -42,7 +43,7 @@ def environment(folder, netlist_path, header, **changes):
 def write_deck(folder, schematic, fs_msps=5, delay=0.0, samples=tracking.RECORD):
     record = bench.Record(timing.table(fs_msps), samples, delay)
     peak = tracking.amplitude(VDD, -0.5)
-    text = bench.deck(bench.linearity_bench.read_ports(schematic), 2, folder / "header.spice", schematic, VDD,
+    text = bench.deck(runner.read_ports(schematic), 2, folder / "header.spice", schematic, VDD,
                       record, peak)
     return record, text
 
@@ -123,7 +124,7 @@ def test_each_sample_is_read_just_before_the_next_sample_rise(tmp_path, schemati
              .group(1).split()[2::2]]
     measured = re.findall(r"^meas tran (held_\d+) find difference at=(\S+)$", text, re.MULTILINE)
     rises = [t for t, level in pwl_edges(source(text, "sample"))[0] if level == VDD]
-    wanted = [t - bench.READ_BEFORE_EDGE for t in rises[bench.LEAD_IN:]] + [record.stop - bench.READ_BEFORE_EDGE]
+    wanted = [t - runner.READ_BEFORE_EDGE for t in rises[bench.LEAD_IN:]] + [record.stop - runner.READ_BEFORE_EDGE]
     assert [name for name, _ in measured] == [f"held_{k}" for k in range(tracking.RECORD)]
     assert [float(moment) for _, moment in measured] == pytest.approx(wanted, abs=1e-16)
     assert reads == pytest.approx(wanted, abs=1e-16)
@@ -143,9 +144,9 @@ def test_a_record_off_the_grid_fails():
     phases = tracking.record_phases()
     phases[5] = phases[6]
     held = -np.sin(2 * np.pi * np.array(tracking.record_phases()))
-    with pytest.raises(bench.BenchError, match="same phase"):
+    with pytest.raises(runner.BenchError, match="same phase"):
         bench.spectrum_figures(phases, held, 1.0)
-    with pytest.raises(bench.BenchError, match="cannot resolve"):
+    with pytest.raises(runner.BenchError, match="cannot resolve"):
         bench.spectrum_figures(tracking.record_phases(16), held[:16], 1.0)
 
 
@@ -190,7 +191,7 @@ def test_log_of_a_run_reads():
 ])
 def test_bad_log_fails(case, says):
     print(f"reading tracking_log_{case}.txt")
-    with pytest.raises(bench.BenchError, match=says):
+    with pytest.raises(runner.BenchError, match=says):
         bench.read_held((CASES / f"tracking_log_{case}.txt").read_text(), record_of_logs())
 
 
@@ -212,10 +213,10 @@ def test_held_values_compare_by_hand(tmp_path):
 
 def test_held_values_of_another_record_fail(tmp_path):
     bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(5), 20), np.zeros(20))
-    with pytest.raises(bench.BenchError, match="do not fall at the times"):
+    with pytest.raises(runner.BenchError, match="do not fall at the times"):
         bench.held_change(record_of_logs(), np.zeros(32), tmp_path / "held.csv", 0.9, VDD)
     bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(10)), np.zeros(32))
-    with pytest.raises(bench.BenchError, match="do not fall at the times"):
+    with pytest.raises(runner.BenchError, match="do not fall at the times"):
         bench.held_change(record_of_logs(), np.zeros(32), tmp_path / "held.csv", 0.9, VDD)
 
 
@@ -229,7 +230,7 @@ def test_held_values_of_another_record_fail(tmp_path):
 def test_garbled_held_file_fails(tmp_path, text, says):
     if text is not None:
         (tmp_path / "held.csv").write_text(text)
-    with pytest.raises(bench.BenchError, match=says):
+    with pytest.raises(runner.BenchError, match=says):
         bench.read_held_file(tmp_path / "held.csv")
 
 
@@ -239,7 +240,7 @@ def test_garbled_held_file_fails(tmp_path, text, says):
                                          ("nan", "is not finite"), ("0.01", "above full scale")])
 def test_missing_or_garbled_input_level_fails(tmp_path, plain_header, schematic, value, says):
     env = environment(tmp_path, schematic, plain_header, SIGNOFF_INPUT_DBFS=value)
-    with pytest.raises(bench.BenchError, match=f"SIGNOFF_INPUT_DBFS {says}|SIGNOFF_INPUT_DBFS of .* {says}"):
+    with pytest.raises(runner.BenchError, match=f"SIGNOFF_INPUT_DBFS {says}|SIGNOFF_INPUT_DBFS of .* {says}"):
         bench.run(bench.options([]), env)
 
 
@@ -252,7 +253,7 @@ def test_input_level_at_or_below_full_scale_reads(value, level):
 @pytest.mark.parametrize("value, says", [(None, "is not set"), ("fast", "is not a number"), ("-5", "positive")])
 def test_missing_or_garbled_parameter_fails(tmp_path, plain_header, schematic, name, value, says):
     env = environment(tmp_path, schematic, plain_header, **{name: value})
-    with pytest.raises(bench.BenchError, match=f"{name} {says}|{name} must be a {says}"):
+    with pytest.raises(runner.BenchError, match=f"{name} {says}|{name} must be a {says}"):
         bench.run(bench.options([]), env)
 
 
