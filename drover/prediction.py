@@ -19,8 +19,9 @@ BENCH = "linearity"
 CORNER = "tt"
 CORNERS = ("tt", "ss", "ss_cold", "ff")
 SIM_LOGS = Path("build/signoff/sar10.sim.linearity/spec/linearity")
-SIM_LOG = SIM_LOGS / CORNER / "command.log"
-VALUES = Path("build/signoff/sar10/spec/values.csv")
+RUN_SPEC = Path("build/signoff/sar10/spec")
+VALUES = RUN_SPEC / "values.csv"
+SETTLING_BENCH = "settling"
 YIELD_ROWS = ("dnl", "inl")
 
 # The estimate matches Magic's extraction within 1 % on every node and pair, which moves no weight by more than
@@ -40,6 +41,11 @@ RESIDUAL_FLOOR_LSB = 0.02
 
 # Steps that the bench times, by its figure's prefix
 SETTLING_STEPS = ("hold", "msb", "ladder")
+
+# The linearity bench takes each weight from a small-signal charge ratio at the operating point of each bit state,
+# and the settling bench from the settled top-plate steps of its transient. The two must agree within
+# BENCH_WEIGHT_TOLERANCE_LSB at tt, which is below a tenth of every shift that a planted fault aims at the weights.
+BENCH_WEIGHT_TOLERANCE_LSB = 0.005
 
 # The tracking model takes each switch at its on-resistance for its channel voltage and leaves out the charge that
 # the switches inject and the junctions' change with the level. Its THD with VDDD at vdd, as the bench drives it, is
@@ -126,11 +132,16 @@ def read_settling_prediction(path=DESIGN, corners=CORNERS):
     return found
 
 
+def run_log(bench, corner, root=ROOT):
+    """The log of a bench's nominal run at a corner in the last sign-off run."""
+    return Path(root) / RUN_SPEC / bench / corner / "command.log"
+
+
 def read_printed(path, pattern):
-    """Every figure of a linearity log whose name matches pattern, each printed exactly once as a number."""
+    """Every figure of a bench's log whose name matches pattern, each printed exactly once as a number."""
     path = Path(path)
     if not path.is_file():
-        raise PredictionError(f"{path} not found: the linearity bench wrote no log")
+        raise PredictionError(f"{path} not found: the bench wrote no log")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -146,7 +157,7 @@ def read_printed(path, pattern):
 
 
 def read_settling(path):
-    """The settling figures that one linearity run printed."""
+    """The settling figures that one settling run printed."""
     wanted = {f"{step}_{kind}" for step in SETTLING_STEPS for kind in ("tau_ns", "residual_lsb")}
     found = read_printed(path, "|".join(sorted(wanted)))
     missing = sorted(wanted - set(found))
@@ -173,7 +184,7 @@ def check_settling(corner, predicted, measured):
 
 
 def read_figures(path, bits):
-    """Weights and gain that one linearity run printed, every one of them exactly once."""
+    """Weights and gain that one run of the linearity or settling bench printed, every one of them exactly once."""
     found = read_printed(path, r"weight_\d+|gain")
     missing = [name for name in [f"weight_{k}" for k in range(bits)] + ["gain"] if name not in found]
     if missing:
@@ -260,6 +271,18 @@ def check_weights(predicted, gain, measured, measured_gain):
     findings = [Finding(f"weight of bit {bit} (LSB)", want, got, WEIGHT_TOLERANCE_LSB)
                 for bit, (want, got) in enumerate(zip(predicted, measured))]
     findings.append(Finding("input gain", gain, measured_gain, GAIN_TOLERANCE * gain))
+    return findings
+
+
+def check_bench_weights(weights, gain, transient, transient_gain):
+    """The linearity bench's weights against the settling bench's transient weights at the same corner."""
+    if len(weights) != len(transient):
+        raise PredictionError(f"{len(weights)} weights from the operating points and {len(transient)} from the "
+                              "transient")
+    findings = [Finding(f"bit {bit} operating point against transient (LSB)", want, got, BENCH_WEIGHT_TOLERANCE_LSB)
+                for bit, (want, got) in enumerate(zip(transient, weights))]
+    findings.append(Finding("input gain, operating point against transient", transient_gain, gain,
+                            GAIN_TOLERANCE * transient_gain))
     return findings
 
 
@@ -352,19 +375,31 @@ def judge_listed(name, passed, echo=print, pending=PENDING):
     return True
 
 
-def run_settling(logs, design=DESIGN, echo=print, pending=PENDING):
-    predicted = read_settling_prediction(design, list(logs))
+def run_settling(root=ROOT, design=DESIGN, echo=print, pending=PENDING, corners=CORNERS):
+    predicted = read_settling_prediction(design, corners)
     findings = []
-    for corner, log in logs.items():
-        findings += check_settling(corner, predicted[corner], read_settling(log))
+    for corner in corners:
+        findings += check_settling(corner, predicted[corner], read_settling(run_log(SETTLING_BENCH, corner, root)))
     return judge_listed(SETTLING_CHECK, report(findings, echo), echo, pending)
 
 
-def run_weights(root=ROOT, design=DESIGN, echo=print, corners=(CORNER,)):
+def run_weights(root=ROOT, design=DESIGN, echo=print, simulated=False):
+    """The weights of the linearity bench at tt against the sizing: from the last sign-off run, or from a fresh
+    signoff sim run when simulated."""
     predicted, gain, _ = read_prediction(design)
-    logs = simulate(root, echo, corners)
-    measured, measured_gain = read_figures(logs[CORNER], len(predicted))
-    return report(check_weights(predicted, gain, measured, measured_gain), echo), logs
+    log = simulate(root, echo)[CORNER] if simulated else run_log(BENCH, CORNER, root)
+    echo(f"check-prediction: weights from {log}")
+    measured, measured_gain = read_figures(log, len(predicted))
+    return report(check_weights(predicted, gain, measured, measured_gain), echo)
+
+
+def run_bench_weights(root=ROOT, design=DESIGN, echo=print):
+    """The linearity bench's weights against the settling bench's transient weights at tt, both from the last
+    sign-off run."""
+    bits = len(read_prediction(design)[0])
+    weights, gain = read_figures(run_log(BENCH, CORNER, root), bits)
+    transient_weights, transient_gain = read_figures(run_log(SETTLING_BENCH, CORNER, root), bits)
+    return report(check_bench_weights(weights, gain, transient_weights, transient_gain), echo)
 
 
 def run_yield(root=ROOT, design=DESIGN, echo=print):
@@ -409,7 +444,8 @@ def study(values, echo=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m drover.prediction")
-    parser.add_argument("--weights", action="store_true", help="check the weights only")
+    parser.add_argument("--weights", action="store_true",
+                        help="run the linearity bench at tt through signoff sim and check its weights only")
     parser.add_argument("--study", help="summarise the per-sample values of a longer Monte Carlo")
     args = parser.parse_args(argv)
     try:
@@ -417,10 +453,11 @@ def main(argv=None):
             study(args.study)
             return 0
         if args.weights:
-            passed, _ = run_weights()
+            passed = run_weights(simulated=True)
         else:
-            passed, logs = run_weights(corners=CORNERS)
-            passed = run_settling(logs) and passed
+            passed = run_weights()
+            passed = run_bench_weights() and passed
+            passed = run_settling() and passed
             passed = run_yield() and passed
             passed = run_tracking() and passed
     except PredictionError as error:

@@ -126,6 +126,88 @@ def test_gain_just_past_the_tolerance(sign, factor, passed):
     assert all(finding.passed for finding in findings[:-1])
 
 
+# Operating-point weights against the transient
+
+@pytest.mark.parametrize("bit", [0, 8])
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("factor, passed", [(1.001, False), (0.999, True)])
+def test_bench_weight_just_past_the_tolerance(bit, sign, factor, passed):
+    weights = list(WEIGHTS)
+    weights[bit] += sign * factor * prediction.BENCH_WEIGHT_TOLERANCE_LSB
+    findings = prediction.check_bench_weights(weights, GAIN, WEIGHTS, GAIN)
+    print(f"bit {bit} off the transient by {sign * factor} x {prediction.BENCH_WEIGHT_TOLERANCE_LSB} LSB: "
+          f"{[finding.passed for finding in findings]}")
+    assert findings[bit].passed is passed
+    assert all(finding.passed for number, finding in enumerate(findings) if number != bit)
+
+
+def test_bench_weights_of_another_count_fail():
+    with pytest.raises(PredictionError, match="9 weights from the operating points and 8"):
+        prediction.check_bench_weights(WEIGHTS, GAIN, WEIGHTS[:8], GAIN)
+
+
+def sign_off_run(root, logs):
+    """A sign-off run folder with the given command logs, {(bench, corner): case file}."""
+    for (bench, corner), case in logs.items():
+        path = prediction.run_log(bench, corner, root)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text((CASES / case).read_text())
+    return root
+
+
+def test_bench_weights_read_from_the_sign_off_run(tmp_path):
+    root = sign_off_run(tmp_path, {("linearity", "tt"): "prediction_log_good.txt",
+                                   ("settling", "tt"): "prediction_log_good.txt"})
+    said = []
+    assert prediction.run_bench_weights(root, echo=said.append)
+    print("\n".join(said))
+    assert len(said) == 10
+
+
+@pytest.mark.parametrize("absent", ["linearity", "settling"])
+def test_bench_weights_without_a_log_fail(tmp_path, absent):
+    logs = {(bench, "tt"): "prediction_log_good.txt" for bench in ("linearity", "settling") if bench != absent}
+    root = sign_off_run(tmp_path, logs)
+    with pytest.raises(PredictionError, match=f"{absent}/tt/command.log not found"):
+        prediction.run_bench_weights(root, echo=print)
+
+
+def test_bench_weights_with_a_garbled_log_fail(tmp_path):
+    root = sign_off_run(tmp_path, {("linearity", "tt"): "prediction_log_good.txt",
+                                   ("settling", "tt"): "prediction_log_garbled_number.txt"})
+    with pytest.raises(PredictionError, match="is not a number"):
+        prediction.run_bench_weights(root, echo=print)
+
+
+def test_weights_read_from_the_sign_off_run(tmp_path):
+    root = sign_off_run(tmp_path, {("linearity", "tt"): "prediction_log_good.txt"})
+    said = []
+    prediction.run_weights(root, echo=said.append)
+    print("\n".join(said))
+    assert said[0].endswith("build/signoff/sar10/spec/linearity/tt/command.log")
+
+
+def test_weights_without_a_sign_off_run_fail(tmp_path):
+    with pytest.raises(PredictionError, match="not found"):
+        prediction.run_weights(tmp_path, echo=print)
+
+
+def test_settling_read_from_every_corner_of_the_sign_off_run(tmp_path):
+    corners = ("tt", "ss")
+    root = sign_off_run(tmp_path, {("settling", corner): "prediction_log_settling_good.txt" for corner in corners})
+    said = []
+    prediction.run_settling(root, echo=said.append, corners=corners)
+    print("\n".join(said))
+    assert any(line.startswith("check-prediction:") and " ss msb residual" in line for line in said)
+    assert any(" tt msb residual" in line for line in said)
+
+
+def test_settling_without_a_corner_fails(tmp_path):
+    root = sign_off_run(tmp_path, {("settling", "tt"): "prediction_log_settling_good.txt"})
+    with pytest.raises(PredictionError, match="settling/ss/command.log not found"):
+        prediction.run_settling(root, echo=print, corners=("tt", "ss"))
+
+
 # Yield against the Monte Carlo
 
 def test_tail_probability_by_hand():
@@ -175,7 +257,7 @@ def test_built_cell_meets_the_predicted_weights():
         print("building the cell")
         subprocess.run(["make", "cells"], cwd=ROOT, check=True)
     started = time.perf_counter()
-    passed, _ = prediction.run_weights()
+    passed = prediction.run_weights(simulated=True)
     print(f"check-weights took {time.perf_counter() - started:.1f} s")
     assert passed
 
