@@ -5,6 +5,9 @@ PYTHON := $(VENV)/bin/python
 CELLS := sar10_cdac
 N ?= 400
 
+# Print the end of every stage, so that a CI log gives each stage's minutes
+STAMP = @echo "make: $@ done at $$(date +%H:%M:%S)"
+
 .PHONY: all build cells size solve couplings views picture test pytest rules signoff check-prediction check-weights \
 	bootstrap mc pending clean
 
@@ -15,14 +18,18 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $(PYTHON)
+	@echo "make: install done at $$(date +%H:%M:%S)"
 
 # Write the sizing and the worked example into build/, where [[rebuilt]] holds the committed ones equal to them
 build: cells
 	$(PYTHON) -m drover.cli solve --out build/docs/worked-example.md
+	@echo "make: solve done at $$(date +%H:%M:%S)"
 	$(PYTHON) -m drover.cli size --out build/design/sar10.json --page build/docs/sizing.md
+	$(STAMP)
 
 cells: $(PYTHON)
 	$(PYTHON) -m drover.cli build
+	$(STAMP)
 
 # Rewrite the committed sizing, from which the cells are built
 size: $(PYTHON)
@@ -45,23 +52,29 @@ picture: cells
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q
+	$(STAMP)
 
 rules: cells
 	$(PYTHON) rules/guard_shield.py $(CELLS:%=build/gds/%.gds)
+	$(STAMP)
 
 signoff: build
 	signoff run signoff/sar10.toml
+	$(STAMP)
 
-# Hold the sizing's weights against ngspice on the extracted array, and its yield against the last Monte Carlo
+# Hold the sizing's predictions against the figures and logs of the last sign-off run; nothing is simulated again
 check-prediction: $(PYTHON)
 	$(PYTHON) -m drover.prediction
+	$(STAMP)
 
+# Run the linearity bench at tt through signoff sim and hold its weights against the sizing
 check-weights: $(PYTHON)
 	$(PYTHON) -m drover.prediction --weights
 
 # Simulate the chosen bootstrapped input switch at every corner and check every device's terminal voltages
 bootstrap: $(PYTHON)
 	$(PYTHON) benches/bootstrap.py --folder build/bootstrap
+	$(STAMP)
 
 # Run N more linearity samples at tt for a study; it gates nothing
 mc: cells
