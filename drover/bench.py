@@ -191,6 +191,17 @@ def pwl(changes, vdd, digits=6):
     return "PWL(" + " ".join(f"{t:.{digits}g} {vdd if high else 0}" for t, high in points) + ")"
 
 
+def pwl_levels(changes, digits=6):
+    """A source from its (time, volts) changes, with ramps EDGE long and times to the given significant digits."""
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for moment, volts in changes[1:]:
+        if volts != level:
+            points += [(moment, level), (moment + EDGE, volts)]
+            level = volts
+    return "PWL(" + " ".join(f"{t:.{digits}g} {v:.12g}" for t, v in points) + ")"
+
+
 def deck_head(title, header, netlist, ports, options=()):
     """Title, models, cell and options of a bench deck, and the instance of the cell on the bench's nets."""
     lines = [f"* {CELL} {title}", f".include {header}", f".include {netlist}"]
