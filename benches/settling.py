@@ -36,11 +36,11 @@ FIT_POINTS = 10
 # The held full-scale sample must lie this close to minus the gain times its input
 HELD_TOLERANCE = 0.05
 
-# Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. At ss_cold a
-# largest step of 0.25 ns with trtol 7 reads every step's residual within 17 % of a 0.1 ns step with trtol 1 (the
-# worst 7 % high), every weight within 0.0001 LSB and the three time constants within 19 %, in half the Newton
-# iterations of the finer run. A 0.5 ns step reads the MSB residual at half of it.
-TRAN_STEP = 0.25e-9
+# Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. At ss a
+# largest step of 0.15 ns with trtol 7 reads every step's residual within 10 % of a 0.1 ns step with trtol 1 (the
+# worst 7 % high), every weight within 0.0001 LSB and the droop within 0.1 %. A 0.25 ns step reads the MSB residual
+# there 3.6 times too low with trtol 1 and 8 times too low with trtol 7.
+TRAN_STEP = 0.15e-9
 TRTOL = 7
 OPTIONS = f"method=gear trtol={TRTOL:g}"
 

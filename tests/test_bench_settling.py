@@ -198,7 +198,7 @@ def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, sche
 
     # The accuracy options come first, then the solver
     assert re.findall(r"^\.options (.*)$", text, re.MULTILINE) == ["method=gear trtol=7", "klu"]
-    assert re.search(r"^\.tran (\S+) (\S+)$", text, re.MULTILINE).groups() == ("2.5e-10", f"{timeline.stop:.6g}")
+    assert re.search(r"^\.tran (\S+) (\S+)$", text, re.MULTILINE).groups() == ("1.5e-10", f"{timeline.stop:.6g}")
 
     # Every gate is saved and written, and every read time is a breakpoint
     gates = runner.gate_vectors(runner.plate_switches(2))
@@ -735,7 +735,7 @@ def test_study_options_must_be_positive_numbers(arguments):
 def test_study_options_and_their_defaults():
     assert bench.options(["--step", "0.1", "--trtol", "1"]).step == 0.1
     assert bench.options(["--trtol", "1"]).trtol == 1
-    assert (bench.options([]).step, bench.options([]).trtol) == (pytest.approx(0.25), 7)
+    assert (bench.options([]).step, bench.options([]).trtol) == (pytest.approx(0.15), 7)
 
 
 @pytest.fixture(scope="module")
