@@ -29,17 +29,17 @@ DROOP_CYCLES = 2
 FULL_SCALE_INSIDE_LSB = 1.0
 
 # Fit the drift over the last of those cycles only, which starts 18.75 ns after the hold step at 5 MS/s, so that the
-# hold step's own tail has died out; the slope times the two cycles is the droop
+# hold step's own tail has died out. The slope times both cycles is the droop.
 FIT_CYCLES = 1
 FIT_POINTS = 10
 
 # The held full-scale sample must lie this close to minus the gain times its input
 HELD_TOLERANCE = 0.05
 
-# Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. At ss a
-# largest step of 0.15 ns with trtol 7 reads every step's residual within 10 % of a 0.1 ns step with trtol 1 (the
-# worst 7 % high), every weight within 0.0001 LSB and the droop within 0.1 %. A 0.25 ns step reads the MSB residual
-# there 3.6 times too low with trtol 1 and 8 times too low with trtol 7.
+# Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. At ss and
+# ss_cold a largest step of 0.15 ns with trtol 7 reads every step's residual within 12 % of a 0.1 ns step with
+# trtol 1 (the worst step 7 % high), every weight within 0.0001 LSB and the droop within 0.1 %. A 0.25 ns step reads
+# the MSB residual at ss 3.6 times too low with trtol 1 and 8 times too low with trtol 7.
 TRAN_STEP = 0.15e-9
 TRTOL = 7
 OPTIONS = f"method=gear trtol={TRTOL:g}"

@@ -740,7 +740,7 @@ def test_study_options_and_their_defaults():
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory, schematic, run_script):
-    """About 90 s on an idle core: one transient of the schematic cell at tt."""
+    """About 90 s: one transient of the schematic cell at tt."""
     folder = tmp_path_factory.mktemp("schematic_run")
     library = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     header = folder / "header.spice"
@@ -753,12 +753,18 @@ def schematic_run(tmp_path_factory, schematic, run_script):
     return code, printed
 
 
-def test_script_on_the_schematic_at_tt(schematic_run):
+def test_settling_script_on_the_schematic_at_tt(schematic_run):
     code, printed = schematic_run
     assert code == 0
     assert sorted(printed) == sorted(FIGURES)
     assert printed["overlap_count"] == 0 and printed["overlap_ps"] == 0
     assert printed["break_ps"] > 0
+
+
+def test_schematic_settles_within_the_row_at_tt(schematic_run):
+    code, printed = schematic_run
+    assert code == 0
+    print(f"worst residual {printed['settling_lsb']:.5f} LSB, MSB time constant {printed['msb_tau_ns']:.3f} ns")
     assert printed["settling_lsb"] < 0.25
 
 

@@ -348,6 +348,148 @@ sign-off runs of commit 12d6f87. Almost all of it is ngspice evaluating the 1,68
 7,000 Newton iterations for the twelve switching edges, and the KLU solver has already halved it. That is far above
 the 15 s aimed at, and signoff/pending lists it.
 
+## Settling bench
+
+The settling bench (benches/settling.py, a [[bench]] command of signoff) runs one ngspice transient on the extracted
+sar10_cdac with VDDD at its ripple trough, vdd less the corner parameter ripple_mv (1.75 V at tt, 1.57 V at ss and
+ss_cold, 1.93 V at ff). SAMPLE, SAMPLE_TOP, UP and DN swing between VSS and the same level, as they would from a
+controller on VDDD. The references are VREFP = vdd, VREFN = 0 and VCM = vdd / 2. The transient holds three conversions,
+so that the kit's models are loaded once for all of them.
+
+| Conversion | Differential input | Sequence | Start at 5 MS/s (ns) |
+|---|---|---|---|
+| stepped | 0.3 vdd | sample, hold, then every weighted bit once, UP or DN as an ideal SAR decides, each decision cycle stretched to 15 ns | 0 |
+| positive full scale | vdd - 1 LSB | sample, then hold for the first two decision cycles without stepping a bit | 200 |
+| negative full scale | -(vdd - 1 LSB) | as the positive one | 281.25 |
+
+Every conversion keeps the sampling window of the timing table, so SAMPLE_TOP falls 37.5 ns and SAMPLE 43.75 ns after
+its start. In the stepped conversion each bit step keeps its place in its stretched cycle, and UP and DN are cleared one
+stretched cycle after bit 0. A full-scale conversion starts half a clock cycle after the clear of the stepped conversion
+or after the end of the window of the one before, and the input changes a quarter cycle before that start, while every
+input switch is open. Full scale is taken at the last code transition, 1 LSB inside plus and minus vdd (1.6168 V at ss),
+which is the largest input that the converter still codes.
+
+### Settling, weights and switches
+
+In the stepped conversion the bench reads the differential top-plate voltage half a decision cycle (6.25 ns at 5 MS/s)
+after the hold step and after each bit step, and again 0.1 ns before the next edge. The difference between the two
+reads, in LSB at the input, is the residual of that step. The settled reads give every bit's weight and the input gain.
+The hold, MSB and first ladder steps are timed by the time that their residual takes to fall from 0.2 to 0.02 of the
+step, over ln 10, as the sizing's prediction does. A tail that undershoots, as the difference of the two halves'
+responses can, is timed by its slower part. The bench follows the gate of every bottom-plate switch through the whole
+transient, judges each gate against half of VDDD, and counts every interval in which two switches of one plate conduct
+together.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| settling_lsb | LSB | worst residual of the hold step and the nine bit steps |
+| hold_residual_lsb, msb_residual_lsb, ladder_residual_lsb | LSB | residual of the hold step, the bit 8 step and the first ladder step (bit 1) |
+| hold_tau_ns, msb_tau_ns, ladder_tau_ns | ns | time constant of the same three steps |
+| weight_0 to weight_8 | LSB | differential step of each bit, over the gain |
+| gain | | held differential top-plate voltage over the differential input |
+| droop_positive_lsb, droop_negative_lsb | LSB | drift of each full-scale sample over two decision cycles, positive when its magnitude shrinks |
+| droop_lsb | LSB | the larger magnitude of the two |
+| overlap_count | | intervals in which two switches of one bottom plate conduct together |
+| overlap_ps, break_ps | ps | longest such interval, and the shortest time from one switch of a plate opening to another closing |
+| vcm_charge_pc | pC | charge that the VCM source delivers into the cell during the settling time of the MSB step |
+
+The bench also prints the residual of every step as it runs.
+
+### Hold droop
+
+After the hold step of a full-scale sample the top plates sit near the rails (0.08 V and 1.54 V at ss). The PMOS of
+every off reset gate on a top plate or ladder node has its gate at VDDD, only a few tens of millivolts above the higher
+plate, so it is barely off, and the held plate drifts toward VCM. This leakage is largest at ss and 125 C, and no
+operating point near VCM sees it. The bench therefore holds a full-scale sample of each sign for the first two decision
+cycles (25 ns at 5 MS/s) and prints droop_lsb, the drift of the differential top-plate voltage over those cycles in LSB
+at the input, the worse of the two signs.
+
+The drift is the slope of a least-squares line through the simulated points of the second decision cycle alone (62.5 to
+75 ns after the start of the conversion at 5 MS/s), times the length of both cycles. It is not read from the first
+decision instant, because the hold step is still settling there. At ss_cold, where nothing leaks, the positive
+full-scale sample moved by 61 uV (0.021 LSB) away from zero between the first and second decision instants, and by less
+than 1 uV between the second and third. A drift read from the first decision instant would count that tail, which the
+settling row already holds, as droop. The fit starts 18.75 ns after the hold step, and a plate that moves by a millivolt
+changes its leakage current by a few per cent only, so the leakage gives a straight line there. The tests hold a
+synthetic tail that still leaves 1 LSB at the first decision, with a time constant of up to 2 ns, under 0.005 LSB of
+droop, and a ramp at its slope times 25 ns. The bench fails when fewer than ten simulated points lie in the fitted
+cycle, or when a held sample lies more than 5 % from the gain times its input.
+
+### Rows and results
+
+The project's rows in signoff/sar10.toml hold settling_lsb (the row settling), overlap_count (switch_overlap) and
+droop_lsb (hold_droop) at every corner, without mismatch. The figures below come from `signoff sim signoff/sar10.toml
+settling --corner tt,ss --samples 0` and `--corner ss_cold,ff` on commit 50f5dd2.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| settling_lsb | 0.0099 | 0.247 | 0.138 | 0.00094 |
+| worst step | bit 2 | bit 4 | bit 2 | bit 2 |
+| msb_residual_lsb | under 0.0001 | 0.044 | 0.034 | under 0.0001 |
+| ladder_residual_lsb | 0.0044 | 0.025 | 0.052 | 0.00042 |
+| hold_tau_ns, msb_tau_ns, ladder_tau_ns | 0.046, 0.26, 1.04 | 0.068, 0.43, 1.24 | 0.116, 0.28, 1.64 | 0.036, 0.18, 0.80 |
+| gain | 0.8943 | 0.9052 | 0.9055 | 0.8815 |
+| weight_0, weight_1, weight_8 | 0.9991, 1.9992, 255.97 | 1.0296, 2.0362, 255.80 | 1.0319, 2.0386, 256.03 | 0.9631, 1.9546, 255.93 |
+| droop_positive_lsb, droop_negative_lsb | 0.0069, 0.0069 | 0.2708, 0.2708 | 0.000046, 0.000046 | 0.00025, 0.00025 |
+| overlap_count | 0 | 0 | 0 | 0 |
+| break_ps | 479 | 730 | 806 | 336 |
+| vcm_charge_pc | -0.078 | -0.059 | 0.143 | -0.159 |
+
+The settling and switch_overlap rows are met at every corner. At ss the bit 4 step leaves 0.247 LSB against the 0.25 LSB
+of the row, so that corner keeps almost no margin with VDDD at its trough. The bench run again on the same files with
+VDDD at vdd (SIGNOFF_RIPPLE_MV = 0) gave a worst residual of 0.178 LSB at ss and 0.127 LSB at ss_cold, so the trough
+adds 39 % and 9 %. At ss the trough also raises the droop from 0.101 to 0.271 LSB, lowers weight_8 from 255.94 to 255.80
+LSB and lengthens the shortest break from 687 to 730 ps.
+
+The hold_droop row is missed at ss, where both full-scale samples drift by 0.271 LSB toward zero, and signoff/pending
+lists it. At the other corners the droop is at most 0.007 LSB. The row can be met once the reset gates stop leaking at
+full scale, by an NMOS-only reset to VCM or by a PMOS gate held above the plate.
+
+### Accuracy, second simulations and run time
+
+The transient uses Gear integration, because the trapezoidal rule leaves a ringing on the floating top plates, with a
+largest step of 0.15 ns and trtol = 7. The bench's options `--step NS` and `--trtol N`, which signoff never passes, ran
+it on the files of the signoff sim runs at ss and ss_cold against a run with a 0.1 ns step and trtol = 1.
+
+| Setting | ss: bit 8 residual | ss: worst residual | ss_cold: bit 8 residual | ss_cold: worst residual | Newton iterations at ss |
+|---|---|---|---|---|---|
+| 0.1 ns, trtol = 1 | 0.0474 | 0.230 | 0.0302 | 0.129 | 15,078 |
+| 0.15 ns, trtol = 7 (the bench) | 0.0440 | 0.247 | 0.0339 | 0.138 | 9,024 |
+| 0.1 ns, trtol = 7 | 0.0516 | 0.240 | | | 11,297 |
+| 0.25 ns, trtol = 7 | 0.0057 | 0.249 | 0.0285 | 0.137 | 7,306 |
+| 0.25 ns, trtol = 1 | 0.0131 | 0.226 | 0.0239 | 0.130 | |
+
+With the bench's settings every step's residual lies within 12 % of the finer run at both corners, the worst step reads
+7 % high, every weight at ss agrees within 0.0001 LSB and the droop within 0.1 % at both. A 0.25 ns step reads the MSB
+residual at ss 3.6 to 8 times too low, whatever the trtol. The runs with trtol = 1 at 0.25 ns and the finer run at
+ss_cold were made while UP and DN were still cleared 37.5 ns after bit 0 rather than 15 ns, which moves only the second
+read of bit 0. At 0.25 ns and trtol = 7 both timelines gave the same residuals but for bit 0's.
+
+benches/settling/bit8_step.spice is a plain ngspice deck, written by hand, that samples the same 0.3 vdd input with the
+timing table at 5 MS/s, steps bit 8 alone from the hold state at 56.25 ns and prints its residual at 62.5 ns against the
+value 14.9 ns after the step, with a largest step of 0.05 ns. It includes header.spice and cells.spice from the folder
+that it runs in, so it runs in any corner's folder of a signoff sim run of this bench:
+
+    cd build/signoff/sar10.sim.settling/spec/settling/ss_cold
+    ngspice -b ../../../../../benches/settling/bit8_step.spice
+
+At ss_cold it gave a bit 8 residual of 0.0308 LSB, against 0.0339 LSB (msb_residual_lsb) from the bench, 10 % more, and
+a bit 8 weight of 256.031 LSB in both. With its step changed to 0.25 ns it gave 0.0239 LSB there, which the bench gave
+with the same step and trtol = 1. At ss it gave 0.0521 LSB against the bench's 0.0440 LSB, 15 % less, and a weight of
+255.802 LSB in both.
+
+benches/settling/droop_leak.spice holds the top plates of the positive full-scale sample with sources at the voltages
+that the bench held at ss (0.0785 V and 1.5415 V), in the hold state with VDDD at its trough. It reads the leakage into
+each plate from an operating point, and each plate's capacitance from an AC analysis at 1 MHz. Run in the ss folder, it
+found 241 nA leaving TN and 0.3 nA entering TP, each on 7.49 pF, which moves the differential top-plate voltage by 0.807
+mV in 25 ns, 0.282 LSB at the bench's gain. The bench gave 0.271 LSB, 4 % less.
+
+ngspice took 207 to 218 s a run in the signoff sim runs above, two runs at once, while other work kept the 8-core
+machine at a load of 6 to 8, against the 3 minutes of the plan, and signoff/pending lists it. Device evaluation is about
+three quarters of the transient's time (ngspice's rusage), so the saved vectors cost little. Each run keeps 2,960 to
+3,140 time points. At ss_cold about 70 % of them are steps of the largest size in the quiet stretches between edges, and
+the first 3 ns after the 18 edges hold about a quarter.
+
 ## Tracking bench
 
 The tracking bench (benches/tracking.py, a [[bench]] command of signoff) runs one ngspice transient on the extracted
