@@ -14,6 +14,9 @@ MARGIN = 1.05
 
 GROUND = {"0", "gnd"}
 
+# An .include or .lib line, its file name quoted or a single word
+FILE_LINE = re.compile(r"""^(\.include|\.inc|\.lib)\s+("[^"]*"|'[^']*'|\S+)(.*)$""", re.IGNORECASE)
+
 # Kit devices by model name, with their terminals in netlist order
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 CAPACITOR = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_[12]$")
@@ -48,27 +51,38 @@ class Pair:
 # Netlist
 
 def logical_lines(text):
-    """Lines with their continuations joined, comments, blank lines and .control blocks dropped, in lower case."""
+    """Lines with their continuations joined, comments, blank lines and .control blocks dropped, in lower case
+    but for the file name of an .include or .lib."""
     lines = []
     control = False
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        stripped = line.strip().lower()
-        if stripped.startswith(".control"):
+        line = raw.split(";", 1)[0].strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
             control = True
             continue
-        if stripped.startswith(".endc"):
+        if lowered.startswith(".endc"):
             control = False
             continue
-        if control or not stripped or stripped.startswith("*"):
+        if control or not line or line.startswith("*"):
             continue
-        if stripped.startswith("+"):
+        if line.startswith("+"):
             if not lines:
                 raise VoltageError(f"continuation line with nothing to continue: {raw.strip()!r}")
-            lines[-1] += " " + stripped[1:].strip()
+            lines[-1] += " " + line[1:].strip()
         else:
-            lines.append(stripped)
-    return lines
+            lines.append(line)
+    return [lower_case(line) for line in lines]
+
+
+def lower_case(line):
+    """A line in lower case, the file name of an .include or .lib kept as written: SPICE ignores the case of
+    keywords and node names, but the file system does not ignore it in paths."""
+    match = FILE_LINE.match(line)
+    if not match or (match.group(1).lower() == ".lib" and not match.group(3).strip()):
+        return line.lower()
+    keyword, name, rest = match.groups()
+    return f"{keyword.lower()} {name}{rest.lower()}"
 
 
 def expand(text, folder, seen=()):
@@ -76,10 +90,11 @@ def expand(text, folder, seen=()):
     lines = []
     for line in logical_lines(text):
         words = line.split()
-        if words[0] == ".include":
-            if len(words) < 2:
-                raise VoltageError(".include without a file")
-            path = Path(words[1].strip("\"'"))
+        if words[0] in (".include", ".inc"):
+            match = FILE_LINE.match(line)
+            if not match:
+                raise VoltageError(f"{words[0]} without a file")
+            path = Path(match.group(2).strip("\"'"))
             path = path if path.is_absolute() else Path(folder) / path
             if path in seen:
                 raise VoltageError(f"{path} includes itself")

@@ -88,3 +88,53 @@ def test_unknown_device_model_fails():
 def test_vdd_must_be_positive():
     with pytest.raises(voltages.VoltageError, match="not positive"):
         pairs_of("voltages_within.txt", vdd=0.0)
+
+
+# Paths with capitals
+
+@pytest.fixture
+def capital_folder(tmp_path):
+    """The deck and its included subcircuit copied under a folder named Work/Drover."""
+    folder = tmp_path / "Work" / "Drover"
+    (folder / "Cell_Models").mkdir(parents=True)
+    (folder / "Cell_Models" / "Cell.spice").write_text((CASES / "voltages_cell.spice").read_text())
+    (folder / "Top.spice").write_text((CASES / "voltages_top.spice").read_text())
+    return folder
+
+
+def test_included_file_keeps_the_case_of_its_path(capital_folder):
+    print(f"checking {capital_folder / 'Top.spice'}")
+    pairs = {pair.device: pair for pair in voltages.check(capital_folder / "Top.spice", CASES / "voltages_within.txt",
+                                                          VDD)}
+    assert sorted(pairs) == ["x1.xcap", "x1.xswitch", "xload"]
+    assert pairs["x1.xswitch"].volts == pytest.approx(1.889)
+
+
+def test_absolute_include_under_capitals(capital_folder):
+    # An absolute path, as the bootstrap bench writes it, followed by a keyword in upper case
+    deck = capital_folder / "Absolute.spice"
+    deck.write_text(f"* absolute include\n.Include {capital_folder / 'Cell_Models' / 'Cell.spice'}\n"
+                    "X1 d1 g1 s1 0 cell\nXLOAD S1 G1 D1 0 SKY130_FD_PR__PFET_01V8 W=2 L=0.15\n.end\n")
+    found = {device.name: device for device in voltages.devices(deck.read_text(), capital_folder)}
+    print("devices:", sorted(found))
+    assert sorted(found) == ["x1.xcap", "x1.xswitch", "xload"]
+    assert found["xload"].model == "sky130_fd_pr__pfet_01v8"
+    assert found["x1.xswitch"].nodes == {"d": "d1", "g": "g1", "s": "s1", "b": "0"}
+
+
+def test_include_in_the_wrong_case_fails(capital_folder):
+    deck = capital_folder / "Wrong.spice"
+    deck.write_text("* wrong case\n.include cell_models/cell.spice\nX1 d1 g1 s1 0 cell\n.end\n")
+    with pytest.raises(voltages.VoltageError, match="cell_models/cell.spice: included file not found"):
+        voltages.devices(deck.read_text(), capital_folder)
+
+
+@pytest.mark.parametrize("line, kept", [
+    (".INCLUDE Models/Cell.spice", ".include Models/Cell.spice"),
+    (".inc 'Dir With Space/A.spice'", ".inc 'Dir With Space/A.spice'"),
+    (".LIB /Opt/Kit/Models.lib TT", ".lib /Opt/Kit/Models.lib tt"),
+    (".LIB TT", ".lib tt"),
+    ("XLOAD S1 G1 D1 0 MODEL W=2", "xload s1 g1 d1 0 model w=2"),
+])
+def test_lower_case_keeps_file_names(line, kept):
+    assert voltages.logical_lines(line) == [kept]
