@@ -12,10 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
+from drover import simcache
+
 RIPPLE = 0.05
 MAX_THREADS = 4
 DECK = "devicedata.spice"
 LOG = "devicedata.log"
+SPICEINIT = ".spiceinit"
+SETUP = "set ngbehavior=hsa\nset num_threads=1\n"
 
 # Sweeps
 DELTA = 1e-3
@@ -318,14 +322,42 @@ def names(corner, inverters=()):
 
 # Simulation
 
-def run_deck(corner, text, wanted, folder=None, environment=os.environ):
-    """Run one deck in its own folder and read the wanted values; a temporary folder is kept when the run fails."""
+def run_deck(corner, text, wanted, folder=None, environment=os.environ, cache=None):
+    """Run one deck in its own folder and read the wanted values; a temporary folder is kept when the run fails.
+
+    With a cache (simcache.DeckCache), a deck that ran before with the same model files is not run again: every
+    file of that run is copied into the folder instead. Only a run that succeeded is kept.
+    """
     own = folder is None
     folder = Path(tempfile.mkdtemp(prefix=f"devicedata_{corner.name}_")) if own else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / SPICEINIT).write_text(SETUP)
 
+    key = None if cache is None else simcache.deck_key(text, folder, SETUP)
+    hit = key is not None and cache.restore(key, text, DECK, folder)
+    if hit:
+        log = (folder / LOG).read_text()
+    else:
+        before = simcache.snapshot(folder)
+        log = run_ngspice(corner, folder, environment, own)
+    try:
+        values = read_log(log, wanted)
+    except DeviceDataError as error:
+        raise DeviceDataError(f"{corner.name}: {error}; see {folder / LOG}") from None
+
+    # Keep the deck, its start-up file and every file the run wrote or changed
+    if key is not None and not hit:
+        after = simcache.snapshot(folder)
+        written = {name for name, status in after.items() if before.get(name) != status}
+        cache.store(key, text, DECK, folder, written | {DECK, SPICEINIT})
+    if own:
+        shutil.rmtree(folder, ignore_errors=True)
+    return values
+
+
+def run_ngspice(corner, folder, environment, own):
+    """The log of ngspice run on the deck in folder; a run that exits with an error fails."""
     # Drop SPICE_USERINIT_DIR, which would point ngspice at another start-up file
     env = {name: value for name, value in environment.items() if name != "SPICE_USERINIT_DIR"}
     env["OMP_NUM_THREADS"] = "1"
@@ -343,13 +375,7 @@ def run_deck(corner, text, wanted, folder=None, environment=os.environ):
         first = next((line.strip() for line in log.splitlines() if ERROR_WORDS.search(line)), "no error line")
         raise DeviceDataError(f"{corner.name}: ngspice exited with {result.returncode} ({first}); "
                               f"see {folder / LOG}")
-    try:
-        values = read_log(log, wanted)
-    except DeviceDataError as error:
-        raise DeviceDataError(f"{corner.name}: {error}; see {folder / LOG}") from None
-    if own:
-        shutil.rmtree(folder, ignore_errors=True)
-    return values
+    return log
 
 
 def read_log(log, wanted):
@@ -513,10 +539,10 @@ class CornerData:
                    [dict(entry) for entry in data["inverters"]], data["seconds"])
 
 
-def characterise_corner(corner, gate_high, inverters=(), folder=None, environment=os.environ):
+def characterise_corner(corner, gate_high, inverters=(), folder=None, environment=os.environ, cache=None):
     started = time.monotonic()
     values = run_deck(corner, deck(corner, gate_high, inverters, environment), names(corner, inverters), folder,
-                      environment)
+                      environment, cache)
     try:
         return CornerData(corner, gate_high, resistance_grid(corner), resistances(values, corner),
                           gate_capacitances(values, corner), capacitance_grid(corner),
@@ -620,11 +646,11 @@ class Characterisation:
 
 
 def characterise(corner_list=None, gate_high_of=trough, inverters=(), folder=None, echo=print,
-                 environment=os.environ):
+                 environment=os.environ, cache=None):
     """Characterise every corner in one ngspice run each, at most MAX_THREADS at once.
 
     inverters lists the (wn, wp, load_farads) to time at every corner. With folder given, each corner's deck and
-    log stay in folder/<corner>.
+    log stay in folder/<corner>. With a cache, a corner whose deck ran before is read from it.
     """
     corner_list = corners() if corner_list is None else list(corner_list)
     if not corner_list:
@@ -640,7 +666,7 @@ def characterise(corner_list=None, gate_high_of=trough, inverters=(), folder=Non
         echo(f"devicedata: {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
              f"gate high {gate_high:g} V")
         place = None if folder is None else Path(folder) / corner.name
-        found = characterise_corner(corner, gate_high, inverters, place, environment)
+        found = characterise_corner(corner, gate_high, inverters, place, environment, cache)
         echo(f"devicedata: {corner.name} took {found.seconds:.1f} s")
         return found
 

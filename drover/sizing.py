@@ -11,13 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from drover import kit as kitdata
-from drover import (devicedata, leafcells, linearity, montecarlo, ohmsplot, parasitics, settling, solver, stepdelay,
-                    structure, switchbank, switchsizing, tiler, timing, tracking)
+from drover import (devicedata, leafcells, linearity, montecarlo, ohmsplot, parasitics, settling, simcache, solver,
+                    stepdelay, structure, switchbank, switchsizing, tiler, timing, tracking)
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_OUT = ROOT / "design" / "sar10.json"
 PAGE_OUT = ROOT / "docs" / "sizing.md"
 PLOT_NAME = "input_switch_ohms.svg"
+CACHE = ROOT / "build" / "cache" / "ngspice"
 
 BOLTZMANN = 1.380649e-23
 NOISE_TEMP_C = 125.0
@@ -887,8 +888,8 @@ def write(targets, chosen, candidates, design_out=DESIGN_OUT, page_out=PAGE_OUT)
 
 # Switches
 
-def characterise(echo=print):
-    return devicedata.characterise(inverters=[(*LOGIC_INVERTER, FO4_LOAD)], echo=echo)
+def characterise(echo=print, cache=None):
+    return devicedata.characterise(inverters=[(*LOGIC_INVERTER, FO4_LOAD)], echo=echo, cache=cache)
 
 
 def reset_gate_capacitance(data, width, vdd):
@@ -913,7 +914,7 @@ def floating_extra(data, top_width, ladder_width, vdd):
     return extra
 
 
-def size_switches(candidate, targets, data, echo=print, start_ohms=None):
+def size_switches(candidate, targets, data, echo=print, start_ohms=None, cache=None):
     array = candidate.built
     networks = {"P": candidate.halves[0], "N": candidate.halves[1]}
     corners = devicedata.corners()
@@ -930,7 +931,7 @@ def size_switches(candidate, targets, data, echo=print, start_ohms=None):
         junctions = {corner.name: {bit: switchsizing.plate_junctions(widths, bit, data, corner)
                                    for bit in range(array.weighted_bits)} for corner in corners}
         with concurrent.futures.ProcessPoolExecutor(max_workers=JOBS) as pool:
-            found = stepdelay.delays(array, widths, steps, corners, tables, window, junctions, pool.map)
+            found = stepdelay.delays(array, widths, steps, corners, tables, window, junctions, pool.map, cache)
         echo("drover size: simulated bit step delays of " + ", ".join(
             f"{min(delays.values()) * 1e9:.2f} to {max(delays.values()) * 1e9:.2f} ns at {name}"
             for name, delays in found.items()))
@@ -945,7 +946,7 @@ def size_switches(candidate, targets, data, echo=print, start_ohms=None):
     found.options = switchsizing.vcm_options(array, data, corners, found.unit_ohms["CM"], vdd - devicedata.RIPPLE)
     found.power = {"charge_c": charges, "reference_energy_j": energy, "driver_energy_j": drivers,
                    "power_w": (energy + drivers) * fs_msps * 1e6, "fs_msps": fs_msps}
-    found.tracking = size_tracking(array, networks, data, found, targets, echo)
+    found.tracking = size_tracking(array, networks, data, found, targets, echo, cache)
     return found
 
 
@@ -962,7 +963,7 @@ def tracking_targets(targets):
     return values
 
 
-def size_tracking(array, networks, data, found, targets, echo=print):
+def size_tracking(array, networks, data, found, targets, echo=print, cache=None):
     """Choose the input switch by its tracking distortion, with the top-plate switch widened where it distorts."""
     wanted = tracking_targets(targets)
     corners = devicedata.corners()
@@ -980,8 +981,8 @@ def size_tracking(array, networks, data, found, targets, echo=print):
         drawn = tracking.drawn_thd(setup, corners, switchsizing.STATE_KINDS["IN"], drawn_widths, top, pool.map)
 
         # The benches hold VDDD at vdd, so predict the drawn switches there as well, for the prediction check
-        steady = dataclasses.replace(setup, data=devicedata.characterise(gate_high_of=lambda corner: corner.vdd,
-                                                                         echo=echo), drive="vdd")
+        steady_data = devicedata.characterise(gate_high_of=lambda corner: corner.vdd, echo=echo, cache=cache)
+        steady = dataclasses.replace(setup, data=steady_data, drive="vdd")
         at_vdd = tracking.drawn_thd(steady, corners, switchsizing.STATE_KINDS["IN"], drawn_widths, top, pool.map)
     echo("drover size: the drawn input switches give " + ", ".join(f"{value:.1f} dBc at {name}"
                                                                   for name, value in drawn.items())
@@ -1002,7 +1003,8 @@ def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT
     kit = kitdata.load()
     targets = structure.load_targets(targets_path)
     vdd = float(targets["converter"]["vdd"])
-    data = characterise(echo)
+    cache = simcache.DeckCache(CACHE)
+    data = characterise(echo, cache)
     least = switchbank.LEAST_WIDTH
 
     # Size the array with the reset gates that its switches ask for, until those gates no longer change
@@ -1010,7 +1012,7 @@ def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT
     start_ohms = None
     for _ in range(3):
         chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets, jobs=JOBS)
-        chosen.switches = size_switches(chosen, targets, data, echo, start_ohms)
+        chosen.switches = size_switches(chosen, targets, data, echo, start_ohms, cache)
         start_ohms = chosen.switches.unit_ohms["RP"]
         wanted = chosen.switches.widths.reset_widths()
         if wanted == resets:

@@ -245,12 +245,13 @@ def last_crossing(times, wave, end, level):
 
 def half_delays(job):
     """Effective delay of every plate of one half at one corner. The simulated devices carry their own junctions,
-    which the sizing's model adds to each plate's load (bit -> F in junctions)."""
-    corner, array, widths, steps, table, window, folder, junctions = job
+    which the sizing's model adds to each plate's load (bit -> F in junctions). A cache, if the job has one, keeps
+    the ngspice run."""
+    corner, array, widths, steps, table, window, folder, junctions, cache = job
     text = deck(corner, array, widths, steps, devicedata.trough(corner), window)
     own = folder is None
     folder = Path(tempfile.mkdtemp(prefix=f"stepdelay_{corner.name}_")) if own else Path(folder)
-    devicedata.run_deck(corner, text, [], folder)
+    devicedata.run_deck(corner, text, [], folder, cache=cache)
     times, waves = read_waves(folder / WAVES, len(steps))
     stop = START_S + SPAN_WINDOWS * window
     delays = {}
@@ -271,12 +272,13 @@ def half_delays(job):
     return corner.name, delays
 
 
-def delays(array, widths, steps, corners, tables, window, junctions, mapper=map):
+def delays(array, widths, steps, corners, tables, window, junctions, mapper=map, cache=None):
     """Effective delay of every weighted bit at every corner (name -> bit -> seconds): the later of its two
     halves' plates, each half in a deck of its own. junctions gives each plate's switch junctions at each corner
     (name -> bit -> F)."""
+    sides = sorted({step.side for step in steps})
     jobs = [(corner, array, widths, [step for step in steps if step.side == side], tables[corner.name], window,
-             None, junctions[corner.name]) for corner in corners for side in sorted({step.side for step in steps})]
+             None, junctions[corner.name], cache) for corner in corners for side in sides]
     found = {corner.name: {} for corner in corners}
     for name, half in mapper(half_delays, jobs):
         for bit, delay in half.items():

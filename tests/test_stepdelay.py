@@ -186,7 +186,7 @@ def test_simulated_delay_of_one_plate_against_the_gates_estimate():
     try:
         stepdelay.WIRE_F.update({part: 0.0 for part in stepdelay.WIRE_F})
         stepdelay.DRIVER_WIRE_F.update({part: (0.0, 0.0) for part in stepdelay.DRIVER_WIRE_F})
-        name, found = stepdelay.half_delays((corner, array, widths, [step], table, 6.25e-9, None, {8: 0.0}))
+        name, found = stepdelay.half_delays((corner, array, widths, [step], table, 6.25e-9, None, {8: 0.0}, None))
     finally:
         stepdelay.WIRE_F.update(saved[0])
         stepdelay.DRIVER_WIRE_F.update(saved[1])

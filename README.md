@@ -269,6 +269,13 @@ own simulated drivers.
 
 Where the switch bank needs more room beside the axis than the array leaves, the tiler moves the two halves apart.
 
+`make size` keeps every ngspice run it makes in build/cache/ngspice/, one folder for each deck, with every file that
+the run wrote (drover/simcache.py). The key is the text of the deck and the content of every model file that its
+.lib and .include lines reach, so a change to the array or to the kit runs the affected decks again, and a second
+`make size` on an unchanged tree runs none. A run that failed is not kept, and an entry whose files do not match its
+manifest is run again. A change of ngspice itself is not in the key, so you must empty the cache with `make clean`
+after you install another ngspice.
+
 The top-plate reset gates are sized by the charge left on the floating nodes when SAMPLE_TOP falls, after a
 full-scale input of the opposite sign, and the ladder reset gates by their time constant against the same sampling
 phase. Their junction and overlap capacitance at VCM goes into the parasitic model as capacitance to ground at the
