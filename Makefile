@@ -44,7 +44,7 @@ picture: cells
 	$(PYTHON) -m drover.picture build/gds/sar10_cdac.gds docs/sar10_cdac.png
 
 pytest: $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist worksteal
 
 rules: cells
 	$(PYTHON) rules/guard_shield.py $(CELLS:%=build/gds/%.gds)

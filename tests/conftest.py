@@ -1,8 +1,10 @@
 # Shared test setup
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import uuid
 from pathlib import Path
 
 import pytest
@@ -13,6 +15,14 @@ REPO = Path(__file__).resolve().parent.parent
 PENDING = REPO / "signoff" / "pending"
 PREFIX = "drover:miss:"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+BUILD = REPO / "build"
+BUILT_CELL = BUILD / "gds" / "sar10_cdac.gds"
+
+# Hold every ngspice run of the tests to one thread, those that signoff starts included
+os.environ["OMP_NUM_THREADS"] = "1"
+
+# Name the run, which pytest-xdist shares with every worker it starts
+RUN = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
 
 
 def listed_misses(path=PENDING):
@@ -32,6 +42,31 @@ def pytest_collection_modifyitems(config, items):
         name = getattr(item, "originalname", None) or item.name
         if name in misses:
             item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[name]}", strict=True))
+
+    # Start the tests of the built cell first, the weights test ahead of them, because it alone takes most of a
+    # parallel run
+    items.sort(key=lambda item: ("built_cell" not in getattr(item, "fixturenames", ()),
+                                 item.name != "test_built_cell_meets_the_predicted_weights"))
+
+
+# Built cell
+
+@pytest.fixture(scope="session")
+def built_cell():
+    """The cell as drover build writes it into build/, built once a test run.
+
+    Every worker takes the same lock, so that none reads the cell while another writes it. A stamp with the
+    run's name tells the later workers that the cell is current.
+    """
+    BUILD.mkdir(exist_ok=True)
+    stamp = BUILD / "pytest-cell.run"
+    with open(BUILD / "pytest-cell.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not BUILT_CELL.is_file() or not stamp.is_file() or stamp.read_text() != RUN:
+            print("building the cell")
+            subprocess.run([sys.executable, "-m", "drover.cli", "build"], cwd=REPO, check=True)
+            stamp.write_text(RUN)
+    return BUILT_CELL
 
 
 # Bench inputs

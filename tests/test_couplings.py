@@ -213,7 +213,7 @@ def test_command_writes_the_page(tmp_path):
     assert "The worst foreign share is 0.231 LSB, at bit 6 of side P" in page
 
 
-def test_built_cell_has_no_foreign_share_past_the_limit(tmp_path):
+def test_built_cell_has_no_foreign_share_past_the_limit(built_cell, tmp_path):
     print("extracting the built sar10_cdac with signoff")
     netlist, command = couplings.extract(out=tmp_path / "signoff", to=tmp_path / "extracted")
     report = couplings.analyse(couplings.read_netlist(netlist))

@@ -1,5 +1,6 @@
 # Decoding and drivers of the switch bank, simulated at the netlist level
 import itertools
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -78,7 +79,9 @@ def simulated(tmp_path_factory):
     (folder / "decoding.sp").write_text("\n".join(lines))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     print(f"decoding: simulating {len(combinations)} combinations of {len(plates)} plates")
-    result = subprocess.run(["ngspice", "-b", "decoding.sp"], cwd=folder, capture_output=True, text=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "decoding.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-2000:]
     levels = {}

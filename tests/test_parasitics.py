@@ -300,7 +300,7 @@ def test_largest_array_is_estimated(kit, table):
 
 # Against Magic
 
-def test_built_cell_against_magic(kit, table, tmp_path):
+def test_built_cell_against_magic(built_cell, kit, table, tmp_path):
     print("extracting the built sar10_cdac with signoff")
     netlist, _ = couplings.extract(out=tmp_path / "signoff", to=tmp_path / "extracted")
     extraction = couplings.read_netlist(netlist, kit=kit)

@@ -1,6 +1,5 @@
 # Sizing predictions against ngspice and the Monte Carlo
 import copy
-import subprocess
 import time
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from drover.prediction import PredictionError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-BUILT = ROOT / "build" / "gds" / "sar10_cdac.gds"
 
 WEIGHTS = [1.000180551, 2.000364753, 3.999203806, 8.001453548, 15.99756366, 31.99640273, 63.9961687, 127.9954151,
            255.9880695]
@@ -170,10 +168,7 @@ def test_yield_just_past_the_limit(offset, passed):
 
 # Weights of the built cell
 
-def test_built_cell_meets_the_predicted_weights():
-    if not BUILT.is_file():
-        print("building the cell")
-        subprocess.run(["make", "cells"], cwd=ROOT, check=True)
+def test_built_cell_meets_the_predicted_weights(built_cell):
     started = time.perf_counter()
     passed, _ = prediction.run_weights()
     print(f"check-weights took {time.perf_counter() - started:.1f} s")
@@ -204,17 +199,18 @@ def test_tolerance_lies_below_half_of_the_cc_quarter_shift():
     assert abs(shifts[0]) > 2 * prediction.WEIGHT_TOLERANCE_LSB
 
 
-def test_simulation_without_signoff_fails(monkeypatch):
+def test_simulation_without_signoff_fails(monkeypatch, tmp_path):
+    # Run in a folder of its own, since a simulation first removes the logs of the last one
     monkeypatch.setattr(couplings.shutil, "which", lambda name: None)
     with pytest.raises(PredictionError, match="signoff is not on PATH"):
-        prediction.simulate(echo=print)
+        prediction.simulate(root=tmp_path, echo=print)
 
 
-def test_failed_simulation_fails(monkeypatch):
+def test_failed_simulation_fails(monkeypatch, tmp_path):
     print("signoff sim on a configuration that does not exist")
     monkeypatch.setattr(prediction, "CONFIG", "signoff/absent.toml")
     with pytest.raises(PredictionError, match="signoff sim returned"):
-        prediction.simulate(echo=print)
+        prediction.simulate(root=tmp_path, echo=print)
 
 
 # Settling

@@ -13,7 +13,7 @@ SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout and pytest, and builds every cell into build/ |
+| `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout, pytest and pytest-xdist, and builds every cell into build/ |
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
 | `make size` | sizes the capacitor array and its switches and rewrites design/sar10.json, docs/sizing.md and docs/input_switch_ohms.svg |
 | `make check-prediction` | holds the sizing's weights against ngspice on the extracted array, and its yield against the last sign-off's Monte Carlo |
@@ -417,4 +417,6 @@ equal to it.
 
 ## Packages
 
-The package `drover` imports numpy, sympy and klayout, all from PyPI. The tests use pytest.
+The package `drover` imports numpy, sympy and klayout, all from PyPI. The tests use pytest, and `make pytest` runs
+them on every core with pytest-xdist. Every ngspice run of the tests runs on one thread. The tests of the built
+cell build it once a run into build/, under a lock that every worker shares.
