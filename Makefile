@@ -51,7 +51,7 @@ picture: cells
 	$(PYTHON) -m drover.picture build/gds/sar10_cdac.gds docs/sar10_cdac.png
 
 pytest: $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist worksteal
 	$(STAMP)
 
 rules: cells

@@ -13,7 +13,7 @@ SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout and pytest, and builds every cell into build/ |
+| `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout, pytest and pytest-xdist, and builds every cell into build/ |
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
 | `make size` | sizes the capacitor array and its switches and rewrites design/sar10.json, docs/sizing.md and docs/input_switch_ohms.svg |
 | `make check-prediction` | holds the sizing's weights against ngspice on the extracted array, and its yield against the last sign-off's Monte Carlo |
@@ -268,6 +268,13 @@ is why the sizing first takes the gates' estimate and then strengthens the switc
 own simulated drivers.
 
 Where the switch bank needs more room beside the axis than the array leaves, the tiler moves the two halves apart.
+
+`make size` keeps every ngspice run it makes in build/cache/ngspice/, one folder for each deck, with every file that
+the run wrote (drover/simcache.py). The key is the text of the deck and the content of every model file that its
+.lib and .include lines reach, so a change to the array or to the kit runs the affected decks again, and a second
+`make size` on an unchanged tree runs none. A run that failed is not kept, and an entry whose files do not match its
+manifest is run again. A change of ngspice itself is not in the key, so you must empty the cache with `make clean`
+after you install another ngspice.
 
 The top-plate reset gates are sized by the charge left on the floating nodes when SAMPLE_TOP falls, after a
 full-scale input of the opposite sign, and the ladder reset gates by their time constant against the same sampling
@@ -552,4 +559,6 @@ equal to it.
 
 ## Packages
 
-The package `drover` imports numpy, sympy and klayout, all from PyPI. The tests use pytest.
+The package `drover` imports numpy, sympy and klayout, all from PyPI. The tests use pytest, and `make pytest` runs
+them on every core with pytest-xdist. Every ngspice run of the tests runs on one thread. The tests of the built
+cell build it once a run into build/, under a lock that every worker shares.
