@@ -4,177 +4,260 @@ import sys
 import time
 from dataclasses import dataclass
 
-from drover import linearity, settling, timing
-from drover.bench import (BITS, CELL, CODES, READ_BEFORE_EDGE, BenchError, deck_head, gate_vectors, number,
-                          plate_switches, print_figures, pwl, read_measures, read_points, read_waves, run_ngspice,
-                          solver, start, switch_figures)
+from drover import linearity, switchbank
+from drover.bench import (BITS, CELL, CODES, SIDES, BenchError, deck_head, newton_iterations, number, print_figures,
+                          read_measures, run_ngspice, solver, start, subckt_lines)
+from drover.structure import net_name
 
-STEP_NAMES = ["hold"] + [f"bit{bit}" for bit in range(BITS - 1, -1, -1)]
+# Run every small-signal analysis at one frequency. At 100 kHz the leakage of the off reset gates and the holding
+# inductors shift no charge ratio by more than 1e-7, even at ss and 125 °C.
+FREQUENCY = 100e3
 
-# Sampled differential input, as a share of vdd
-INPUT_SHARE = 0.3
+# Hold the top plates and ladder nodes at VCM in every operating point through bench inductors. At FREQUENCY an
+# inductor of 1e9 H adds 1.6e-15 S, 4.6e-10 of a top plate's admittance and under 1e-8 of a ladder node's.
+HOLD_INDUCTANCE = 1e9
 
-# Stretch every decision cycle so that a step with a time constant of up to 2.7 ns settles to 0.005 LSB
-STRETCHED_CYCLE = 15e-9
+# Inject a small-signal charge into the input unit's plates through bench capacitors, which carry no DC
+INJECTION_CAPACITANCE = 1e-12
 
-# Run on past the next SAMPLE edge until the largest plates' input switches have closed, 6.5 ns at ss_cold
-END_WAIT = 10e-9
-
-# Use Gear integration: the trapezoidal rule leaves a ringing of about 25 uV on the floating top plates. A step of
-# 0.25 ns holds the weights within 0.001 LSB of a 0.1 ns step and reads a residual of 9 time constants about 20 % low.
-TRAN_STEP = 0.25e-9
-OPTIONS = "method=gear trtol=1"
-
-# Solve with KLU, which factors the extracted cell's matrix about six times faster than Sparse 1.3 and moves no
-# figure by more than 0.03 %
+# Keep the operating point of every analysis in plot op<n>, solve with KLU, and skip the plain Newton attempt, which
+# fails from zero on every state of this cell and costs as many iterations as the gmin stepping that follows it
+OPTIONS = "noopiter keepopinfo"
 SOLVER_OPTIONS = "klu"
+
+# A plate must sit within LEVEL_TOLERANCE of its source and follow its stimulus within PLATE_TOLERANCE. At ss and
+# 125 °C the off low-threshold switches of a plate on VREFP leak enough that it follows only 0.988 of the stimulus,
+# though it sits within 0.7 mV of VREFP.
+LEVEL_TOLERANCE = 0.01
+PLATE_TOLERANCE = 0.05
 
 DECK = "linearity.sp"
 LOG = "linearity.log"
-WAVES = "waveforms.txt"
 
 
 def progress(text):
     print(f"linearity: {text}", flush=True)
 
 
-# Timeline
-
-def decisions(input_lsb, bits=BITS):
-    """UP (True) or DN of each weighted bit, as a SAR loop on ideal binary weights decides.
-
-    The held top plates sit at -input. A bit goes UP when the differential top-plate voltage is below zero before its
-    step, which brings it back toward zero.
-    """
-    top = -input_lsb
-    chosen = {}
-    for bit in range(bits - 1, -1, -1):
-        chosen[bit] = bool(top < 0)
-        top += 2 ** bit if chosen[bit] else -2 ** bit
-    return chosen
-
+# States and analyses
 
 @dataclass(frozen=True)
-class Timeline:
-    """The table's edges with each decision cycle stretched. The hold and every bit step keep their place in their
-    cycle, so the steps lie one stretched cycle apart."""
-    table: timing.Table
-    cycle: float = STRETCHED_CYCLE
+class Analysis:
+    """One operating point and the small-signal response to one stimulus.
+
+    state is hold (every plate on VCM) or the bit whose UP is asserted. stimulus is reference (VREFP up and VREFN
+    down by half of vdd) or injection (a charge into the input unit's plates).
+    """
+    state: str
+    stimulus: str
+    bit: int | None = None
 
     @property
-    def sample_top_fall(self):
-        return self.table.sample_top_fall
-
-    @property
-    def hold(self):
-        return self.table.sample_fall
-
-    def step(self, bit):
-        return self.hold + (BITS - bit) * self.cycle
-
-    @property
-    def clear(self):
-        return self.step(0) + self.table.clear - self.table.bit_step(0)
-
-    @property
-    def restart(self):
-        return self.clear + self.table.period - self.table.clear
-
-    @property
-    def stop(self):
-        return self.restart + END_WAIT
-
-    def steps(self):
-        """(name, edge, next edge) of the hold step and of each bit step, bit 8 first."""
-        edges = [self.hold] + [self.step(bit) for bit in range(BITS - 1, -1, -1)]
-        return list(zip(STEP_NAMES, edges, edges[1:] + [self.clear]))
+    def name(self):
+        return f"{self.state}_{self.stimulus}"
 
 
-def read_times(timeline):
-    """Name and time of every read of the differential top-plate voltage, in time order."""
-    reads = {"sampled_settled": timeline.hold - READ_BEFORE_EDGE}
-    for name, edge, end in timeline.steps():
-        reads[f"{name}_early"] = edge + timeline.table.settle
-        reads[f"{name}_settled"] = end - READ_BEFORE_EDGE
-    return reads
+def analyses(bits=BITS):
+    found = [Analysis("hold", "reference"), Analysis("hold", "injection")]
+    return found + [Analysis(f"bit{bit}", "reference", bit) for bit in range(bits - 1, -1, -1)]
 
 
-def measure_names():
-    names = ["sampled_settled"] + [f"{name}_{when}" for name in STEP_NAMES for when in ("early", "settled")]
-    return names + ["vcm_integral"]
+def plates(bits=BITS):
+    """(side, bit, net) of every bottom plate; bit None is the input unit."""
+    return [(side, bit, net_name(side, "bit", bit) if bit is not None else net_name(side, "sample"))
+            for side in SIDES for bit in list(range(bits - 1, -1, -1)) + [None]]
 
 
-def controls(timeline, chosen):
-    """(time, high) changes of SAMPLE, SAMPLE_TOP and every UP and DN."""
-    waves = {
-        "sample": [(0.0, True), (timeline.hold, False), (timeline.restart, True)],
-        "sample_top": [(0.0, True), (timeline.sample_top_fall, False), (timeline.restart, True)],
-    }
-    for bit in range(BITS - 1, -1, -1):
-        for name, up in ((f"up{bit}", True), (f"dn{bit}", False)):
-            if chosen[bit] == up:
-                waves[name] = [(0.0, False), (timeline.step(bit), True), (timeline.clear, False)]
-            else:
-                waves[name] = [(0.0, False)]
-    return waves
+def plate_state(analysis, side, bit):
+    """State of a bottom plate in an analysis, from the decoding: the N half goes to VREFN on UP."""
+    if bit is not None and bit == analysis.bit:
+        return "RP" if side == "P" else "RN"
+    return "CM"
 
 
-def deck(ports, ladder, header, netlist, vdd, table, input_volts):
-    """The ngspice deck of the bench, one transient over the hold step and every bit step."""
-    timeline = Timeline(table)
-    chosen = decisions(input_volts / (2 * vdd / CODES))
+def stimulus(analysis, vdd):
+    """Small-signal amplitude of every source port and injection source in an analysis."""
+    amplitudes = {"VREFP": 0.0, "VREFN": 0.0, "VCM": 0.0, "INJECTP": 0.0, "INJECTN": 0.0}
+    if analysis.stimulus == "reference":
+        amplitudes.update(VREFP=vdd / 2, VREFN=-vdd / 2)
+    else:
+        amplitudes.update(INJECTP=1.0, INJECTN=-1.0)
+    return amplitudes
+
+
+def check_plate_nets(netlist):
+    """Every bottom plate that the bench reads and injects into must be a net of the cell."""
+    _, body = subckt_lines(netlist)
+    nets = {token.lower() for line in body for token in line.split()}
+    missing = [net for _, _, net in plates() if net.lower() not in nets]
+    if missing:
+        raise BenchError(f"{netlist.name}: {CELL} has no bottom plate net {' '.join(missing)}")
+
+
+def floating_nodes(ladder):
+    """Vectors of the top plates and ladder nodes, which float in every analysis."""
+    return ["tp", "tn"] + [f"xdut.{net_name(side, 'ladder', node).lower()}" for side in SIDES
+                           for node in range(1, ladder + 1)]
+
+
+def node_label(node):
+    return node.removeprefix("xdut.")
+
+
+def vector_names(analysis, ladder):
+    """Printed values of one analysis: the small-signal top plates and bottom plates, and the operating point of the
+    bottom plates and floating nodes."""
+    name = analysis.name
+    names = [f"{name}_{node}_{part}" for node in ("tp", "tn") for part in ("re", "im")]
+    for _, _, net in plates():
+        names += [f"{name}_{net.lower()}_{part}" for part in ("re", "im", "dc")]
+    return names + [f"{name}_{node_label(node)}_dc" for node in floating_nodes(ladder)]
+
+
+def measure_names(ladder, bits=BITS):
+    return [name for analysis in analyses(bits) for name in vector_names(analysis, ladder)]
+
+
+# Deck
+
+def deck(ports, ladder, header, netlist, vdd):
+    """The ngspice deck of the bench: one operating point and one small-signal analysis per state and stimulus."""
     vcm = vdd / 2
     lines = deck_head("linearity bench, written by benches/linearity.py", header, netlist, ports,
                       (OPTIONS, SOLVER_OPTIONS))
     lines += [
-        "* Supplies, references and input",
+        "* Supplies and references",
         f"Vvddd vddd 0 {vdd:.9g}",
-        f"Vvrefp vrefp 0 {vdd:.9g}",
-        "Vvrefn vrefn 0 0",
+        f"Vvrefp vrefp 0 dc {vdd:.9g} ac 0",
+        "Vvrefn vrefn 0 dc 0 ac 0",
         f"Vvcm vcm 0 {vcm:.9g}",
-        f"Vvinp vinp 0 {vcm + input_volts / 2:.9g}",
-        f"Vvinn vinn 0 {vcm - input_volts / 2:.9g}",
+        f"Vvinp vinp 0 {vcm:.9g}",
+        f"Vvinn vinn 0 {vcm:.9g}",
         "",
-        "* Controls",
+        "* Controls, raised by alter",
+        "Vsample sample 0 0",
+        "Vsample_top sample_top 0 0",
     ]
-    for name, changes in controls(timeline, chosen).items():
-        lines.append(f"V{name} {name} 0 {pwl(changes, vdd)}")
+    lines += [f"V{kind}{bit} {kind}{bit} 0 0" for bit in range(BITS - 1, -1, -1) for kind in ("up", "dn")]
 
-    reads = read_times(timeline)
-    lines += ["", *read_points(reads.values())]
+    # Hold the floating nodes and inject into the input unit from bench elements, by the cell's inner net names
+    lines += ["", "* Top plates and ladder nodes held at VCM for the operating points, apart from the cell",
+              f"Vhold hold 0 {vcm:.9g}"]
+    lines += [f"Lhold{index} {node} hold {HOLD_INDUCTANCE:.6g}" for index, node in enumerate(floating_nodes(ladder))]
+    lines += ["", "* Charge injected into the input unit's plates, apart from the cell"]
+    for side in SIDES:
+        plate = net_name(side, "sample").lower()
+        lines += [f"Vinject{side.lower()} inject{side.lower()} 0 dc 0 ac 0",
+                  f"Cinject{side.lower()} inject{side.lower()} xdut.{plate} {INJECTION_CAPACITANCE:.6g}"]
 
-    # Save the top plates, the VCM current and every switch gate
-    gates = gate_vectors(plate_switches(ladder))
-    lines += ["", ".save v(tp) v(tn) i(vvcm)", *(f".save {vector}" for vector in gates), "",
-              f".tran {TRAN_STEP:.6g} {timeline.stop:.6g}", "", ".control", "run", "let difference = v(tp) - v(tn)"]
-    for name, moment in reads.items():
-        lines.append(f"meas tran {name} find difference at={moment:.6g}")
-    msb = timeline.step(BITS - 1)
-    lines.append(f"meas tran vcm_integral integ i(vvcm) from={msb:.6g} to={msb + table.settle:.6g}")
-    lines += ["set wr_vecnames", "set wr_singlescale", f"wrdata {WAVES} difference {' '.join(gates)}", ".endc",
-              ".end", ""]
-    return "\n".join(lines)
+    # Save only the vectors that are read, which keeps every vector lookup short
+    saved = ["v(tp)", "v(tn)"] + [f"v(xdut.{net.lower()})" for _, _, net in plates()]
+    saved += [f"v({node})" for node in floating_nodes(ladder)[2:]]
+    lines += ["", ".save " + " ".join(saved), "", ".control", "set numdgt=12"]
+
+    raised = []
+    for number, analysis in enumerate(analyses(), 1):
+        lines.append(f"* {analysis.name}")
+        wanted = [f"up{analysis.bit}"] if analysis.bit is not None else []
+        lines += [f"alter @v{control}[dc] = 0" for control in raised if control not in wanted]
+        lines += [f"alter @v{control}[dc] = {vdd:.9g}" for control in wanted if control not in raised]
+        raised = wanted
+        for source, amplitude in stimulus(analysis, vdd).items():
+            if source != "VCM":
+                lines += [f"alter @v{source.lower()}[acmag] = {abs(amplitude):.9g}",
+                          f"alter @v{source.lower()}[acphase] = {180 if amplitude < 0 else 0}"]
+        lines.append(f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}")
+
+        # Read the small-signal vectors, and the operating point that keepopinfo leaves in plot op<n>
+        name, point = analysis.name, f"op{number}"
+        for node in ("tp", "tn"):
+            lines += [f"let {name}_{node}_re = real(v({node}))", f"let {name}_{node}_im = imag(v({node}))"]
+        for _, _, net in plates():
+            vector, label = f"v(xdut.{net.lower()})", f"{name}_{net.lower()}"
+            lines += [f"let {label}_re = real({vector})", f"let {label}_im = imag({vector})",
+                      f"let {label}_dc = {point}.{vector}"]
+        lines += [f"let {name}_{node_label(node)}_dc = {point}.v({node})" for node in floating_nodes(ladder)]
+        lines.append("print " + " ".join(vector_names(analysis, ladder)))
+    return "\n".join(lines + ["rusage totiter", ".endc", ".end", ""])
 
 
 # Figures
 
-def weights_and_gain(values, input_volts, chosen):
-    """Differential step of each bit (bit 0 first) and the input gain.
+def complex_value(values, label):
+    return complex(values[f"{label}_re"], values[f"{label}_im"])
 
-    The hold step takes the differential top-plate voltage to -gain * input, so the gain is positive. A bit sent UP
-    moves that voltage up and one sent DN moves it down. A step the other way is a fault of the cell.
+
+def source_levels(vdd):
+    """Operating-point voltage of every source port."""
+    return {"VREFP": vdd, "VREFN": 0.0, "VCM": vdd / 2}
+
+
+def check_nodes(values, ladder, vdd):
+    """Every bottom plate must sit at its source's level, and follow its source's stimulus where the references are
+    stepped, and every floating node must sit at VCM, in every analysis."""
+    levels = source_levels(vdd)
+    for analysis in analyses():
+        amplitudes = stimulus(analysis, vdd)
+        for side, bit, net in plates():
+            state = plate_state(analysis, side, bit)
+            source = switchbank.state_source(side, state)
+            label = f"{analysis.name}_{net.lower()}"
+            level, followed = values[f"{label}_dc"], values[f"{label}_re"]
+            if abs(level - levels[source]) > LEVEL_TOLERANCE:
+                raise BenchError(f"{analysis.name}: plate {net} sits at {level:.6g} V, not at {source} "
+                                 f"({levels[source]:.6g} V), so its {state} switch does not hold it")
+            if analysis.stimulus == "reference" and abs(followed - amplitudes[source]) > PLATE_TOLERANCE * vdd / 2:
+                raise BenchError(f"{analysis.name}: plate {net} follows {followed:.6g} V of a stimulus of "
+                                 f"{amplitudes[source]:.6g} V on {source}, so its {state} switch does not hold it")
+        for node in floating_nodes(ladder):
+            level = values[f"{analysis.name}_{node_label(node)}_dc"]
+            if abs(level - vdd / 2) > LEVEL_TOLERANCE:
+                raise BenchError(f"{analysis.name}: {node_label(node)} sits at {level:.6g} V, not at VCM")
+
+
+def charge_ratio(values, name, side, net, hold=None):
+    """Change of a half's top plate over the change of one of its bottom plates, from the hold analysis to another.
+
+    This is the plate's share of the top plate's charge, so paths from the stimulus that bypass the plate cancel in
+    the difference, and a plate that follows its source short of the full stimulus is taken as it moved.
     """
-    gain = (values["hold_settled"] - values["sampled_settled"]) / -input_volts
-    steps = {}
-    before = values["hold_settled"]
-    for bit in range(BITS - 1, -1, -1):
-        after = values[f"bit{bit}_settled"]
-        if (after > before) != chosen[bit]:
-            raise BenchError(f"bit {bit} went {'UP' if chosen[bit] else 'DN'} and moved the top plates by "
-                             f"{after - before:.6g} V, the wrong way")
-        steps[bit] = abs(after - before)
-        before = after
-    return [steps[bit] for bit in range(BITS)], gain
+    top = "tp" if side == "P" else "tn"
+    moved = complex_value(values, f"{name}_{top}")
+    plate = complex_value(values, f"{name}_{net.lower()}")
+    if hold:
+        moved -= complex_value(values, f"{hold}_{top}")
+        plate -= complex_value(values, f"{hold}_{net.lower()}")
+    if plate == 0:
+        raise BenchError(f"{name}: plate {net} did not move")
+    return (moved / plate).real
+
+
+def weights_and_gain(values, ladder):
+    """Differential weight of each bit in volts (bit 0 first) and the input gain.
+
+    A half's step is the charge ratio of its plate times the plate's step between the two operating points, and the N
+    half's step counts with its sign turned, since its plate goes to VREFN. The gain is the mean over both halves of
+    the charge ratios of the plates that sample the input: the MSBs from their bit states and the input unit from the
+    injection.
+    """
+    nets = {(side, bit): net for side, bit, net in plates()}
+    weights, sampled = [], 0.0
+    for bit in range(BITS):
+        name, steps = f"bit{bit}_reference", {}
+        for side in SIDES:
+            net = nets[side, bit].lower()
+            ratio = charge_ratio(values, name, side, net, "hold_reference")
+            steps[side] = ratio * (values[f"{name}_{net}_dc"] - values[f"hold_reference_{net}_dc"])
+            sampled += ratio if bit >= ladder else 0.0
+        weight = steps["P"] - steps["N"]
+        if not weight > 0:
+            raise BenchError(f"bit {bit} went UP and moved the top plates by {weight:.6g} V, the wrong way")
+        weights.append(weight)
+    sampled += sum(charge_ratio(values, "hold_injection", side, nets[side, None]) for side in SIDES)
+    gain = sampled / 2
+    if not gain > 0:
+        raise BenchError(f"the sampled plates hold a share of {gain:.6g} of the top plates' charge, not a positive one")
+    return weights, gain
 
 
 def figures(weights, gain, vdd, dnl_limit, inl_limit):
@@ -190,42 +273,7 @@ def figures(weights, gain, vdd, dnl_limit, inl_limit):
         ("inl_code", result.inl_code),
         ("gain", gain),
     ]
-    rows += [(f"weight_{bit}", weight / (gain * lsb)) for bit, weight in enumerate(weights)]
-    return rows
-
-
-def residuals(values, gain, vdd):
-    """|early minus settled| of the hold step and each bit step, in LSB at the input."""
-    lsb = 2 * vdd / CODES
-    return {name: abs(values[f"{name}_early"] - values[f"{name}_settled"]) / (gain * lsb) for name in STEP_NAMES}
-
-
-def settling_tau(times, values, edge, end, before, settled, name="step"):
-    """Time constant of a step between edge and end, from the time its residual takes to fall from 0.2 to 0.02 of
-    the step (drover.settling, as the sizing predicts it)."""
-    size = abs(settled - before)
-    if size == 0:
-        raise BenchError(f"{name}: the step is zero")
-    inside = (times > edge) & (times < end)
-    try:
-        return settling.decay_time_constant(times[inside], (values[inside] - settled) / size)
-    except settling.SettlingError as error:
-        raise BenchError(f"{name}: {error}") from None
-
-
-def settling_figures(values, times, difference, gain, vdd, timeline, ladder):
-    """Residual at the table's settling time and time constant of the hold, MSB and first ladder steps, and the
-    worst residual of all steps."""
-    residual = residuals(values, gain, vdd)
-    befores = dict(zip(STEP_NAMES, ["sampled_settled"] + [f"{name}_settled" for name in STEP_NAMES[:-1]]))
-    spans = {name: (edge, end) for name, edge, end in timeline.steps()}
-    rows = []
-    for label, name in (("hold", "hold"), ("msb", f"bit{BITS - 1}"), ("ladder", f"bit{ladder - 1}")):
-        edge, end = spans[name]
-        tau = settling_tau(times, difference, edge, end, values[befores[name]], values[f"{name}_settled"], name)
-        rows += [(f"{label}_tau_ns", tau * 1e9), (f"{label}_residual_lsb", residual[name])]
-    rows.append(("settling_lsb", max(residual.values())))
-    return rows
+    return rows + [(f"weight_{bit}", weight / (gain * lsb)) for bit, weight in enumerate(weights)]
 
 
 def run(environment=os.environ):
@@ -233,42 +281,32 @@ def run(environment=os.environ):
     run_data = start(environment)
     dnl_limit = number("SIGNOFF_DNL_LIMIT_LSB", environment)
     inl_limit = number("SIGNOFF_INL_LIMIT_LSB", environment)
-    netlist, header, folder, vdd = run_data.netlist, run_data.header, run_data.folder, run_data.vdd
-    ports, ladder = list(run_data.ports), run_data.ladder
-    table = timing.table(run_data.fs_msps)
-    input_volts = INPUT_SHARE * vdd
-    chosen = decisions(input_volts / (2 * vdd / CODES))
-    progress(f"{CELL} has {BITS - ladder} MSBs and {ladder} ladder bits a half, vdd {vdd:g} V, "
-             f"{run_data.fs_msps:g} MS/s, corner {run_data.corner}, seed {run_data.seed}")
-    progress(f"input {input_volts:g} V; bits 8 to 0 go "
-             + " ".join("UP" if chosen[bit] else "DN" for bit in range(BITS - 1, -1, -1)))
+    folder, vdd, ladder = run_data.folder, run_data.vdd, run_data.ladder
+    check_plate_nets(run_data.netlist)
+    progress(f"{CELL} has {BITS - ladder} MSBs and {ladder} ladder bits a half, vdd {vdd:g} V, corner "
+             f"{run_data.corner}, seed {run_data.seed}")
 
-    # Simulate the hold and every bit step in one transient
-    progress(f"running ngspice on {folder / DECK}")
+    # Solve every state and its small-signal response in one ngspice session
+    progress(f"running ngspice on {folder / DECK}: {len(analyses())} operating points, each with a small-signal "
+             f"analysis at {FREQUENCY:g} Hz")
     simulated = time.monotonic()
-    text = deck(ports, ladder, header, netlist, vdd, table, input_volts)
-    log = run_ngspice(folder, text, DECK, LOG, WAVES)
-    switches = plate_switches(ladder)
+    text = deck(list(run_data.ports), ladder, run_data.header, run_data.netlist, vdd)
+    log = run_ngspice(folder, text, DECK, LOG)
     try:
-        values = read_measures(log, measure_names())
-        times, waves = read_waves(folder / WAVES, ["difference", *gate_vectors(switches)])
+        values = read_measures(log, measure_names(ladder))
     except BenchError as error:
         raise BenchError(f"{error}; see {folder / LOG}") from None
-    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {solver(log)}; {len(values)} measures and "
-             f"{len(times)} time points read")
+    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {solver(log)} and "
+             f"{newton_iterations(log) or 'an unknown number of'} Newton iterations; {len(values)} values read")
 
-    # Weigh the bits and the input
-    weights, gain = weights_and_gain(values, input_volts, chosen)
+    # Check the plates and floating nodes, then weigh the bits and the input
+    check_nodes(values, ladder, vdd)
+    weights, gain = weights_and_gain(values, ladder)
     try:
         rows = figures(weights, gain, vdd, dnl_limit, inl_limit)
     except linearity.LinearityError as error:
         listed = ", ".join(f"{weight:.6g}" for weight in weights)
-        raise BenchError(f"{error} (gain {gain:.6g}, bit steps {listed} V)") from None
-
-    # Time the settling, the switches and the charge that the VCM source delivers into the cell
-    rows += settling_figures(values, times, waves["difference"], gain, vdd, Timeline(table), ladder)
-    rows += switch_figures(times, waves, switches, vdd)
-    rows.append(("vcm_charge_pc", -values["vcm_integral"] * 1e12))
+        raise BenchError(f"{error} (gain {gain:.6g}, bit weights {listed} V)") from None
     print_figures(rows)
     progress(f"{time.monotonic() - started:.1f} s in all")
 

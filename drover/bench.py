@@ -347,6 +347,12 @@ def solver(log):
     return found.group(1) if found else "not named"
 
 
+def newton_iterations(log):
+    """The last count of Newton iterations that rusage printed in an ngspice log, or None."""
+    found = re.findall(r"^\s*Total iterations = (\d+)\s*$", log, re.MULTILINE)
+    return int(found[-1]) if found else None
+
+
 def error_lines(log):
     """Lines of an ngspice log that void the run; a failed dynamic gmin step counts only if no later stepping
     completed."""

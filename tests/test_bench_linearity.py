@@ -1,27 +1,26 @@
 # Linearity bench on the cell with its switches
 import importlib.util
-import math
 import re
 import time
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from drover import bench as runner
-from drover import linearity, structure, switchbank, timing
+from drover import linearity, structure, switchbank
 from drover import kit as kitdata
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
 SCRIPT = "benches/linearity.py"
 VDD = 1.8
+VCM = VDD / 2
 LSB = 2 * VDD / 1024
-NS = 1e-9
+LADDER = 2
 FIGURES = (["dnl_lsb", "inl_lsb", "dnl_pass", "inl_pass", "dnl_code", "inl_code", "gain"]
-           + [f"weight_{bit}" for bit in range(9)]
-           + ["hold_tau_ns", "hold_residual_lsb", "msb_tau_ns", "msb_residual_lsb", "ladder_tau_ns",
-              "ladder_residual_lsb", "settling_lsb", "overlap_count", "overlap_ps", "break_ps", "vcm_charge_pc"])
+           + [f"weight_{bit}" for bit in range(9)])
+RUN_LOG = CASES / "linearity_op_log_tt.txt"
+TRANSIENT_FIGURES = CASES / "linearity_transient_figures_tt.txt"
 
 
 def load_bench():
@@ -59,112 +58,308 @@ def edited(schematic, folder, *changes):
     return path
 
 
-# Decisions
+# Analyses and decoding
 
-def hand_sar(input_lsb):
-    """Decisions of bits 8 to 0 worked by hand, as UP (1) or DN (0)."""
-    return {
-        153.6: "1 0 1 0 0 1 1 0 0",   # -153.6 +256 102.4 -128 -25.6 +64 38.4 -32 6.4 -16 -9.6 +8 -1.6 +4 2.4 -2 0.4 -1
-        -300.0: "0 0 1 1 0 1 0 0 1",  # 300 -256 44 -128 -84 +64 -20 +32 12 -16 -4 +8 4 -4 0 -2 -2 +1
-        0.0: "0 1 1 1 1 1 1 1 1",     # 0 is not below zero, so bit 8 goes DN and every later bit UP
-        0.3: "1 0 0 0 0 0 0 0 0",     # -0.3 +256 255.7, then DN down to 0.7
-    }[input_lsb]
+def test_analyses_are_the_hold_state_and_one_state_a_bit():
+    names = [analysis.name for analysis in bench.analyses()]
+    print(names)
+    assert names == ["hold_reference", "hold_injection"] + [f"bit{bit}_reference" for bit in range(8, -1, -1)]
+    assert [analysis.bit for analysis in bench.analyses()] == [None, None] + list(range(8, -1, -1))
 
 
-@pytest.mark.parametrize("input_lsb", [153.6, -300.0, 0.0, 0.3])
-def test_decisions_against_a_hand_sar(input_lsb):
-    chosen = bench.decisions(input_lsb)
-    found = " ".join("1" if chosen[bit] else "0" for bit in range(8, -1, -1))
-    print(f"input {input_lsb} LSB: {found}")
-    assert found == hand_sar(input_lsb)
+def test_plate_states_follow_the_decoding():
+    # UP takes the P half's plate to VREFP and the N half's to VREFN; every other plate stays on VCM
+    bit5 = bench.Analysis("bit5", "reference", 5)
+    hold = bench.Analysis("hold", "reference")
+    for side, bit, net in bench.plates():
+        want = {"P": "RP", "N": "RN"}[side] if bit == 5 else "CM"
+        assert bench.plate_state(bit5, side, bit) == want, net
+        assert bench.plate_state(hold, side, bit) == "CM", net
+    assert switchbank.state_source("P", "RP") == "VREFP" and switchbank.state_source("N", "RN") == "VREFN"
+    assert len(bench.plates()) == 20
+    assert ("P", None, "BPS") in bench.plates() and ("N", 0, "BN0") in bench.plates()
 
 
-def test_decisions_agree_with_the_behavioural_loop():
-    print("the code bits 9 to 1 of the loop on ideal weights are the decisions of weighted bits 8 to 0")
-    inputs = np.random.default_rng(3).uniform(-511, 511, 200)
-    codes = linearity.convert(inputs * LSB, linearity.ideal_weights(9, 1.0, LSB), 1.0)
-    for value, code in zip(inputs, codes):
-        chosen = bench.decisions(value)
-        assert [chosen[bit] for bit in range(9)] == [bool(code >> (bit + 1) & 1) for bit in range(9)]
+def test_stimulus_of_each_analysis():
+    reference = bench.stimulus(bench.Analysis("bit3", "reference", 3), VDD)
+    injection = bench.stimulus(bench.Analysis("hold", "injection"), VDD)
+    assert reference == {"VREFP": 0.9, "VREFN": -0.9, "VCM": 0.0, "INJECTP": 0.0, "INJECTN": 0.0}
+    assert injection == {"VREFP": 0.0, "VREFN": 0.0, "VCM": 0.0, "INJECTP": 1.0, "INJECTN": -1.0}
 
 
-# Timeline and deck
+# Deck
 
-@pytest.mark.parametrize("fs_msps", [5, 10])
-def test_timeline_keeps_the_table_and_stretches_each_cycle(fs_msps):
-    table = timing.table(fs_msps)
-    timeline = bench.Timeline(table)
-    cycle = bench.STRETCHED_CYCLE
-    print(f"{fs_msps} MS/s: hold at {timeline.hold / NS:.3f} ns, bit 0 at {timeline.step(0) / NS:.3f} ns, "
-          f"stop at {timeline.stop / NS:.3f} ns")
-    assert timeline.sample_top_fall == table.sample_top_fall
-    assert timeline.hold == table.sample_fall
-    assert timeline.step(8) - timeline.hold == pytest.approx(cycle)
-    assert [timeline.step(bit) - timeline.step(bit + 1) for bit in range(8)] == pytest.approx([cycle] * 8)
-    assert timeline.clear - timeline.step(0) == pytest.approx(table.clear - table.bit_step(0))
-    assert timeline.restart - timeline.clear == pytest.approx(table.period - table.clear)
-
-    # Every step is read at the table's settling time, and once more just before the next edge
-    reads = bench.read_times(timeline)
-    for name, edge, end in timeline.steps():
-        assert reads[f"{name}_early"] == pytest.approx(edge + table.settle)
-        assert end - runner.READ_BEFORE_EDGE > edge + table.settle
-    assert list(reads.values()) == sorted(reads.values())
-    assert sorted(reads) == sorted(bench.measure_names()[:-1])
-
-
-def pwl_edges(text):
-    """Times at which a PWL source changes level, and its levels."""
-    numbers = [float(value) for value in re.search(r"PWL\((.*)\)", text).group(1).split()]
-    points = list(zip(numbers[::2], numbers[1::2]))
-    return [t for (t, v), (_, w) in zip(points, points[1:]) if v != w], [v for _, v in points]
+def control_walk(text):
+    """Levels of the controls and small-signal amplitudes in force at each ac line of the control section, with the
+    op plot each analysis reads."""
+    dc = {name: float(value) for name, value in re.findall(r"^V(up\d|dn\d|sample|sample_top) \S+ 0 (\S+)$", text,
+                                                             re.MULTILINE)}
+    ac = {}
+    found = []
+    control = text.split(".control\n")[1]
+    for line in control.splitlines():
+        altered = re.fullmatch(r"alter @v(\w+)\[(dc|acmag|acphase)\] = (\S+)", line)
+        if altered:
+            name, what, value = altered.groups()
+            if what == "dc":
+                dc[name] = float(value)
+            else:
+                ac.setdefault(name, {})[what] = float(value)
+        elif line.startswith("ac "):
+            signed = {name: parts.get("acmag", 0) * (-1 if parts.get("acphase") == 180 else 1)
+                      for name, parts in ac.items()}
+            found.append({"line": line, "raised": sorted(name for name, level in dc.items() if level > 0),
+                          "amplitudes": {name: value for name, value in signed.items() if value}, "reads": set()})
+        elif line.startswith("let ") and found:
+            found[-1]["reads"].update(re.findall(r"\b(op\d+)\.", line))
+    return found
 
 
-def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, schematic):
+def test_deck_sources_states_and_analyses(tmp_path, schematic):
     ports = runner.read_ports(schematic)
-    table = timing.table(5)
-    timeline = bench.Timeline(table)
-    input_volts = bench.INPUT_SHARE * VDD
-    text = bench.deck(ports, 2, tmp_path / "header.spice", schematic, VDD, table, input_volts)
-    sources = dict(re.findall(r"^V(\w+) (\w+) 0 ", text, re.MULTILINE))
+    text = bench.deck(ports, LADDER, tmp_path / "header.spice", schematic, VDD)
+    netlist_part = text.split(".control")[0]
 
-    # Every port but the top plates and VSS is on a bench source, VSS on ground, and nothing else touches the cell
-    instance = re.search(r"^Xdut (.*) sar10_cdac$", text, re.MULTILINE).group(1).split()
+    # Every port is on a bench source or ground, and only bench holders and injectors touch inner nets
+    instance = re.search(r"^Xdut (.*) sar10_cdac$", netlist_part, re.MULTILINE).group(1).split()
     assert instance == [runner.bench_net(port) for port in ports]
-    assert sorted(set(instance) - {"0", "tp", "tn"}) == sorted(set(sources.values()) - {"read"})
-    assert len(sources) == len(set(sources.values()))
-    netlist_part = text.split(".control")[0].splitlines()
-    elements = [line for line in netlist_part if line[:1].isalpha() and not line.startswith(("V", "Xdut"))]
-    assert elements == ["Rread read 0 1"]
+    sources = dict(re.findall(r"^V(\w+) (\w+) 0 ", netlist_part, re.MULTILINE))
+    assert sorted(set(instance) - {"0", "tp", "tn"}) == sorted(set(sources.values()) - {"hold", "injectp",
+                                                                                         "injectn"})
+    elements = [line for line in netlist_part.splitlines() if line[:1].isalpha() and not line.startswith(("V", "Xdut"))]
+    holders = sorted(line.split()[1] for line in elements if line.startswith("L"))
+    assert holders == sorted(["tp", "tn", "xdut.lp1", "xdut.lp2", "xdut.ln1", "xdut.ln2"])
+    assert all(line.split()[2:] == ["hold", "1e+09"] for line in elements if line.startswith("L"))
+    assert sorted(line for line in elements if line.startswith("C")) == ["Cinjectn injectn xdut.bns 1e-12",
+                                                                          "Cinjectp injectp xdut.bps 1e-12"]
+    assert len(elements) == 8
     assert "rshunt" not in text.lower()
+    assert re.search(r"^Vhold hold 0 0\.9$", netlist_part, re.MULTILINE)
+    assert re.findall(r"^\.options (.*)$", text, re.MULTILINE) == ["noopiter keepopinfo", "klu"]
 
-    # Edges of SAMPLE, SAMPLE_TOP and the bits
-    line = {name: next(l for l in text.splitlines() if l.startswith(f"V{name} ")) for name in sources}
-    edges, levels = pwl_edges(line["sample_top"])
-    assert edges == pytest.approx([timeline.sample_top_fall, timeline.restart]) and levels[0] == VDD
-    edges, levels = pwl_edges(line["sample"])
-    assert edges == pytest.approx([timeline.hold, timeline.restart]) and set(levels) == {0.0, VDD}
-    chosen = bench.decisions(input_volts / LSB)
+    # One small-signal analysis a state, each with its own controls, stimulus and operating point
+    walked = control_walk(text)
+    assert len(walked) == 11
+    for number, (analysis, step) in enumerate(zip(bench.analyses(), walked), 1):
+        print(f"{analysis.name}: {step['raised']} {step['amplitudes']}")
+        assert step["line"] == "ac lin 1 100000 100000"
+        assert step["raised"] == ([f"up{analysis.bit}"] if analysis.bit is not None else [])
+        if analysis.stimulus == "reference":
+            assert step["amplitudes"] == {"vrefp": 0.9, "vrefn": -0.9}
+        else:
+            assert step["amplitudes"] == {"injectp": 1.0, "injectn": -1.0}
+        assert step["reads"] == {f"op{number}"}
+
+    # Every printed value is read by name, and only the read vectors are saved
+    printed = re.findall(r"^print (.*)$", text, re.MULTILINE)
+    assert [line.split() for line in printed] == [bench.vector_names(analysis, LADDER)
+                                                  for analysis in bench.analyses()]
+    saved = re.search(r"^\.save (.*)$", text, re.MULTILINE).group(1).split()
+    assert len(saved) == 2 + 20 + 4 and "v(xdut.bps)" in saved and "v(xdut.ln2)" in saved
+
+
+# Log of a run
+
+def run_values():
+    return runner.read_measures(RUN_LOG.read_text(), bench.measure_names(LADDER))
+
+
+def test_log_of_a_run_reads():
+    values = run_values()
+    bench.check_nodes(values, LADDER, VDD)
+    weights, gain = bench.weights_and_gain(values, LADDER)
+    print(f"gain {gain:.8f}, weights in LSB {[round(weight / (gain * LSB), 5) for weight in weights]}")
+    assert len(values) == 11 * (4 + 20 * 3 + 6)
+    assert values["bit8_reference_bp8_dc"] == 1.799964248963
+
+    # Bit 8 of the P half by hand: the top plate's change over the plate's change, times the plate's DC step
+    top = complex(values["bit8_reference_tp_re"] - values["hold_reference_tp_re"],
+                  values["bit8_reference_tp_im"] - values["hold_reference_tp_im"])
+    plate = complex(values["bit8_reference_bp8_re"] - values["hold_reference_bp8_re"],
+                    values["bit8_reference_bp8_im"] - values["hold_reference_bp8_im"])
+    ratio = (top / plate).real
+    print(f"P half of bit 8: charge ratio {ratio:.8f}, plate step {1.799964248963 - 0.9000000026005:.9f} V")
+    assert ratio == pytest.approx(0.4471373, abs=1e-7)
+    assert bench.charge_ratio(values, "bit8_reference", "P", "BP8", "hold_reference") == pytest.approx(ratio,
+                                                                                                       rel=1e-12)
+
+
+def edit_line(text, name, new):
+    """The log with the line of one printed value replaced, or removed when new is None."""
+    pattern = re.compile(rf"^{re.escape(name)} = \S+$", re.MULTILINE)
+    assert len(pattern.findall(text)) == 1
+    return pattern.sub("" if new is None else new, text)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: edit_line(text, "bit3_reference_bn3_dc", None), "bit3_reference_bn3_dc missing"),
+    (lambda text: text + "bit3_reference_tp_re = 1.0\n", "bit3_reference_tp_re appears 2 times"),
+    (lambda text: edit_line(text, "bit3_reference_tp_re", "bit3_reference_tp_re = 1.0e-0x3"), "is not a number"),
+    (lambda text: edit_line(text, "hold_injection_bps_re", "hold_injection_bps_re = nan"), "not finite"),
+    (lambda text: text + "Error: no such vector op12.v(xdut.bp8)\n", "no such vector"),
+    (lambda text: text + "Warning: Dynamic gmin stepping failed\n", "gmin stepping failed"),
+])
+def test_bad_log_fails(change, says):
+    text = change(RUN_LOG.read_text())
+    with pytest.raises(runner.BenchError, match=says):
+        runner.read_measures(text, bench.measure_names(LADDER))
+
+
+def test_an_empty_log_fails():
+    with pytest.raises(runner.BenchError, match="hold_reference_tp_re missing"):
+        runner.read_measures("", bench.measure_names(LADDER))
+
+
+# Charge ratios and weights
+
+def model_values(ratios, injected=0.01, well=0.0, deficit=0.0, drop=0.0, vdd=VDD):
+    """Printed values of an ideal cell whose half-plates hold the given charge ratios, in every analysis.
+
+    well is the top plates' response to the references that bypasses every plate. A plate on VREFP follows only
+    1 - deficit of the stimulus and sits drop volts below VREFP.
+    """
+    values = {}
+    for analysis in bench.analyses():
+        amplitudes = bench.stimulus(analysis, vdd)
+        tops = {"P": well if analysis.stimulus == "reference" else 0.0}
+        tops["N"] = tops["P"]
+        for side, bit, net in bench.plates():
+            state = bench.plate_state(analysis, side, bit)
+            source = switchbank.state_source(side, state)
+            level = bench.source_levels(vdd)[source] - (drop if source == "VREFP" else 0.0)
+            follows = amplitudes[source] * (1 - deficit if source == "VREFP" else 1.0)
+            if analysis.stimulus == "injection" and bit is None:
+                follows = injected if side == "P" else -injected
+            label = f"{analysis.name}_{net.lower()}"
+            values.update({f"{label}_re": follows, f"{label}_im": 0.0, f"{label}_dc": level})
+            tops[side] += ratios[side, bit] * follows
+        for side, top in (("P", "tp"), ("N", "tn")):
+            values.update({f"{analysis.name}_{top}_re": tops[side], f"{analysis.name}_{top}_im": 0.0})
+        for node in bench.floating_nodes(LADDER):
+            values[f"{analysis.name}_{bench.node_label(node)}_dc"] = vdd / 2
+    return values
+
+
+UNIT = 1 / 300
+
+
+def binary_ratios(unit=UNIT):
+    """Charge ratios of an ideal array: 2^(bit-2) units on the MSBs, a half and a quarter unit through the ladder,
+    and one unit on the input unit, in each half."""
+    ratios = {}
+    for side in ("P", "N"):
+        ratios.update({(side, bit): unit * 2.0 ** (bit - LADDER) for bit in range(9)})
+        ratios[side, None] = unit
+    return ratios
+
+
+def test_weights_and_gain_by_hand():
+    # 128 units sample the input, so the gain is 128 units' share; a bit's plates both step by vdd/2
+    values = model_values(binary_ratios())
+    bench.check_nodes(values, LADDER, VDD)
+    weights, gain = bench.weights_and_gain(values, LADDER)
+    print(f"gain {gain:.6f}, weights {weights}")
+    assert gain == pytest.approx(128 * UNIT, rel=1e-12)
+    assert weights == pytest.approx([2 * 0.9 * UNIT * 2.0 ** (bit - 2) for bit in range(9)], rel=1e-12)
+    rows = dict(bench.figures(weights, gain, VDD, 0.5, 1.0))
+    assert [rows[f"weight_{bit}"] for bit in range(9)] == pytest.approx([2.0 ** bit for bit in range(9)], rel=1e-12)
+    assert rows["dnl_lsb"] == pytest.approx(0, abs=1e-9) and rows["inl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_paths_that_bypass_the_plates_cancel():
+    # The references also move the top plates through the switches' n-wells, in every state alike
+    plain = bench.weights_and_gain(model_values(binary_ratios()), LADDER)
+    walled = bench.weights_and_gain(model_values(binary_ratios(), well=2.7e-3 * 0.9), LADDER)
+    assert walled[0] == pytest.approx(plain[0], rel=1e-12) and walled[1] == pytest.approx(plain[1], rel=1e-12)
+
+
+def test_a_plate_short_of_its_stimulus_weighs_by_its_own_step():
+    # Leaking switches: the plate follows 0.988 of VREFP's stimulus and sits 0.65 mV below VREFP
+    values = model_values(binary_ratios(), deficit=0.012, drop=0.65e-3)
+    bench.check_nodes(values, LADDER, VDD)
+    weights, gain = bench.weights_and_gain(values, LADDER)
+    want = UNIT * 64 * ((0.9 - 0.65e-3) + 0.9)
+    print(f"bit 8: {weights[8]:.9f} V, by hand {want:.9f} V")
+    assert weights[8] == pytest.approx(want, rel=1e-12)
+    assert gain == pytest.approx(128 * UNIT, rel=1e-12)
+
+
+def test_a_weight_of_the_wrong_sign_fails():
+    ratios = binary_ratios()
+    ratios["P", 5] = ratios["N", 5] = -ratios["P", 5]
+    with pytest.raises(runner.BenchError, match="bit 5 went UP and moved the top plates by -.* the wrong way"):
+        bench.weights_and_gain(model_values(ratios), LADDER)
+
+
+def test_a_gain_that_is_not_positive_fails():
+    # An input unit that takes back more than the MSBs hold
+    ratios = binary_ratios()
+    ratios["P", None] = ratios["N", None] = -200 * UNIT
+    with pytest.raises(runner.BenchError, match="not a positive one"):
+        bench.weights_and_gain(model_values(ratios), LADDER)
+
+
+def test_a_plate_that_does_not_move_fails():
+    values = model_values(binary_ratios(), injected=0.0)
+    with pytest.raises(runner.BenchError, match="hold_injection: plate BPS did not move"):
+        bench.weights_and_gain(values, LADDER)
+
+
+@pytest.mark.parametrize("factor, passes", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("where", ["plate level", "plate stimulus", "floating node"])
+def test_node_checks_just_past_each_tolerance(where, factor, passes):
+    values = model_values(binary_ratios())
+    if where == "plate level":
+        values["bit4_reference_bn4_dc"] += factor * bench.LEVEL_TOLERANCE
+        says = "bit4_reference: plate BN4 sits at .* not at VREFN"
+    elif where == "plate stimulus":
+        values["bit4_reference_bp4_re"] -= factor * bench.PLATE_TOLERANCE * VDD / 2
+        says = "bit4_reference: plate BP4 follows .* on VREFP, so its RP switch does not hold it"
+    else:
+        values["hold_injection_ln2_dc"] -= factor * bench.LEVEL_TOLERANCE
+        says = "hold_injection: ln2 sits at .* not at VCM"
+    print(f"{where} off by {factor} of its tolerance")
+    if passes:
+        bench.check_nodes(values, LADDER, VDD)
+    else:
+        with pytest.raises(runner.BenchError, match=says):
+            bench.check_nodes(values, LADDER, VDD)
+
+
+def test_a_plate_on_the_wrong_source_fails():
+    values = model_values(binary_ratios())
+    values["hold_reference_bp7_dc"] = VDD
+    with pytest.raises(runner.BenchError, match="hold_reference: plate BP7 sits at 1.8 V, not at VCM"):
+        bench.check_nodes(values, LADDER, VDD)
+
+
+# Second simulation
+
+def transient_figures():
+    printed = {}
+    for line in TRANSIENT_FIGURES.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return printed
+
+
+def test_weights_agree_with_the_transient_at_tt():
+    """The transient bench stepped every bit of the same extracted cell at tt and read the settled top plates."""
+    values = run_values()
+    weights, gain = bench.weights_and_gain(values, LADDER)
+    rows = dict(bench.figures(weights, gain, VDD, 0.5, 1.0))
+    transient = transient_figures()
     for bit in range(9):
-        raised, held = (f"up{bit}", f"dn{bit}") if chosen[bit] else (f"dn{bit}", f"up{bit}")
-        assert pwl_edges(line[raised])[0] == pytest.approx([timeline.step(bit), timeline.clear])
-        assert pwl_edges(line[held])[0] == []
-    assert float(re.search(r"^Vvinp vinp 0 (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(0.9 + 0.27)
-    assert float(re.search(r"^Vvinn vinn 0 (\S+)$", text, re.MULTILINE).group(1)) == pytest.approx(0.9 - 0.27)
+        difference = rows[f"weight_{bit}"] - transient[f"weight_{bit}"]
+        print(f"bit {bit}: operating points {rows[f'weight_{bit}']:.6f} LSB, transient "
+              f"{transient[f'weight_{bit}']:.6f} LSB, {difference:+.6f} LSB")
+        assert abs(difference) <= 0.005
+    print(f"gain: operating points {gain:.7f}, transient {transient['gain']:.7f}")
+    assert gain == pytest.approx(transient["gain"], rel=1e-4)
 
-    # The accuracy options come first, then the solver
-    assert re.findall(r"^\.options (.*)$", text, re.MULTILINE) == ["method=gear trtol=1", "klu"]
 
-    # Every gate is saved and written, and every read time is a breakpoint
-    gates = runner.gate_vectors(runner.plate_switches(2))
-    assert len(gates) == 2 * (7 * 6 + 2 * 4 + 4)
-    for vector in gates:
-        assert f".save {vector}\n" in text
-        assert vector in re.search(r"^wrdata .*$", text, re.MULTILINE).group(0)
-    read_edges = [float(value) for value in re.search(r"^Vread read 0 PWL\((.*)\)$", text, re.MULTILINE)
-                  .group(1).split()[::2]]
-    assert read_edges[1:] == pytest.approx(list(bench.read_times(timeline).values()), rel=1e-5)
-
+# Netlist
 
 def test_plate_switches_follow_the_switch_bank():
     switches = {(switch.plate, switch.state): switch for switch in runner.plate_switches(2)}
@@ -181,8 +376,6 @@ def test_plate_switches_follow_the_switch_bank():
     for switch in switches.values():
         assert {net for net in (switch.nmos_gate, switch.pmos_gate) if net} <= outputs
 
-
-# Netlist
 
 def test_schematic_ports_and_ladder(schematic):
     ports = runner.read_ports(schematic)
@@ -209,49 +402,23 @@ def test_netlist_faults_fail(tmp_path, schematic, changes, says):
         runner.ladder_bits(path)
 
 
+def test_plate_nets_of_the_schematic(tmp_path, schematic):
+    bench.check_plate_nets(schematic)
+    with pytest.raises(runner.BenchError, match="has no bottom plate net BNS$"):
+        bench.check_plate_nets(edited(schematic, tmp_path, ("BNS", "BNX")))
+
+
 def test_ports_in_another_order_are_driven_by_name(tmp_path, schematic):
     text = schematic.read_text().replace("TP TN VINP VINN", "VINN TN VINP TP", 1)
     path = tmp_path / "reordered.spice"
     path.write_text(text)
     ports = runner.read_ports(path)
     runner.check_ports(ports)
-    deck = bench.deck(ports, 2, tmp_path / "header.spice", path, VDD, timing.table(5), 0.54)
+    deck = bench.deck(ports, LADDER, tmp_path / "header.spice", path, VDD)
     assert re.search(r"^Xdut vinn tn vinp tp ", deck, re.MULTILINE)
 
 
-# Measures and waveforms
-
-def test_log_of_a_run_reads():
-    values = runner.read_measures((CASES / "linearity_switched_log_good.txt").read_text(), bench.measure_names())
-    chosen = bench.decisions(0.3 * 512)
-    weights, gain = bench.weights_and_gain(values, 0.54, chosen)
-    print(f"gain {gain:.6f}, weights in LSB {np.round(np.array(weights) / (gain * LSB), 4)}")
-    assert len(values) == 22
-    assert values["bit3_settled"] == -5.107941e-03
-    assert gain == pytest.approx((-5.350792e-01 + 1.906715e-04) / -0.54, rel=1e-12)
-    assert weights[8] == pytest.approx(3.579359e-01 + 5.350792e-01, rel=1e-12)
-    assert weights[3] == pytest.approx(-5.107941e-03 + 3.273090e-02, rel=1e-12)
-    assert values["vcm_integral"] == 1.59527e-15
-
-
-@pytest.mark.parametrize("case, says", [
-    ("missing_measure", "bit3_settled missing"),
-    ("garbled_number", "bit3_settled is not a number"),
-    ("measure_failed", "out of interval"),
-])
-def test_bad_log_fails(case, says):
-    print(f"reading linearity_switched_log_{case}.txt")
-    with pytest.raises(runner.BenchError, match=says):
-        runner.read_measures((CASES / f"linearity_switched_log_{case}.txt").read_text(), bench.measure_names())
-
-
-def test_a_step_the_wrong_way_fails():
-    values = runner.read_measures((CASES / "linearity_switched_log_good.txt").read_text(), bench.measure_names())
-    chosen = bench.decisions(0.3 * 512)
-    chosen[5] = not chosen[5]
-    with pytest.raises(runner.BenchError, match="bit 5 went UP .* the wrong way"):
-        bench.weights_and_gain(values, 0.54, chosen)
-
+# Waveforms of the shared runner
 
 def write_waves(path, names, rows):
     path.write_text(" ".join(["time", *names]) + "\n" + "".join(" ".join(f"{v:.10e}" for v in row) + "\n"
@@ -285,210 +452,6 @@ def test_waveform_file_missing_a_gate_net_fails(tmp_path):
         runner.read_waves(path, ["difference", "v(xdut.p8_g_cm)", "v(xdut.p8_d1_cm)"])
     with pytest.raises(runner.BenchError, match="ngspice wrote no waveforms"):
         runner.read_waves(tmp_path / "none.txt", ["difference"])
-
-
-# Settling
-
-def exponential(times, edge, before, after, tau):
-    return np.where(times < edge, before, after + (before - after) * np.exp(-(times - edge) / tau))
-
-
-def test_tau_of_a_synthetic_exponential():
-    times = np.arange(0, 40, 0.05) * NS
-    values = exponential(times, 10 * NS, -0.5, 0.35, 0.7 * NS)
-    tau = bench.settling_tau(times, values, 10 * NS, 40 * NS, -0.5, 0.35)
-    print(f"tau {tau / NS:.5f} ns for 0.7 ns")
-    assert tau == pytest.approx(0.7 * NS, rel=0.01)
-
-
-def test_tau_from_two_sparse_points_by_hand():
-    """Points at 1 and 4 time constants: the crossings of 0.2 and 0.02 fall between them, log-linear."""
-    tau = 1 * NS
-    times = np.array([0.0, 2 * NS, 5 * NS, 6 * NS])
-    values = exponential(times, 1 * NS, 1.0, 0.0, tau)
-    assert bench.settling_tau(times, values, 1 * NS, 10 * NS, 1.0, 0.0) == pytest.approx(tau, rel=1e-9)
-
-
-def test_tau_of_a_step_that_crosses_zero_is_timed_by_its_slow_tail():
-    # Halves of 0.3 ns and 0.6 ns: the difference 2 e^(-t/0.3) - e^(-t/0.6) falls through zero to -0.125 of the
-    # step, and its slow part then decays through 0.02 at 0.6 ln(1 / 0.02) ns, near enough
-    times = np.arange(0, 20, 0.001) * NS
-    after = np.clip(times - 1 * NS, 0, None)
-    values = np.where(times < 1 * NS, 1.0, 2.0 * np.exp(-after / (0.3 * NS)) - np.exp(-after / (0.6 * NS)))
-    print(f"least residual {values.min():.4f} of the step")
-    assert values.min() < -0.1
-    tail = times > 2 * NS
-    last = times[tail][np.nonzero(np.abs(values[tail]) >= 0.02)[0][-1]]
-    first = times[np.nonzero(values > 0.2)[0][-1]]
-    expected = (last - first) / math.log(10)
-    print(f"0.2 crossed at {first / NS:.3f} ns, 0.02 last crossed at {last / NS:.3f} ns")
-    assert bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0) == pytest.approx(expected, rel=1e-3)
-    assert last - 1 * NS == pytest.approx(0.6 * NS * math.log(1 / 0.02), rel=0.02)
-
-
-def test_tau_fails_when_the_tail_stays_above_its_floor():
-    times = np.arange(0, 10, 0.1) * NS
-    values = np.where(times < 1 * NS, 1.0, 0.021)
-    with pytest.raises(runner.BenchError, match="never falls below 0.02"):
-        bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0)
-    values = np.where(times < 1 * NS, 1.0, 0.019)
-    assert bench.settling_tau(times, values, 0.5 * NS, 10 * NS, 1.0, 0.0) > 0
-
-
-def test_tau_fit_fails_without_a_step_or_a_tail():
-    times = np.arange(0, 10, 0.1) * NS
-    with pytest.raises(runner.BenchError, match="the step is zero"):
-        bench.settling_tau(times, np.zeros_like(times), 1 * NS, 10 * NS, 0.0, 0.0)
-    with pytest.raises(runner.BenchError, match="never exceeds"):
-        bench.settling_tau(times, np.full_like(times, 0.99), 1 * NS, 10 * NS, 0.0, 1.0)
-
-
-def synthetic_run(tau, table, gain=0.99, input_volts=0.54):
-    """Waveform and measures of an ideal conversion whose every step settles with one time constant."""
-    timeline = bench.Timeline(table)
-    chosen = bench.decisions(input_volts / LSB)
-    times = np.unique(np.concatenate([np.arange(0, timeline.stop, 0.02 * NS),
-                                      list(bench.read_times(timeline).values())]))
-    level = -gain * input_volts
-    values = exponential(times, timeline.hold, 0.0, level, tau)
-    for bit in range(8, -1, -1):
-        step = gain * LSB * 2 ** bit * (1 if chosen[bit] else -1)
-        values = values + exponential(times, timeline.step(bit), 0.0, step, tau)
-    measures = {name: float(np.interp(moment, times, values)) for name, moment in bench.read_times(timeline).items()}
-    return times, values, measures, timeline
-
-
-@pytest.mark.parametrize("fs_msps", [5, 10])
-def test_residual_of_a_synthetic_run_at_the_settling_time(fs_msps):
-    table = timing.table(fs_msps)
-    tau, gain = 1.1 * NS, 0.99
-    times, values, measures, timeline = synthetic_run(tau, table, gain)
-    rows = dict(bench.settling_figures(measures, times, values, gain, VDD, timeline, 2))
-    print(f"{fs_msps} MS/s: {rows}")
-
-    # The MSB step of 256 LSB leaves 256 e^(-settle / tau), the worst of all, and the hold step of 153.6 LSB less
-    msb = 256 * math.exp(-table.settle / tau)
-    hold = 0.54 / LSB * math.exp(-table.settle / tau)
-    assert rows["msb_residual_lsb"] == pytest.approx(msb, rel=1e-3)
-    assert rows["hold_residual_lsb"] == pytest.approx(hold, rel=1e-3)
-    assert rows["ladder_residual_lsb"] == pytest.approx(2 * math.exp(-table.settle / tau), rel=1e-2)
-    assert rows["settling_lsb"] == pytest.approx(msb, rel=1e-3)
-    for label in ("hold", "msb", "ladder"):
-        assert rows[f"{label}_tau_ns"] == pytest.approx(1.1, rel=0.01)
-
-
-def test_worst_residual_in_either_order():
-    values = {"sampled_settled": 0.0}
-    for name in bench.STEP_NAMES:
-        values[f"{name}_settled"], values[f"{name}_early"] = 0.0, 0.0
-    for first, second in (("bit8", "bit3"), ("bit3", "bit8")):
-        values[f"{first}_early"], values[f"{second}_early"] = 2 * LSB, 5 * LSB
-        worst = max(bench.residuals(values, 1.0, VDD).items(), key=lambda item: item[1])
-        print(f"{first} at 2 LSB, {second} at 5 LSB: worst {worst}")
-        assert worst == (second, pytest.approx(5.0))
-        values[f"{first}_early"], values[f"{second}_early"] = 0.0, 0.0
-
-
-# Switch overlap
-
-def gate(times, changes, start, vdd=VDD, ramp=0.1 * NS):
-    """A gate from level start (True high) that ramps to the other level at each time in changes."""
-    level = np.full_like(times, vdd if start else 0.0)
-    for index, moment in enumerate(changes):
-        rising = (start and index % 2) or (not start and not index % 2)
-        share = np.clip((times - moment) / ramp, 0, 1)
-        level = np.where(times >= moment, vdd * (share if rising else 1 - share), level)
-    return level
-
-
-TIMES = np.arange(0, 10, 0.01) * NS
-
-
-def tg(off=(), on=(), start=True):
-    """NMOS and PMOS gates of a transmission gate whose NMOS gate changes at the given times."""
-    changes = sorted(list(off) + list(on))
-    return gate(TIMES, changes, start), gate(TIMES, changes, not start)
-
-
-def figures_of(plates):
-    switches, waves = [], {}
-    for plate, states in plates.items():
-        for state, (nmos, pmos) in states.items():
-            nmos_net = f"{plate}_G_{state}" if nmos is not None else None
-            pmos_net = f"{plate}_D1_{state}" if pmos is not None else None
-            switches.append(runner.Switch(plate, state, nmos_net, pmos_net))
-            for net, wave in ((nmos_net, nmos), (pmos_net, pmos)):
-                if net:
-                    waves[runner.gate_vector(net)] = wave
-    rows = dict(runner.switch_figures(TIMES, waves, switches, VDD))
-    print(rows)
-    return rows
-
-
-def test_no_overlap_and_the_break():
-    # CM opens at 2 ns (crossing at 2.05 ns), RP (a PMOS alone) closes at 2.2 ns (crossing at 2.25 ns)
-    rows = figures_of({"P8": {"CM": tg(off=[2 * NS]), "RP": (None, gate(TIMES, [2.2 * NS], True))}})
-    assert rows["overlap_count"] == 0 and rows["overlap_ps"] == 0
-    assert rows["break_ps"] == pytest.approx(200, abs=1)
-
-
-def test_one_overlap():
-    # RN (an NMOS alone) closes at 1.9 ns while CM opens at 2 ns: 100 ps together
-    rows = figures_of({"N3": {"CM": tg(off=[2 * NS]), "RN": (gate(TIMES, [1.9 * NS], False), None)}})
-    assert rows["overlap_count"] == 1
-    assert rows["overlap_ps"] == pytest.approx(100, abs=1)
-
-
-@pytest.mark.parametrize("first", ["IN", "CM"])
-def test_overlap_with_the_switches_in_both_orders(first):
-    # The second closes at 2.75 ns, 300 ps before the first opens, so the break is -300 ps
-    second = "CM" if first == "IN" else "IN"
-    rows = figures_of({"PS": {first: tg(off=[3 * NS]), second: tg(on=[2.7 * NS], start=False)}})
-    assert rows["overlap_count"] == 1
-    assert rows["overlap_ps"] == pytest.approx(300, abs=1)
-    assert rows["break_ps"] == pytest.approx(-300, abs=1)
-
-
-def switch_at(picoseconds, closes_first):
-    """CM opening at 4 ns and RP closing the given time before or after it."""
-    shift = -picoseconds if closes_first else picoseconds
-    return {"CM": tg(off=[4 * NS]), "RP": (None, gate(TIMES, [4 * NS + shift * 1e-12], True))}
-
-
-@pytest.mark.parametrize("order", [(100, 300), (300, 100)])
-def test_longest_overlap_in_both_orders(order):
-    print(f"overlaps of {order} ps on two plates")
-    rows = figures_of({f"P{index}": switch_at(picoseconds, True) for index, picoseconds in enumerate(order)})
-    assert rows["overlap_count"] == 2
-    assert rows["overlap_ps"] == pytest.approx(300, abs=1)
-
-
-@pytest.mark.parametrize("order", [(100, 300), (300, 100)])
-def test_least_break_in_both_orders(order):
-    print(f"breaks of {order} ps on two plates")
-    rows = figures_of({f"N{index}": switch_at(picoseconds, False) for index, picoseconds in enumerate(order)})
-    assert rows["overlap_count"] == 0
-    assert rows["break_ps"] == pytest.approx(100, abs=1)
-
-
-def test_a_transmission_gate_conducts_on_either_device():
-    # Each device alone keeps the gate on: the NMOS gate falls at 2 ns and the PMOS gate rises at 5 ns
-    nmos, pmos = gate(TIMES, [2 * NS], True), gate(TIMES, [5 * NS], False)
-    assert runner.conduction(TIMES, nmos, pmos, VDD) == [(-math.inf, pytest.approx(5.05 * NS, rel=1e-6))]
-    assert runner.conduction(TIMES, nmos, None, VDD) == [(-math.inf, pytest.approx(2.05 * NS, rel=1e-6))]
-    assert runner.conduction(TIMES, None, pmos, VDD) == [(-math.inf, pytest.approx(5.05 * NS, rel=1e-6))]
-
-
-def test_a_missing_gate_net_fails():
-    switches = [runner.Switch("P8", "CM", "P8_G_CM", "P8_D1_CM"), runner.Switch("P8", "RP", None, "P8_D1_RP")]
-    waves = {runner.gate_vector("P8_G_CM"): tg(off=[2 * NS])[0], runner.gate_vector("P8_D1_CM"): tg(off=[2 * NS])[1]}
-    with pytest.raises(runner.BenchError, match="no waveform of P8_D1_RP"):
-        runner.switch_figures(TIMES, waves, switches, VDD)
-
-
-def test_no_switching_fails():
-    with pytest.raises(runner.BenchError, match="no break was seen"):
-        figures_of({"P8": {"CM": tg(start=True), "RP": (None, np.full_like(TIMES, VDD))}})
 
 
 # Environment and script
@@ -532,20 +495,20 @@ def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header
     assert printed == {}
 
 
-def test_script_fails_without_figures_when_the_gate_nets_are_missing(tmp_path, plain_header,
-                                                                     cell_without_switches, run_script):
-    print("the bench on resistors and capacitors with the cell's ports and ladder nodes, and no switch gates")
+def test_script_fails_without_figures_when_the_plate_nets_are_missing(tmp_path, plain_header,
+                                                                      cell_without_switches, run_script):
+    print("the bench on resistors and capacitors with the cell's ports and ladder nodes, and no bottom plates")
     body = "\n".join([f"R{net} {net} VCM 1k" for net in ("TP", "TN", "LP1", "LP2", "LN1", "LN2")]
                      + ["CP TP VINP 1p", "CN TN VINN 1p"])
     code, printed, stderr = run_script(tmp_path, cell_without_switches(tmp_path, body), plain_header)
     assert code != 0
-    assert "xdut.p8_g_in" in stderr
+    assert "has no bottom plate net BP8 BP7" in stderr
     assert printed == {}
 
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory, schematic, run_script):
-    """About 60 s on an idle core: one transient of the schematic cell at tt."""
+    """About 30 s on one core: the operating points and small-signal analyses of the schematic cell at tt."""
     folder = tmp_path_factory.mktemp("schematic_run")
     library = kitdata.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     header = folder / "header.spice"
@@ -562,8 +525,6 @@ def test_script_on_the_schematic_at_tt(schematic_run):
     code, printed = schematic_run
     assert code == 0
     assert sorted(printed) == sorted(FIGURES)
-    assert printed["overlap_count"] == 0 and printed["overlap_ps"] == 0
-    assert printed["break_ps"] > 0
 
 
 def test_schematic_weights_against_the_charge_model(schematic_run):
@@ -594,6 +555,12 @@ def test_solver_named_in_the_log():
     assert runner.solver("Doing analysis at TEMP = 27.000000\n\nUsing KLU as Direct Linear Solver\n") == "KLU"
     assert runner.solver("Using SPARSE 1.3 as Direct Linear Solver\n") == "SPARSE 1.3"
     assert runner.solver("Initial Transient Solution\n") == "not named"
+
+
+def test_newton_iterations_of_the_last_rusage():
+    log = "Total iterations = 95\nhold_reference_tp_re = 1.0\n Total iterations = 1069 \n"
+    assert runner.newton_iterations(log) == 1069
+    assert runner.newton_iterations("Total analysis time (seconds) = 1.5\n") is None
 
 
 def test_recovered_gmin_step_is_no_error():
