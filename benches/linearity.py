@@ -9,12 +9,13 @@ from drover.bench import (BITS, CELL, CODES, SIDES, BenchError, deck_head, newto
                           read_measures, run_ngspice, solver, start, subckt_lines)
 from drover.structure import net_name
 
-# Run every small-signal analysis at one frequency. At 100 kHz the leakage of the off reset gates and the holding
-# inductors shift no charge ratio by more than 1e-7, even at ss and 125 °C.
+# Run every small-signal analysis at one frequency. At 100 kHz the leakage and resistance of the switches give a
+# charge ratio a phase of at most 4.2e-4 rad at the four corners, and its real part, which the weights take, then
+# moves by under 2e-7 of itself.
 FREQUENCY = 100e3
 
 # Hold the top plates and ladder nodes at VCM in every operating point through bench inductors. At FREQUENCY an
-# inductor of 1e9 H adds 1.6e-15 S, 4.6e-10 of a top plate's admittance and under 1e-8 of a ladder node's.
+# inductor of 1e9 H adds 1.6e-15 S, 4e-10 of a top plate's admittance and under 3e-8 of a ladder node's.
 HOLD_INDUCTANCE = 1e9
 
 # Inject a small-signal charge into the input unit's plates through bench capacitors, which carry no DC
@@ -26,8 +27,8 @@ OPTIONS = "noopiter keepopinfo"
 SOLVER_OPTIONS = "klu"
 
 # A plate must sit within LEVEL_TOLERANCE of its source and follow its stimulus within PLATE_TOLERANCE. At ss and
-# 125 °C the off low-threshold switches of a plate on VREFP leak enough that it follows only 0.988 of the stimulus,
-# though it sits within 0.7 mV of VREFP.
+# 125 °C the off low-threshold switches of a plate on VREFP leak enough that it follows only 0.980 of the stimulus,
+# though it sits within 1.3 mV of VREFP.
 LEVEL_TOLERANCE = 0.01
 PLATE_TOLERANCE = 0.05
 

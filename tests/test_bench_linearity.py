@@ -274,11 +274,11 @@ def test_paths_that_bypass_the_plates_cancel():
 
 
 def test_a_plate_short_of_its_stimulus_weighs_by_its_own_step():
-    # Leaking switches: the plate follows 0.988 of VREFP's stimulus and sits 0.65 mV below VREFP
-    values = model_values(binary_ratios(), deficit=0.012, drop=0.65e-3)
+    # Leaking switches, as at ss and 125 °C: the plate follows 0.98 of VREFP's stimulus and sits 1.2 mV below VREFP
+    values = model_values(binary_ratios(), deficit=0.02, drop=1.2e-3)
     bench.check_nodes(values, LADDER, VDD)
     weights, gain = bench.weights_and_gain(values, LADDER)
-    want = UNIT * 64 * ((0.9 - 0.65e-3) + 0.9)
+    want = UNIT * 64 * ((0.9 - 1.2e-3) + 0.9)
     print(f"bit 8: {weights[8]:.9f} V, by hand {want:.9f} V")
     assert weights[8] == pytest.approx(want, rel=1e-12)
     assert gain == pytest.approx(128 * UNIT, rel=1e-12)
@@ -487,8 +487,9 @@ def test_script_fails_without_figures_on_a_bad_netlist(tmp_path, plain_header, s
 
 def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header, cell_without_switches,
                                                           run_script):
-    print("the bench on a cell with a device that ngspice does not know")
-    path = cell_without_switches(tmp_path, "Xa TP LP1 LP2 nosuchcell\nXb TN LN1 LN2 nosuchcell")
+    print("the bench on a cell with its plate nets and a device that ngspice does not know")
+    plates = [f"C{net} {net} {'TP' if side == 'P' else 'TN'} 1p" for side, _, net in bench.plates()]
+    path = cell_without_switches(tmp_path, "\n".join(["Xa TP LP1 LP2 nosuchcell", "Xb TN LN1 LN2 nosuchcell"] + plates))
     code, printed, stderr = run_script(tmp_path, path, plain_header)
     assert code != 0
     assert "nosuchcell" in stderr.lower()

@@ -310,43 +310,97 @@ The tracking row is met except at ss_cold, and signoff/pending lists it with the
 
 ## Linearity bench
 
-The linearity bench (benches/linearity.py, a [[bench]] command of signoff) runs one ngspice transient on the
-extracted sar10_cdac with its switches and drivers. It drives SAMPLE, SAMPLE_TOP, UP and DN from the timing table,
-with a differential input of 0.3 vdd and the decisions of an ideal SAR for it, so every weighted bit steps once, up or
-down. Each decision cycle is stretched to 15 ns so that every step also settles fully before the next one. The bench
-reads the differential top-plate voltage before and after the hold step and every bit step, which gives every bit's
-differential weight and the input gain, and the behavioural SAR loop in drover/linearity.py finds every code
-transition from them. DNL and INL come from an endpoint fit over all 1024 codes.
+The linearity bench (benches/linearity.py, a [[bench]] command of signoff) weighs every bit of the extracted
+sar10_cdac from charge ratios, with every device of the netlist at its operating point and without a transient. It
+holds the cell in one state at a time, solves that state's operating point and runs a small-signal analysis at
+100 kHz, all in one ngspice session, so the netlist is loaded once. The behavioural SAR loop in drover/linearity.py
+then finds every code transition from the nine weights and the input gain, and DNL and INL come from an endpoint fit
+over all 1024 codes. The bench prints dnl_lsb, inl_lsb, their verdicts against the corner's limits (dnl_pass,
+inl_pass), the codes where the worst values occur, the gain and each weight (weight_0 to weight_8) in LSB at the input.
 
-The bench also reads the residual of each step at half a decision cycle after its edge, as the timing table leaves
-it, and prints the worst residual as settling_lsb. It times the hold step, the MSB step and the first ladder step by
-the time that each residual takes to fall from 0.2 to 0.02 of its step, over ln 10, which the sizing's prediction
-uses as well. A single exponential gives its own time constant, and a tail that undershoots, as the difference of the
-two halves' responses can, is timed to its first crossing of 0.02. It tracks the gate of every switch and counts every interval in which two switches of one plate
-conduct together (overlap_count), with the longest overlap and the shortest break. It also prints the charge drawn
-from VCM during the MSB step. The project's rows settling (at most 0.25 LSB) and switch_overlap (none) in
-signoff/sar10.toml hold these figures at every corner.
+SAMPLE, SAMPLE_TOP and every DN are low in every state, so the top plates and ladder nodes float as they do in a
+conversion. The analyses are listed below, in the order in which they run.
 
-The transient uses Gear integration, because the trapezoidal rule leaves a ringing on the floating top plates, with
-a step of at most 0.25 ns and trtol = 1, because a looser step jumps over the switching edges and reports false
-overlaps.
+| Analysis | Raised | Stimulus | Gives |
+|---|---|---|---|
+| hold_reference | nothing, so every bottom plate is on VCM | VREFP up and VREFN down by vdd/2 | the paths from the references that bypass the plates |
+| hold_injection | nothing | 1 V into BPS and -1 V into BNS, each through a bench capacitor of 1 pF | the input unit's charge ratios |
+| bit8_reference to bit0_reference | UP of the bit, which takes its P plate to VREFP and its N plate to VREFN | as hold_reference | the bit's charge ratios and plate steps |
 
-`make check-prediction` runs the bench through `signoff sim` at tt, ss, ss_cold and ff without mismatch. At tt it holds
-every weight within 0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. At every corner it
-holds the residuals of the hold, MSB and first ladder steps within a factor of three of the prediction, and their
-time constants within 35 % of it. Where the predicted and measured residuals both lie under 0.02 LSB, which moves no
-decision, the time constant is not compared. It then holds the predicted yield against the failures of the last
-sign-off's 40-sample Monte Carlo, and fails when so many failures would happen with a chance under 0.1 %.
-`make check-weights` runs the weights alone. A part of the check that signoff/pending lists as a miss
-(drover:miss:check-prediction:settling) is printed with its reason and does not fail, and fails once it passes, so
-that its row is removed. The settling part is such a miss for now. Its model is cautious for the MSB step, because
-it also holds the other plates stiffly, and short for the first ladder step, whose tail is about twice as slow on the
-extracted cell as in the model.
+For each half, the charge ratio of a bit's plate is the change of the top plate's small-signal voltage from
+hold_reference to the bit's analysis, over the change of the plate's own voltage. The ratio times the plate's DC
+step between the two operating points is that half's step, and the bit's weight is the sum of both halves' steps.
+Note that everything tied to the stepped references moves with them. The n-wells of the switch PMOS sit on VREFP, so
+the stimulus moves each top plate by 2.7e-3 of itself even in the hold state, about 1.5 times bit 0's weight. That
+path is the same in every state and cancels in the difference. The ratio is taken against the plate, and not against
+the stimulus, because the off low-threshold switches of a plate on VREFP leak, so the plate follows the stimulus
+only partly while its DC level stays close to VREFP. In the corner runs below, every plate on VREFP followed at
+least 0.998 of the stimulus and sat at most 89 uV below VREFP at tt, and 0.980 and 1.2 mV at ss (125 °C). Taken
+against the stimulus, bit 8 would read 255.86 LSB at tt against 255.98 LSB, and 254.45 against 255.92 LSB at ss.
 
-One run of the bench on the extracted cell took 95 to 166 s under signoff on the 8-core development machine, in two
-sign-off runs of commit 12d6f87. Almost all of it is ngspice evaluating the 1,688 transistors, at about
-7,000 Newton iterations for the twelve switching edges, and the KLU solver has already halved it. That is far above
-the 15 s aimed at, and signoff/pending lists it.
+The input gain is the mean over both halves of the charge ratios of the plates that sample the input: the MSBs' from
+their bit analyses and the input unit's from hold_injection. The sampling state (SAMPLE high) is not solved, because
+its operating point took many times the Newton iterations of the hold state in trials of this deck.
+
+The top plates and ladder nodes float in every state, so only leakage would set their level in an operating point.
+Bench elements hold them at VCM, the level near which a conversion holds them, and inject the input unit's charge.
+They reach the ladder nodes and bottom plates by the names that ngspice gives the cell's inner nets (xdut.lp1), and
+no element of the cell changes.
+
+| Bench element | Nodes | Value | Effect on a weight |
+|---|---|---|---|
+| Lhold0 to Lhold5 | TP, TN, LP1, LP2, LN1 and LN2, each to a VCM source | 1e9 H | a short for the operating points, and at 100 kHz under 3e-8 of a ladder node's admittance and 4e-10 of a top plate's |
+| Cinjectp, Cinjectn | BPS and BNS, from their injection sources | 1 pF | none, because each charge ratio is taken against the plate's own voltage |
+
+The leakage of the off reset gates and the resistance of the switches give each charge ratio a small phase, at most
+4.2e-4 rad at the four corners in the runs below. The weights take the real part, on which a phase enters only
+squared, so this moves no weight by more than 2e-7 of itself (5e-5 LSB on bit 8). Junctions enter at their hold
+bias, with the top plates at VCM, whereas in a conversion the top plates move by up to about half of vdd.
+
+Before it weighs the bits, the bench checks every operating point. Each bottom plate must sit within 10 mV of its
+state's source and, where the references are stepped, follow the stimulus within 5 %. Each top plate and ladder node
+must sit within 10 mV of VCM. A plate that no switch holds, or that two switches hold, fails there. A weight or a gain
+that is not positive fails the run, and so does a missing, repeated or unreadable value in the ngspice log.
+
+The transient bench that this one replaced (benches/linearity.py at commit e74104a) stepped every bit of the same
+cell in one transient and read the settled top plates. Both ran on the extracted cell at tt without mismatch under
+`signoff sim signoff/sar10.toml linearity --corner tt --samples 0`, this bench at commit 5f27070. Every weight agrees
+within 0.0016 LSB, and the gain (0.8943254 against 0.8943100) within 1.7e-5 of itself. tests/test_bench_linearity.py
+holds the two runs' logs to 0.005 LSB a weight and 1e-4 of the gain.
+
+| Bit | Operating points (LSB) | Transient (LSB) | Difference (LSB) |
+|---|---|---|---|
+| 0 | 0.9993 | 0.9991 | +0.0001 |
+| 1 | 1.9993 | 1.9993 | 0.0000 |
+| 2 | 4.0000 | 4.0001 | -0.0001 |
+| 3 | 7.9992 | 7.9993 | -0.0002 |
+| 4 | 15.9986 | 15.9988 | -0.0002 |
+| 5 | 31.9992 | 31.9996 | -0.0004 |
+| 6 | 63.9960 | 63.9972 | -0.0012 |
+| 7 | 127.9915 | 127.9925 | -0.0010 |
+| 8 | 255.9803 | 255.9819 | -0.0016 |
+
+The table below gives the runs of commit 5f27070 under `signoff sim signoff/sar10.toml linearity --corner
+tt,ss,ss_cold,ff --samples 0 -j 2` on the 8-core development machine, two runs at once. Four Monte Carlo samples at
+tt (`--corner tt --samples 4 -j 2`) gave a DNL of 0.009 to 0.036 LSB and an INL of 0.022 to 0.068 LSB, at 28 s a run.
+
+| Corner | DNL (LSB) | INL (LSB) | Gain | Newton iterations | Seconds a run |
+|---|---|---|---|---|---|
+| tt | 0.0030 | 0.0061 | 0.89433 | 1,065 | 36.3 |
+| ss | 0.0737 | 0.1591 | 0.90524 | 806 | 30.1 |
+| ss_cold | 0.0746 | 0.1520 | 0.90548 | 803 | 33.9 |
+| ff | 0.0868 | 0.1928 | 0.88149 | 5,021 | 99.6 |
+
+A run spends 12 to 17 s loading the models and the extracted netlist (ngspice's rusage in trials of this deck at
+tt), and the rest in the eleven operating points, each found by gmin stepping. The deck skips the plain Newton
+attempt, which fails from zero in these states and costs as many iterations as the stepping that follows it. At ff,
+with VDDD at 1.98 V, each operating point takes about five times as many iterations as at the other corners, so a
+run there takes about 100 s against the 45 s aimed at.
+
+`make check-prediction` runs the bench through `signoff sim` at tt, ss, ss_cold and ff without mismatch. At tt it
+holds every weight within 0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. It then holds
+the predicted yield against the failures of the last sign-off's 40-sample Monte Carlo, and fails when so many failures
+would happen with a chance under 0.1 %. `make check-weights` runs the weights alone.
 
 ## Tracking bench
 
