@@ -16,12 +16,12 @@ SIGNOFF PASS is signed off.
 | `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout, pytest and pytest-xdist, and builds every cell into build/ |
 | `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
 | `make size` | sizes the capacitor array and its switches and rewrites design/sar10.json, docs/sizing.md and docs/input_switch_ohms.svg |
-| `make check-prediction` | holds the sizing's weights against ngspice on the extracted array, and its yield against the last sign-off's Monte Carlo |
+| `make check-prediction` | holds the sizing's predictions against the figures and logs of the sign-off run that has just been made |
 | `make bootstrap` | simulates the bootstrapped input switch at every corner and checks every device's terminal voltages |
 | `make mc N=400` | runs N more linearity samples at tt through `signoff sim` and prints their spread, for a study that gates nothing |
 
 Other targets are `make build`, `make cells`, `make pytest`, `make rules`, `make signoff`, `make check-weights` (the
-weights alone), `make solve` (the worked example in docs/), `make couplings` (the weights and foreign couplings of the
+linearity bench at tt through `signoff sim`, held against the predicted weights), `make solve` (the worked example in docs/), `make couplings` (the weights and foreign couplings of the
 extracted array in docs/) and `make picture` (the layout picture in docs/).
 
 ## Cells
@@ -157,7 +157,7 @@ of SAMPLE and on every change between VCM and a reference. Each switch is driven
 the PMOS gate and the second, and the second drives the NMOS gate, so a switch opens its PMOS first. Where the first
 inverter is large, two buffers sit between it and the enable, so that every stage drives about four times its own
 input. SAMPLE reaches the plates of each half through a taper of three inverters, whose output (P_SB, N_SB) drives
-every plate's decoding. The linearity bench counts every time two switches of one plate conduct together (the row
+every plate's decoding. The settling bench counts every time two switches of one plate conduct together (the row
 switch_overlap, which must be zero) and prints the shortest break it saw.
 
 ### Gates, bodies and wells
@@ -404,11 +404,6 @@ attempt, which fails from zero in these states and costs as many iterations as t
 with VDDD at 1.98 V, each operating point takes about five times as many iterations as at the other corners, so a
 run there takes about 100 s against the 45 s aimed at.
 
-`make check-prediction` runs the bench through `signoff sim` at tt, ss, ss_cold and ff without mismatch. At tt it
-holds every weight within 0.02 LSB, and the gain within 0.1 %, of the prediction in design/sar10.json. It then holds
-the predicted yield against the failures of the last sign-off's 40-sample Monte Carlo, and fails when so many failures
-would happen with a chance under 0.1 %. `make check-weights` runs the weights alone.
-
 ## Settling bench
 
 The settling bench (benches/settling.py, a [[bench]] command of signoff) runs one ngspice transient on the extracted
@@ -550,6 +545,31 @@ machine at a load of 6 to 8, against the 3 minutes of the plan, and signoff/pend
 three quarters of the transient's time (ngspice's rusage), so the saved vectors cost little. Each run keeps 2,960 to
 3,140 time points. At ss_cold about 70 % of them are steps of the largest size in the quiet stretches between edges, and
 the first 3 ns after the 18 edges hold about a quarter.
+
+## Prediction check
+
+`make check-prediction` holds the sizing's predictions in design/sar10.json against the figures and logs of the
+sign-off run that has just been made (build/signoff/sar10/spec), and simulates nothing again. It fails when a log or a
+figure that it needs is missing, printed twice or not a number.
+
+| Part | Compared | Read from | Tolerance |
+|---|---|---|---|
+| weights | every bit weight and the gain of the linearity bench at tt, against the prediction | linearity/tt/command.log | 0.02 LSB a weight, 0.1 % on the gain |
+| operating points against the transient | every weight and the gain of the linearity bench at tt, against the settling bench's transient weights at tt | linearity/tt and settling/tt | 0.005 LSB a weight, 0.1 % on the gain |
+| settling | residual and time constant of the hold, MSB and first ladder steps at every corner, against the prediction | settling/CORNER/command.log | a factor of 3 on a residual and 35 % on a time constant; residuals both under 0.02 LSB agree |
+| yield | the failures of the 40-sample Monte Carlo, against the predicted yield | values.csv | fails when so many failures would happen with a chance under 0.1 % |
+| tracking | the THD at ss_cold, against the model with VDDD at vdd | values.csv | 3 dB |
+
+The weight tolerance of 0.02 LSB lies below half of the smallest shift that a planted fault aims at the weights
+(cc_quarter moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB). The two benches take the weights by different analyses,
+one from operating points and one from a transient, so each is a second simulation of the other. At tt they agreed
+within 0.0016 LSB on every weight in signoff sim runs of commits 5f27070 and e74104a.
+
+`make check-weights`, which the planted fault cc_quarter runs on its own copy, runs the linearity bench at tt through
+`signoff sim` and holds its weights against the prediction alone. A part of the check that signoff/pending lists as a
+miss (drover:miss:check-prediction:PART) is printed with its reason and does not fail, and it fails once it passes, so
+that its row is removed. The settling part is such a miss for now, because the model is short for the first ladder
+step.
 
 ## Tracking bench
 
