@@ -16,13 +16,26 @@ from drover.bench import BITS, CODES, READ_BEFORE_EDGE, BenchError
 # One sample ahead of the record, so that the first counted sample starts from a held conversion like the others
 LEAD_IN = 1
 
-# Use Gear integration and KLU as the linearity bench does. The edges of SAMPLE and SAMPLE_TOP set the time steps
-# around them, so a largest step of 5 ns costs little more than one of 20 ns, and it reads the THD within 0.02 dB and
-# every harmonic above -80 dBc within 0.1 dB of a 2.5 ns step. The default trtol of 7 saves about 40 % of the run but
-# moves the THD by 0.3 dB.
+# Integrate with Gear, as the linearity bench does. The held charge is set while the top-plate switch opens, so
+# trtol is 0.25 from 0.5 ns before each SAMPLE_TOP fall to 2 ns after it. Elsewhere it is 20, because the SAMPLE rise
+# and fall hold most of the time points and have settled long before the next SAMPLE_TOP fall.
 TRAN_STEP = 5e-9
-OPTIONS = "method=gear trtol=1"
+TRTOL = 20
+TOP_TRTOL = 0.25
+TOP_WINDOW = (0.5e-9, 2e-9)
+EDGE = bench.EDGE
 SOLVER_OPTIONS = "klu"
+
+
+@dataclass(frozen=True)
+class Accuracy:
+    """Largest time step, trtol outside and inside the window around each SAMPLE_TOP fall, and the edge of SAMPLE
+    and SAMPLE_TOP, all in seconds."""
+    step: float = TRAN_STEP
+    trtol: float = TRTOL
+    top_trtol: float = TOP_TRTOL
+    edge: float = EDGE
+
 
 DECK = "tracking.sp"
 LOG = "tracking.log"
@@ -98,11 +111,31 @@ def controls(record):
     return {"sample": sample, "sample_top": sample_top}
 
 
-def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
+def top_windows(record):
+    """(start, end) of the window around the SAMPLE_TOP fall of every sample, the lead-in with them."""
+    before, after = TOP_WINDOW
+    return [(record.sample_top_fall(index) - before, record.sample_top_fall(index) + after)
+            for index in range(record.count)]
+
+
+def transient(record, accuracy):
+    """Control lines that run the transient, pausing at each window's edges to change trtol when the window asks
+    for another one."""
+    if accuracy.top_trtol == accuracy.trtol:
+        return ["run"]
+    windows = top_windows(record)
+    lines = [f"stop when time = {moment:.12g}" for window in windows for moment in window]
+    lines.append("run")
+    for _ in windows:
+        lines += [f"option trtol={accuracy.top_trtol:g}", "resume", f"option trtol={accuracy.trtol:g}", "resume"]
+    return lines
+
+
+def deck(ports, ladder, header, netlist, vdd, record, peak, accuracy=Accuracy()):
     """The ngspice deck of the bench, one transient over the lead-in and every counted sample."""
     vcm = vdd / 2
     lines = bench.deck_head("tracking bench, written by benches/tracking.py", header, netlist, ports,
-                            (OPTIONS, SOLVER_OPTIONS))
+                            (f"method=gear trtol={accuracy.trtol:g}", SOLVER_OPTIONS))
     lines += [
         "* Supplies, references and input",
         f"Vvddd vddd 0 {vdd:.9g}",
@@ -115,7 +148,7 @@ def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
         "* Controls",
     ]
     for name, changes in controls(record).items():
-        lines.append(f"V{name} {name} 0 {bench.pwl(changes, vdd, digits=12)}")
+        lines.append(f"V{name} {name} 0 {bench.pwl(changes, vdd, digits=12, edge=accuracy.edge)}")
     lines += [f"V{name}{bit} {name}{bit} 0 0" for name in ("up", "dn") for bit in range(BITS - 1, -1, -1)]
 
     # Put a time point at every read, so that no measure is interpolated across a long step
@@ -125,11 +158,12 @@ def deck(ports, ladder, header, netlist, vdd, record, peak, step=TRAN_STEP):
     # Save the top plates and every switch gate
     gates = bench.gate_vectors(bench.plate_switches(ladder))
     lines += ["", ".save v(tp) v(tn)", *(f".save {vector}" for vector in gates), "",
-              f".tran {step:.6g} {record.stop:.12g}", "", ".control", "run", "let difference = v(tp) - v(tn)"]
+              f".tran {accuracy.step:.6g} {record.stop:.12g}", "", ".control", *transient(record, accuracy),
+              "let difference = v(tp) - v(tn)"]
     for name, moment in zip(measure_names(record), reads):
         lines.append(f"meas tran {name} find difference at={moment:.12g}")
-    lines += ["set wr_vecnames", "set wr_singlescale", f"wrdata {WAVES} difference {' '.join(gates)}", ".endc",
-              ".end", ""]
+    lines += ["set wr_vecnames", "set wr_singlescale", f"wrdata {WAVES} difference {' '.join(gates)}",
+              "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -217,9 +251,9 @@ def input_dbfs(environment=os.environ):
 
 def options(arguments):
     """Options of studies, which the sign-off never gives: --sample-delay NS lets SAMPLE fall NS later while
-    SAMPLE_TOP falls at its normal time, --samples N runs a record of N samples, which gives a spectrum only at 32,
-    --step NS sets the largest time step, and --compare FOLDER prints the largest change of a held value against
-    the held.csv of another run of the same record, in LSB at the input."""
+    SAMPLE_TOP falls at its normal time, --samples N runs a record of N samples, which gives no spectrum unless N is
+    the record's own count, --step, --trtol, --top-trtol and --edge set the accuracy, and --compare FOLDER prints the
+    largest change of a held value against the held.csv of another run of the same record, in LSB at the input."""
     parser = argparse.ArgumentParser(description="Tracking bench of sar10_cdac on the netlist that SIGNOFF_NETLIST "
                                                  "names, at the corner of the SIGNOFF_ variables")
     parser.add_argument("--sample-delay", type=float, default=0.0, metavar="NS",
@@ -228,6 +262,12 @@ def options(arguments):
                         help=f"counted samples; any other count than {tracking.RECORD} prints no spectrum (a study)")
     parser.add_argument("--step", type=float, default=TRAN_STEP * 1e9, metavar="NS",
                         help=f"largest time step (default {TRAN_STEP * 1e9:g} ns)")
+    parser.add_argument("--trtol", type=float, default=TRTOL, metavar="N",
+                        help=f"trtol of ngspice outside the windows around SAMPLE_TOP falls (default {TRTOL:g})")
+    parser.add_argument("--top-trtol", type=float, default=TOP_TRTOL, metavar="N",
+                        help=f"trtol inside the windows around SAMPLE_TOP falls (default {TOP_TRTOL:g})")
+    parser.add_argument("--edge", type=float, default=EDGE * 1e12, metavar="PS",
+                        help=f"rise and fall time of SAMPLE and SAMPLE_TOP (default {EDGE * 1e12:g} ps)")
     parser.add_argument("--compare", type=Path, metavar="FOLDER",
                         help=f"print the largest change of a held value against the {HELD} of another run")
     chosen = parser.parse_args(arguments)
@@ -235,8 +275,11 @@ def options(arguments):
         parser.error("--sample-delay must be a number of ns, zero or more")
     if chosen.samples < 1:
         parser.error("--samples must be at least 1")
-    if not math.isfinite(chosen.step) or chosen.step <= 0:
-        parser.error("--step must be a positive number of ns")
+    for name in ("step", "trtol", "top_trtol", "edge"):
+        value = getattr(chosen, name)
+        if not math.isfinite(value) or value <= 0:
+            parser.error(f"--{name.replace('_', '-')} must be a positive number")
+    chosen.accuracy = Accuracy(chosen.step * 1e-9, chosen.trtol, chosen.top_trtol, chosen.edge * 1e-12)
     return chosen
 
 
@@ -253,20 +296,24 @@ def run(chosen, environment=os.environ):
              f"{dbfs:g} dBFS ({peak:.6g} V a side)")
     progress(f"{record.samples} samples after {LEAD_IN} lead-in, {record.period * 1e9:.4f} ns apart; SAMPLE_TOP "
              f"falls at {record.table.sample_top_fall * 1e9:g} ns and SAMPLE at "
-             f"{(record.table.sample_fall + record.sample_delay) * 1e9:g} ns; largest step {chosen.step:g} ns")
+             f"{(record.table.sample_fall + record.sample_delay) * 1e9:g} ns")
+    before, after = TOP_WINDOW
+    progress(f"largest step {chosen.step:g} ns, trtol {chosen.trtol:g}, and {chosen.top_trtol:g} from "
+             f"{before * 1e9:g} ns before each SAMPLE_TOP fall to {after * 1e9:g} ns after it; SAMPLE and SAMPLE_TOP "
+             f"edges {chosen.edge:g} ps")
 
     # Simulate the whole record in one transient
     progress(f"running ngspice on {folder / DECK}")
     simulated = time.monotonic()
-    log = run_ngspice(folder, deck(ports, ladder, header, netlist, vdd, record, peak, chosen.step * 1e-9))
+    log = run_ngspice(folder, deck(ports, ladder, header, netlist, vdd, record, peak, chosen.accuracy))
     switches = bench.plate_switches(ladder)
     try:
         held = read_held(log, record)
         times, waves = bench.read_waves(folder / WAVES, ["difference", *bench.gate_vectors(switches)])
     except BenchError as error:
         raise BenchError(f"{error}; see {folder / LOG}") from None
-    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {bench.solver(log)}; {len(held)} "
-             f"held values and {len(times)} time points read")
+    progress(f"ngspice took {time.monotonic() - simulated:.1f} s with {bench.solver(log)}, "
+             f"{bench.statistics(log)}; {len(held)} held values and {len(times)} time points read")
     write_held(folder / HELD, record, held)
 
     # Take the spectrum of a whole record only

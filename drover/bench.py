@@ -179,14 +179,14 @@ def bench_net(port):
 
 # Deck
 
-def pwl(changes, vdd, digits=6):
-    """A control on VDDD levels from its (time, high) changes, with ramps EDGE long and times to the given
+def pwl(changes, vdd, digits=6, edge=EDGE):
+    """A control on VDDD levels from its (time, high) changes, with ramps edge long and times to the given
     significant digits."""
     level = changes[0][1]
     points = [(0.0, level)]
     for moment, high in changes[1:]:
         if high != level:
-            points += [(moment, level), (moment + EDGE, high)]
+            points += [(moment, level), (moment + edge, high)]
             level = high
     return "PWL(" + " ".join(f"{t:.{digits}g} {vdd if high else 0}" for t, high in points) + ")"
 
@@ -345,6 +345,16 @@ def solver(log):
     """The direct linear solver that ngspice names in its log."""
     found = re.search(r"^\s*Using (.+?) as Direct Linear Solver\s*$", log, re.IGNORECASE | re.MULTILINE)
     return found.group(1) if found else "not named"
+
+
+def statistics(log):
+    """The time points and Newton iterations of a transient, from the lines of rusage in an ngspice log, as text. A
+    count that the log lacks reads as a question mark."""
+    def count(name):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\d+)\s*$", log, re.IGNORECASE | re.MULTILINE)
+        return found[-1] if found else "?"
+    return (f"{count('Accepted timepoints')} time points accepted and {count('Rejected timepoints')} rejected, "
+            f"{count('Transient iterations')} Newton iterations")
 
 
 def error_lines(log):

@@ -717,9 +717,10 @@ def render_tracking(chosen):
            f"top-plate switch, which carries the same current. The input is a {table['input_dbfs']:g} dBFS sine at "
            f"2047/4096 of the sample rate, as the dynamic bench applies it. The model integrates each half's RC "
            "network over the sampling window, every closed switch at its on-resistance for its channel voltage, "
-           "the input switches' junctions on their plates. It takes the held differential top-plate value of 32 "
-           "samples on evenly spaced phases of the input and the THD from harmonics 2 to 9. The tool chooses the "
-           f"candidate of least gate area that stays at or under {table['thd_target_db']:g} dBc at every corner.",
+           "the input switches' junctions on their plates. It takes the held differential top-plate value of "
+           f"{tracking.RECORD} samples on evenly spaced phases of the input and the THD from harmonics 2 to 9. The "
+           f"tool chooses the candidate of least gate area that stays at or under {table['thd_target_db']:g} dBc at "
+           "every corner.",
            "",
            "The bootstrapped switch is modelled with its gate at the level it passes plus VDDD at its trough and its "
            "body at VSS. The model leaves out the charge that its boost capacitor shares with the gates, and the "
@@ -751,10 +752,10 @@ def render_tracking(chosen):
     drawn = table["drawn"]
     top_alone = table["top_alone_thd_db"]
     worst_top = max(top_alone, key=top_alone.get)
-    out += ["", f"The top-plate reset gates stay at the {table['top_width_um']:.2f} um that the sampled charge asks for. "
-            f"With a wide bootstrapped input switch they alone give {top_alone[worst_top]:.1f} dBc at {worst_top} "
-            "in the model. Wider gates give less in the model but more in the tracking bench, whose figures are "
-            "in the README.", ""]
+    out += ["", f"The top-plate reset gates stay at the {table['top_width_um']:.2f} um that the sampled charge "
+            f"asks for. With a wide bootstrapped input switch they alone give {top_alone[worst_top]:.1f} dBc at "
+            f"{worst_top} in the model. Wider gates give less in the model but more in the tracking bench, whose "
+            "figures are in the README.", ""]
     if chosen_kind is None:
         nearest = next(candidate for candidate in table["candidates"] if candidate["kind"] == table["nearest"])
         out.append(f"No candidate meets the target at every corner. The nearest is the {KIND_NAMES[table['nearest']]}, "
@@ -829,11 +830,11 @@ def render_switches(chosen):
             "passes it, the share that is the residual limit or a tenth, whichever is smaller. The "
             "residual is the differential top-plate voltage against its final value at half a decision cycle after "
             "the edge, in LSB at the input, and the time constant is the time that the residual takes to fall from "
-            f"{settling.FIT_HIGH:g} to {settling.FIT_LOW:g} of the step, over ln({settling.FIT_HIGH / settling.FIT_LOW:g}). A bit step is the worse of a decision of 1 "
-            "and of 0, with the higher bits held at the slower reference, and the worse of the other plates on "
-            "their switches and held stiffly. Their switches' resistance at VCM moves several times with VDDD, and "
-            "a slow one hides part of the stepping plate's tail from the top plate. The hold step takes a "
-            "full-scale input to VCM.", ""]
+            f"{settling.FIT_HIGH:g} to {settling.FIT_LOW:g} of the step, over "
+            f"ln({settling.FIT_HIGH / settling.FIT_LOW:g}). A bit step is the worse of a decision of 1 and of 0, "
+            "with the higher bits held at the slower reference, and the worse of the other plates on their switches "
+            "and held stiffly. Their switches' resistance at VCM moves several times with VDDD, and a slow one hides "
+            "part of the stepping plate's tail from the top plate. The hold step takes a full-scale input to VCM.", ""]
     if found.delays is not None:
         names = list(found.delays)
         out += ["Simulated delay of each bit step (ns), the later of the two halves:", "",

@@ -6,11 +6,14 @@ import numpy as np
 
 from drover import devicedata, settling, switchsizing
 
-# The record of the tracking bench: the input at bin 2047 of 4096, the frequency of the dynamic bench, and the
-# sampling period stretched to 17/32 of an input period, so that 32 samples land on 32 evenly spaced phases
-RECORD = 32
+# The tracking bench drives its input at bin 2047 of 4096, the frequency of the dynamic bench, and stretches the
+# sampling period to 11/20 of an input period, so that 20 samples land on 20 evenly spaced phases. A stride of 11,
+# prime to 20 and near half of it, keeps successive samples nearly opposite, as they are in the converter near fs/2,
+# and keeps the stretched period (220.1 ns at 5 MS/s) at or above the conversion period.
+RECORD = 20
+STRIDE = 11
 INPUT_BIN = 2047 / 4096
-STRETCH = 17 / 32
+STRETCH = STRIDE / RECORD
 
 # Harmonics counted in the THD, and the fewest samples on whose grid the ninth does not fold onto a lower one
 HIGHEST_HARMONIC = 9
@@ -35,13 +38,13 @@ def input_frequency(fs_hz):
 
 
 def stretched_period(fs_hz):
-    """The sampling period of the tracking bench: 17/32 of an input period."""
+    """The sampling period of the tracking bench: STRIDE/RECORD of an input period."""
     return STRETCH / input_frequency(fs_hz)
 
 
 def record_phases(count=RECORD):
     """Phase of each sample of the record, in input cycles from the first sample, within one cycle."""
-    return [(k * STRETCH) % 1.0 for k in range(count)]
+    return [(k * STRIDE % RECORD) / RECORD for k in range(count)]
 
 
 def amplitude(vdd, dbfs):
@@ -132,9 +135,9 @@ def half_front(array, half, network, input_kind, input_widths, cm, top, ladder, 
     """One half during sampling: every sampled plate on its input switch, the ladder plates on their VCM switches,
     and the top plate and the ladder nodes on their reset gates.
 
-    input_widths gives each sampled plate's input-switch width (bit -> um, None for the input unit), cm is (kind, bit -> width) of the
-    ladder plates' VCM switches, and top and ladder are (kind, width) of the reset gates. extra adds capacitance to
-    ground at any node.
+    input_widths gives each sampled plate's input-switch width (bit -> um, None for the input unit), cm is
+    (kind, bit -> width) of the ladder plates' VCM switches, and top and ladder are (kind, width) of the reset gates.
+    extra adds capacitance to ground at any node.
     """
     switches = []
     for bit in switchsizing.plate_bits(array):

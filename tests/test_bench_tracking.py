@@ -40,11 +40,11 @@ def environment(folder, netlist_path, header, **changes):
     return {name: value for name, value in values.items() if value is not None}
 
 
-def write_deck(folder, schematic, fs_msps=5, delay=0.0, samples=tracking.RECORD):
+def write_deck(folder, schematic, fs_msps=5, delay=0.0, samples=tracking.RECORD, accuracy=bench.Accuracy()):
     record = bench.Record(timing.table(fs_msps), samples, delay)
     peak = tracking.amplitude(VDD, -0.5)
     text = bench.deck(runner.read_ports(schematic), 2, folder / "header.spice", schematic, VDD,
-                      record, peak)
+                      record, peak, accuracy)
     return record, text
 
 
@@ -76,7 +76,7 @@ def test_the_input_is_exactly_at_bin_2047_of_4096(tmp_path, schematic, fs_msps):
     assert peak == pytest.approx(0.9 * 10 ** (-0.5 / 20))
 
 
-@pytest.mark.parametrize("fs_msps, period_ns", [(5, 212.6038105), (10, 106.3019052)])
+@pytest.mark.parametrize("fs_msps, period_ns", [(5, 220.1074744), (10, 110.0537372)])
 def test_sampling_edges_lie_one_stretched_period_apart_with_the_normal_window(tmp_path, schematic, fs_msps,
                                                                                period_ns):
     record, text = write_deck(tmp_path, schematic, fs_msps)
@@ -85,7 +85,8 @@ def test_sampling_edges_lie_one_stretched_period_apart_with_the_normal_window(tm
     print(f"{fs_msps} MS/s: period {period / NS:.7f} ns, SAMPLE_TOP falls at {table.sample_top_fall / NS} ns, "
           f"SAMPLE at {table.sample_fall / NS} ns")
     assert period == pytest.approx(period_ns * NS, abs=1e-16)
-    assert record.period == period
+    assert period == pytest.approx(11 / 20 / (2047 / 4096 * fs_msps * 1e6), rel=1e-15)
+    assert record.period == period and period >= table.period
     if fs_msps == 5:
         assert (table.sample_top_fall, table.sample_fall) == pytest.approx((37.5 * NS, 43.75 * NS))
     count = tracking.RECORD + bench.LEAD_IN
@@ -112,10 +113,16 @@ def test_phases_of_the_deck_cover_the_grid(tmp_path, schematic):
     phases = [(frequency * (t - falls[0])) % 1.0 for t in falls]
     order = tracking.grid_order(phases)
     print(f"{len(phases)} samples, grid order {order.tolist()}")
-    assert len(phases) == tracking.RECORD
-    assert sorted(order.tolist()) == list(range(tracking.RECORD))
+    assert len(phases) == tracking.RECORD == 20
+    assert sorted(order.tolist()) == list(range(20))
+    assert [round(phase * 20) for phase in phases] == [k * 11 % 20 for k in range(20)]
     assert phases == pytest.approx(record.phases(), abs=1e-9)
     assert phases == pytest.approx(tracking.record_phases(), abs=1e-9)
+
+    # Successive samples, the lead-in with them, lie 0.55 of an input cycle apart
+    every = [t for t, level in pwl_edges(source(text, "sample_top"))[0] if level == 0]
+    steps = [(frequency * (later - earlier)) % 1.0 for earlier, later in zip(every, every[1:])]
+    assert steps == pytest.approx([0.55] * (len(every) - 1), abs=1e-9)
 
 
 def test_each_sample_is_read_just_before_the_next_sample_rise(tmp_path, schematic):
@@ -130,6 +137,46 @@ def test_each_sample_is_read_just_before_the_next_sample_rise(tmp_path, schemati
     assert reads == pytest.approx(wanted, abs=1e-16)
 
 
+# Accuracy
+
+def control_lines(text):
+    return text[text.index(".control\n") + 9:text.index("let difference")].splitlines()
+
+
+def test_trtol_is_tight_from_before_each_sample_top_fall_to_after_it(tmp_path, schematic):
+    record, text = write_deck(tmp_path, schematic)
+    lines = control_lines(text)
+    stops = [float(line.split("=")[1]) for line in lines if line.startswith("stop when time = ")]
+    falls = [t for t, level in pwl_edges(source(text, "sample_top"))[0] if level == 0]
+    print(f"{len(stops)} stops, the first at {stops[:2]} s; SAMPLE_TOP falls at {falls[:1]} s")
+    assert len(falls) == tracking.RECORD + bench.LEAD_IN
+    assert stops[0::2] == pytest.approx([fall - 0.5 * NS for fall in falls], abs=1e-16)
+    assert stops[1::2] == pytest.approx([fall + 2 * NS for fall in falls], abs=1e-16)
+    assert all(later - earlier > 200 * NS for earlier, later in zip(stops[1::2], stops[2::2]))
+
+    # The run starts at trtol 20 and pauses at every stop, going to 0.25 inside each window and back to 20 after it
+    assert re.search(r"^\.options method=gear trtol=20$", text, re.MULTILINE)
+    after = lines[len(stops):]
+    assert after[0] == "run"
+    assert after[1:] == ["option trtol=0.25", "resume", "option trtol=20", "resume"] * len(falls)
+
+
+def test_one_trtol_runs_without_pausing(tmp_path, schematic):
+    _, text = write_deck(tmp_path, schematic, accuracy=bench.Accuracy(trtol=1, top_trtol=1))
+    assert control_lines(text) == ["run"]
+    assert re.search(r"^\.options method=gear trtol=1$", text, re.MULTILINE)
+    assert "resume" not in text and "stop when" not in text
+
+
+def test_step_and_edge_reach_the_deck(tmp_path, schematic):
+    record, text = write_deck(tmp_path, schematic, accuracy=bench.Accuracy(step=2.5e-9, edge=200e-12))
+    assert re.search(r"^\.tran 2\.5e-09 (\S+)$", text, re.MULTILINE)
+    numbers = [float(value) for value in re.search(r"PWL\((.*)\)", source(text, "sample_top")).group(1).split()]
+    times = numbers[::2]
+    ramps = [later - earlier for earlier, later in zip(times[1:], times[2:])][::2]
+    assert ramps == pytest.approx([200e-12] * len(ramps), abs=1e-18)
+
+
 def test_sample_delay_moves_the_sample_fall_alone(tmp_path, schematic):
     _, normal = write_deck(tmp_path, schematic)
     _, delayed = write_deck(tmp_path, schematic, delay=5 * NS)
@@ -141,13 +188,27 @@ def test_sample_delay_moves_the_sample_fall_alone(tmp_path, schematic):
 
 
 def test_a_record_off_the_grid_fails():
+    held = -np.sin(2 * np.pi * np.array(tracking.record_phases()))
     phases = tracking.record_phases()
     phases[5] = phases[6]
-    held = -np.sin(2 * np.pi * np.array(tracking.record_phases()))
     with pytest.raises(runner.BenchError, match="same phase"):
         bench.spectrum_figures(phases, held, 1.0)
-    with pytest.raises(runner.BenchError, match="cannot resolve"):
-        bench.spectrum_figures(tracking.record_phases(16), held[:16], 1.0)
+    phases = tracking.record_phases()
+    phases[7] += 0.002 / 20
+    with pytest.raises(runner.BenchError, match="off the 20-point phase grid"):
+        bench.spectrum_figures(phases, held, 1.0)
+    phases[7] -= 0.0011 / 20
+    assert dict(bench.spectrum_figures(phases, held, 1.0))["thd_db"] < -100
+
+
+def test_fewer_than_20_samples_fail():
+    phases = [k / 19 for k in range(19)]
+    held = -np.sin(2 * np.pi * np.array(phases))
+    with pytest.raises(runner.BenchError, match="19 samples cannot resolve"):
+        bench.spectrum_figures(phases, held, 1.0)
+    phases = [k / 20 for k in range(20)]
+    held = -np.sin(2 * np.pi * np.array(phases))
+    assert dict(bench.spectrum_figures(phases, held, 1.0))["thd_db"] < -250
 
 
 def test_figures_of_a_record_with_a_third_harmonic():
@@ -184,6 +245,14 @@ def test_log_of_a_run_reads():
     assert rows["gain"] == pytest.approx(0.8924420378, rel=1e-9)
 
 
+def test_time_points_and_iterations_of_a_run_read():
+    log = ("Transient iterations = 1174\nTransient timepoints = 588\nAccepted timepoints = 586\n"
+           "Rejected timepoints = 2\n")
+    assert runner.statistics(log) == "586 time points accepted and 2 rejected, 1174 Newton iterations"
+    assert runner.statistics("Accepted timepoints = 586\nRejected timepoints = two\n") == (
+        "586 time points accepted and ? rejected, ? Newton iterations")
+
+
 @pytest.mark.parametrize("case, says", [
     ("missing_measure", "held_17 missing"),
     ("garbled_number", "held_17 is not a number"),
@@ -204,20 +273,20 @@ def test_held_values_compare_by_hand(tmp_path):
     lsb = 2 * VDD / 1024
     moved = held.copy()
     moved[7] += 0.5 * 0.9 * lsb
-    moved[20] -= 0.25 * 0.9 * lsb
+    moved[15] -= 0.25 * 0.9 * lsb
     change, worst = bench.held_change(record, moved, tmp_path / "held.csv", 0.9, VDD)
     assert (change, worst) == (pytest.approx(0.5, rel=1e-6), 7)
-    moved[20] -= 0.5 * 0.9 * lsb
-    assert bench.held_change(record, moved, tmp_path / "held.csv", 0.9, VDD) == (pytest.approx(0.75, rel=1e-6), 20)
+    moved[15] -= 0.5 * 0.9 * lsb
+    assert bench.held_change(record, moved, tmp_path / "held.csv", 0.9, VDD) == (pytest.approx(0.75, rel=1e-6), 15)
 
 
 def test_held_values_of_another_record_fail(tmp_path):
-    bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(5), 20), np.zeros(20))
+    bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(5), 16), np.zeros(16))
     with pytest.raises(runner.BenchError, match="do not fall at the times"):
-        bench.held_change(record_of_logs(), np.zeros(32), tmp_path / "held.csv", 0.9, VDD)
-    bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(10)), np.zeros(32))
+        bench.held_change(record_of_logs(), np.zeros(20), tmp_path / "held.csv", 0.9, VDD)
+    bench.write_held(tmp_path / "held.csv", bench.Record(timing.table(10)), np.zeros(20))
     with pytest.raises(runner.BenchError, match="do not fall at the times"):
-        bench.held_change(record_of_logs(), np.zeros(32), tmp_path / "held.csv", 0.9, VDD)
+        bench.held_change(record_of_logs(), np.zeros(20), tmp_path / "held.csv", 0.9, VDD)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -258,10 +327,17 @@ def test_missing_or_garbled_parameter_fails(tmp_path, plain_header, schematic, n
 
 
 @pytest.mark.parametrize("arguments", [["--sample-delay", "-1"], ["--samples", "0"], ["--step", "0"],
-                                       ["--step", "nan"]])
+                                       ["--step", "nan"], ["--trtol", "0"], ["--top-trtol", "-1"],
+                                       ["--top-trtol", "inf"], ["--edge", "0"]])
 def test_bad_study_option_fails(arguments):
     with pytest.raises(SystemExit):
         bench.options(arguments)
+
+
+def test_study_options_set_the_accuracy():
+    assert bench.options([]).accuracy == bench.Accuracy(5e-9, 20, 0.25, 50e-12)
+    chosen = bench.options(["--step", "2.5", "--trtol", "1", "--top-trtol", "0.25", "--edge", "200"])
+    assert chosen.accuracy == bench.Accuracy(pytest.approx(2.5e-9), 1, 0.25, pytest.approx(200e-12))
 
 
 def test_script_fails_without_figures_on_an_ngspice_error(tmp_path, plain_header, cell_without_switches,

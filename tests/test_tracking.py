@@ -17,18 +17,38 @@ TOP = 0.01e-12
 
 def test_frequency_and_stretched_period_of_the_record():
     assert tracking.input_frequency(FS) == 2047 / 4096 * FS
-    assert tracking.stretched_period(FS) == pytest.approx(17 / 32 / (2047 / 4096 * FS), rel=1e-15)
-    assert tracking.stretched_period(FS) * 1e9 == pytest.approx(212.6038, abs=1e-4)
+    assert tracking.stretched_period(FS) == pytest.approx(11 / 20 / (2047 / 4096 * FS), rel=1e-15)
+    assert tracking.stretched_period(FS) * 1e9 == pytest.approx(220.1075, abs=1e-4)
+    assert tracking.stretched_period(FS) >= 1 / FS
     with pytest.raises(tracking.TrackingError):
         tracking.input_frequency(0.0)
 
 
 def test_record_phases_cover_the_grid_once():
     phases = tracking.record_phases()
-    assert len(phases) == 32
-    assert sorted(round(phase * 32) for phase in phases) == list(range(32))
-    assert all(abs(phase * 32 - round(phase * 32)) < 1e-9 for phase in phases)
-    assert phases[1] == pytest.approx(17 / 32)
+    print(f"{len(phases)} phases in twentieths: {[round(phase * 20) for phase in phases]}")
+    assert len(phases) == 20
+    assert sorted(round(phase * 20) for phase in phases) == list(range(20))
+    assert all(abs(phase * 20 - round(phase * 20)) < 1e-12 for phase in phases)
+    assert phases[:3] == pytest.approx([0.0, 11 / 20, 2 / 20], abs=1e-15)
+
+
+def test_successive_samples_are_nearly_opposite():
+    phases = np.array(tracking.record_phases())
+    steps = np.diff(phases) % 1.0
+    print(f"phase step {steps[0]} cycles")
+    assert steps == pytest.approx(np.full(19, 0.55), abs=1e-12)
+    assert np.all(2 * np.abs(np.sin(np.pi * steps)) > 1.97)
+
+
+def test_a_stride_that_shares_a_factor_with_the_record_leaves_phases_empty():
+    for stride in (10, 12, 15):
+        phases = [(k * stride % 20) / 20 for k in range(20)]
+        with pytest.raises(tracking.TrackingError, match="same phase"):
+            tracking.grid_order(phases)
+    for stride in (9, 11, 13):
+        phases = [(k * stride % 20) / 20 for k in range(20)]
+        assert sorted(tracking.grid_order(phases).tolist()) == list(range(20))
 
 
 def tone(phases, third=0.0, shift=0.3):
@@ -61,6 +81,18 @@ def test_a_ninth_harmonic_is_counted_and_a_tenth_is_not():
     assert found.thd_db < -250
 
 
+def test_each_harmonic_up_to_the_ninth_is_read_at_its_own_level():
+    phases = tracking.record_phases()
+    angle = 2 * math.pi * np.asarray(phases)
+    levels = {k: 10 ** (-(60 + 2 * k) / 20) for k in range(2, 10)}
+    values = np.sin(angle) + sum(level * np.cos(k * angle + 0.1 * k) for k, level in levels.items())
+    found = tracking.spectrum(phases, values)
+    for k, level in levels.items():
+        print(f"hd{k}: {20 * math.log10(found.harmonics[k]):.6f} dBc, {20 * math.log10(level):.6f} dBc put in")
+        assert found.harmonics[k] == pytest.approx(level, rel=1e-9)
+    assert found.thd_db == pytest.approx(10 * math.log10(sum(level ** 2 for level in levels.values())), abs=1e-9)
+
+
 def test_a_record_that_leaves_a_phase_empty_fails():
     phases = tracking.record_phases()
     phases[5] = phases[6]
@@ -70,10 +102,10 @@ def test_a_record_that_leaves_a_phase_empty_fails():
 
 def test_a_phase_off_the_grid_fails():
     phases = tracking.record_phases()
-    phases[3] += 0.01 / 32
-    with pytest.raises(tracking.TrackingError, match="off the 32-point phase grid"):
+    phases[3] += 0.01 / 20
+    with pytest.raises(tracking.TrackingError, match="off the 20-point phase grid"):
         tracking.spectrum(phases, tone(phases))
-    phases[3] -= 0.0099 / 32
+    phases[3] -= 0.0099 / 20
     assert tracking.spectrum(phases, tone(phases)).thd_db < -100
 
 
@@ -91,10 +123,10 @@ def test_garbled_records_fail():
     values[4] = math.nan
     with pytest.raises(tracking.TrackingError, match="not finite"):
         tracking.spectrum(phases, values)
-    with pytest.raises(tracking.TrackingError, match="31 values for 32 phases"):
-        tracking.spectrum(phases, tone(phases)[:31])
+    with pytest.raises(tracking.TrackingError, match="19 values for 20 phases"):
+        tracking.spectrum(phases, tone(phases)[:19])
     with pytest.raises(tracking.TrackingError, match="no fundamental"):
-        tracking.spectrum(phases, np.zeros(32))
+        tracking.spectrum(phases, np.zeros(20))
 
 
 # Model
@@ -129,7 +161,7 @@ def test_a_linear_switch_gives_the_first_order_rc_by_hand():
     phases, values = held("P", lambda channel: np.full(channel.shape, 5000.0))
     omega_rc = 2 * math.pi * tracking.input_frequency(FS) * 5001.0 * PLATE
     order = tracking.grid_order(phases)
-    bins = np.fft.rfft(-values[order]) / 32
+    bins = np.fft.rfft(-values[order]) / len(phases)
     scale = 0.8 * PLATE / (PLATE + TOP)
     assert 2 * abs(bins[1]) / scale == pytest.approx(1 / math.sqrt(1 + omega_rc ** 2), rel=2e-3)
     lag = -(np.angle(bins[1]) + math.pi / 2)
