@@ -231,18 +231,20 @@ def record_of_logs():
 
 
 def test_log_of_a_run_reads():
-    held = bench.read_held((CASES / "tracking_log_good.txt").read_text(), record_of_logs())
+    log = (CASES / "tracking_log_good.txt").read_text()
+    held = bench.read_held(log, record_of_logs())
     print(f"held values {held[:4]} ...")
     assert len(held) == tracking.RECORD
-    assert held[0] == 1.068594
-    assert held[12] == 5.289135e-03
-    assert held[31] == -8.379882e-01
+    assert held[0] == 1.190462
+    assert held[7] == -6.484096e-02
+    assert held[19] == -8.401451e-01
+    assert runner.statistics(log) == "4265 time points accepted and 919 rejected, 19671 Newton iterations"
 
     # The run printed these figures from the same values
     rows = dict(bench.spectrum_figures(tracking.record_phases(), held, tracking.amplitude(VDD, -0.5)))
-    assert rows["thd_db"] == pytest.approx(-67.2190654, abs=1e-6)
-    assert rows["hd3_db"] == pytest.approx(-69.25348347, abs=1e-6)
-    assert rows["gain"] == pytest.approx(0.8924420378, rel=1e-9)
+    assert rows["thd_db"] == pytest.approx(-72.41529957, abs=1e-6)
+    assert rows["hd3_db"] == pytest.approx(-75.19790624, abs=1e-6)
+    assert rows["gain"] == pytest.approx(0.8944286249, rel=1e-9)
 
 
 def test_time_points_and_iterations_of_a_run_read():
