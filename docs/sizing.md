@@ -159,7 +159,7 @@ Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.
 
 ## Input switch
 
-The input switch is chosen by the distortion that it leaves on the sampled value, together with the top-plate switch, which carries the same current. The input is a -0.5 dBFS sine at 2047/4096 of the sample rate, as the dynamic bench applies it. The model integrates each half's RC network over the sampling window, every closed switch at its on-resistance for its channel voltage, the input switches' junctions on their plates. It takes the held differential top-plate value of 32 samples on evenly spaced phases of the input and the THD from harmonics 2 to 9. The tool chooses the candidate of least gate area that stays at or under -70 dBc at every corner.
+The input switch is chosen by the distortion that it leaves on the sampled value, together with the top-plate switch, which carries the same current. The input is a -0.5 dBFS sine at 2047/4096 of the sample rate, as the dynamic bench applies it. The model integrates each half's RC network over the sampling window, every closed switch at its on-resistance for its channel voltage, the input switches' junctions on their plates. It takes the held differential top-plate value of 20 samples on evenly spaced phases of the input and the THD from harmonics 2 to 9. The tool chooses the candidate of least gate area that stays at or under -70 dBc at every corner.
 
 The bootstrapped switch is modelled with its gate at the level it passes plus VDDD at its trough and its body at VSS. The model leaves out the charge that its boost capacitor shares with the gates, and the body tie that the drawn switch needs to keep every terminal pair within the supply.
 
@@ -190,14 +190,14 @@ Each candidate is the narrowest on a ladder of 2^(1/4) steps from 0.125 um to 32
 
 | Kind | Width a unit (um) | Gate area a half (um2) | THD at tt (dBc) | THD at ss (dBc) | THD at ss_cold (dBc) | THD at ff (dBc) | Verdict |
 |---|---|---|---|---|---|---|---|
-| tg |  |  | -73.9 | -70.4 | -38.4 | -83.6 | misses at 32 um |
-| tg_lvt |  |  | -89.7 | -80.4 | -65.1 | -97.1 | misses at 32 um |
+| tg |  |  | -72.3 | -68.8 | -38.0 | -85.2 | misses at 32 um |
+| tg_lvt |  |  | -90.2 | -80.4 | -64.9 | -93.3 | misses at 32 um |
 | boost |  |  | -121.6 | -108.4 | -62.9 | -140.6 | misses at 32 um |
 
 The top-plate reset gates stay at the 64.03 um that the sampled charge asks for. With a wide bootstrapped input switch they alone give -62.9 dBc at ss_cold in the model. Wider gates give less in the model but more in the tracking bench, whose figures are in the README.
 
-No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -65.1 dBc at its worst corner at the widest width tried.
-The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -75.1 dBc at tt, -65.9 dBc at ss, -57.4 dBc at ss_cold, -82.3 dBc at ff with VDDD at its trough, and -77.8 dBc at tt, -69.3 dBc at ss, -58.7 dBc at ss_cold, -80.6 dBc at ff with VDDD at vdd as the benches drive it.
+No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -64.9 dBc at its worst corner at the widest width tried.
+The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -75.5 dBc at tt, -65.9 dBc at ss, -55.3 dBc at ss_cold, -78.6 dBc at ff with VDDD at its trough, and -75.6 dBc at tt, -69.8 dBc at ss, -57.6 dBc at ss_cold, -78.9 dBc at ff with VDDD at vdd as the benches drive it.
 
 ## Units tried for the chosen split
 
