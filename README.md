@@ -292,8 +292,8 @@ on-resistance changes with the level they pass. The sampled value therefore carr
 input frequency, and bottom-plate sampling does not remove them. `make size` predicts this tracking distortion
 (drover/tracking.py) for a -0.5 dBFS input at 2047/4096 of the sample rate, the input of the dynamic bench. The model
 integrates each half's RC network over the sampling window with every closed switch at its on-resistance for its
-channel voltage, samples 32 evenly spaced phases of the input and takes the THD of the held differential top-plate
-value from harmonics 2 to 9. The [tracking] table of design/sar10.toml gives the input level and the target, -70 dBc
+channel voltage, samples the 20 evenly spaced phases of the tracking bench's record and takes the THD of the held
+differential top-plate value from harmonics 2 to 9. The [tracking] table of design/sar10.toml gives the input level and the target, -70 dBc
 at every corner, which leaves margin under the -64 dBc of the project's tracking row.
 
 The tool sizes three input switch candidates to the target, each together with the top-plate reset gates as drawn:
@@ -311,9 +311,10 @@ gave -68.0 and -69.0 dBc in signoff sim runs. The model takes each switch at its
 it does not see the top-plate gates opening, which appears to set the distortion at tt and ff.
 
 The cell draws low-threshold input switches of the width that the settling asks for, 10.5 kohm a unit (235 um for
-bit 8). In signoff sim runs of the tracking bench on that cell they gave -72.8 dBc at tt, -67.2 dBc at ss,
--60.6 dBc at ss_cold and -73.8 dBc at ff, against -77.8, -69.3, -58.7 and -80.6 dBc in the model with VDDD at vdd.
-The tracking row is met except at ss_cold, and signoff/pending lists it with the front end's open parts.
+bit 8). On the 20-phase record they gave -72.4 dBc at tt, -67.3 dBc at ss, -60.0 dBc at ss_cold and -73.1 dBc at ff
+(the tracking bench's runs below), against -75.6, -69.8, -57.6 and -78.9 dBc in the model with VDDD at vdd
+(`make size` at commit eb5a98c). The tracking row is met except at ss_cold, and signoff/pending lists it with the
+front end's open parts.
 
 ## Linearity bench
 
@@ -575,21 +576,35 @@ step.
 
 The tracking bench (benches/tracking.py, a [[bench]] command of signoff) runs one ngspice transient on the extracted
 sar10_cdac. It drives VINP and VINN with a differential sine at exactly 2047/4096 of fs and at the corner's
-input_dbfs (-0.5 dBFS), the input of the dynamic bench. Only the sampling period is stretched, to 17/32 of an input
-period (212.6 ns at 5 MS/s), and each period keeps the normal window of the timing table, so the 32 samples land on
-32 evenly spaced phases of the input. UP and DN stay low, so every bottom plate goes to VCM in the hold. One lead-in
-sample comes first, so that every counted sample starts from a held conversion.
+input_dbfs (-0.5 dBFS), the input of the dynamic bench. Only the sampling period is stretched, to 11/20 of an input
+period (220.1 ns at 5 MS/s), and each period keeps the normal window of the timing table, so the 20 samples land on
+20 evenly spaced phases of the input. Successive samples lie 198 degrees of the input apart, nearly opposite, as they
+are near fs/2 in the converter. UP and DN stay low, so every bottom plate goes to VCM in the hold. One lead-in sample
+comes first, so that every counted sample starts from a held conversion.
 
-The bench reads each held differential top-plate voltage 0.1 ns before the next SAMPLE rise, orders the 32 values by
+The bench reads each held differential top-plate voltage 0.1 ns before the next SAMPLE rise, orders the 20 values by
 phase and prints the THD from harmonics 2 to 9 (thd_db), each harmonic (hd2_db to hd9_db), the fundamental and the
-gain. It also counts overlaps of two switches of one plate, as the linearity bench does. The project's row tracking
-in signoff/sar10.toml holds thd_db at -64 dBc or less at every corner, the share of distortion that 57 dB of SNDR
-leaves at -0.5 dBFS.
+gain. On a grid of 20 phases the harmonics up to the ninth keep bins of their own. The bench also counts overlaps of
+two switches of one plate, as the settling bench does. The project's row tracking in signoff/sar10.toml holds thd_db
+at -64 dBc or less at every corner, the share of distortion that 57 dB of SNDR leaves at -0.5 dBFS.
 
-The transient uses Gear integration, trtol = 1 and KLU, with a largest step of 5 ns. At tt a 2.5 ns step moved the
-THD by 0.013 dB and no held value by more than 0.011 LSB. On the cell of 10.5 kohm switches, ngspice took 1,027 to
-1,204 s a run with the four corners run at once, far over the 2 minutes of the plan, and signoff/pending lists that.
-In the runs of commit e7a7e30, most of the time points sat at the SAMPLE and SAMPLE_TOP edges.
+The transient uses Gear integration and KLU, with a largest step of 5 ns. The held charge is set while the top-plate
+switch opens, so trtol is 0.25 from 0.5 ns before each SAMPLE_TOP fall to 2 ns after it, and 20 elsewhere, where the
+SAMPLE edges hold most of the time points and have settled long before the next SAMPLE_TOP fall.
+
+| Corner | 20 phases (dBc) | 32 phases (dBc) | ngspice, 20 phases (s) |
+|---|---|---|---|
+| tt | -72.42 | -72.79 | 429 |
+| ss | -67.28 | -67.2 | 369 |
+| ss_cold | -60.00 | -60.63 | 453 |
+| ff | -73.11 | -73.8 | 409 |
+
+The 20-phase figures come from signoff sim runs of commits a6dab73 (tt and ss_cold) and ab2c410 (ss and ff), two runs
+at once. The 32-phase figures at tt and ss_cold come from signoff sim runs of the bench of commit e74104a on the same
+cell, which took 1,282 and 1,405 s, and those at ss and ff from the runs of the cell of 10.5 kohm switches at commit
+b152142. The two records differ by 0.37 dB at tt and 0.63 dB at ss_cold, so the 0.5 dB that the bench-budget repair
+asked for is missed at ss_cold, and signoff/pending lists it. The row is met at tt, ss and ff with either record and
+missed at ss_cold with both.
 
 The bench takes options for studies, which signoff never passes: `--sample-delay NS` moves only the SAMPLE fall
 later, `--samples N` shortens the record, `--step NS` sets the largest step, and `--compare FOLDER` prints the
