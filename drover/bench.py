@@ -41,19 +41,6 @@ def print_figures(rows):
 
 # Environment
 
-def number(name, environment=os.environ):
-    text = environment.get(name)
-    if text is None:
-        raise BenchError(f"{name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {text!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{name} must be a positive number, not {text!r}")
-    return value
-
-
 def signed_number(name, environment=os.environ):
     text = environment.get(name)
     if text is None:
@@ -64,6 +51,18 @@ def signed_number(name, environment=os.environ):
         raise BenchError(f"{name} is not a number: {text!r}") from None
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite: {text!r}")
+    return value
+
+
+def number(name, environment=os.environ):
+    try:
+        value = signed_number(name, environment)
+    except BenchError as error:
+        if "is not finite" not in str(error):
+            raise
+        value = math.nan
+    if not value > 0:
+        raise BenchError(f"{name} must be a positive number, not {environment.get(name)!r}")
     return value
 
 
