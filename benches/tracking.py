@@ -3,6 +3,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -179,6 +180,20 @@ def read_held(log, record):
     return np.array([values[name] for name in measure_names(record)])
 
 
+def check_pauses(log, record, accuracy):
+    """Fail unless ngspice paused at the edge of every window, in order, so that no window ran at the wrong trtol."""
+    if accuracy.top_trtol == accuracy.trtol:
+        return
+    wanted = [moment for window in top_windows(record) for moment in window]
+    found = [float(value) for value in re.findall(r"condition met: stop\s+when time = (\S+)", log)]
+    if len(found) != len(wanted):
+        raise BenchError(f"ngspice paused {len(found)} times, not at the {len(wanted)} edges of the SAMPLE_TOP "
+                         "windows")
+    for moment, paused in zip(wanted, found):
+        if abs(paused - moment) > 1e-5 * moment:
+            raise BenchError(f"ngspice paused at {paused:g} s where a window's edge lies at {moment:g} s")
+
+
 # Figures
 
 def spectrum_figures(phases, held, peak):
@@ -308,6 +323,7 @@ def run(chosen, environment=os.environ):
     log = run_ngspice(folder, deck(ports, ladder, header, netlist, vdd, record, peak, chosen.accuracy))
     switches = bench.plate_switches(ladder)
     try:
+        check_pauses(log, record, chosen.accuracy)
         held = read_held(log, record)
         times, waves = bench.read_waves(folder / WAVES, ["difference", *bench.gate_vectors(switches)])
     except BenchError as error:

@@ -247,6 +247,31 @@ def test_log_of_a_run_reads():
     assert rows["gain"] == pytest.approx(0.8944286249, rel=1e-9)
 
 
+def test_pauses_of_a_run_read():
+    log = (CASES / "tracking_log_good.txt").read_text()
+    print(f"{log.count('condition met')} pauses in the log")
+    bench.check_pauses(log, record_of_logs(), bench.Accuracy())
+
+
+def test_a_missed_or_misplaced_pause_fails():
+    log = (CASES / "tracking_log_good.txt").read_text()
+    lines = log.splitlines()
+    pauses = [index for index, line in enumerate(lines) if "condition met" in line]
+    missed = "\n".join(line for index, line in enumerate(lines) if index != pauses[7])
+    with pytest.raises(runner.BenchError, match="paused 41 times, not at the 42 edges"):
+        bench.check_pauses(missed, record_of_logs(), bench.Accuracy())
+    moved = log.replace("stop  when time = 3.95e-08", "stop  when time = 3.95004e-08")
+    with pytest.raises(runner.BenchError, match="paused at 3.95004e-08 s where a window's edge lies at 3.95e-08 s"):
+        bench.check_pauses(moved, record_of_logs(), bench.Accuracy())
+    bench.check_pauses(log.replace("stop  when time = 3.95e-08", "stop  when time = 3.95003e-08"), record_of_logs(),
+                       bench.Accuracy())
+
+    # A run at one trtol does not pause
+    bench.check_pauses("", record_of_logs(), bench.Accuracy(trtol=1, top_trtol=1))
+    with pytest.raises(runner.BenchError, match="paused 0 times"):
+        bench.check_pauses("", record_of_logs(), bench.Accuracy())
+
+
 def test_time_points_and_iterations_of_a_run_read():
     log = ("Transient iterations = 1174\nTransient timepoints = 588\nAccepted timepoints = 586\n"
            "Rejected timepoints = 2\n")
