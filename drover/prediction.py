@@ -15,6 +15,7 @@ DESIGN = ROOT / "design" / "sar10.json"
 CONFIG = "signoff/sar10.toml"
 PENDING = ROOT / "signoff" / "pending"
 SETTLING_CHECK = "check-prediction:settling"
+BENCH_WEIGHTS_CHECK = "check-prediction:bench-weights"
 BENCH = "linearity"
 CORNER = "tt"
 CORNERS = ("tt", "ss", "ss_cold", "ff")
@@ -393,13 +394,14 @@ def run_weights(root=ROOT, design=DESIGN, echo=print, simulated=False):
     return report(check_weights(predicted, gain, measured, measured_gain), echo)
 
 
-def run_bench_weights(root=ROOT, design=DESIGN, echo=print):
+def run_bench_weights(root=ROOT, design=DESIGN, echo=print, pending=PENDING):
     """The linearity bench's weights against the settling bench's transient weights at tt, both from the last
     sign-off run."""
     bits = len(read_prediction(design)[0])
     weights, gain = read_figures(run_log(BENCH, CORNER, root), bits)
     transient_weights, transient_gain = read_figures(run_log(SETTLING_BENCH, CORNER, root), bits)
-    return report(check_bench_weights(weights, gain, transient_weights, transient_gain), echo)
+    passed = report(check_bench_weights(weights, gain, transient_weights, transient_gain), echo)
+    return judge_listed(BENCH_WEIGHTS_CHECK, passed, echo, pending)
 
 
 def run_yield(root=ROOT, design=DESIGN, echo=print):

@@ -156,10 +156,24 @@ def sign_off_run(root, logs):
 def test_bench_weights_read_from_the_sign_off_run(tmp_path):
     root = sign_off_run(tmp_path, {("linearity", "tt"): "prediction_log_good.txt",
                                    ("settling", "tt"): "prediction_log_good.txt"})
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
     said = []
-    assert prediction.run_bench_weights(root, echo=said.append)
+    assert prediction.run_bench_weights(root, echo=said.append, pending=pending)
     print("\n".join(said))
     assert len(said) == 10
+
+
+@pytest.mark.parametrize("listed", [True, False])
+def test_bench_weights_apart_pass_only_while_listed(tmp_path, listed):
+    root = sign_off_run(tmp_path, {("linearity", "tt"): "prediction_log_good.txt",
+                                   ("settling", "tt"): "prediction_log_settling_apart.txt"})
+    pending = tmp_path / "pending"
+    pending.write_text("drover:miss:check-prediction:bench-weights  a reason\n" if listed else "\n")
+    said = []
+    assert prediction.run_bench_weights(root, echo=said.append, pending=pending) is listed
+    print("\n".join(said))
+    assert any(line.startswith("check-prediction: OFF bit 8") for line in said)
 
 
 @pytest.mark.parametrize("absent", ["linearity", "settling"])
