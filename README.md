@@ -592,23 +592,27 @@ The transient uses Gear integration and KLU, with a largest step of 5 ns. The he
 switch opens, so trtol is 0.25 from 0.5 ns before each SAMPLE_TOP fall to 2 ns after it, and 20 elsewhere, where the
 SAMPLE edges hold most of the time points and have settled long before the next SAMPLE_TOP fall.
 
-| Corner | 20 phases (dBc) | 32 phases (dBc) | ngspice, 20 phases (s) |
-|---|---|---|---|
-| tt | -72.42 | -72.79 | 429 |
-| ss | -67.28 | -67.2 | 369 |
-| ss_cold | -60.00 | -60.63 | 453 |
-| ff | -73.11 | -73.8 | 409 |
+| Corner | 20 phases (dBc) | 32 phases (dBc) | ngspice, 20 phases (s) | ngspice, 32 phases (s) |
+|---|---|---|---|---|
+| tt | -72.42 | -72.79 | 429 | 1,282 |
+| ss | -67.28 | -67.18 | 369 | 1,237 |
+| ss_cold | -60.00 | -60.63 | 453 | 1,405 |
+| ff | -73.11 | -73.83 | 409 | 1,322 |
 
-The 20-phase figures come from signoff sim runs of commits a6dab73 (tt and ss_cold) and ab2c410 (ss and ff), two runs
-at once. The 32-phase figures at tt and ss_cold come from signoff sim runs of the bench of commit e74104a on the same
-cell, which took 1,282 and 1,405 s, and those at ss and ff from the runs of the cell of 10.5 kohm switches at commit
-b152142. The two records differ by 0.37 dB at tt and 0.63 dB at ss_cold, so the 0.5 dB that the bench-budget repair
-asked for is missed at ss_cold, and signoff/pending lists it. The row is met at tt, ss and ff with either record and
-missed at ss_cold with both.
+The 20-phase figures come from signoff sim runs of commits a6dab73 (tt and ss_cold) and ab2c410 (ss and ff), and
+the 32-phase figures from signoff sim runs of the bench of commit e74104a on the same cell, two runs at once in each.
+The two records differ by 0.37 dB at tt, 0.10 dB at ss, 0.63 dB at ss_cold and 0.72 dB at ff. At ss_cold that is past
+the 0.5 dB that the bench-budget repair asked for, and signoff/pending lists it. The 32-phase record at the new
+accuracy settings gave -72.9 and -60.7 dBc at tt and ss_cold, so the gap comes from the grid and not from the
+settings. The held-value error has a narrow feature, about a tenth of an input cycle wide, near each zero crossing,
+which neither grid resolves. The 20-phase record reads the more distortion at tt, ss_cold and ff. The row is met at
+tt, ss and ff with either record and missed at ss_cold with both.
 
 The bench takes options for studies, which signoff never passes: `--sample-delay NS` moves only the SAMPLE fall
-later, `--samples N` shortens the record, `--step NS` sets the largest step, and `--compare FOLDER` prints the
-largest change of any held value against another run. Because the top plates float before SAMPLE falls, the charge
+later, `--samples N` shortens the record, `--step NS` sets the largest step, `--trtol`, `--top-trtol` and `--edge` set
+the accuracy and the bench's own edges, and `--compare FOLDER` prints the largest change of any held value against
+another run. The bench fails unless the log shows ngspice pausing at the edge of every SAMPLE_TOP window, because a
+missed pause would leave a window at the wrong trtol. Because the top plates float before SAMPLE falls, the charge
 that the input switches inject when they open lands on bottom plates that are then driven to VCM, and it does not
 reach the held value. With SAMPLE falling 5 ns late, over which the input moves by up to 37.9 LSB, the largest change
 of a held value was 0.004 LSB at tt and 0.037 LSB at ss_cold (runs of commit e7a7e30).

@@ -14,7 +14,7 @@ listed in signoff/pending.
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
 | DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB by the charge model of the array with its switches (tests/test_prediction.py at commit 5271da3), past twice the weight tolerance of 0.02 LSB, and `make check-weights` caught it in the fresh-clone CI of commit 12d6f87. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 6, K = 3 on 7 um units, whose extracted DNL in the same run is 1.07 to 1.26 LSB. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
-| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step, below | recorded for steps 1 to 4 and the ladder repair |
+| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step up to the sampling front end, and the timed fresh-clone CI of the bench-budget repair with the minutes of every stage, below | open. The fresh-clone CI of commit 1737219 took 55 minutes to the end of its sign-off, past the 45 aimed at, and the planted fault ladder_sign alone took 27 of them. signoff/pending lists the CI time |
 | DR10 | no standard-threshold switch can pass VCM at ss_cold, and the top-plate switch is in the tracking path | every VCM and reset switch is a low-threshold transmission gate with its n-well on VREFP. docs/sizing.md compares it with a boosted gate drive and with a VCM state of capacitor halves, both refused. The ladder reset's time constant at ss_cold is held by the test of DR5. drover size predicts the tracking distortion of the input and top-plate switches together at every corner and sizes the standard and low-threshold transmission gates and a bootstrapped NMOS as input switches (docs/sizing.md). The standard gate misses the -70 dBc target by far at ss_cold, and no candidate meets it, because the top-plate reset gates alone give -62.9 dBc there. The tracking row at every corner measures the two switches together on the extracted cell | open. With the input switches that the settling now asks for (10.5 kohm a unit), the tracking row is met at tt, ss and ff (-72.8, -67.2 and -73.8 dBc) and missed at ss_cold (-60.6 dBc) in signoff sim runs of the tracking bench. Wider top-plate gates made the bench worse at tt and ff, so signoff/pending lists the top-plate switch and the bootstrapped input switch |
 | DR11 | the decoding closed the VCM switch and the input switch together while sampling | a sampled bit goes to VCM only while SAMPLE is low and neither or both of UP and DN are asserted, to VREFP on UP alone and to VREFN on DN alone, and a ladder bit stays at VCM while SAMPLE is high. Every state is enabled only after the other states' NMOS gates have fallen. tests/test_decoding.py simulates every plate kind for every combination of SAMPLE, UP and DN in ngspice, and the linearity bench counts every overlap of two switches of one plate on the extracted cell (the row switch_overlap) | built. No overlap at any corner in the sign-off run of the fresh-clone CI of commit 12d6f87, with the shortest break 282 ps (ff) |
 | DR12 | a 32-sample coherent record ran below the SNDR frequency and read optimistic | the tracking bench drives the input at exactly 2047/4096 of fs and stretches only the sampling period to 17/32 of an input period, and tests/test_bench_tracking.py asserts the input frequency, the stretched period, the window and that the 32 sample phases cover the 32-point grid. tests/test_tracking.py holds the THD of a known third harmonic and fails a record with a phase left empty, a phase off the grid or fewer than 20 samples. `make check-prediction` holds the bench's THD at ss_cold within 3 dB of the model's | measured. In signoff sim runs of the tracking bench on the cell of commit e7a7e30, thd_db was -67.2 dBc at tt, -61.9 at ss, -53.6 at ss_cold and -68.2 at ff, against the model's -70.7, -62.2, -51.7 and -73.5 dBc for the same cell with VDDD at vdd. The cell of 10.5 kohm switches, which the settling now asks for, gave -72.8, -67.2, -60.6 and -73.8 dBc against the model's -77.8, -69.3, -58.7 and -80.6 dBc. The cell of commit a3c4fec, whose top-plate gates the sizing had widened to 128.31 um, gave -63.9, -61.0, -54.9 and -65.6 dBc in its fresh-clone CI, and with only those gates narrowed back to 76.16 um it gave -68.0 dBc at tt and -69.0 dBc at ff. With SAMPLE falling 5 ns late, no held value moved by more than 0.004 LSB at tt and 0.037 LSB at ss_cold, while the input moves by up to 37.9 LSB in those 5 ns |
@@ -99,3 +99,52 @@ verdict was SIGNOFF FAIL, because that commit's sizing had widened the top-plate
 was not rewritten for them, so [[rebuilt]] failed. The next commit returns the gates to 76.16 um, whose cell matches
 the committed LEF again. Neither this run nor the CI fits the plan's budget: one tracking run takes about six times
 its 2 minutes, and signoff/pending lists that.
+
+### The bench-budget repair
+
+The repair takes each figure by a cheaper analysis. The linearity bench weighs the bits from eleven operating points
+and small-signal charge ratios, the settling bench holds the transient that the linearity bench ran before, with VDDD
+at its trough and the hold droop added, and the tracking record has 20 phases at a stride of 11 in place of 32 at a
+stride of 17. `make check-prediction` reads the logs of the sign-off run and simulates nothing again, `make size`
+keeps every ngspice run in build/cache/ngspice, and pytest runs on every core.
+
+A fresh clone of commit 1737219 under a folder with capitals in its path (/tmp/CiRun/Drover) ran
+`HOME=$(mktemp -d) bash .ci/run` on the 8-core development machine. Another session's work kept two to eight more
+ngspice processes running for its first 25 minutes. The run failed in the sign-off, because the linearity bench on
+the array of the planted fault ladder_sign had not finished at ff after the 6 minutes that the bench then allowed.
+The next commit allows 20 minutes. Its stages took the times below.
+
+| Stage | Minutes | Plan's budget on 8 cores (minutes) |
+|---|---|---|
+| install | 0.4 | 5, with pytest |
+| `drover build` and `drover solve` | 0.2 | 4, with `drover size` |
+| `drover size`, with an empty cache | 9.3 | |
+| pytest, 857 passed and 4 listed misses | 2.7 | |
+| rules/guard_shield.py | under 0.1 | 3, with the prediction check and `make bootstrap` |
+| signoff drc, lvs, pex, lef and rebuilt | 0.8 | 3 |
+| signoff spec (linearity, settling and tracking side by side) | 13.6 | 4 + 3 + 10 |
+| signoff faults | 27.0 | 8 |
+| check-prediction and `make bootstrap` | not reached | |
+
+In the spec stage the 44 linearity runs took 34 to 129 s (median 46 s), the four settling runs 281 to 295 s and the four
+tracking runs 443 to 491 s. signoff started the tracking runs last, about 4 minutes into the stage. The faults stage
+is set by ladder_sign. Its copy spent 9.3 minutes in `make size`, because the array that the wrong sign chooses
+(M = 6, K = 3 on 7 um units) needs step-delay decks of its own, and then ran the dnl_nominal row alone on one core. The
+linearity bench took 189 to 280 s a corner on that array (13,565 Newton iterations at tt, against about 1,000 on the
+signed-off array) and more than 6 minutes at ff. The other six faults ended within 6 minutes, and cc_quarter printed
+"OFF weight of bit 1" after 5.3 minutes.
+
+`make check-prediction`, run by hand on the logs of that sign-off run, held every weight and the gain within their
+tolerances of the prediction, the yield and the tracking THD at ss_cold (-57.6 dBc predicted, -60.0 dBc measured).
+The operating-point weights of bits 7 and 8 lay 0.0068 and 0.0103 LSB from the settling bench's transient weights,
+because the settling bench runs VDDD at its trough, and signoff/pending lists that part as a miss. The settling part
+is the listed miss it was.
+
+`make size` took 10.5 minutes with an empty cache and 3.4 minutes with a full one on the working tree of commit
+eb5a98c, while other runs shared the machine. With an empty cache in a fresh clone of commit 97736dd it took
+15.9 minutes and with a full one 3.4 minutes, at a load of 5 to 10. The planted fault cc_quarter changes only the
+drawn Cc, so its copy runs no ngspice again. pytest took 7.0 minutes on one core in a fresh clone of commit 14eb020
+and 2.9 minutes on every core on the working tree of commit 5f9b28b.
+
+The timed `signoff run signoff/sar10.toml -j 2` of this step was not run, because the session had no room for it
+after the two fresh-clone CI runs. On the CPU-minutes of the run above it would take well over an hour.
