@@ -108,7 +108,7 @@ at its trough and the hold droop added, and the tracking record has 20 phases at
 stride of 17. `make check-prediction` reads the logs of the sign-off run and simulates nothing again, `make size`
 keeps every ngspice run in build/cache/ngspice, and pytest runs on every core.
 
-A fresh clone of commit 1737219 under a folder with capitals in its path (/tmp/CiRun/Drover) ran
+A fresh clone of commit 1737219, in a folder whose path holds capital letters, ran
 `HOME=$(mktemp -d) bash .ci/run` on the 8-core development machine. Another session's work kept two to eight more
 ngspice processes running for its first 25 minutes. The run failed in the sign-off, because the linearity bench on
 the array of the planted fault ladder_sign had not finished at ff after the 6 minutes that the bench then allowed.
@@ -134,7 +134,7 @@ linearity bench took 189 to 280 s a corner on that array (13,565 Newton iteratio
 signed-off array) and more than 6 minutes at ff. The other six faults ended within 6 minutes, and cc_quarter printed
 "OFF weight of bit 1" after 5.3 minutes.
 
-`make check-prediction`, run by hand on the logs of that sign-off run, held every weight and the gain within their
+`make check-prediction`, run outside CI on the logs of that sign-off run, held every weight and the gain within their
 tolerances of the prediction, the yield and the tracking THD at ss_cold (-57.6 dBc predicted, -60.0 dBc measured).
 The operating-point weights of bits 7 and 8 lay 0.0068 and 0.0103 LSB from the settling bench's transient weights,
 because the settling bench runs VDDD at its trough, and signoff/pending lists that part as a miss. The settling part
