@@ -20,8 +20,9 @@ READ_BEFORE_EDGE = 0.1e-9
 
 ERROR_WORDS = re.compile(r"error|fatal|abort|failed|too small|singular|no such vector", re.IGNORECASE)
 
-# A failed gmin step that a later stepping method recovers is no error
-RECOVERED = re.compile(r"^\s*Warning: Dynamic gmin stepping failed\s*$", re.IGNORECASE)
+# A failed gmin step that a later stepping method recovers is no error: ngspice falls back from dynamic to true gmin
+# stepping and then to source stepping
+RECOVERED = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$", re.IGNORECASE)
 RECOVERY = re.compile(r"^\s*Note: (True gmin|Source) stepping completed\s*$", re.IGNORECASE | re.MULTILINE)
 
 

@@ -620,3 +620,16 @@ def test_pass_just_past_each_limit(figure, factor, passed):
     print(f"worst |{figure.upper()}| {worst:.6f} LSB against a limit of {limits[figure]:.6f} LSB")
     rows = dict(bench.figures(*off_top_bit(0.5), VDD, limits["dnl"], limits["inl"]))
     assert rows[f"{figure}_pass"] == passed
+
+
+def test_true_gmin_step_recovered_by_source_stepping_is_no_error():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    print(runner.error_lines(log))
+    assert runner.error_lines(log) == []
+
+
+def test_true_gmin_step_without_recovery_is_an_error():
+    log = "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    assert runner.error_lines(log) == ["Warning: True gmin stepping failed"]
