@@ -99,15 +99,21 @@ def test_yield_rows_not_at_tt_fail(case):
 
 # Weight and gain limits
 
+# Each weight check with its tolerance: the sizing's prediction, and the transient's weights
+WEIGHT_CHECKS = {"prediction": (prediction.check_weights, prediction.WEIGHT_TOLERANCE_LSB),
+                 "transient": (prediction.check_bench_weights, prediction.BENCH_WEIGHT_TOLERANCE_LSB)}
+
+
+@pytest.mark.parametrize("against", sorted(WEIGHT_CHECKS))
 @pytest.mark.parametrize("bit", [0, 8])
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("factor, passed", [(1.001, False), (0.999, True)])
-def test_weight_just_past_the_tolerance(bit, sign, factor, passed):
-    measured = list(WEIGHTS)
-    measured[bit] += sign * factor * prediction.WEIGHT_TOLERANCE_LSB
-    findings = prediction.check_weights(WEIGHTS, GAIN, measured, GAIN)
-    print(f"bit {bit} off by {sign * factor} x {prediction.WEIGHT_TOLERANCE_LSB} LSB: "
-          f"{[finding.passed for finding in findings]}")
+def test_weight_just_past_the_tolerance(against, bit, sign, factor, passed):
+    check, tolerance = WEIGHT_CHECKS[against]
+    weights = list(WEIGHTS)
+    weights[bit] += sign * factor * tolerance
+    findings = check(weights, GAIN, WEIGHTS, GAIN) if against == "transient" else check(WEIGHTS, GAIN, weights, GAIN)
+    print(f"{against}: bit {bit} off by {sign * factor} x {tolerance} LSB: {[finding.passed for finding in findings]}")
     assert len(findings) == 10
     assert findings[bit].passed is passed
     assert all(finding.passed for number, finding in enumerate(findings) if number != bit)
@@ -125,19 +131,6 @@ def test_gain_just_past_the_tolerance(sign, factor, passed):
 
 
 # Operating-point weights against the transient
-
-@pytest.mark.parametrize("bit", [0, 8])
-@pytest.mark.parametrize("sign", [+1, -1])
-@pytest.mark.parametrize("factor, passed", [(1.001, False), (0.999, True)])
-def test_bench_weight_just_past_the_tolerance(bit, sign, factor, passed):
-    weights = list(WEIGHTS)
-    weights[bit] += sign * factor * prediction.BENCH_WEIGHT_TOLERANCE_LSB
-    findings = prediction.check_bench_weights(weights, GAIN, WEIGHTS, GAIN)
-    print(f"bit {bit} off the transient by {sign * factor} x {prediction.BENCH_WEIGHT_TOLERANCE_LSB} LSB: "
-          f"{[finding.passed for finding in findings]}")
-    assert findings[bit].passed is passed
-    assert all(finding.passed for number, finding in enumerate(findings) if number != bit)
-
 
 def test_bench_weights_of_another_count_fail():
     with pytest.raises(PredictionError, match="9 weights from the operating points and 8"):
