@@ -236,8 +236,8 @@ def plate_switches(ladder):
             plate = f"{side}{'S' if bit is None else bit}"
             for state in switchbank.plate_states(bit, ladder):
                 kind = switchbank.state_kind(state)
-                nmos = f"{plate}_G_{state}" if kind in ("tg", "nfet") else None
-                pmos = f"{plate}_D1_{state}" if kind in ("tg", "pfet") else None
+                nmos = f"{plate}_G_{state}" if switchbank.has_nmos(kind) else None
+                pmos = f"{plate}_D1_{state}" if switchbank.has_pmos(kind) else None
                 switches.append(Switch(plate, state, nmos, pmos))
     return switches
 

@@ -11,6 +11,7 @@ class KitError(RuntimeError):
 
 # Layers the tool draws, by the kit's layer names
 LAYER_NAMES = {
+    "nwell": "nwell.drawing",
     "tap": "tap.drawing",
     "psdm": "psdm.drawing",
     "licon": "licon1.drawing",

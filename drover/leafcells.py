@@ -235,15 +235,24 @@ def gate_cell(layout, layers, gate):
 # Switch cells
 def switch_pitch(kind):
     """Gate pitch of a switch cell, shared by its NMOS and PMOS rows."""
-    models = {"tg": (sb.NFET_LVT, sb.PFET_LVT), "nfet": (sb.NFET,), "pfet": (sb.PFET,)}[kind]
+    models = [model for model in sb.SWITCH_MODELS[kind] if model]
     pitch = max(dv.gate_pitch(sb.LENGTH[model]) for model in models)
     return max(pitch, round(dv.metal_width() + R.met1_space, 3))
 
 
+def row_fingers(kind, count):
+    """Fingers of a switch device in the cell's lower and upper row. A lone NMOS takes both rows, the lower one the
+    larger share, so that its cell is about half as wide."""
+    if sb.has_pmos(kind) or count < 2:
+        return count, 0
+    return (count + 1) // 2, count // 2
+
+
 def node_diffusion(kind, model, w_um):
     """Total area (um2) and perimeter (um) of the diffusion on a switch device's node side, as switch_cell draws it
-    and as Magic shares it among the fingers. The node takes the even strips, so both outer strips are its own. The
-    perimeter counts each strip's two long edges, the gate edges among them, as the kit's models do."""
+    and as Magic shares it among the fingers. The node takes the even strips of each row, so a row's outer strips
+    are its own. The perimeter counts each strip's two long edges, the gate edges among them, as the kit's models
+    do."""
     count = fingers(w_um)
     width = finger_width(w_um, count)
     pitch = switch_pitch(kind)
@@ -251,12 +260,13 @@ def node_diffusion(kind, model, w_um):
     end = R.contact / 2 + R.diff_contact
     end = max(end, dv.snap_up(R.diff_extension + length / 2 - pitch / 2))
     area = perimeter = 0.0
-    for strip in range(0, count + 1, 2):
-        left = end if strip == 0 else (pitch - length) / 2
-        right = end if strip == count else (pitch - length) / 2
-        span = left + right
-        area += span * width
-        perimeter += 2 * (span + width)
+    for row in row_fingers(kind, count) if model == sb.SWITCH_MODELS[kind][0] else (count,):
+        for strip in range(0, row + 1, 2) if row else ():
+            left = end if strip == 0 else (pitch - length) / 2
+            right = end if strip == row else (pitch - length) / 2
+            span = left + right
+            area += span * width
+            perimeter += 2 * (span + width)
     return area, perimeter
 
 
@@ -264,26 +274,32 @@ def switch_cell(layout, layers, switch):
     """A Leaf for a switchbank.Switch. layers is devices.read_layers(kit)."""
     if switch.kind not in sb.SWITCH_KINDS:
         raise dv.DrawError(f"unknown switch kind {switch.kind}")
-    has_n = switch.kind in ("tg", "nfet")
-    has_p = switch.kind in ("tg", "pfet")
-    model_n = sb.NFET_LVT if switch.kind == "tg" else sb.NFET
-    model_p = sb.PFET_LVT if switch.kind == "tg" else sb.PFET
+    model_n, model_p = sb.SWITCH_MODELS[switch.kind]
+    has_n = model_n is not None
     count_n = fingers(switch.wn_um) if has_n else 0
-    count_p = fingers(switch.wp_um) if has_p else 0
     width_n = finger_width(switch.wn_um, count_n) if has_n else 0.0
-    width_p = finger_width(switch.wp_um, count_p) if has_p else 0.0
+
+    # The upper row holds the PMOS, or the rest of a lone NMOS's fingers
+    count_n, count_upper = row_fingers(switch.kind, count_n) if has_n else (0, 0)
+    stacked = count_upper > 0
+    has_p = model_p is not None or stacked
+    model_p = model_n if stacked else model_p
+    count_p = count_upper if stacked else fingers(switch.wp_um) if has_p else 0
+    width_p = width_n if stacked else finger_width(switch.wp_um, count_p) if has_p else 0.0
     pitch = switch_pitch(switch.kind)
     count = max(count_n, count_p)
     d = dv.Drawing()
-    name = _name(f"sw_{switch.kind}", switch.wn_um if has_n else 0.0, switch.wp_um if has_p else 0.0)
+    name = _name(f"sw_{switch.kind}", switch.wn_um if has_n else 0.0, switch.wp_um if sb.has_pmos(switch.kind)
+                 else 0.0)
 
-    # Columns: the gate pins, then the fingers
+    # Columns: the gate pins, then the fingers. Both rows of a lone NMOS take their gate from one pin.
     pin_n = 1 if has_n else None
-    pin_p = (2 if has_n else 1) if has_p else None
+    pin_p = pin_n if stacked else (2 if has_n else 1) if has_p else None
     last_pin = column(max(k for k in (pin_n, pin_p) if k is not None))
     end = R.contact / 2 + R.diff_contact
     x0 = max(last_pin + PIN_WIDTH / 2 + R.met1_space + dv.metal_width() / 2,
-             last_pin + R.contact / 2 + (R.poly_contact_pdiff if has_p else R.poly_contact_diff) + end,
+             last_pin + R.contact / 2 + (R.poly_contact_pdiff if sb.has_pmos(switch.kind) else
+                                         R.poly_contact_diff) + end,
              SWITCH_WELL_MARGIN + R.nwell_pdiff + end if has_p else 0.0)
     x0 = dv.snap_up(x0)
     strips = [round(x0 + k * pitch, 3) for k in range(count + 1)]
@@ -319,32 +335,42 @@ def switch_cell(layout, layers, switch):
                                                       if has_p else round(height - 2 * STRAP_END, 3))))]
         pins[sb.GROUND] = [("met1", db.DBox(0, 0, width, ROW_RAIL))]
         taps["substrate"] = sb.GROUND
-        devices.append(replace(switch, fingers_n=count_n).devices()[0])
+        devices.append(replace(switch, fingers_n=count_n + count_upper).devices()[0])
 
     if has_p:
         low = PIN_LOW if has_n else round(2 * STRAP_END, 3)
         left, right = strips[0] - end, strips[count_p] + end
-        well = (left - R.nwell_pdiff, round(pdiff - _NWELL_BELOW, 3), right + R.nwell_pdiff, height)
-        d.add("met1", 0, height - ROW_RAIL, width, height, sb.SWITCH_WELL)
-        ntap = (round(top_p + R.diff_space, 3), round(top_p + R.diff_space + R.tap_height, 3))
-        dv.tap_strip(d, "n", left, right, *ntap, well=well,
-                     implant=(left - R.implant, ntap[0] - R.implant, right + R.implant, height))
+
+        # A PMOS sits in its n-well under a tap and the VREFP rail; the upper NMOS row takes the substrate and the
+        # lower row's taps, which lie within a few um
+        if stacked:
+            implant = (left - R.implant, round(pdiff - R.implant, 3), right + R.implant, round(top_p + R.implant, 3))
+        else:
+            implant = None
+            well = (left - R.nwell_pdiff, round(pdiff - _NWELL_BELOW, 3), right + R.nwell_pdiff, height)
+            d.add("met1", 0, height - ROW_RAIL, width, height, sb.SWITCH_WELL)
+            ntap = (round(top_p + R.diff_space, 3), round(top_p + R.diff_space + R.tap_height, 3))
+            dv.tap_strip(d, "n", left, right, *ntap, well=well,
+                         implant=(left - R.implant, ntap[0] - R.implant, right + R.implant, height))
         mos = dv.draw_mos(d, model_p, width_p, sb.LENGTH[model_p], count_p, x0, pdiff, pitch=pitch,
                           metal=True, metal_reach={k: (node_strap[0], top_p) for k in range(count_p + 1)},
-                          below=_BAR[1], well=False)
+                          below=_BAR[1], implant=implant, well=False)
         bar_x = column(pin_p) - R.contact / 2 - R.poly_contact_end
         d.add("poly", bar_x, pdiff - _BAR[1], mos.gates[-1] + sb.LENGTH[model_p] / 2, pdiff - _BAR[0])
         y = round(pdiff - (_BAR[0] + _BAR[1]) / 2, 3)
         dv.poly_contact(d, column(pin_p), y, across="y")
         d.add("mcon", column(pin_p) - R.contact / 2, y - R.contact / 2, column(pin_p) + R.contact / 2,
               y + R.contact / 2)
-        pins[switch.on_bar] = [("met1", dv.in_um(_pin_strip(d, pin_p, low, round(height - ROW_RAIL - PIN_GAP, 3))))]
-        pins[sb.SWITCH_WELL] = pins.get(sb.SWITCH_WELL, []) + [("met1", db.DBox(0, height - ROW_RAIL, width,
-                                                                                height))]
-        taps["nwell"] = sb.SWITCH_WELL
-        devices.append(replace(switch, fingers_p=count_p).devices()[-1])
+        if not stacked:
+            pins[switch.on_bar] = [("met1", dv.in_um(_pin_strip(d, pin_p, low, round(height - ROW_RAIL - PIN_GAP,
+                                                                                      3))))]
+            pins[sb.SWITCH_WELL] = pins.get(sb.SWITCH_WELL, []) + [("met1", db.DBox(0, height - ROW_RAIL, width,
+                                                                                    height))]
+            taps["nwell"] = sb.SWITCH_WELL
+            devices.append(replace(switch, fingers_p=count_p).devices()[-1])
 
-    # One npc over both gate contacts of a transmission gate, which sit too close for two
+    # One npc over both gate contacts of a transmission gate or of a lone NMOS's two rows, which sit too close for
+    # two
     if has_n and has_p:
         d.add("npc", column(pin_n) - R.contact / 2 - R.npc_contact, band + _BAR[0] - 0.05,
               column(pin_p) + R.contact / 2 + R.npc_contact, pdiff - _BAR[0] + 0.05)

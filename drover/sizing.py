@@ -47,7 +47,11 @@ FO4_LOAD = 6.3e-15
 LOGIC_INVERTER = switchbank.LOGIC["inv"]
 
 # Top-plate reset gate of every candidate before its own switches are sized, in um
-FIRST_TOP_RESET = 8.0
+FIRST_TOP_RESET = 200.0
+
+# Rounds of array and reset-gate sizing. The top-plate gate loads its own plate and moves in steps of 2^(1/4), so
+# it can take a round or two more than the array to settle.
+RESET_ROUNDS = 5
 
 # Points of the on-resistance table of the input switch candidates, from 0 to vdd
 RESISTANCE_POINTS = 9
@@ -778,10 +782,10 @@ def render_switches(chosen):
     found = chosen.switches
     widths = found.widths
     out = ["", "## Switches", "",
-           "Every bottom plate has a switch to VCM and, if it samples, one to its input, both low-threshold "
-           "transmission gates (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an "
-           "nfet_01v8 to VREFN. The top plates and ladder nodes are reset to VCM by low-threshold transmission "
-           "gates. Each switch is sized from its small-signal on-resistance at the level it passes, read from the "
+           "Every bottom plate has a switch to VCM, an nfet_01v8_lvt of 0.15 um, and, if it samples, one to its "
+           "input, a low-threshold transmission gate (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a "
+           "pfet_01v8 to VREFP and an nfet_01v8 to VREFN. The top plates and ladder nodes are reset to VCM by "
+           "nfet_01v8_lvt. Each switch is sized from its small-signal on-resistance at the level it passes, read from the "
            "kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A "
            "plate's switches are scaled with its units, and no device is narrower than 0.42 um.", "",
            "### VCM on the bottom plates", "",
@@ -893,22 +897,23 @@ def characterise(echo=print, cache=None):
     return devicedata.characterise(inverters=[(*LOGIC_INVERTER, FO4_LOAD)], echo=echo, cache=cache)
 
 
-def reset_gate_capacitance(data, width, vdd):
-    """Node-side capacitance of an open reset gate at VCM at the typical corner, junction and overlap, with the
-    diffusion that its fingers share as drawn."""
+def reset_gate_capacitance(data, name, width, vdd):
+    """Node-side capacitance of an open reset gate (top or ladder) at VCM at the typical corner, junction and overlap,
+    with the diffusion that its fingers share as drawn."""
+    kind = switchbank.RESET_KINDS[name]
+    count = switchbank.fingers(width)
     total = 0.0
-    for kind, model in (("nfet_lvt", switchbank.NFET_LVT), ("pfet_lvt", switchbank.PFET_LVT)):
-        count = switchbank.fingers(width)
-        area, perimeter = leafcells.node_diffusion("tg", model, width)
-        total += count * data.terminal_capacitance("tt", kind, vdd / 2, width / count, area / count,
+    for device, model in zip(switchsizing.KIND_DEVICES[switchsizing.RESET_KINDS[name]], switchbank.SWITCH_MODELS[kind]):
+        area, perimeter = leafcells.node_diffusion(kind, model, width)
+        total += count * data.terminal_capacitance("tt", device, vdd / 2, width / count, area / count,
                                                    perimeter / count)
     return total
 
 
 def floating_extra(data, top_width, ladder_width, vdd):
     """Capacitance of the reset gates at the top plates and ladder nodes."""
-    top = reset_gate_capacitance(data, top_width, vdd)
-    ladder = reset_gate_capacitance(data, ladder_width, vdd)
+    top = reset_gate_capacitance(data, "top", top_width, vdd)
+    ladder = reset_gate_capacitance(data, "ladder", ladder_width, vdd)
     extra = {"TP": top, "TN": top}
     for node in range(1, MOST_LADDER_NODES + 1):
         extra[f"LP{node}"] = extra[f"LN{node}"] = ladder
@@ -972,8 +977,8 @@ def size_tracking(array, networks, data, found, targets, echo=print, cache=None)
     fs_msps = float(targets["converter"]["fs_msps"])
     widths = found.widths
     cm_widths = {bit: widths.plates[bit]["CM"][0] for bit in range(array.ladder_bits)}
-    setup = tracking.Setup(array, networks, data, "tg_lvt", cm_widths, widths.reset_ladder, vdd,
-                           wanted["input_dbfs"], fs_msps * 1e6, timing.table(fs_msps).sample_top_fall)
+    setup = tracking.Setup(array, networks, data, switchsizing.STATE_KINDS["CM"], cm_widths, widths.reset_ladder,
+                           vdd, wanted["input_dbfs"], fs_msps * 1e6, timing.table(fs_msps).sample_top_fall)
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(JOBS, len(corners))) as pool:
         top = widths.reset_top
         top_alone, candidates, chosen, nearest = tracking.choose(setup, corners, top, wanted["thd_target_db"],
@@ -1011,7 +1016,7 @@ def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT
     # Size the array with the reset gates that its switches ask for, until those gates no longer change
     resets, extra = None, floating_extra(data, FIRST_TOP_RESET, least, vdd)
     start_ohms = None
-    for _ in range(3):
+    for _ in range(RESET_ROUNDS):
         chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets, jobs=JOBS)
         chosen.switches = size_switches(chosen, targets, data, echo, start_ohms, cache)
         start_ohms = chosen.switches.unit_ohms["RP"]

@@ -25,8 +25,13 @@ PORTS = (["TP", "TN", "VINP", "VINN", "VREFP", "VREFN", "VCM", "VDDD", "VSS", "S
          + [f"UP[{bit}]" for bit in range(8, -1, -1)] + [f"DN[{bit}]" for bit in range(8, -1, -1)])
 WEIGHTED_BITS = 9
 
-# Switch kinds: the devices, and the source net of each state
-SWITCH_KINDS = ("tg", "pfet", "nfet")
+# Switch kinds by their NMOS and PMOS models. The VCM switches and the top-plate reset gates pass mid-rail on a
+# low-threshold NMOS alone, because at ff and 125 °C an off low-threshold PMOS whose gate sits at VDDD leaks
+# microamperes from a plate at VREFP or from a top plate near the rail. A ladder node stays far enough from the rails
+# to keep the PMOS of its reset gate off.
+SWITCH_MODELS = {"tg": (NFET_LVT, PFET_LVT), "nlvt": (NFET_LVT, None), "pfet": (None, PFET), "nfet": (NFET, None)}
+SWITCH_KINDS = tuple(SWITCH_MODELS)
+RESET_KINDS = {"top": "nlvt", "ladder": "tg"}
 STATES = ("IN", "CM", "RP", "RN")
 
 # Body of the switches' PMOS: the quiet positive reference, so that no source junction of a VREFP switch is forward
@@ -108,14 +113,13 @@ class Switch:
 
     def devices(self):
         devices = []
-        if self.kind in ("tg", "nfet"):
-            model = NFET_LVT if self.kind == "tg" else NFET
-            devices.append(Device(f"{self.name}_n", model, self.node, self.on, self.source, GROUND, self.wn_um,
-                                  LENGTH[model], self.fingers_n))
-        if self.kind in ("tg", "pfet"):
-            model = PFET_LVT if self.kind == "tg" else PFET
-            devices.append(Device(f"{self.name}_p", model, self.node, self.on_bar, self.source, SWITCH_WELL,
-                                  self.wp_um, LENGTH[model], self.fingers_p))
+        model_n, model_p = SWITCH_MODELS[self.kind]
+        if model_n:
+            devices.append(Device(f"{self.name}_n", model_n, self.node, self.on, self.source, GROUND, self.wn_um,
+                                  LENGTH[model_n], self.fingers_n))
+        if model_p:
+            devices.append(Device(f"{self.name}_p", model_p, self.node, self.on_bar, self.source, SWITCH_WELL,
+                                  self.wp_um, LENGTH[model_p], self.fingers_p))
         return devices
 
 
@@ -191,7 +195,15 @@ def state_source(side, state):
 
 
 def state_kind(state):
-    return {"IN": "tg", "CM": "tg", "RP": "pfet", "RN": "nfet"}[state]
+    return {"IN": "tg", "CM": "nlvt", "RP": "pfet", "RN": "nfet"}[state]
+
+
+def has_nmos(kind):
+    return SWITCH_MODELS[kind][0] is not None
+
+
+def has_pmos(kind):
+    return SWITCH_MODELS[kind][1] is not None
 
 
 def taper(load_um, fanout=4.0):
@@ -265,8 +277,8 @@ def build_plate(side, bit, ladder_bits, widths, sample_bar):
                                 *LOGIC[kind]))
         wn, wp = widths[state]
         kind_of_switch = state_kind(state)
-        load_n = wn if kind_of_switch in ("tg", "nfet") else 0.0
-        load_p = wp if kind_of_switch in ("tg", "pfet") else 0.0
+        load_n = wn if has_nmos(kind_of_switch) else 0.0
+        load_p = wp if has_pmos(kind_of_switch) else 0.0
         (first_n, first_p), (second_n, second_p) = driver_widths(load_n, load_p)
 
         # Buffer a large first driver, which the enable's narrow stack cannot drive quickly
@@ -300,16 +312,16 @@ def default_widths(array):
             units = 2 ** (bit - array.ladder_bits)
         scale = max(1.0, units / 8)
         tg = drawable(LEAST_WIDTH * scale * 4)
-        widths[bit] = {"IN": (tg, tg), "CM": (tg, tg), "RP": (0.0, drawable(LEAST_WIDTH * scale * 2)),
+        widths[bit] = {"IN": (tg, tg), "CM": (tg, 0.0), "RP": (0.0, drawable(LEAST_WIDTH * scale * 2)),
                        "RN": (drawable(LEAST_WIDTH * scale), 0.0)}
     return widths
 
 
 def build_bank(array, widths=None, reset_widths=None):
     """widths maps a bit (None for the input unit) to {state: (wn, wp)}; reset_widths maps 'top' and 'ladder' to the
-    (wn, wp) of the top-plate and ladder-node reset gates."""
+    width of the top-plate reset NMOS and of each device of the ladder-node reset gates."""
     widths = widths or default_widths(array)
-    reset_widths = reset_widths or {"top": (8.0, 8.0), "ladder": (LEAST_WIDTH, LEAST_WIDTH)}
+    reset_widths = reset_widths or {"top": 8.0, "ladder": LEAST_WIDTH}
     plates, resets, reset_gates, sample_gates = [], [], [], []
     for side in ("P", "N"):
         sample_bar = f"{side}_SB"
@@ -330,20 +342,18 @@ def build_bank(array, widths=None, reset_widths=None):
             sample_gates.append(Gate(name, "inv", (source,), output, stage_n, stage_p))
             source = output
 
-        # Top plate and ladder nodes reset to VCM on SAMPLE_TOP
+        # Top plate and ladder nodes reset to VCM on SAMPLE_TOP, through two inverters so that RG follows it
         reset_bar, reset = f"{side}_RB", f"{side}_RG"
-        top_wn, top_wp = reset_widths["top"]
-        ladder_wn, ladder_wp = reset_widths["ladder"]
-        load_n = top_wn + array.ladder_bits * ladder_wn
-        load_p = top_wp + array.ladder_bits * ladder_wp
-        (first_n, first_p), (second_n, second_p) = driver_widths(load_n, load_p)
+        top, ladder = reset_widths["top"], reset_widths["ladder"]
+        (first_n, first_p), (second_n, second_p) = driver_widths(top + array.ladder_bits * ladder,
+                                                                 array.ladder_bits * ladder)
         reset_gates += [Gate(f"{side}_rb", "inv", ("SAMPLE_TOP",), reset_bar, first_n, first_p),
                         Gate(f"{side}_rg", "inv", (reset_bar,), reset, second_n, second_p)]
-        resets.append(Switch(f"{side}_reset_top", "tg", net_name(side, "top"), "VCM", reset, reset_bar,
-                             top_wn, top_wp, fingers(top_wn), fingers(top_wp)))
+        resets.append(Switch(f"{side}_reset_top", RESET_KINDS["top"], net_name(side, "top"), "VCM", reset, reset_bar,
+                             top, 0.0, fingers(top)))
         for node in range(1, array.ladder_bits + 1):
-            resets.append(Switch(f"{side}_reset_l{node}", "tg", net_name(side, "ladder", node), "VCM", reset,
-                                 reset_bar, ladder_wn, ladder_wp, fingers(ladder_wn), fingers(ladder_wp)))
+            resets.append(Switch(f"{side}_reset_l{node}", RESET_KINDS["ladder"], net_name(side, "ladder", node), "VCM",
+                                 reset, reset_bar, ladder, ladder, fingers(ladder), fingers(ladder)))
     return Bank(array.ladder_bits, plates, resets, reset_gates, sample_gates)
 
 
@@ -371,7 +381,7 @@ def widths_from_design(design, array):
         value = table.get(f"reset_{name}_um")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value < LEAST_WIDTH:
             raise ValueError(f"reset_{name}_um = {value!r} is no width of at least {LEAST_WIDTH} um")
-        resets[name] = (float(value), float(value))
+        resets[name] = float(value)
     return widths, resets
 
 

@@ -9,8 +9,12 @@ from drover import settling, switchbank, timing
 # Residual allowed at the end of every step, in LSB at the input
 RESIDUAL_LIMIT_LSB = 0.25
 
-# Kind of device that the characterisation holds for each state
-STATE_KINDS = {"IN": "tg_lvt", "CM": "tg_lvt", "RP": "pfet", "RN": "nfet"}
+# Kind of device that the characterisation holds for each state and for each reset gate
+STATE_KINDS = {"IN": "tg_lvt", "CM": "nfet_lvt", "RP": "pfet", "RN": "nfet"}
+RESET_KINDS = {"top": "nfet_lvt", "ladder": "tg_lvt"}
+
+# Devices of each kind, NMOS first, as the characterisation names them
+KIND_DEVICES = {"tg_lvt": ("nfet_lvt", "pfet_lvt"), "nfet_lvt": ("nfet_lvt",), "pfet": ("pfet",), "nfet": ("nfet",)}
 
 # Resistance of a unit's switch tried, from the largest down, by a factor of 2^(1/4) a step
 LADDER_START_OHM = 200e3
@@ -76,10 +80,12 @@ def state_level(state, vdd):
 
 @dataclass
 class Resistances:
-    """On-resistance of a 1 um switch of each state at one corner, with VDDD at its trough."""
+    """On-resistance of a 1 um switch of each state, and of each reset gate at VCM, at one corner, with VDDD at its
+    trough."""
     corner: str
     ohm_um: dict
     input_worst: float
+    resets: dict
 
 
 def corner_resistances(data, corner):
@@ -91,10 +97,13 @@ def corner_resistances(data, corner):
     # The input switch passes anything from 0 to vdd, so take its worst point
     levels = np.linspace(0.0, corner.vdd, 37)
     input_worst = float(np.max(data.on_resistance(corner.name, STATE_KINDS["IN"], levels, high)))
-    for state, value in list(ohm_um.items()) + [("IN worst", input_worst)]:
+    resets = {name: float(data.on_resistance(corner.name, kind, [corner.vdd / 2], high)[0])
+              for name, kind in RESET_KINDS.items()}
+    for state, value in list(ohm_um.items()) + [("IN worst", input_worst)] + [(f"{name} reset", value) for name, value
+                                                                             in resets.items()]:
         if not math.isfinite(value) or value <= 0:
             raise SwitchSizingError(f"{corner.name}: the {state} switch does not conduct ({value} ohm um)")
-    return Resistances(corner.name, ohm_um, input_worst)
+    return Resistances(corner.name, ohm_um, input_worst, resets)
 
 
 @dataclass
@@ -108,7 +117,7 @@ class Widths:
         return {bit: {state: pair for state, pair in states.items()} for bit, states in self.plates.items()}
 
     def reset_widths(self):
-        return {"top": (self.reset_top, self.reset_top), "ladder": (self.reset_ladder, self.reset_ladder)}
+        return {"top": self.reset_top, "ladder": self.reset_ladder}
 
 
 def grid(width):
@@ -125,7 +134,9 @@ def widths_for(array, unit_ohms, worst):
         states = {}
         for state in switchbank.plate_states(bit, array.ladder_bits):
             width = grid(units * worst[state] / unit_ohms[state])
-            states[state] = (width if state != "RP" else 0.0, width if state != "RN" else 0.0)
+            devices = KIND_DEVICES[STATE_KINDS[state]]
+            states[state] = (width if devices[0].startswith("n") else 0.0,
+                             width if devices[-1].startswith("p") else 0.0)
         plates[bit] = states
     return plates
 
@@ -409,7 +420,7 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
     node_farads = max(farads for nodes in ladder_capacitance.values() for farads in nodes.values())
     ladder_width = switchbank.LEAST_WIDTH
     while True:
-        taus = {corner.name: tables[corner.name].ohm_um["CM"] / ladder_width * node_farads for corner in corners}
+        taus = {corner.name: tables[corner.name].resets["ladder"] / ladder_width * node_farads for corner in corners}
         if all(reset_settles(taus[corner.name], sampling, corner.vdd, lsb_of(corner)) for corner in corners):
             break
         ladder_width = grid(ladder_width * 1.05)
@@ -418,8 +429,8 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
         residuals = {}
         for corner in corners:
             table = tables[corner.name]
-            top_ohm = table.ohm_um["CM"] / top_width
-            ladder_ohm = table.ohm_um["CM"] / ladder_width
+            top_ohm = table.resets["top"] / top_width
+            ladder_ohm = table.resets["ladder"] / ladder_width
             residuals[corner.name] = sampling_residual(array, networks, widths, table,
                                                        with_plates(array, widths, data, corner, extra), corner.vdd,
                                                        gain_of(corner), lsb_of(corner), top_ohm, ladder_ohm,
@@ -556,12 +567,9 @@ def driver_energy(array, widths, data, corner, vdd_driver):
     for bit in plate_bits(array):
         for state in switchbank.plate_states(bit, array.ladder_bits):
             wn, wp = widths.plates[bit][state]
-            kind = STATE_KINDS[state]
-            parts = {"tg_lvt": (("nfet_lvt", wn), ("pfet_lvt", wp)), "pfet": (("pfet", wp),),
-                     "nfet": (("nfet", wn),)}[kind]
-            gate = sum(data.gate_capacitance(corner, device) * width for device, width in parts)
-            (first_n, first_p), (second_n, second_p) = switchbank.driver_widths(wn if kind != "pfet" else 0.0,
-                                                                               wp if kind != "nfet" else 0.0)
+            gate = sum(data.gate_capacitance(corner, device) * (wp if device.startswith("p") else wn)
+                       for device in KIND_DEVICES[STATE_KINDS[state]])
+            (first_n, first_p), (second_n, second_p) = switchbank.driver_widths(wn, wp)
             buffers = switchbank.taper(first_n + first_p)
             gate += data.gate_capacitance(corner, "nfet") * (first_n + second_n + sum(n for n, _ in buffers))
             gate += data.gate_capacitance(corner, "pfet") * (first_p + second_p + sum(p for _, p in buffers))
@@ -571,9 +579,9 @@ def driver_energy(array, widths, data, corner, vdd_driver):
             if bit is None:
                 cycles = 1.0
             energy += 2 * cycles * gate * vdd_driver ** 2
-    resets = 2 * (widths.reset_top + array.ladder_bits * widths.reset_ladder)
-    energy += 2 * resets * (data.gate_capacitance(corner, "nfet_lvt") + data.gate_capacitance(corner, "pfet_lvt")) \
-        * vdd_driver ** 2 / 2
+    resets = 2 * (widths.reset_top * data.gate_capacitance(corner, RESET_KINDS["top"])
+                  + array.ladder_bits * widths.reset_ladder * data.gate_capacitance(corner, RESET_KINDS["ladder"]))
+    energy += 2 * resets * vdd_driver ** 2 / 2
     return energy
 
 
@@ -590,17 +598,20 @@ class Option:
 
 
 def vcm_options(array, data, corners, unit_ohm, vdd_driver):
-    """The three ways to pass VCM to the bottom plates, each sized for the chosen switches' unit resistance at its
+    """The four ways to pass VCM to the bottom plates, each sized for the chosen switches' unit resistance at its
     worst corner: the width of one unit's switch and the gate energy that the VCM state of every plate of both
     halves draws in one conversion."""
     units = 2 * sum(plate_units(array, bit) for bit in plate_bits(array))
     cycles = GATE_CYCLES["CM"]
     options = []
 
-    # Low-threshold transmission gate and a boosted low-threshold NMOS, both passing vdd / 2
+    # Low-threshold NMOS, low-threshold transmission gate and a boosted low-threshold NMOS, all passing vdd / 2
     for name, kind, devices, verdict in (
+            ("low-threshold NMOS", "nfet_lvt", ("nfet_lvt",),
+             "chosen: off, it holds its gate at VSS, at or below both its terminals"),
             ("low-threshold transmission gate", "tg_lvt", ("nfet_lvt", "pfet_lvt"),
-             "chosen: every terminal stays within the supply and the tiler draws it"),
+             "refused: its PMOS, held off with its gate at VDDD, leaks from a plate at VREFP at ff and 125 °C, "
+             "most with VDDD at its trough, where its gate sits below its source"),
             ("boosted gate drive", "boost", ("nfet_lvt",),
              "refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the "
              "kit's 1.8 V devices")):

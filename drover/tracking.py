@@ -161,6 +161,15 @@ def resistance_of(data, corner, gate_high):
     return ohms
 
 
+def channel_level(kind, node, source):
+    """The level at which a switch's on-resistance is read. A lone NMOS conducts as its lower terminal sets it, so
+    that a top plate kicked far above VCM as the plates leave VCM is still pulled down. A gate of two devices takes
+    the mean of its terminals."""
+    if kind in SINGLE_NMOS:
+        return np.minimum(node, source)
+    return (node + source) / 2
+
+
 def held_values(front, ohms, vdd, peak, frequency, phases, window, step=STEP_S):
     """Held top-plate deviation from VCM of one half for a sample whose top-plate switch opens at each phase.
 
@@ -190,10 +199,10 @@ def held_values(front, ohms, vdd, peak, frequency, phases, window, step=STEP_S):
         return np.where(inputs[None, :], value[:, None], 0.0)
 
     def conductance(x, src):
-        channel = np.clip(vcm + (x[:, order] + src) / 2, 0.0, vdd)
+        node, source = vcm + x[:, order], vcm + src
         g = np.empty((count, len(order)))
         for kind, members in by_kind.items():
-            values = channel[:, members]
+            values = np.clip(channel_level(kind, node[:, members], source[:, members]), 0.0, vdd)
             resist = ohms(kind, 1.0, values.ravel()).reshape(values.shape)
             g[:, members] = widths[members] / resist
         if not np.all(np.isfinite(g)) or np.any(g <= 0):
@@ -241,9 +250,13 @@ def predicted(fronts, ohms, vdd, dbfs, fs_hz, window, phases=None, step=STEP_S):
 
 # Choice of the input switch
 
-# Kinds of input switch tried, and the top-plate switch's kind
+# Kinds of input switch tried, and the kinds of the top-plate and ladder reset gates
 CANDIDATES = ("tg", "tg_lvt", "boost")
-TOP_KIND = "tg_lvt"
+TOP_KIND = switchsizing.RESET_KINDS["top"]
+LADDER_KIND = switchsizing.RESET_KINDS["ladder"]
+
+# Kinds that are one NMOS with its gate at VDDD
+SINGLE_NMOS = ("nfet", "nfet_lvt")
 
 # Width of a one-unit plate's input switch tried, by a factor of 2^(1/4) a step
 UNIT_WIDTHS = tuple(0.125 * 2 ** (step / 4) for step in range(33))
@@ -294,7 +307,7 @@ class Setup:
                      for bit, width in plate_widths.items()}
             fronts.append(half_front(self.array, half, self.networks[half.side], input_kind,
                                      plate_widths, (self.cm_kind, self.cm_widths), (TOP_KIND, top_width),
-                                     (self.cm_kind, self.ladder_width), extra))
+                                     (LADDER_KIND, self.ladder_width), extra))
         return fronts
 
 

@@ -134,8 +134,8 @@ def test_large_inverter_is_fingered_at_row_height(layers):
 def test_switch_cells(layers, kind, width):
     layout = db.Layout()
     layout.dbu = dv.DBU
-    switch = sb.Switch("s", kind, "NODE", "VCM", "ON", "ONB", width if kind != "pfet" else 0.0,
-                       width if kind != "nfet" else 0.0)
+    switch = sb.Switch("s", kind, "NODE", "VCM", "ON", "ONB", width if sb.has_nmos(kind) else 0.0,
+                       width if sb.has_pmos(kind) else 0.0)
     leaf = lc.switch_cell(layout, layers, switch)
     print(f"{kind} {width}: {leaf.width} x {leaf.height} um")
     assert abs(leaf.width / lc.PITCH - round(leaf.width / lc.PITCH)) < 1e-6
@@ -145,7 +145,7 @@ def test_switch_cells(layers, kind, width):
         ((key, strap),) = leaf.pins[net]
         assert key == "met2" and strap.height() >= lc.STRAP - 1e-9
         assert strap.left >= lc.STRAP_END - 1e-9 and strap.right <= leaf.width - lc.STRAP_END + 1e-9
-    assert ("ON" in leaf.pins) == (kind != "pfet") and ("ONB" in leaf.pins) == (kind != "nfet")
+    assert ("ON" in leaf.pins) == sb.has_nmos(kind) and ("ONB" in leaf.pins) == sb.has_pmos(kind)
 
     # Fingers as the rule gives them, each at most FINGER_MAX wide, and the devices carry the count
     count = lc.fingers(width)
@@ -159,7 +159,7 @@ def test_switch_cells(layers, kind, width):
     wanted = [dataclasses.replace(device, fingers=count) for device in switch.devices()]
     assert leaf.devices == wanted
     assert leaf.taps == {"tg": {"substrate": "VSS", "nwell": sb.SWITCH_WELL}, "pfet": {"nwell": sb.SWITCH_WELL},
-                         "nfet": {"substrate": "VSS"}}[kind]
+                         "nfet": {"substrate": "VSS"}, "nlvt": {"substrate": "VSS"}}[kind]
 
 
 @pytest.mark.parametrize("width, count", [(0.42, 1), (4.99, 1), (5.0, 1), (5.01, 2), (10.0, 2), (10.02, 3),

@@ -154,7 +154,8 @@ Each state of a plate is enabled by a NOR of its own active-low request and of t
 feedback of a state is its NMOS gate seen through two small inverters, so a state can close only once the NMOS gate
 of every other state of that plate has fallen below the inverter threshold. This breaks before it makes on both edges
 of SAMPLE and on every change between VCM and a reference. Each switch is driven by two inverters: the first drives
-the PMOS gate and the second, and the second drives the NMOS gate, so a switch opens its PMOS first. Where the first
+the PMOS gate, if the switch has one, and the second, and the second drives the NMOS gate, so a switch opens its PMOS
+first. Where the first
 inverter is large, two buffers sit between it and the enable, so that every stage drives about four times its own
 input. SAMPLE reaches the plates of each half through a taper of three inverters, whose output (P_SB, N_SB) drives
 every plate's decoding. The settling bench counts every time two switches of one plate conduct together (the row
@@ -165,16 +166,25 @@ switch_overlap, which must be zero) and prints the shortest break it saw.
 | Switch | Devices | NMOS gate | PMOS gate | NMOS body | PMOS n-well |
 |---|---|---|---|---|---|
 | input, on the MSBs and the input unit | nfet_01v8_lvt (L 0.15 um) and pfet_01v8_lvt (L 0.35 um) | second driver inverter | first driver inverter | VSS | VREFP |
-| VCM, on every plate | as the input switch | second driver inverter | first driver inverter | VSS | VREFP |
+| VCM, on every plate | nfet_01v8_lvt (L 0.15 um) | second driver inverter | | VSS | |
 | VREFP | pfet_01v8 (L 0.15 um) | | first driver inverter | | VREFP |
 | VREFN | nfet_01v8 (L 0.15 um) | second driver inverter | | VSS | |
-| top-plate and ladder reset | as the input switch | P_RG or N_RG, SAMPLE_TOP through two inverters | P_RB or N_RB, SAMPLE_TOP through one inverter | VSS | VREFP |
+| top-plate reset | nfet_01v8_lvt (L 0.15 um) | P_RG or N_RG, SAMPLE_TOP through two inverters | | VSS | |
+| ladder reset | as the input switch | P_RG or N_RG | P_RB or N_RB, SAMPLE_TOP through one inverter | VSS | VREFP |
 | decoding, drivers and buffers | nfet_01v8 and pfet_01v8 (L 0.15 um) | | | VSS | VDDD |
 
 Every driver inverter runs on VDDD and VSS. The switch PMOS wells sit on VREFP, the highest level that any switch
 passes, so that no source junction of a VREFP switch is forward biased when VDDD dips below VREFP. A standard-threshold
-transmission gate cannot pass mid-rail at ss and -40 °C, so the VCM, input and reset switches use low-threshold
-devices. docs/sizing.md compares them with a boosted gate drive and with a VCM state made of capacitor halves.
+switch cannot pass mid-rail at ss and -40 °C, so the VCM, input and reset switches use low-threshold devices.
+
+An off low-threshold PMOS holds its gate at VDDD, which is at or below its source when that source is a plate at
+VREFP, and more so at VDDD's ripple trough. At ff and 125 °C such a device conducts in subthreshold, enough to pull a
+plate at VREFP some millivolts below VREFP through its VREFP switch, or to drain a top plate that a full-scale sample
+has left near the rail. The VCM switches and the top-plate reset gates are therefore a low-threshold NMOS alone, whose
+gate sits at VSS while it is off. A ladder node stays within about half of vdd / 2 of VCM, so the PMOS of its reset
+gate stays off. The input switch keeps its low-threshold PMOS, which alone passes inputs from mid-rail to about
+0.65 vdd at ss and -40 °C, and the leakage bench shows what its leakage costs at ff and 125 °C. docs/sizing.md
+compares the VCM switch with the transmission gate, a boosted gate drive and a VCM state made of capacitor halves.
 
 ### How VDDD ripple reaches a floating node
 
