@@ -9,6 +9,9 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 
+# On-resistance of the reset gates at VCM, which the steps below never use
+RESETS = {"top": 4e4, "ladder": 4e4}
+
 
 def series_network(plate=1e-12, top=1e-12):
     """A bottom plate B coupled by plate to a floating top plate T, which has top to ground."""
@@ -81,7 +84,7 @@ def test_slower_reference_holds_the_higher_bits_in_both_orders():
                                  1.0, 0.42)
 
     def second_bit(ohm_um):
-        table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, **ohm_um}, 4e4)
+        table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, **ohm_um}, 4e4, RESETS)
         delays = {bit: 0.0 for bit in range(array.weighted_bits)}
         return switchsizing.bit_steps(array, networks, widths, table, {}, 1.8, 0.9, 1.8 / 512, delays, 6.25e-9)[1]
 
@@ -140,7 +143,7 @@ def test_design_widths_refused_when_garbled():
                        for bit in list(range(array.weighted_bits)) + [None]},
             "reset_top_um": 4.0, "reset_ladder_um": 0.42}
     widths, resets = switchbank.widths_from_design({"switches": good}, array)
-    assert resets["top"] == (4.0, 4.0)
+    assert resets == {"top": 4.0, "ladder": 0.42}
     for change in ({"reset_ladder_um": 0.3}, {"reset_top_um": "wide"}):
         with pytest.raises(ValueError):
             switchbank.widths_from_design({"switches": {**good, **change}}, array)
@@ -181,7 +184,7 @@ def test_committed_ladder_reset_settles_at_ss_cold():
                    for c in corners)
     window = timing.table(5).sample_top_fall - switchsizing.path_delay(switchsizing.SAMPLE_PATH, inverter)
     cold = next(c for c in corners if c.name == "ss_cold")
-    ohms = switchsizing.corner_resistances(data, cold).ohm_um["CM"] / switches["reset_ladder_um"]
+    ohms = switchsizing.corner_resistances(data, cold).resets["ladder"] / switches["reset_ladder_um"]
     lsb = 2 * cold.vdd / 1024
     for half in array.halves:
         network = sizing.half_network(array, half.side, kit, pairs, extra=extra)
@@ -232,7 +235,7 @@ def test_bit_step_takes_the_worse_of_slow_and_stiff_other_plates():
     delays = {bit: 0.0 for bit in range(array.weighted_bits)}
     bit = array.weighted_bits - 3
     for cm_ohm_um in (4e3, 4e5):
-        table = switchsizing.Resistances("test", {"IN": 4e4, "CM": cm_ohm_um, "RP": 4e4, "RN": 4e4}, 4e4)
+        table = switchsizing.Resistances("test", {"IN": 4e4, "CM": cm_ohm_um, "RP": 4e4, "RN": 4e4}, 4e4, RESETS)
         found = switchsizing.bit_steps(array, networks, widths, table, {}, 1.8, 0.9, 1.8 / 512, delays, 6.25e-9)
         step = next(step for step in found if step.name == f"bit{bit}")
         each = []
@@ -249,7 +252,7 @@ def test_bit_step_takes_the_worse_of_slow_and_stiff_other_plates():
                 each.append(settling.differential_step("b", halves, moves, 1.8 / 512, 0.9, 0.0, 6.25e-9).residual_lsb)
         assert step.residual_lsb == pytest.approx(max(each), rel=1e-9)
     # With slow VCM switches on the other plates, the two ways of holding them give different residuals
-    slow = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e5, "RP": 4e4, "RN": 4e4}, 4e4)
+    slow = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e5, "RP": 4e4, "RN": 4e4}, 4e4, RESETS)
     held = {half.side: {other: "CM" if other is None or other != bit else switchsizing.reference_state(half.side, True)
                         for other in switchsizing.plate_bits(array)} for half in array.halves}
     moves = {half.side: {switchsizing.plate_net(half, bit): 0.9 if half.side == "P" else -0.9}
@@ -267,7 +270,7 @@ def test_stiff_network_scales_only_the_other_plates():
     widths = switchsizing.Widths(switchsizing.widths_for(array, {state: 2e4 for state in switchsizing.STATE_KINDS},
                                                          {state: 4e4 for state in switchsizing.STATE_KINDS}),
                                  1.0, 0.42)
-    table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, "RP": 4e4, "RN": 4e4}, 4e4)
+    table = switchsizing.Resistances("test", {"IN": 4e4, "CM": 4e4, "RP": 4e4, "RN": 4e4}, 4e4, RESETS)
     held = {half.side: {other: "CM" for other in switchsizing.plate_bits(array)} for half in array.halves}
     plain = switchsizing.step_networks(array, networks, widths, table, held, {})["P"]
     stiff = switchsizing.step_networks(array, networks, widths, table, held, {}, 5)["P"]

@@ -403,7 +403,7 @@ def test_size_returns_the_committed_design(kit, monkeypatch):
     # Load the floating nodes with the committed reset gates, as the sizing's last pass does
     top, ladder = switches["reset_top_um"], switches["reset_ladder_um"]
     extra = sizing.floating_extra(sizing.characterise(), top, ladder, design["converter"]["vdd"])
-    resets = {"top": (top, top), "ladder": (ladder, ladder)}
+    resets = {"top": top, "ladder": ladder}
     started = time.perf_counter()
     chosen, _ = sizing.size(structure.load_targets(TARGETS), kit, splits=[committed["msb_bits"]], extra=extra,
                             resets=resets)

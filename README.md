@@ -181,22 +181,25 @@ An off low-threshold PMOS holds its gate at VDDD, which is at or below its sourc
 VREFP, and more so at VDDD's ripple trough. At ff and 125 °C such a device conducts in subthreshold, enough to pull a
 plate at VREFP some millivolts below VREFP through its VREFP switch, or to drain a top plate that a full-scale sample
 has left near the rail. The VCM switches and the top-plate reset gates are therefore a low-threshold NMOS alone, whose
-gate sits at VSS while it is off. A ladder node stays within about half of vdd / 2 of VCM, so the PMOS of its reset
-gate stays off. The input switch keeps its low-threshold PMOS, which alone passes inputs from mid-rail to about
-0.65 vdd at ss and -40 °C, and the leakage bench shows what its leakage costs at ff and 125 °C. docs/sizing.md
-compares the VCM switch with the transmission gate, a boosted gate drive and a VCM state made of capacitor halves.
+gate sits at VSS while it is off. A ladder node swings less: in the charge model of the committed array it stays at
+least 0.29 V under VDDD's trough at 1.62 V and 0.37 V under it at 1.98 V over every input and decision
+(tests/test_ladder_range.py), where the PMOS of its 2.17 um reset gate passes some tens of nA at ff and 125 °C. The
+input switch keeps its low-threshold PMOS, which alone passes inputs from mid-rail to about 0.65 vdd at ss and
+-40 °C, and the leakage bench shows what its leakage costs at ff and 125 °C. docs/sizing.md compares the VCM switch
+with the transmission gate, a boosted gate drive and a VCM state made of capacitor halves.
 
 ### How VDDD ripple reaches a floating node
 
 While the top plates and ladder nodes float, their reset gates are open. The NMOS gate (P_RG, N_RG) is then held at
-VSS by its driver's NMOS, and the PMOS gate (P_RB, N_RB) at VDDD by its driver's PMOS. VDDD ripple therefore reaches
-TP, TN and every ladder node through the gate overlap capacitance of each reset PMOS and through the wiring of the
-RB net beside the node. The sizing's estimate of the drawn wiring gives 1.14 fF from P_RB to TP and 0.60 fF from P_RB
-to each ladder node of the P half (docs/sizing.md, Estimated parasitics), to which the device overlaps add. The bottom
-plates give a second, weaker path. Each plate is held by its closed switch, while the gates of its open switches sit
-on VDDD or VSS and couple ripple onto it through their overlap capacitance. The closed switch shunts that with its
-on-resistance before any of it reaches a top plate through the array. No junction of a switch is tied to VDDD. Both
-halves have the same paths, so to first order the ripple is common mode at the comparator. The carry bench, which is
+VSS by its driver's NMOS, and the PMOS gate of each ladder reset (P_RB, N_RB) at VDDD by its driver's PMOS. The top
+plates have no reset PMOS, so VDDD ripple reaches TP and TN only through the bottom plates, while it reaches every
+ladder node through the overlap capacitance of its reset PMOS and through the wiring of the RB net beside the node.
+The sizing's estimate of the drawn wiring gives 0.57 fF from P_RB to LP1 and 0.60 fF to LP2 (docs/sizing.md,
+Estimated parasitics), to which the device overlaps add. The bottom plates give the weaker path. Each plate is held
+by its closed switch, while the gates of its open switches sit on VDDD or VSS and couple ripple onto it through their
+overlap capacitance. The closed switch shunts that with its on-resistance before any of it reaches a top plate
+through the array. No junction of a switch is tied to VDDD. Both halves have the same paths, so to first order the
+ripple is common mode at the comparator. The carry bench, which is
 not built yet, measures what is left (the rows ripple_decisions and ripple_settling).
 
 ### Timing table
