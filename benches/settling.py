@@ -11,7 +11,7 @@ import numpy as np
 from drover import settling, timing
 from drover.bench import (BITS, CELL, READ_BEFORE_EDGE, BenchError, deck_head, gate_vectors, lsb,
                           plate_switches, print_figures, pwl, pwl_levels, read_measures, read_points, read_waves,
-                          run_ngspice, signed_number, solver, start, switch_figures)
+                          ripple_mv, run_ngspice, solver, start, switch_figures, trough)
 
 STEP_NAMES = ["hold"] + [f"bit{bit}" for bit in range(BITS - 1, -1, -1)]
 
@@ -185,10 +185,6 @@ def controls(timeline, chosen):
     return waves
 
 
-def trough(vdd, ripple_mv):
-    return vdd - ripple_mv * 1e-3
-
-
 def deck(ports, ladder, header, netlist, vdd, ripple_mv, table, step=TRAN_STEP, options=OPTIONS):
     """The ngspice deck of the bench, one transient over the stepped conversion and the two droop conversions."""
     timeline = Timeline(table)
@@ -330,17 +326,6 @@ def droop_figures(times, difference, gain, vdd, timeline):
         rows.append((f"droop_{name}_lsb", droop))
         worst = max(worst, abs(droop))
     return rows + [("droop_lsb", worst)]
-
-
-# Environment
-
-def ripple_mv(vdd, environment=os.environ):
-    value = signed_number("SIGNOFF_RIPPLE_MV", environment)
-    if value < 0:
-        raise BenchError(f"SIGNOFF_RIPPLE_MV of {value:g} mV is negative")
-    if value * 1e-3 >= vdd / 2:
-        raise BenchError(f"SIGNOFF_RIPPLE_MV of {value:g} mV leaves VDDD below half of vdd")
-    return value
 
 
 def options(arguments):

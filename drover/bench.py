@@ -67,6 +67,21 @@ def number(name, environment=os.environ):
     return value
 
 
+def ripple_mv(vdd, environment=os.environ):
+    """Peak ripple of VDDD below vdd, from SIGNOFF_RIPPLE_MV."""
+    value = signed_number("SIGNOFF_RIPPLE_MV", environment)
+    if value < 0:
+        raise BenchError(f"SIGNOFF_RIPPLE_MV of {value:g} mV is negative")
+    if value * 1e-3 >= vdd / 2:
+        raise BenchError(f"SIGNOFF_RIPPLE_MV of {value:g} mV leaves VDDD below half of vdd")
+    return value
+
+
+def trough(vdd, ripple_mv):
+    """VDDD at its ripple trough."""
+    return vdd - ripple_mv * 1e-3
+
+
 def path(name, environment=os.environ):
     text = environment.get(name)
     if not text:
