@@ -127,8 +127,8 @@ def plate_state(state, side, bit):
     UP and DN are both low or both high sit on VCM."""
     if bit is None:
         return "CM"
-    up = set(raised(state))
-    to_vrefp, to_vrefn = (bench_net(port) in up for port in switchbank.reference_inputs(side, bit))
+    high = set(raised(state))
+    to_vrefp, to_vrefn = (bench_net(port) in high for port in switchbank.reference_inputs(side, bit))
     if to_vrefp and not to_vrefn:
         return "RP"
     if to_vrefn and not to_vrefp:

@@ -528,14 +528,14 @@ def run_values():
 def test_log_of_a_run_gives_its_figures():
     values = run_values()
     assert len(values) == len(bench.measure_names())
-    assert values["code255_trough_bp6"] == 1.954656443481
+    assert values["code255_trough_bp6"] == 1.954658875936
     rows, lines = bench.figures(values, RUN_VDD, RUN_GAIN, WINDOW, LADDER)
     for line in lines:
         print(line)
     rows = dict(rows)
     print(rows)
-    assert rows == pytest.approx({"residue_lsb": 3.385058905, "residue_code": 1022, "plate_offset_mv": 30.60783955,
-                                  "vrefp_ua": 458.4760669, "droop_lsb": 8.82004463}, rel=1e-9)
+    assert rows == pytest.approx({"residue_lsb": 3.384610381, "residue_code": 1022, "plate_offset_mv": 30.60781658,
+                                  "vrefp_ua": 458.4611932, "droop_lsb": 8.82004421}, rel=1e-9)
 
     # Code 255 with VDDD at its trough by hand: bits 6 to 0 of the P half and 8 and 7 of the N half on VREFP
     offsets = {net: values[f"code255_trough_{net}"] - level for net, level in
@@ -545,7 +545,7 @@ def test_log_of_a_run_gives_its_figures():
     hand = sum(2 ** bit * (offsets[f"bp{bit}"] - offsets[f"bn{bit}"]) for bit in range(9))
     hand = (hand + 4 * (offsets["bps"] - offsets["bns"])) / RUN_VDD
     print(f"code 255 at the trough: {hand:+.4f} LSB by hand")
-    assert hand == pytest.approx(2.1610, abs=5e-5)
+    assert hand == pytest.approx(2.1616, abs=5e-5)
 
 
 def edit_line(text, name, new):

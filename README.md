@@ -547,6 +547,121 @@ three quarters of the transient's time (ngspice's rusage), so the saved vectors 
 3,140 time points. At ss_cold about 70 % of them are steps of the largest size in the quiet stretches between edges, and
 the first 3 ns after the 18 edges hold about a quarter.
 
+## Leakage bench
+
+The leakage bench (benches/leakage.py, a [[bench]] command of signoff) measures what the off switches of the extracted
+sar10_cdac leak in the fast process at 125 °C, a crossing that the specification's ranges allow and no locked corner
+holds. The off low-threshold PMOS of every VCM and input switch has its gate at VDDD and its source on a bottom plate at
+VREFP = vdd, so it conducts in subthreshold there and pulls each plate on VREFP below it, more so with VDDD at its
+ripple trough. The two halves hold different numbers of units on VREFP, so the residue at each decision is wrong. The
+reset gates leak in the same way out of a top plate that sits near the rail after a full-scale sample.
+
+### Method
+
+The bench solves operating points of the cell in one ngspice session with KLU. SAMPLE and SAMPLE_TOP are low in every
+state, VREFP is at vdd, VREFN at 0 and VCM at vdd / 2, and every state is solved with VDDD at vdd and again at its
+trough (vdd less ripple_mv).
+
+| State | UP and DN | Input | Top plates | Read |
+|---|---|---|---|---|
+| after the last decision of codes 1, 127, 255, 256, 511, 512, 767, 768, 896 and 1022 | decision k + 1 of the code sets UP[k] when it is 1 and DN[k] when it is 0, k = 8 to 0, at the level of VDDD | the code's centre, (code + 0.5 - 512) x 2 vdd / 1024 | at VCM | every bottom plate, and the current of VREFP, VDDD and VCM |
+| held full-scale sample of each sign | all low | plus or minus (vdd - 1 LSB) | at VCM - g (VINP - VCM) and VCM + g (VINP - VCM) | as above, the leakage into each top plate, and their capacitance matrix from two small-signal analyses at 1 MHz |
+
+Here g is the input gain that the sizing predicts (design/sar10.json). The bench elements below hold the floating nodes
+apart from the cell, by the names that ngspice gives the cell's inner nets, and no element of the cell changes.
+
+| Bench element | Nodes | Value |
+|---|---|---|
+| Vtp, Vtn | TP and TN | a source at the state's level, which an operating point sees exactly as the linearity bench's inductors, and whose current is the leakage into the plate |
+| Lhold0 to Lhold3 | LP1, LP2, LN1 and LN2, each to a VCM source | 1e9 H, a short for the operating points and open at 1 MHz |
+| Rvinp, Rvinn | VINP and VINN, from their sources | 50 ohm |
+
+In the held states the ladder nodes stay at VCM, whereas in a conversion they follow the top plates part of the way. No
+device joins a ladder node to a top plate, so this does not change the leakage into the top plates.
+
+Each plate's offset is its voltage less the level of the source that its state connects: VREFP or VREFN, or VCM for the
+input unit and for a bit whose UP and DN are both low or both high. The N half swaps UP and DN, as the decoding does.
+The residue error in LSB at the input is the sum over the bits of 2^k (offset of BPk - offset of BNk) / vdd, because a
+step of vdd / 2 on both plates of bit k moves the differential residue by 2^k LSB. The input unit holds one MSB unit and
+enters with the weight of bit K. Binary weights stand in for the cell's own. A run of the linearity bench on the files
+of the 1.98 V run below stops at its level check, because BP8 sits 13.4 mV below VREFP against the 10 mV that it allows.
+Its charge ratios, read from the same log without that check, put every weight within 0.07 LSB of binary, and weighing
+each plate by its own charge ratio moved the residue error of every state by at most 0.0011 LSB.
+
+The droop is the drift of the held differential top-plate voltage over two decision cycles (25 ns at 5 MS/s), the
+leakage into both plates times the inverse of their capacitance matrix times that time, in LSB at the input over g. It
+is positive when the sample's magnitude shrinks. The figure extrapolates the leakage of the held level. Near the row's
+limit of 0.05 LSB a plate moves by 0.17 mV in that time, which changes its leakage by under 1 %, so the figure is
+accurate there. Far past the limit the leakage falls as the plate moves toward VCM, and the figure overstates the drift,
+as the second simulation below shows.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| residue_lsb | LSB | largest \|residue error\| over every code and both VDDD levels |
+| residue_code | | the code where it occurs |
+| plate_offset_mv | mV | largest \|offset\| of any bottom plate in any state |
+| vrefp_ua | uA | largest current drawn from VREFP |
+| droop_lsb | LSB | largest \|droop\| over both signs and both VDDD levels |
+
+The bench also prints a line for every state as it runs, with its residue error or droop, its worst plate and the
+current of each supply. It fails on an ngspice error line, on a missing, repeated or unreadable value, on a plate that
+sits more than 100 mV from its state's source (a plate that no switch holds), on a held top plate read back off its
+source's level by more than 1 uV (a value from another state's analysis), and on a capacitance matrix that is not
+positive.
+
+### Rows and results
+
+The project's rows leakage_residue (at most 0.5 LSB) and leakage_droop (at most 0.05 LSB, the limit of hold_droop) in
+signoff/sar10.toml run at ff alone, at 125 °C with vdd at 1.62 V and at 1.98 V. The figures below come from `signoff sim
+signoff/sar10.toml leakage --corner ff --at temp=125 --at vdd=1.62,1.98 -j 2` on commit 57c236b, and the last column
+from `--corner ff --at temp=-40 --at vdd=1.98` on the same commit.
+
+| Figure | 1.62 V, 125 °C | 1.98 V, 125 °C | 1.98 V, -40 °C |
+|---|---|---|---|
+| residue_lsb | 4.141 | 3.385 | 0.0029 |
+| residue_code | 1 | 1022 | 1022 |
+| worst residue error with VDDD at vdd (LSB) | 2.457 | 2.009 | 0.0006 |
+| residue error at code 255, VDDD at its trough (LSB) | 2.733 | 2.162 | 0.0012 |
+| plate_offset_mv | 31.02 | 30.61 | 0.075 |
+| vrefp_ua | 390.4 | 458.5 | 0.48 |
+| droop_lsb | 13.25 | 8.82 | 0.00045 |
+| droop with VDDD at vdd (LSB) | 6.10 | 3.93 | 0.00012 |
+| leakage out of the higher top plate, VDDD at its trough | 8.66 uA | 7.04 uA | 0.33 nA |
+| capacitance of each top plate (pF) | 5.77 | 5.77 | 5.76 |
+| ngspice (s) | 50.1 | 48.1 | 133.4 |
+
+Both rows are missed at both supplies, and signoff/pending lists them. The residue error is largest at the ends of the
+range, where one half holds all nine weighted plates on VREFP and the other none, and it falls to 0.04 LSB at codes 511
+and 512, where the two halves hold nearly equal weights on VREFP. The runs at 125 °C took 48 to 50 s of ngspice each,
+two at once. At -40 °C the operating points took 9,824 Newton iterations against 2,394, which is why that run took
+longer.
+
+### Second simulations
+
+benches/leakage/code255_step.spice is a plain ngspice deck, written by hand, that samples the centre of code 255 with
+the timing table at 5 MS/s and VDDD at its trough, sets DN[8], DN[7] and UP[6] to UP[0] at once at 56.25 ns, and reads
+TP - TN 45 ns later, in LSB at the input over the gain that it measures from the hold step. It includes header.spice and
+cells.spice from the folder that it runs in, so it runs in the folder of any run of this bench:
+
+    cd build/signoff/sar10.sim.leakage/spec/leakage/ff_temp_125.0_vdd_1.98
+    ngspice -b ../../../../../../benches/leakage/code255_step.spice
+
+The deck of commit 57c236b gave a residue of +1.7876 LSB at ff, 125 °C and 1.98 V, and -0.2915 LSB at ff, -40 °C and
+1.98 V, where the bench finds 0.0012 LSB of leakage error. The difference, 2.079 LSB, is the leakage error of the
+transient, 3.8 % below the bench's 2.160 LSB (2.1616 LSB less the 0.0012 LSB at -40 °C). The residue moved by under 3e-6
+LSB from 15 to 45 ns after the step, and BP6 and BN8 sat within 3 uV of their levels in the bench's operating point.
+Each transient took 105 to 114 s of ngspice.
+
+The settling bench run at the same crossing (`signoff sim signoff/sar10.toml settling --corner ff --at temp=125 --at
+vdd=1.98`, commit 57c236b) gave droop_lsb = 4.71 LSB, against 8.82 LSB from this bench. The settling bench fits the
+drift over the second decision cycle, where TN sits about 30 mV below the level that this bench holds. Of that, 13 mV
+comes from the gain, which is 0.881 in the cell at this crossing against the predicted 0.8945 that this bench takes, and
+the rest from the drift since the hold step. benches/settling/droop_leak.spice, with its held levels changed and run in
+the folder of the 1.98 V run above, drew 5.44 uA out of TN at 1.861 V (the cell's own gain) and 3.84 uA at 1.844 V. The
+latter moves TN by 0.67 mV/ns on 5.77 pF, within 4 % of the 0.64 mV/ns that the settling bench fitted. Both figures lie
+far past the row. The same run met the settling row (0.0004 LSB) and read weight_8 as 253.2 LSB, because the plates on
+VREFP step short of it.
+
 ## Prediction check
 
 `make check-prediction` holds the sizing's predictions in design/sar10.json against the figures and logs of the
