@@ -253,27 +253,6 @@ class Router:
         self.terminals.append(terminal)
 
     def route(self):
-        """Assign every net its tracks, trying the orders of ORDERS in turn until one fits; the first order's failure
-        is reported when none does."""
-        failure = None
-        for order in self.ORDERS:
-            plan = Plan(self.canvas)
-            try:
-                result = self.assign(plan, order)
-            except BankError as error:
-                failure = failure or error
-                continue
-            self.canvas.draw_all(plan.shapes)
-            for probe in plan.probes:
-                self.canvas.occupancy.add(*probe)
-            self.result = result
-            return result
-        raise failure
-
-    # Orders of the nets: fewest feasible tracks first, then the longest; from the left; the longest first
-    ORDERS = (lambda job: job[:3], lambda job: (min(job[5]), job[2]), lambda job: (job[1], job[2]))
-
-    def assign(self, plan, order):
         nets = {}
         for terminal in self.terminals:
             nets.setdefault(terminal.net, []).append(terminal)
@@ -286,8 +265,9 @@ class Router:
             rows = {t.row for t in found}
             if len(rows) < 2 or net in lines:
                 continue
-            verticals[net] = self.vertical(net, found, plan)
+            verticals[net] = self.vertical(net, found)
 
+        # Order: fewest feasible tracks first, then the longest
         jobs = []
         for net, found in nets.items():
             for row in sorted({t.row for t in found}):
@@ -299,31 +279,30 @@ class Router:
                 if not feasible:
                     raise BankError(f"{self.name}: no track of row {row} reaches every pin of {net}")
                 jobs.append((len(feasible), -(max(xs) - min(xs)), net, row, here, xs, feasible))
-        jobs.sort(key=order)
-        result = {}
+        jobs.sort(key=lambda job: job[:3])
         for _, _, net, row, here, xs, feasible in jobs:
             for y in feasible:
                 shapes = self.track(net, here, xs, y, verticals.get(net))
-                if plan.clash(shapes) is None:
-                    plan.draw_all(shapes)
-                    result[(net, row)] = y
+                if self.canvas.clash(shapes) is None:
+                    self.canvas.draw_all(shapes)
+                    self.result[(net, row)] = y
                     break
             else:
-                clash = plan.clash(self.track(net, here, xs, feasible[0], verticals.get(net)))
+                clash = self.canvas.clash(self.track(net, here, xs, feasible[0], verticals.get(net)))
                 raise BankError(f"{self.name}: no free track in row {row} for {net} (first try meets {clash[2]} on "
                                 f"{clash[0]} at {clash[1]})")
 
         # Draw the verticals between the two tracks of each net
         for net, x in verticals.items():
-            low, high = sorted((result[(net, "A")], result[(net, "B")]))
+            low, high = sorted((self.result[(net, "A")], self.result[(net, "B")]))
             shapes = [("met3", dbox(x - LINE / 2, low - LINE / 2, x + LINE / 2, high + LINE / 2), net)]
-            clash = plan.clash(shapes)
+            clash = self.canvas.clash(shapes)
             if clash is not None:
                 raise BankError(f"{self.name}: vertical of {net} at x {x} meets {clash[2]}")
-            plan.draw_all(shapes)
-        return result
+            self.canvas.draw_all(shapes)
+        return self.result
 
-    def vertical(self, net, found, plan):
+    def vertical(self, net, found):
         """An x for the met3 vertical of a net, kept free of other met3 along the whole slice height until the
         tracks fix its ends."""
         low_a = min(t.x for t in found if t.row == "A")
@@ -342,8 +321,8 @@ class Router:
                 continue
             probe = [("met3", dbox(x - LINE / 2, self.base + 0.5, x + LINE / 2, self.base + SLICE_HEIGHT - 0.5),
                       net)]
-            if plan.clash(probe) is None:
-                plan.reserve(probe[0])
+            if self.canvas.clash(probe) is None:
+                self.canvas.occupancy.add(*probe[0])
                 return x
         raise BankError(f"{self.name}: no room for the vertical of {net}")
 
@@ -364,37 +343,6 @@ class Router:
         if vertical is not None:
             shapes += via2(vertical, y, net)
         return shapes
-
-
-class Plan:
-    """The shapes of one routing attempt, held apart from the canvas until the attempt succeeds."""
-
-    def __init__(self, canvas):
-        self.canvas = canvas
-        self.occupancy = Occupancy()
-        self.shapes = []
-        self.probes = []
-
-    def clash(self, shapes):
-        found = self.canvas.clash(shapes)
-        if found is not None:
-            return found
-        for key, box, net in shapes:
-            if key in METALS:
-                other = self.occupancy.clash(key, box, net)
-                if other is not None:
-                    return (key, box, other)
-        return None
-
-    def draw_all(self, shapes):
-        self.shapes += shapes
-        for key, box, net in shapes:
-            if key in METALS:
-                self.occupancy.add(key, box, net)
-
-    def reserve(self, probe):
-        self.probes.append(probe)
-        self.occupancy.add(*probe)
 
 
 def band_of(leaf):
@@ -445,14 +393,14 @@ def gate_terminals(placed_pins, gate, row):
 
 
 def plate_rows(plate):
-    """Gates of a plate for the lower row (second drivers, first feedback inverters, decoding) and the upper row
-    (first drivers, the first drivers' buffers, second feedback inverters, enables)."""
+    """Gates of a plate for the lower row (second drivers, first feedback inverters, the first drivers' buffers,
+    decoding) and the upper row (first drivers, second feedback inverters, enables)."""
     by_part = {gate.name[len(plate.name) + 1:]: gate for gate in plate.gates}
     states = [state.lower() for state in STATE_ORDER if f"g_{state.lower()}" in by_part]
-    row_a = [by_part[f"{part}_{state}"] for part in ("g", "f1") for state in states if f"{part}_{state}" in by_part]
-    row_a += [by_part[part] for part in ("wc", "wn", "wp", "db", "ub") if part in by_part]
-    row_b = [by_part[f"{part}_{state}"] for part in ("d1", "d", "c", "b", "a", "fb", "en") for state in states
+    row_a = [by_part[f"{part}_{state}"] for part in ("g", "f1", "d", "c", "b", "a") for state in states
              if f"{part}_{state}" in by_part]
+    row_a += [by_part[part] for part in ("wc", "wn", "wp", "db", "ub") if part in by_part]
+    row_b = [by_part[f"{part}_{state}"] for part in ("d1", "fb", "en") for state in states if f"{part}_{state}" in by_part]
     used = {id(gate) for gate in row_a + row_b}
     missing = [gate.name for gate in plate.gates if id(gate) not in used]
     if missing:
@@ -510,29 +458,11 @@ class BankDrawer:
         self.column_gap = leafcells.PITCH
         self.block = 0.0
         for plate in bank.plates:
-            for gates in self.row_places(plate).values():
-                self.block = max(self.block, max(x + leaves.gate(gate).width for gate, x in gates))
+            row_a, row_b = plate_rows(plate)
+            extra = self.sample_gates[plate.side] if plate.bit is None else []
+            self.block = max(self.block, sum(leaves.gate(gate).width for gate in row_a + extra),
+                             sum(leaves.gate(gate).width for gate in row_b))
         self.slice_count = len(self.plates["P"])
-
-    def row_places(self, plate):
-        """Each row's gates with their x from the block's left edge. The upper row's feedback inverters start no
-        further left than the lower row's, so that the nets between them stay short even where a wide second driver
-        stretches the lower row."""
-        row_a, row_b = plate_rows(plate)
-        if plate.bit is None:
-            row_a = row_a + self.sample_gates[plate.side]
-        places = {}
-        for row, gates in (("A", row_a), ("B", row_b)):
-            x, found = 0.0, []
-            for gate in gates:
-                part = gate.name[len(plate.name) + 1:]
-                if row == "B" and part.startswith("fb_") and not any(g.name[len(plate.name) + 1:].startswith("fb_")
-                                                                     for g, _ in found):
-                    x = max(x, next(at for g, at in places["A"] if g.name[len(plate.name) + 1:].startswith("f1_")))
-                found.append((gate, x))
-                x = round(x + self.leaves.gate(gate).width, 3)
-            places[row] = found
-        return places
 
     @property
     def switch_width(self):
@@ -651,21 +581,19 @@ class BankDrawer:
         canvas.draw_all(via1(x, y, "VREFP", along="x") + via2(x, y, "VREFP") + via3(x, y, "VREFP")
                         + [("met3", centred(x, y, 0.6, 0.42), "VREFP")])
 
-        # Gates in two rows, the lower one upright and the upper one mirrored onto it. A gap in the upper row gets
-        # n-well, so that the rows' wells stay one.
-        for row, gates in self.row_places(plate).items():
-            end = None
-            for gate, offset in gates:
-                x = round(gate_left + offset, 3)
+        # Gates in two rows, the lower one upright and the upper one mirrored onto it
+        row_a, row_b = plate_rows(plate)
+        if plate.bit is None:
+            row_a = row_a + self.sample_gates[plate.side]
+        for row, gates in (("A", row_a), ("B", row_b)):
+            x = gate_left
+            for gate in gates:
                 leaf = self.leaves.gate(gate)
-                if row == "B" and end is not None and x > end:
-                    x1, x2 = mirror.span(end, x)
-                    canvas.draw("nwell", dbox(x1, base + ROW, x2, base + SLICE_HEIGHT - leafcells.NWELL_BOTTOM), None)
                 trans = mirror.trans(x, base if row == "A" else base + SLICE_HEIGHT, leaf.width, flip=row == "B")
                 canvas.place(leaf, trans, gate.name)
                 for terminal in gate_terminals(leaf_pins(leaf, trans), gate, row):
                     router.add(terminal)
-                end = round(x + leaf.width, 3)
+                x = round(x + leaf.width, 3)
 
         # Lines of the channel that this slice uses
         used = {}
@@ -867,8 +795,7 @@ class ResetDrawer:
                         switch.source)
             drops.append(drop_x)
 
-        # Rails: VSS along the bottom to the guard ring and the axis, the drivers' rails, VREFP over switches with a
-        # well
+        # Rails: VSS along the bottom to the guard ring and the axis, the drivers' rails, VREFP over the switches
         x1, x2 = mirror.span(guard_left - 0.3, axis)
         canvas.draw("met1", dbox(x1, base, x2, base + RAIL), "VSS")
         x1, x2 = mirror.span(guard_left - 0.3, driver_left + block)
@@ -877,11 +804,8 @@ class ResetDrawer:
         canvas.draw("met1", dbox(x1, base + ROW - RAIL, x2, base + ROW + RAIL), "VDDD")
         low = min(left for left, _ in lefts)
         high = max(left + width for left, width in lefts)
-        wells = any(switchbank.has_pmos(switch.kind) for switch in switches)
-        if wells:
-            x1, x2 = mirror.span(low, high)
-            canvas.draw("met1", dbox(x1, base + SLICE_HEIGHT - RAIL, x2, base + SLICE_HEIGHT),
-                        switchbank.SWITCH_WELL)
+        x1, x2 = mirror.span(low, high)
+        canvas.draw("met1", dbox(x1, base + SLICE_HEIGHT - RAIL, x2, base + SLICE_HEIGHT), switchbank.SWITCH_WELL)
 
         # Lines over the strip, each from its outer met4 line to its last drop
         vddd_x = round(driver_left + block + 0.6, 3)
@@ -896,17 +820,15 @@ class ResetDrawer:
             x = mirror.x(start)
             canvas.draw_all(via3(x, (y1 + y2) / 2, net))
 
-        # Drops: VDDD onto the drivers' rail, VREFP onto the switches' rail where they have a well, SAMPLE_TOP into the
-        # upper row
+        # Drops: VDDD onto the drivers' rail, VREFP onto the switches' rail, SAMPLE_TOP into the upper row
         x = mirror.x(vddd_x)
         y = base + ROW
         canvas.draw("met3", dbox(x - LINE / 2, y - 0.17, x + LINE / 2, self.line_y(base, "VDDD")[1]), "VDDD")
         canvas.draw_all(via1(x, y, "VDDD", along="x") + via2(x, y, "VDDD"))
-        if wells:
-            x = mirror.x(vrefp_x)
-            y = base + SLICE_HEIGHT - RAIL / 2
-            canvas.draw("met3", dbox(x - LINE / 2, y - 0.17, x + LINE / 2, self.line_y(base, "VREFP")[1]), "VREFP")
-            canvas.draw_all(via1(x, y, "VREFP", along="x") + via2(x, y, "VREFP"))
+        x = mirror.x(vrefp_x)
+        y = base + SLICE_HEIGHT - RAIL / 2
+        canvas.draw("met3", dbox(x - LINE / 2, y - 0.17, x + LINE / 2, self.line_y(base, "VREFP")[1]), "VREFP")
+        canvas.draw_all(via1(x, y, "VREFP", along="x") + via2(x, y, "VREFP"))
         x = mirror.x(sample_x)
         canvas.draw("met3", dbox(x - LINE / 2, base + HIGH_TRACK - 0.3, x + LINE / 2,
                                  self.line_y(base, "SAMPLE_TOP")[1]), "SAMPLE_TOP")

@@ -11,7 +11,6 @@ class KitError(RuntimeError):
 
 # Layers the tool draws, by the kit's layer names
 LAYER_NAMES = {
-    "nwell": "nwell.drawing",
     "tap": "tap.drawing",
     "psdm": "psdm.drawing",
     "licon": "licon1.drawing",

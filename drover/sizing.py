@@ -782,10 +782,10 @@ def render_switches(chosen):
     found = chosen.switches
     widths = found.widths
     out = ["", "## Switches", "",
-           "Every bottom plate has a switch to VCM, an nfet_01v8_lvt of 0.15 um, and, if it samples, one to its "
-           "input, a low-threshold transmission gate (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a "
-           "pfet_01v8 to VREFP and an nfet_01v8 to VREFN. The top plates and ladder nodes are reset to VCM by "
-           "nfet_01v8_lvt. Each switch is sized from its small-signal on-resistance at the level it passes, read from the "
+           "Every bottom plate has a switch to VCM and, if it samples, one to its input, both low-threshold "
+           "transmission gates (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an "
+           "nfet_01v8 to VREFN. The top plates are reset to VCM by an nfet_01v8_lvt alone and the ladder nodes by "
+           "low-threshold transmission gates. Each switch is sized from its small-signal on-resistance at the level it passes, read from the "
            "kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A "
            "plate's switches are scaled with its units, and no device is narrower than 0.42 um.", "",
            "### VCM on the bottom plates", "",

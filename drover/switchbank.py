@@ -25,10 +25,10 @@ PORTS = (["TP", "TN", "VINP", "VINN", "VREFP", "VREFN", "VCM", "VDDD", "VSS", "S
          + [f"UP[{bit}]" for bit in range(8, -1, -1)] + [f"DN[{bit}]" for bit in range(8, -1, -1)])
 WEIGHTED_BITS = 9
 
-# Switch kinds by their NMOS and PMOS models. The VCM switches and the top-plate reset gates pass mid-rail on a
-# low-threshold NMOS alone, because at ff and 125 °C an off low-threshold PMOS whose gate sits at VDDD leaks
-# microamperes from a plate at VREFP or from a top plate near the rail. A ladder node stays far enough from the rails
-# to keep the PMOS of its reset gate off.
+# Switch kinds by their NMOS and PMOS models. The top-plate reset gate is a low-threshold NMOS alone, because at ff
+# and 125 °C an off low-threshold PMOS whose gate sits at VDDD leaks microamperes out of a top plate that a
+# full-scale sample leaves near the rail. A ladder node stays far enough from the rails to keep the PMOS of its reset
+# gate off.
 SWITCH_MODELS = {"tg": (NFET_LVT, PFET_LVT), "nlvt": (NFET_LVT, None), "pfet": (None, PFET), "nfet": (NFET, None)}
 SWITCH_KINDS = tuple(SWITCH_MODELS)
 RESET_KINDS = {"top": "nlvt", "ladder": "tg"}
@@ -195,7 +195,7 @@ def state_source(side, state):
 
 
 def state_kind(state):
-    return {"IN": "tg", "CM": "nlvt", "RP": "pfet", "RN": "nfet"}[state]
+    return {"IN": "tg", "CM": "tg", "RP": "pfet", "RN": "nfet"}[state]
 
 
 def has_nmos(kind):
@@ -312,7 +312,7 @@ def default_widths(array):
             units = 2 ** (bit - array.ladder_bits)
         scale = max(1.0, units / 8)
         tg = drawable(LEAST_WIDTH * scale * 4)
-        widths[bit] = {"IN": (tg, tg), "CM": (tg, 0.0), "RP": (0.0, drawable(LEAST_WIDTH * scale * 2)),
+        widths[bit] = {"IN": (tg, tg), "CM": (tg, tg), "RP": (0.0, drawable(LEAST_WIDTH * scale * 2)),
                        "RN": (drawable(LEAST_WIDTH * scale), 0.0)}
     return widths
 

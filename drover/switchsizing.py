@@ -10,7 +10,7 @@ from drover import settling, switchbank, timing
 RESIDUAL_LIMIT_LSB = 0.25
 
 # Kind of device that the characterisation holds for each state and for each reset gate
-STATE_KINDS = {"IN": "tg_lvt", "CM": "nfet_lvt", "RP": "pfet", "RN": "nfet"}
+STATE_KINDS = {"IN": "tg_lvt", "CM": "tg_lvt", "RP": "pfet", "RN": "nfet"}
 RESET_KINDS = {"top": "nfet_lvt", "ladder": "tg_lvt"}
 
 # Devices of each kind, NMOS first, as the characterisation names them
@@ -607,11 +607,11 @@ def vcm_options(array, data, corners, unit_ohm, vdd_driver):
 
     # Low-threshold NMOS, low-threshold transmission gate and a boosted low-threshold NMOS, all passing vdd / 2
     for name, kind, devices, verdict in (
-            ("low-threshold NMOS", "nfet_lvt", ("nfet_lvt",),
-             "chosen: off, it holds its gate at VSS, at or below both its terminals"),
             ("low-threshold transmission gate", "tg_lvt", ("nfet_lvt", "pfet_lvt"),
-             "refused: its PMOS, held off with its gate at VDDD, leaks from a plate at VREFP at ff and 125 °C, "
-             "most with VDDD at its trough, where its gate sits below its source"),
+             "chosen, though at ff and 125 °C its off PMOS, gate at VDDD, leaks from a plate at VREFP"),
+            ("low-threshold NMOS", "nfet_lvt", ("nfet_lvt",),
+             "refused: it pulls a plate that a bit step kicks above VCM back only with its saturation current, and "
+             "the bit steps missed the settling row at ss and ss_cold with it"),
             ("boosted gate drive", "boost", ("nfet_lvt",),
              "refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the "
              "kit's 1.8 V devices")):

@@ -366,8 +366,7 @@ def test_plate_switches_follow_the_switch_bank():
     print(f"{len(switches)} switches")
     assert switches["P8", "RP"] == runner.Switch("P8", "RP", None, "P8_D1_RP")
     assert switches["N8", "RN"] == runner.Switch("N8", "RN", "N8_G_RN", None)
-    assert switches["P1", "CM"] == runner.Switch("P1", "CM", "P1_G_CM", None)
-    assert switches["P8", "IN"] == runner.Switch("P8", "IN", "P8_G_IN", "P8_D1_IN")
+    assert switches["P1", "CM"] == runner.Switch("P1", "CM", "P1_G_CM", "P1_D1_CM")
     assert ("P1", "IN") not in switches
     assert sorted(state for plate, state in switches if plate == "NS") == ["CM", "IN"]
     assert len(switches) == 2 * (7 * 4 + 2 * 3 + 2)

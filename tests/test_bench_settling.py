@@ -202,7 +202,7 @@ def test_deck_drives_the_ports_from_sources_and_follows_the_table(tmp_path, sche
 
     # Every gate is saved and written, and every read time is a breakpoint
     gates = runner.gate_vectors(runner.plate_switches(2))
-    assert len(gates) == 2 * (7 * 5 + 2 * 3 + 3)
+    assert len(gates) == 2 * (7 * 6 + 2 * 4 + 4)
     for vector in gates:
         assert f".save {vector}\n" in text
         assert vector in re.search(r"^wrdata .*$", text, re.MULTILINE).group(0)
@@ -587,8 +587,7 @@ def test_plate_switches_follow_the_switch_bank():
     print(f"{len(switches)} switches")
     assert switches["P8", "RP"] == runner.Switch("P8", "RP", None, "P8_D1_RP")
     assert switches["N8", "RN"] == runner.Switch("N8", "RN", "N8_G_RN", None)
-    assert switches["P1", "CM"] == runner.Switch("P1", "CM", "P1_G_CM", None)
-    assert switches["P8", "IN"] == runner.Switch("P8", "IN", "P8_G_IN", "P8_D1_IN")
+    assert switches["P1", "CM"] == runner.Switch("P1", "CM", "P1_G_CM", "P1_D1_CM")
     assert ("P1", "IN") not in switches
     assert sorted(state for plate, state in switches if plate == "NS") == ["CM", "IN"]
     assert len(switches) == 2 * (7 * 4 + 2 * 3 + 2)

@@ -166,7 +166,7 @@ switch_overlap, which must be zero) and prints the shortest break it saw.
 | Switch | Devices | NMOS gate | PMOS gate | NMOS body | PMOS n-well |
 |---|---|---|---|---|---|
 | input, on the MSBs and the input unit | nfet_01v8_lvt (L 0.15 um) and pfet_01v8_lvt (L 0.35 um) | second driver inverter | first driver inverter | VSS | VREFP |
-| VCM, on every plate | nfet_01v8_lvt (L 0.15 um) | second driver inverter | | VSS | |
+| VCM, on every plate | as the input switch | second driver inverter | first driver inverter | VSS | VREFP |
 | VREFP | pfet_01v8 (L 0.15 um) | | first driver inverter | | VREFP |
 | VREFN | nfet_01v8 (L 0.15 um) | second driver inverter | | VSS | |
 | top-plate reset | nfet_01v8_lvt (L 0.15 um) | P_RG or N_RG, SAMPLE_TOP through two inverters | | VSS | |
@@ -178,15 +178,14 @@ passes, so that no source junction of a VREFP switch is forward biased when VDDD
 switch cannot pass mid-rail at ss and -40 °C, so the VCM, input and reset switches use low-threshold devices.
 
 An off low-threshold PMOS holds its gate at VDDD, which is at or below its source when that source is a plate at
-VREFP, and more so at VDDD's ripple trough. At ff and 125 °C such a device conducts in subthreshold, enough to pull a
-plate at VREFP some millivolts below VREFP through its VREFP switch, or to drain a top plate that a full-scale sample
-has left near the rail. The VCM switches and the top-plate reset gates are therefore a low-threshold NMOS alone, whose
-gate sits at VSS while it is off. A ladder node swings less: in the charge model of the committed array it stays at
-least 0.29 V under VDDD's trough at 1.62 V and 0.37 V under it at 1.98 V over every input and decision
-(tests/test_ladder_range.py), where the PMOS of its 2.17 um reset gate passes some tens of nA at ff and 125 °C. The
-input switch keeps its low-threshold PMOS, which alone passes inputs from mid-rail to about 0.65 vdd at ss and
--40 °C, and the leakage bench shows what its leakage costs at ff and 125 °C. docs/sizing.md compares the VCM switch
-with the transmission gate, a boosted gate drive and a VCM state made of capacitor halves.
+VREFP or a top plate near the rail, and more so at VDDD's ripple trough. At ff and 125 °C such a device conducts in
+subthreshold. The top-plate reset gate is therefore a low-threshold NMOS alone, whose gate sits at VSS while it is off,
+so that a full-scale sample does not drain away before the first decisions. A ladder node swings less: in the charge
+model of the committed array it stays at least 0.29 V under VDDD's trough at 1.62 V and 0.37 V under it at 1.98 V
+over every input and decision (tests/test_ladder_range.py), where the PMOS of its 2.17 um reset gate passes some tens
+of nA at ff and 125 °C. The VCM and input switches keep their low-threshold PMOS, which pulls every plate on VREFP
+some millivolts below it at ff and 125 °C, and the leakage bench measures what that costs. docs/sizing.md compares
+the VCM switch with a low-threshold NMOS alone, a boosted gate drive and a VCM state made of capacitor halves.
 
 ### How VDDD ripple reaches a floating node
 
@@ -199,8 +198,8 @@ Estimated parasitics), to which the device overlaps add. The bottom plates give 
 by its closed switch, while the gates of its open switches sit on VDDD or VSS and couple ripple onto it through their
 overlap capacitance. The closed switch shunts that with its on-resistance before any of it reaches a top plate
 through the array. No junction of a switch is tied to VDDD. Both halves have the same paths, so to first order the
-ripple is common mode at the comparator. The carry bench, which is
-not built yet, measures what is left (the rows ripple_decisions and ripple_settling).
+ripple is common mode at the comparator. The carry bench, which is not built yet, measures what is left (the rows
+ripple_decisions and ripple_settling).
 
 ### Timing table
 

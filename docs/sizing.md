@@ -50,7 +50,7 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 ## Prediction
 
-The input gain is 0.8808 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000124 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8845 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000124 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
@@ -67,14 +67,14 @@ The input gain is 0.8808 V of differential top-plate voltage per volt of differe
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
 | nom | -0.0048 | 511 | -0.0056 | 561 |
-| high | -0.0798 | 15 | -0.1574 | 505 |
-| low | +0.0911 | 7 | +0.1968 | 505 |
+| high | -0.0798 | 48 | +0.1574 | 519 |
+| low | +0.0911 | 56 | +0.1968 | 505 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
 
 ## Switches
 
-Every bottom plate has a switch to VCM, an nfet_01v8_lvt of 0.15 um, and, if it samples, one to its input, a low-threshold transmission gate (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an nfet_01v8 to VREFN. The top plates and ladder nodes are reset to VCM by nfet_01v8_lvt. Each switch is sized from its small-signal on-resistance at the level it passes, read from the kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A plate's switches are scaled with its units, and no device is narrower than 0.42 um.
+Every bottom plate has a switch to VCM and, if it samples, one to its input, both low-threshold transmission gates (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an nfet_01v8 to VREFN. The top plates are reset to VCM by an nfet_01v8_lvt alone and the ladder nodes by low-threshold transmission gates. Each switch is sized from its small-signal on-resistance at the level it passes, read from the kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A plate's switches are scaled with its units, and no device is narrower than 0.42 um.
 
 ### VCM on the bottom plates
 
@@ -82,8 +82,8 @@ Each way of holding a bottom plate at VCM is sized below for the chosen unit res
 
 | Way | ohm um at tt | ohm um at ss | ohm um at ss_cold | ohm um at ff | Gate (fF/um) | Width a unit (um) | Energy (pJ) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| low-threshold NMOS | 5,806 | 22,131 | 134,769 | 1,970 | 0.82 | 12.82 | 16.77 | chosen: off, it holds its gate at VSS, at or below both its terminals |
-| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 3.67 | 10.48 | refused: its PMOS, held off with its gate at VDDD, leaks from a plate at VREFP at ff and 125 °C, most with VDDD at its trough, where its gate sits below its source |
+| low-threshold transmission gate | 4,241 | 11,405 | 38,563 | 1,638 | 1.79 | 3.67 | 10.48 | chosen, though at ff and 125 °C its off PMOS, gate at VDDD, leaks from a plate at VREFP |
+| low-threshold NMOS | 5,806 | 22,131 | 134,769 | 1,970 | 0.82 | 12.82 | 16.77 | refused: it pulls a plate that a bit step kicks above VCM back only with its saturation current, and the bit steps missed the settling row at ss and ss_cold with it |
 | boosted gate drive | 839 | 1,446 | 859 | 555 | 0.82 | 0.14 | 0.18 | refused: its gate sits at vdd / 2 + VDDD, about 2.7 V above the substrate, past the rating of the kit's 1.8 V devices |
 | capacitor halves at VREFP and VREFN | 3,603 | 4,571 | 4,730 | 2,966 | 2.36 | 0.45 | 1.69 | refused: every unit needs two bottom plates and twice the bottom-plate tracks, which the array's channels (seven tracks each) cannot hold |
 
@@ -93,18 +93,18 @@ The VCM and input switches have 10.5 kohm a unit and the reference switches 10.5
 
 | Plate | Input (n, p) | VCM (n, p) | VREFP (p) | VREFN (n) |
 |---|---|---|---|---|
-| bit 8 | 235.00, 235.00 | 820.88, 0.00 | 28.80 | 8.74 |
-| bit 7 | 117.48, 117.48 | 410.44, 0.00 | 14.40 | 4.37 |
-| bit 6 | 58.74, 58.74 | 205.17, 0.00 | 7.20 | 2.19 |
-| bit 5 | 29.37, 29.37 | 102.58, 0.00 | 3.60 | 1.09 |
-| bit 4 | 14.69, 14.69 | 51.31, 0.00 | 1.80 | 0.55 |
-| bit 3 | 7.34, 7.34 | 25.65, 0.00 | 0.90 | 0.42 |
-| bit 2 | 3.67, 3.67 | 12.82, 0.00 | 0.45 | 0.42 |
-| bit 1 |  | 12.82, 0.00 | 0.45 | 0.42 |
-| bit 0 |  | 12.82, 0.00 | 0.45 | 0.42 |
-| input unit | 3.67, 3.67 | 12.82, 0.00 |  |  |
+| bit 8 | 235.00, 235.00 | 235.00, 235.00 | 28.80 | 8.74 |
+| bit 7 | 117.48, 117.48 | 117.48, 117.48 | 14.40 | 4.37 |
+| bit 6 | 58.74, 58.74 | 58.74, 58.74 | 7.20 | 2.19 |
+| bit 5 | 29.37, 29.37 | 29.37, 29.37 | 3.60 | 1.09 |
+| bit 4 | 14.69, 14.69 | 14.69, 14.69 | 1.80 | 0.55 |
+| bit 3 | 7.34, 7.34 | 7.34, 7.34 | 0.90 | 0.42 |
+| bit 2 | 3.67, 3.67 | 3.67, 3.67 | 0.45 | 0.42 |
+| bit 1 |  | 3.67, 3.67 | 0.45 | 0.42 |
+| bit 0 |  | 3.67, 3.67 | 0.45 | 0.42 |
+| input unit | 3.67, 3.67 | 3.67, 3.67 |  |  |
 
-The top-plate reset gates are 256.10 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
+The top-plate reset gates are 215.38 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
 
 ### Settling
 
@@ -114,49 +114,49 @@ Simulated delay of each bit step (ns), the later of the two halves:
 
 | Bit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| 8 | 1.63 | 2.33 | 2.59 | 1.14 |
-| 7 | 1.71 | 2.26 | 2.74 | 1.08 |
-| 6 | 1.76 | 2.50 | 2.77 | 1.27 |
-| 5 | 1.86 | 2.80 | 2.97 | 1.31 |
-| 4 | 2.01 | 3.18 | 3.19 | 1.35 |
-| 3 | 1.79 | 2.87 | 2.99 | 1.28 |
-| 2 | 1.78 | 2.64 | 3.14 | 1.20 |
-| 1 | 1.59 | 2.38 | 2.79 | 1.08 |
-| 0 | 1.57 | 2.34 | 2.74 | 1.07 |
+| 8 | 1.65 | 2.30 | 2.60 | 1.12 |
+| 7 | 1.73 | 2.30 | 2.72 | 1.11 |
+| 6 | 1.79 | 2.54 | 2.79 | 1.31 |
+| 5 | 1.88 | 2.82 | 2.95 | 1.34 |
+| 4 | 2.06 | 3.24 | 3.21 | 1.40 |
+| 3 | 1.85 | 2.98 | 3.04 | 1.29 |
+| 2 | 1.76 | 2.67 | 3.10 | 1.19 |
+| 1 | 1.57 | 2.41 | 2.76 | 1.08 |
+| 0 | 1.55 | 2.38 | 2.71 | 1.07 |
 
 Residual (LSB) and time constant (ns) at 5 MS/s:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 1.87e-14, 0.01 | 5.65e-15, 0.04 | 0.011, 0.25 | 7.56e-14, 0.00 |
-| bit8 | 0.000145, 0.31 | 0.0472, 0.46 | 0.096, 0.12 | 6.26e-07, 0.24 |
-| bit7 | 0.00128, 0.38 | 0.0954, 0.55 | 0.121, 0.50 | 1.3e-05, 0.30 |
-| bit6 | 0.00218, 0.42 | 0.144, 0.62 | 0.122, 0.55 | 5.51e-05, 0.33 |
-| bit5 | 0.00268, 0.46 | 0.171, 0.66 | 0.121, 0.59 | 7.75e-05, 0.36 |
-| bit4 | 0.00345, 0.49 | 0.21, 0.71 | 0.121, 0.64 | 0.000108, 0.39 |
-| bit3 | 0.00254, 0.55 | 0.0602, 0.70 | 0.07, 0.75 | 0.000159, 0.46 |
-| bit2 | 0.00435, 0.71 | 0.0429, 0.89 | 0.0801, 0.96 | 0.000393, 0.59 |
-| bit1 | 0.00054, 0.60 | 0.00764, 0.75 | 0.0147, 0.81 | 3.46e-05, 0.50 |
-| bit0 | 0.000158, 0.57 | 0.00266, 0.71 | 0.00524, 0.76 | 8.45e-06, 0.47 |
+| hold | 4.32e-14, 0.02 | 1.76e-08, 0.06 | 0.00779, 0.19 | 3.38e-14, 0.01 |
+| bit8 | 3.43e-05, 0.28 | 0.0183, 0.43 | 0.0578, 0.37 | 6.39e-08, 0.21 |
+| bit7 | 0.000403, 0.34 | 0.0441, 0.50 | 0.0565, 0.45 | 3e-06, 0.27 |
+| bit6 | 0.000929, 0.39 | 0.0835, 0.56 | 0.071, 0.50 | 1.87e-05, 0.31 |
+| bit5 | 0.00127, 0.42 | 0.107, 0.60 | 0.0734, 0.54 | 3.07e-05, 0.33 |
+| bit4 | 0.00198, 0.45 | 0.159, 0.65 | 0.0856, 0.59 | 5.21e-05, 0.36 |
+| bit3 | 0.00168, 0.51 | 0.0493, 0.65 | 0.0552, 0.70 | 8.17e-05, 0.43 |
+| bit2 | 0.00294, 0.67 | 0.0347, 0.84 | 0.0629, 0.90 | 0.00024, 0.56 |
+| bit1 | 0.000307, 0.57 | 0.00553, 0.70 | 0.0102, 0.76 | 1.77e-05, 0.47 |
+| bit0 | 8.29e-05, 0.53 | 0.00184, 0.65 | 0.00346, 0.71 | 3.95e-06, 0.44 |
 
 Residual (LSB) and time constant (ns) at 10 MS/s, for the stretch rows:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 1.87e-14, 0.01 | 2.07e-05, 0.04 | 0.891, 0.25 | 7.56e-14, 0.00 |
-| bit8 | 1.87, 0.31 | 42.7, 0.44 | 56.8, 0.40 | 0.0751, 0.24 |
-| bit7 | 2.95, 0.38 | 26.9, 0.55 | 52.1, no fit | 0.147, 0.30 |
-| bit6 | 2.38, 0.42 | 23.1, 0.62 | 30.7, no fit | 0.238, 0.33 |
-| bit5 | 1.87, 0.46 | 19.5, no fit | 23.3, no fit | 0.186, 0.36 |
-| bit4 | 1.56, 0.49 | 16, no fit | 16, no fit | 0.148, 0.39 |
-| bit3 | 0.488, 0.55 | 5.38, no fit | 5.98, no fit | 0.0936, 0.46 |
-| bit2 | 0.317, 0.71 | 1.62, no fit | 4, no fit | 0.0774, 0.59 |
-| bit1 | 0.0843, 0.60 | 0.45, 0.75 | 0.796, no fit | 0.0172, 0.50 |
-| bit0 | 0.0344, 0.57 | 0.197, 0.71 | 0.345, no fit | 0.00637, 0.47 |
+| hold | 3.93e-10, 0.02 | 0.00208, 0.06 | 0.355, 0.19 | 3.38e-14, 0.01 |
+| bit8 | 1.12, 0.28 | 30.4, 0.39 | 46.9, 0.35 | 0.0289, 0.21 |
+| bit7 | 2.07, 0.34 | 24, 0.50 | 45.7, no fit | 0.0864, 0.27 |
+| bit6 | 1.93, 0.39 | 22.6, 0.56 | 29.9, no fit | 0.168, 0.31 |
+| bit5 | 1.53, 0.42 | 19.1, no fit | 21.9, no fit | 0.138, 0.33 |
+| bit4 | 1.45, 0.45 | 16, no fit | 16, no fit | 0.121, 0.36 |
+| bit3 | 0.465, 0.51 | 6.23, no fit | 6.62, no fit | 0.0733, 0.43 |
+| bit2 | 0.275, 0.67 | 1.62, no fit | 3.68, no fit | 0.063, 0.56 |
+| bit1 | 0.0683, 0.57 | 0.437, 0.70 | 0.703, no fit | 0.0131, 0.47 |
+| bit0 | 0.0271, 0.53 | 0.191, 0.65 | 0.304, no fit | 0.0047, 0.44 |
 
 ### Power
 
-Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.760 pC, VREFP +3.760 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.77 pJ and the switches' gates and their drivers 35.40 pJ, so the array uses 210.8 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
+Averaged over all 1024 codes by the charge model, one conversion draws VREFN -3.754 pC, VREFP +3.754 pC, while VCM, VINN and VINP draw less than 0.001 pC. The references and VCM spend 6.76 pJ and the switches' gates and their drivers 25.06 pJ, so the array uses 159.1 uW at 5 MS/s. VREFN sits at 0 V, and the input's charge comes from the stage ahead.
 
 ## Input switch
 
@@ -191,14 +191,14 @@ Each candidate is the narrowest on a ladder of 2^(1/4) steps from 0.125 um to 32
 
 | Kind | Width a unit (um) | Gate area a half (um2) | THD at tt (dBc) | THD at ss (dBc) | THD at ss_cold (dBc) | THD at ff (dBc) | Verdict |
 |---|---|---|---|---|---|---|---|
-| tg |  |  | -72.4 | -69.3 | -36.9 | -85.3 | misses at 32 um |
-| tg_lvt |  |  | -91.1 | -84.5 | -58.2 | -93.3 | misses at 32 um |
-| boost |  |  | -110.3 | -85.9 | -57.2 | -135.5 | misses at 32 um |
+| tg |  |  | -72.4 | -69.6 | -37.1 | -85.3 | misses at 32 um |
+| tg_lvt |  |  | -91.4 | -85.2 | -56.3 | -93.4 | misses at 32 um |
+| boost |  |  | -107.3 | -83.2 | -55.5 | -131.8 | misses at 32 um |
 
-The top-plate reset gates stay at the 256.10 um that the sampled charge asks for. With a wide bootstrapped input switch they alone give -57.2 dBc at ss_cold in the model. Wider gates give less in the model but more in the tracking bench, whose figures are in the README.
+The top-plate reset gates stay at the 215.38 um that the sampled charge asks for. With a wide bootstrapped input switch they alone give -55.5 dBc at ss_cold in the model. Wider gates give less in the model but more in the tracking bench, whose figures are in the README.
 
-No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -58.2 dBc at its worst corner at the widest width tried.
-The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -75.7 dBc at tt, -66.6 dBc at ss, -54.3 dBc at ss_cold, -78.6 dBc at ff with VDDD at its trough, and -75.6 dBc at tt, -70.3 dBc at ss, -57.9 dBc at ss_cold, -78.9 dBc at ff with VDDD at vdd as the benches drive it.
+No candidate meets the target at every corner. The nearest is the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt), with -56.3 dBc at its worst corner at the widest width tried.
+The cell draws the low-threshold transmission gate (nfet_01v8_lvt, pfet_01v8_lvt) of the widths above, sized for the hold step, for which the model gives -75.8 dBc at tt, -66.9 dBc at ss, -54.2 dBc at ss_cold, -78.6 dBc at ff with VDDD at its trough, and -75.6 dBc at tt, -70.4 dBc at ss, -58.2 dBc at ss_cold, -78.9 dBc at ff with VDDD at vdd as the benches drive it.
 
 ## Units tried for the chosen split
 
@@ -206,7 +206,7 @@ Every unit side tried for M = 7, smallest first, with the bound that rejected it
 
 | Unit (um) | Verdict |
 |---|---|
-| 2.0 | not drawn: reset strip P: P_reset_l1 (3.22 um wide) meets P_reset_top |
+| 2.0 | no solve: the solve finds no positive capacitances that lower its residual |
 | 2.5 | no solve: the solve finds no positive capacitances that lower its residual |
 | 3.0 | systematic DNL 0.163 LSB at the low MiM corner |
 | 3.5 | systematic DNL 0.126 LSB at the low MiM corner |
@@ -241,8 +241,8 @@ Capacitance of each floating node of the P half to VSS and to every other net, w
 | LP2-P_RG | 0.492 |
 | LP2-VCM | 1.030 |
 | LP2-VSS | 15.878 |
-| P_RG-TP | 1.389 |
-| TN-TP | 0.287 |
-| TP-VCM | 49.088 |
-| TP-VREFP | 0.285 |
-| TP-VSS | 561.913 |
+| P_RG-TP | 1.382 |
+| TN-TP | 0.299 |
+| TP-VCM | 41.465 |
+| TP-VREFP | 0.238 |
+| TP-VSS | 561.248 |
