@@ -115,7 +115,7 @@ reaches past its capm.
 
 Every bottom plate of both halves has its own switches, decoding and drivers on VDDD, in a switch bank below each
 half. The top plates and ladder nodes have reset gates in a strip above the array, and one guard ring closes around
-the array and both banks. The cell is 236.27 um x 273.90 um.
+the array and both banks. The cell is 301.83 um x 273.90 um, the size of its LEF (views/sar10_cdac.lef).
 
 | Port | Direction | Meaning | Pin |
 |---|---|---|---|
@@ -131,6 +131,11 @@ the array and both banks. The cell is 236.27 um x 273.90 um.
 
 The port order is fixed by a [[cell]] ports entry in signoff/sar10.toml and does not follow the split. The ladder
 nodes and bottom plates are internal nets.
+
+Drive SAMPLE, SAMPLE_TOP and every UP and DN pin from a sky130_fd_sc_hd__buf_4 or stronger on VDDD. Each UP and DN
+pin carries the decoding gates of both halves and 34 to 40 fF of their wiring, and SAMPLE_TOP the reset drivers of
+both halves and 143 fF of wiring (the extracted cell's capacitance to every other net). A sky130_fd_sc_hd__buf_1 is
+too weak: with it the bit steps at ss_cold do not settle within 0.5 LSB in half a decision cycle.
 
 ### Decoding
 
@@ -314,8 +319,9 @@ gate area that meets the target at every corner, and writes the figures of every
 distortion and the on-resistance of each kind into design/sar10.json and docs/sizing.md, with the plot
 docs/input_switch_ohms.svg.
 
-No candidate meets the target yet, because the top-plate reset gates (64.03 um, sized for the sampled charge) alone
-give -62.9 dBc at ss_cold in the model. The bootstrapped switch reaches that figure, and the standard gate misses by
+No candidate meets the target yet, because the top-plate reset gates (an nfet_01v8_lvt of 215.38 um, sized for the
+sampled charge) alone give -55.5 dBc at ss_cold in the model, against -62.9 dBc for the transmission gate of 64.03 um
+that they replaced. The bootstrapped switch reaches that figure, and the standard gate misses by
 far at ss_cold, where it barely conducts at mid-rail. Widening the top-plate gates helps in the model but not in the
 tracking bench. With 128.31 um gates and the switches of that sizing, the bench gave -63.9 dBc at tt and -65.6 dBc
 at ff (the fresh-clone CI of commit a3c4fec), and the same cell with only its top-plate gates narrowed to 76.16 um
@@ -323,9 +329,9 @@ gave -68.0 and -69.0 dBc in signoff sim runs. The model takes each switch at its
 it does not see the top-plate gates opening, which appears to set the distortion at tt and ff.
 
 The cell draws low-threshold input switches of the width that the settling asks for, 10.5 kohm a unit (235 um for
-bit 8). On the 20-phase record they gave -72.4 dBc at tt, -67.3 dBc at ss, -60.0 dBc at ss_cold and -73.1 dBc at ff
-(the tracking bench's runs below), against -75.6, -69.8, -57.6 and -78.9 dBc in the model with VDDD at vdd
-(`make size` at commit eb5a98c). The tracking row is met except at ss_cold, and signoff/pending lists it with the
+bit 8). On the 20-phase record they gave -73.8 dBc at tt, -69.0 dBc at ss, -59.4 dBc at ss_cold and -75.8 dBc at ff
+(the sign-off spec run of commit 5a70f29), against -75.6, -70.4, -58.2 and -78.9 dBc in the model with VDDD at vdd
+(`make size` at the same commit). The tracking row is met except at ss_cold, and signoff/pending lists it with the
 front end's open parts.
 
 ## Linearity bench
@@ -422,7 +428,8 @@ run there takes about 100 s against the 45 s aimed at.
 The settling bench (benches/settling.py, a [[bench]] command of signoff) runs one ngspice transient on the extracted
 sar10_cdac with VDDD at its ripple trough, vdd less the corner parameter ripple_mv (1.75 V at tt, 1.57 V at ss and
 ss_cold, 1.93 V at ff). SAMPLE, SAMPLE_TOP, UP and DN swing between VSS and the same level, as they would from a
-controller on VDDD. The references are VREFP = vdd, VREFN = 0 and VCM = vdd / 2. The transient holds three conversions,
+controller on VDDD, but they come from ideal sources with 50 ps edges, so the bench's figures hold for control pins
+driven as the port table asks. The references are VREFP = vdd, VREFN = 0 and VCM = vdd / 2. The transient holds three conversions,
 so that the kit's models are loaded once for all of them.
 
 | Conversion | Differential input | Sequence | Start at 5 MS/s (ns) |
@@ -466,12 +473,12 @@ The bench also prints the residual of every step as it runs.
 
 ### Hold droop
 
-After the hold step of a full-scale sample the top plates sit near the rails (0.08 V and 1.54 V at ss). The PMOS of
-every off reset gate on a top plate or ladder node has its gate at VDDD, only a few tens of millivolts above the higher
-plate, so it is barely off, and the held plate drifts toward VCM. This leakage is largest at ss and 125 C, and no
-operating point near VCM sees it. The bench therefore holds a full-scale sample of each sign for the first two decision
-cycles (25 ns at 5 MS/s) and prints droop_lsb, the drift of the differential top-plate voltage over those cycles in LSB
-at the input, the worse of the two signs.
+After the hold step of a full-scale sample the top plates sit near the rails (0.08 V and 1.54 V at ss), where an off
+switch on them leaks most and the held plate drifts toward VCM. A reset gate whose PMOS held its gate at VDDD, only a
+few tens of millivolts above the higher plate, drew 0.27 LSB of drift at ss on the cell of commit 50f5dd2, which is
+why the top-plate reset gate is now an NMOS alone. No operating point near VCM sees this leakage. The bench therefore
+holds a full-scale sample of each sign for the first two decision cycles (25 ns at 5 MS/s) and prints droop_lsb, the
+drift of the differential top-plate voltage over those cycles in LSB at the input, the worse of the two signs.
 
 The drift is the slope of a least-squares line through the simulated points of the second decision cycle alone (62.5 to
 75 ns after the start of the conversion at 5 MS/s), times the length of both cycles. It is not read from the first
@@ -487,32 +494,30 @@ cycle, or when a held sample lies more than 5 % from the gain times its input.
 ### Rows and results
 
 The project's rows in signoff/sar10.toml hold settling_lsb (the row settling), overlap_count (switch_overlap) and
-droop_lsb (hold_droop) at every corner, without mismatch. The figures below come from `signoff sim signoff/sar10.toml
-settling --corner tt,ss --samples 0` and `--corner ss_cold,ff` on commit 50f5dd2.
+droop_lsb (hold_droop) at every corner, without mismatch. The figures below come from the sign-off spec run of commit
+5a70f29 (`signoff run signoff/sar10.toml --only spec -j 6`).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | settling_lsb | 0.0099 | 0.247 | 0.138 | 0.00094 |
 | worst step | bit 2 | bit 4 | bit 2 | bit 2 |
-| msb_residual_lsb | under 0.0001 | 0.044 | 0.034 | under 0.0001 |
+| msb_residual_lsb | under 0.0001 | 0.046 | 0.034 | under 0.0001 |
 | ladder_residual_lsb | 0.0044 | 0.025 | 0.052 | 0.00042 |
-| hold_tau_ns, msb_tau_ns, ladder_tau_ns | 0.046, 0.26, 1.04 | 0.068, 0.43, 1.24 | 0.116, 0.28, 1.64 | 0.036, 0.18, 0.80 |
-| gain | 0.8943 | 0.9052 | 0.9055 | 0.8815 |
-| weight_0, weight_1, weight_8 | 0.9991, 1.9992, 255.97 | 1.0296, 2.0362, 255.80 | 1.0319, 2.0386, 256.03 | 0.9631, 1.9546, 255.93 |
-| droop_positive_lsb, droop_negative_lsb | 0.0069, 0.0069 | 0.2708, 0.2708 | 0.000046, 0.000046 | 0.00025, 0.00025 |
+| hold_tau_ns, msb_tau_ns, ladder_tau_ns | 0.046, 0.26, 1.04 | 0.069, 0.43, 1.24 | 0.118, 0.28, 1.64 | 0.036, 0.18, 0.80 |
+| gain | 0.8842 | 0.8959 | 0.8962 | 0.8706 |
+| weight_0, weight_1, weight_8 | 0.9992, 1.9994, 255.97 | 1.0297, 2.0364, 255.80 | 1.0320, 2.0388, 256.03 | 0.9632, 1.9548, 255.93 |
+| droop_positive_lsb, droop_negative_lsb | 0.00011, 0.00011 | 0.0030, 0.0030 | 0.000076, 0.000076 | 0.000098, 0.000098 |
 | overlap_count | 0 | 0 | 0 | 0 |
-| break_ps | 479 | 730 | 806 | 336 |
-| vcm_charge_pc | -0.078 | -0.059 | 0.143 | -0.159 |
+| break_ps | 478 | 722 | 830 | 338 |
+| vcm_charge_pc | -0.075 | -0.055 | 0.146 | -0.155 |
 
-The settling and switch_overlap rows are met at every corner. At ss the bit 4 step leaves 0.247 LSB against the 0.25 LSB
-of the row, so that corner keeps almost no margin with VDDD at its trough. The bench run again on the same files with
-VDDD at vdd (SIGNOFF_RIPPLE_MV = 0) gave a worst residual of 0.178 LSB at ss and 0.127 LSB at ss_cold, so the trough
-adds 39 % and 9 %. At ss the trough also raises the droop from 0.101 to 0.271 LSB, lowers weight_8 from 255.94 to 255.80
-LSB and lengthens the shortest break from 687 to 730 ps.
+The settling, switch_overlap and hold_droop rows are met at every corner. At ss the bit 4 step leaves 0.247 LSB against
+the 0.25 LSB of the row, so that corner keeps almost no margin with VDDD at its trough. On the cell of commit 50f5dd2,
+whose bit steps settled as these do, the bench run again on the same files with VDDD at vdd (SIGNOFF_RIPPLE_MV = 0)
+gave a worst residual of 0.178 LSB at ss and 0.127 LSB at ss_cold, so the trough adds 39 % and 9 %.
 
-The hold_droop row is missed at ss, where both full-scale samples drift by 0.271 LSB toward zero, and signoff/pending
-lists it. At the other corners the droop is at most 0.007 LSB. The row can be met once the reset gates stop leaking at
-full scale, by an NMOS-only reset to VCM or by a PMOS gate held above the plate.
+The droop is largest at ss, 0.0030 LSB. The top-plate reset gate is an NMOS alone, whose gate at VSS keeps it off with
+its plate near either rail.
 
 ### Accuracy, second simulations and run time
 
@@ -534,13 +539,13 @@ residual at ss 3.6 to 8 times too low, whatever the trtol. The runs with trtol =
 ss_cold were made while UP and DN were still cleared 37.5 ns after bit 0 rather than 15 ns, which moves only the second
 read of bit 0. At 0.25 ns and trtol = 7 both timelines gave the same residuals but for bit 0's.
 
-benches/settling/bit8_step.spice is a plain ngspice deck, written by hand, that samples the same 0.3 vdd input with the
+benches/settling/bit8_step.spice is a plain ngspice deck, apart from the bench's own, that samples the same 0.3 vdd input with the
 timing table at 5 MS/s, steps bit 8 alone from the hold state at 56.25 ns and prints its residual at 62.5 ns against the
 value 14.9 ns after the step, with a largest step of 0.05 ns. It includes header.spice and cells.spice from the folder
 that it runs in, so it runs in any corner's folder of a signoff sim run of this bench:
 
     cd build/signoff/sar10.sim.settling/spec/settling/ss_cold
-    ngspice -b ../../../../../benches/settling/bit8_step.spice
+    ngspice -b ../../../../../../benches/settling/bit8_step.spice
 
 At ss_cold it gave a bit 8 residual of 0.0308 LSB, against 0.0339 LSB (msb_residual_lsb) from the bench, 10 % more, and
 a bit 8 weight of 256.031 LSB in both. With its step changed to 0.25 ns it gave 0.0239 LSB there, which the bench gave
@@ -549,12 +554,13 @@ with the same step and trtol = 1. At ss it gave 0.0521 LSB against the bench's 0
 
 benches/settling/droop_leak.spice holds the top plates of the positive full-scale sample with sources at the voltages
 that the bench held at ss (0.0785 V and 1.5415 V), in the hold state with VDDD at its trough. It reads the leakage into
-each plate from an operating point, and each plate's capacitance from an AC analysis at 1 MHz. Run in the ss folder, it
-found 241 nA leaving TN and 0.3 nA entering TP, each on 7.49 pF, which moves the differential top-plate voltage by 0.807
-mV in 25 ns, 0.282 LSB at the bench's gain. The bench gave 0.271 LSB, 4 % less.
+each plate from an operating point, and each plate's capacitance from an AC analysis at 1 MHz. Run in the ss folder of
+the cell of commit 50f5dd2, whose top-plate reset gates still had a PMOS, it found 241 nA leaving TN and 0.3 nA
+entering TP, each on 7.49 pF, which moves the differential top-plate voltage by 0.807 mV in 25 ns, 0.282 LSB at the
+bench's gain. The bench gave 0.271 LSB there, 4 % less.
 
-ngspice took 207 to 218 s a run in the signoff sim runs above, two runs at once, while other work kept the 8-core
-machine at a load of 6 to 8, against the 3 minutes of the plan, and signoff/pending lists it. Device evaluation is about
+ngspice took 223 to 236 s a run in the sign-off spec run above, six runs at once on the 8-core machine, against the
+3 minutes of the plan, and signoff/pending lists it. Device evaluation is about
 three quarters of the transient's time (ngspice's rusage), so the saved vectors cost little. Each run keeps 2,960 to
 3,140 time points. At ss_cold about 70 % of them are steps of the largest size in the quiet stretches between edges, and
 the first 3 ns after the 18 edges hold about a quarter.
@@ -565,8 +571,9 @@ The leakage bench (benches/leakage.py, a [[bench]] command of signoff) measures 
 sar10_cdac leak in the fast process at 125 °C, a crossing that the specification's ranges allow and no locked corner
 holds. The off low-threshold PMOS of every VCM and input switch has its gate at VDDD and its source on a bottom plate at
 VREFP = vdd, so it conducts in subthreshold there and pulls each plate on VREFP below it, more so with VDDD at its
-ripple trough. The two halves hold different numbers of units on VREFP, so the residue at each decision is wrong. The
-reset gates leak in the same way out of a top plate that sits near the rail after a full-scale sample.
+ripple trough. The two halves hold different numbers of units on VREFP, so the residue at each decision is wrong. An
+off reset gate can leak in the same way out of a top plate that sits near the rail after a full-scale sample, so the
+bench holds such samples too.
 
 ### Method
 
@@ -624,33 +631,34 @@ positive.
 ### Rows and results
 
 The project's rows leakage_residue (at most 0.5 LSB) and leakage_droop (at most 0.05 LSB, the limit of hold_droop) in
-signoff/sar10.toml run at ff alone, at 125 °C with vdd at 1.62 V and at 1.98 V. The figures below come from `signoff sim
-signoff/sar10.toml leakage --corner ff --at temp=125 --at vdd=1.62,1.98 -j 2` on commit 57c236b, and the last column
-from `--corner ff --at temp=-40 --at vdd=1.98` on the same commit.
+signoff/sar10.toml run at ff alone, at 125 °C with vdd at 1.62 V and at 1.98 V. The figures below come from the
+sign-off spec run of commit 5a70f29 (`signoff run signoff/sar10.toml --only spec -j 6`), and the last column from
+`signoff sim signoff/sar10.toml leakage --corner ff --at temp=-40 --at vdd=1.98` on commit 57c236b, whose VCM and
+input switches are the same.
 
 | Figure | 1.62 V, 125 °C | 1.98 V, 125 °C | 1.98 V, -40 °C |
 |---|---|---|---|
 | residue_lsb | 4.141 | 3.385 | 0.0029 |
-| residue_code | 1 | 1022 | 1022 |
+| residue_code | 1022 | 1022 | 1022 |
 | worst residue error with VDDD at vdd (LSB) | 2.457 | 2.009 | 0.0006 |
 | residue error at code 255, VDDD at its trough (LSB) | 2.733 | 2.162 | 0.0012 |
 | plate_offset_mv | 31.02 | 30.61 | 0.075 |
 | vrefp_ua | 390.4 | 458.5 | 0.48 |
-| droop_lsb | 13.25 | 8.82 | 0.00045 |
-| droop with VDDD at vdd (LSB) | 6.10 | 3.93 | 0.00012 |
-| leakage out of the higher top plate, VDDD at its trough | 8.66 uA | 7.04 uA | 0.33 nA |
-| capacitance of each top plate (pF) | 5.77 | 5.77 | 5.76 |
-| ngspice (s) | 50.1 | 48.1 | 133.4 |
+| droop_lsb | 0.0144 | 0.0090 | |
+| leakage into the lower top plate (nA) | 8.5 | 6.3 | |
+| capacitance of each top plate (pF) | 5.87 | 5.86 | 5.76 |
+| ngspice (s) | 53.2 | 58.7 | 133.4 |
 
-Both rows are missed at both supplies, and signoff/pending lists them. The residue error is largest at the ends of the
-range, where one half holds all nine weighted plates on VREFP and the other none, and it falls to 0.04 LSB at codes 511
-and 512, where the two halves hold nearly equal weights on VREFP. The runs at 125 °C took 48 to 50 s of ngspice each,
-two at once. At -40 °C the operating points took 9,824 Newton iterations against 2,394, which is why that run took
-longer.
+The leakage_droop row is met at both supplies. The top-plate reset gate is an NMOS alone, whose gate sits at VSS, and
+what leaks into a held plate comes through it from VCM into the lower plate, the same with VDDD at vdd and at its
+trough. The leakage_residue row is missed at both supplies, and signoff/pending lists it with the routes tried. The
+residue error is largest at the ends of the range, where one half holds all nine weighted plates on VREFP and the
+other none, and it falls to 0.04 LSB at codes 511 and 512, where the two halves hold nearly equal weights on VREFP. At
+-40 °C the operating points took 9,824 Newton iterations against 2,394 at 125 °C, which is why that run took longer.
 
 ### Second simulations
 
-benches/leakage/code255_step.spice is a plain ngspice deck, written by hand, that samples the centre of code 255 with
+benches/leakage/code255_step.spice is a plain ngspice deck, apart from the bench's own, that samples the centre of code 255 with
 the timing table at 5 MS/s and VDDD at its trough, sets DN[8], DN[7] and UP[6] to UP[0] at once at 56.25 ns, and reads
 TP - TN 45 ns later, in LSB at the input over the gain that it measures from the hold step. It includes header.spice and
 cells.spice from the folder that it runs in, so it runs in the folder of any run of this bench:
@@ -664,8 +672,9 @@ transient, 3.8 % below the bench's 2.160 LSB (2.1616 LSB less the 0.0012 LSB at 
 LSB from 15 to 45 ns after the step, and BP6 and BN8 sat within 3 uV of their levels in the bench's operating point.
 Each transient took 105 to 114 s of ngspice.
 
-The settling bench run at the same crossing (`signoff sim signoff/sar10.toml settling --corner ff --at temp=125 --at
-vdd=1.98`, commit 57c236b) gave droop_lsb = 4.71 LSB, against 8.82 LSB from this bench. The settling bench fits the
+On the cell of commit 57c236b, whose top-plate reset gates still had a PMOS, the settling bench run at the same crossing
+(`signoff sim signoff/sar10.toml settling --corner ff --at temp=125 --at vdd=1.98`) gave droop_lsb = 4.71 LSB, against
+8.82 LSB from this bench. The settling bench fits the
 drift over the second decision cycle, where TN sits about 30 mV below the level that this bench holds. Of that, 13 mV
 comes from the gain, which is 0.881 in the cell at this crossing against the predicted 0.8945 that this bench takes, and
 the rest from the drift since the hold step. benches/settling/droop_leak.spice, with its held levels changed and run in
@@ -733,7 +742,9 @@ the 0.5 dB that the bench-budget repair asked for, and signoff/pending lists it.
 accuracy settings gave -72.9 and -60.7 dBc at tt and ss_cold, so the gap comes from the grid and not from the
 settings. The held-value error has a narrow feature, about a tenth of an input cycle wide, near each zero crossing,
 which neither grid resolves. The 20-phase record reads the more distortion at tt, ss_cold and ff. The row is met at
-tt, ss and ff with either record and missed at ss_cold with both.
+tt, ss and ff with either record and missed at ss_cold with both. The cell of commit 5a70f29, whose top-plate reset gate is an NMOS alone, gave
+-73.8, -69.0, -59.4 and -75.8 dBc at tt, ss, ss_cold and ff on the 20-phase record in its sign-off spec run, with
+ngspice taking 437 to 467 s a run, six runs at once.
 
 The bench takes options for studies, which signoff never passes: `--sample-delay NS` moves only the SAMPLE fall
 later, `--samples N` shortens the record, `--step NS` sets the largest step, `--trtol`, `--top-trtol` and `--edge` set
