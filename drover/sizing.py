@@ -785,9 +785,10 @@ def render_switches(chosen):
            "Every bottom plate has a switch to VCM and, if it samples, one to its input, both low-threshold "
            "transmission gates (nfet_01v8_lvt of 0.15 um and pfet_01v8_lvt of 0.35 um), a pfet_01v8 to VREFP and an "
            "nfet_01v8 to VREFN. The top plates are reset to VCM by an nfet_01v8_lvt alone and the ladder nodes by "
-           "low-threshold transmission gates. Each switch is sized from its small-signal on-resistance at the level it passes, read from the "
-           "kit's models by ngspice at every corner with the gates driven from VDDD at its trough (vdd - 50 mV). A "
-           "plate's switches are scaled with its units, and no device is narrower than 0.42 um.", "",
+           "low-threshold transmission gates. Each switch is sized from its small-signal on-resistance at the level "
+           "it passes, read from the kit's models by ngspice at every corner with the gates driven from VDDD at its "
+           "trough (vdd - 50 mV). A plate's switches are scaled with its units, and no device is narrower than "
+           "0.42 um.", "",
            "### VCM on the bottom plates", "",
            "Each way of holding a bottom plate at VCM is sized below for the chosen unit resistance of "
            f"{found.unit_ohms['CM'] / 1e3:,.1f} kohm at its worst corner. The energy is that of the gates of every "
@@ -903,7 +904,8 @@ def reset_gate_capacitance(data, name, width, vdd):
     kind = switchbank.RESET_KINDS[name]
     count = switchbank.fingers(width)
     total = 0.0
-    for device, model in zip(switchsizing.KIND_DEVICES[switchsizing.RESET_KINDS[name]], switchbank.SWITCH_MODELS[kind]):
+    devices = switchsizing.KIND_DEVICES[switchsizing.RESET_KINDS[name]]
+    for device, model in zip(devices, switchbank.SWITCH_MODELS[kind]):
         area, perimeter = leafcells.node_diffusion(kind, model, width)
         total += count * data.terminal_capacitance("tt", device, vdd / 2, width / count, area / count,
                                                    perimeter / count)

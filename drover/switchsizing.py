@@ -605,7 +605,7 @@ def vcm_options(array, data, corners, unit_ohm, vdd_driver):
     cycles = GATE_CYCLES["CM"]
     options = []
 
-    # Low-threshold NMOS, low-threshold transmission gate and a boosted low-threshold NMOS, all passing vdd / 2
+    # Low-threshold transmission gate, low-threshold NMOS alone and a boosted low-threshold NMOS, all passing vdd / 2
     for name, kind, devices, verdict in (
             ("low-threshold transmission gate", "tg_lvt", ("nfet_lvt", "pfet_lvt"),
              "chosen, though at ff and 125 °C its off PMOS, gate at VDDD, leaks from a plate at VREFP"),
