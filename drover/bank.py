@@ -769,6 +769,8 @@ class ResetDrawer:
             for other, (other_left, other_width) in zip(switches, lefts):
                 if left < other_left + other_width and other_left < left + leaf.width:
                     raise BankError(f"{name}: {switch.name} ({leaf.width:.2f} um wide) meets {other.name}")
+            if left < driver_left + block and driver_left < left + leaf.width:
+                raise BankError(f"{name}: {switch.name} meets the reset drivers ({block:.2f} um wide)")
             lefts.append((left, leaf.width))
             strap_low, _ = band_of(leaf)
             bottom = round(strap_bottom - strap_low, 3)

@@ -814,10 +814,17 @@ def render_switches(chosen):
         rn = f"{states['RN'][0]:.2f}" if "RN" in states else ""
         out.append(f"| {name} | {pair('IN')} | {pair('CM')} | {rp} | {rn} |")
     reset = found.reset
-    out += ["", f"The top-plate reset gates are {widths.reset_top:.2f} um, the smallest that settles the sampled "
-            f"charge of a full-scale input step to {switchsizing.RESIDUAL_LIMIT_LSB} LSB within "
-            f"{reset['sampling_s'] * 1e9:.2f} ns (the sampling phase less the drivers' delay). The ladder reset "
-            f"gates are {widths.reset_ladder:.2f} um, the smallest that bring a ladder node of "
+    def kept(drawn, smallest):
+        if drawn <= smallest:
+            return "the smallest"
+        return (f"as wide as the array was last sized with, which the sizing never narrows, where {smallest:.2f} um "
+                "is the smallest")
+
+    out += ["", f"The top-plate reset gates are {widths.reset_top:.2f} um, "
+            f"{kept(widths.reset_top, reset['smallest_top_um'])} that settles the sampled charge of a full-scale input "
+            f"step to {switchsizing.RESIDUAL_LIMIT_LSB} LSB within {reset['sampling_s'] * 1e9:.2f} ns (the sampling "
+            f"phase less the drivers' delay). The ladder reset gates are {widths.reset_ladder:.2f} um, "
+            f"{kept(widths.reset_ladder, reset['smallest_ladder_um'])} that brings a ladder node of "
             f"{reset['ladder_farads'] * 1e15:.1f} fF from half the supply to {switchsizing.RESIDUAL_LIMIT_LSB} LSB "
             "in the same time at every corner. They give it a time constant of "
             + ", ".join(f"{tau * 1e9:.2f} ns at {name}" for name, tau in reset['ladder_tau_s'].items()) + "."]
@@ -922,7 +929,7 @@ def floating_extra(data, top_width, ladder_width, vdd):
     return extra
 
 
-def size_switches(candidate, targets, data, echo=print, start_ohms=None, cache=None):
+def size_switches(candidate, targets, data, echo=print, start_ohms=None, cache=None, reset_floor=None):
     array = candidate.built
     networks = {"P": candidate.halves[0], "N": candidate.halves[1]}
     corners = devicedata.corners()
@@ -946,7 +953,8 @@ def size_switches(candidate, targets, data, echo=print, start_ohms=None, cache=N
         return found
 
     found = switchsizing.size(array, networks, data, corners, lambda c: gain, lambda c: 2 * c.vdd / 1024,
-                              lambda c: inverter[c.name], {}, fs_msps, ladder, echo, step_delays, start_ohms)
+                              lambda c: inverter[c.name], {}, fs_msps, ladder, echo, step_delays, start_ohms,
+                              reset_floor)
     vdd = float(targets["converter"]["vdd"])
     charges, energy = switchsizing.conversion_energy(array, networks, vdd)
     drivers = switchsizing.driver_energy(array, found.widths, data, "tt", vdd)
@@ -1015,12 +1023,14 @@ def run(targets_path=structure.TARGETS, design_out=DESIGN_OUT, page_out=PAGE_OUT
     data = characterise(echo, cache)
     least = switchbank.LEAST_WIDTH
 
-    # Size the array with the reset gates that its switches ask for, until those gates no longer change
+    # Size the array with the reset gates that its switches ask for, until those gates no longer change. The gates
+    # never shrink below the ones the array was sized with, because an array and its gates can otherwise alternate
+    # between two units for ever.
     resets, extra = None, floating_extra(data, FIRST_TOP_RESET, least, vdd)
     start_ohms = None
     for _ in range(RESET_ROUNDS):
         chosen, candidates = size(targets, kit, echo, extra=extra, resets=resets, jobs=JOBS)
-        chosen.switches = size_switches(chosen, targets, data, echo, start_ohms, cache)
+        chosen.switches = size_switches(chosen, targets, data, echo, start_ohms, cache, resets)
         start_ohms = chosen.switches.unit_ohms["RP"]
         wanted = chosen.switches.widths.reset_widths()
         if wanted == resets:

@@ -319,7 +319,7 @@ def meets(steps):
 
 
 def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs_msps, ladder_capacitance,
-         echo=print, step_delays=None, start_ohms=None):
+         echo=print, step_delays=None, start_ohms=None, reset_floor=None):
     """Smallest switches that settle every step at every corner.
 
     networks maps a side to its capacitor network, gain_of and lsb_of give the input gain and LSB of a corner,
@@ -327,6 +327,7 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
     ladder node (side -> node -> farads). step_delays, given the widths and the tables of on-resistance, returns
     each bit's simulated driver delay at every corner (name -> bit -> seconds); without it, the bit steps take the
     delay of the gates on their path. start_ohms, the switches of an earlier pass, starts the search there.
+    reset_floor ('top' and 'ladder' -> um) keeps the reset gates at least as wide as the array was sized with.
     """
     tables = {corner.name: corner_resistances(data, corner) for corner in corners}
     worst = {state: max(tables[c.name].ohm_um[state] for c in corners) for state in STATE_KINDS}
@@ -418,30 +419,42 @@ def size(array, networks, data, corners, gain_of, lsb_of, inverter_of, extra, fs
     # Size the ladder reset gates by their time constant, then the top-plate reset gate by the sampled charge
     sampling = timing.table(fs_msps).sample_top_fall - path_delay(SAMPLE_PATH, max(map(inverter_of, corners)))
     node_farads = max(farads for nodes in ladder_capacitance.values() for farads in nodes.values())
+    floor = reset_floor or {"top": 0.0, "ladder": 0.0}
     ladder_width = switchbank.LEAST_WIDTH
     while True:
         taus = {corner.name: tables[corner.name].resets["ladder"] / ladder_width * node_farads for corner in corners}
         if all(reset_settles(taus[corner.name], sampling, corner.vdd, lsb_of(corner)) for corner in corners):
             break
         ladder_width = grid(ladder_width * 1.05)
+    smallest_ladder = ladder_width
+    ladder_width = max(ladder_width, floor["ladder"])
+    taus = {corner.name: tables[corner.name].resets["ladder"] / ladder_width * node_farads for corner in corners}
     widths.reset_ladder = ladder_width
-    for top_width in [grid(0.5 * 2 ** (step / 4)) for step in range(48)]:
-        residuals = {}
+
+    def top_residuals(top_width):
+        found = {}
         for corner in corners:
             table = tables[corner.name]
-            top_ohm = table.resets["top"] / top_width
-            ladder_ohm = table.resets["ladder"] / ladder_width
-            residuals[corner.name] = sampling_residual(array, networks, widths, table,
-                                                       with_plates(array, widths, data, corner, extra), corner.vdd,
-                                                       gain_of(corner), lsb_of(corner), top_ohm, ladder_ohm,
-                                                       sampling)
+            found[corner.name] = sampling_residual(array, networks, widths, table,
+                                                   with_plates(array, widths, data, corner, extra), corner.vdd,
+                                                   gain_of(corner), lsb_of(corner), table.resets["top"] / top_width,
+                                                   table.resets["ladder"] / ladder_width, sampling)
+        return found
+
+    for top_width in [grid(0.5 * 2 ** (step / 4)) for step in range(48)]:
+        residuals = top_residuals(top_width)
         if max(residuals.values()) <= RESIDUAL_LIMIT_LSB:
             break
     else:
         raise SwitchSizingError("no top-plate reset gate settles the sampling phase")
+    smallest_top = top_width
+    if floor["top"] > top_width:
+        top_width = floor["top"]
+        residuals = top_residuals(top_width)
     widths.reset_top = top_width
     echo(f"drover size: reset gates of {ladder_width:.2f} um (ladder nodes) and {top_width:.2f} um (top plates)")
     reset = {"sampling_s": sampling, "top_width_um": top_width, "ladder_width_um": ladder_width,
+             "smallest_top_um": smallest_top, "smallest_ladder_um": smallest_ladder,
              "sampling_residual_lsb": residuals, "ladder_tau_s": taus, "ladder_farads": node_farads}
 
     # The same switches at the stretch rows' 10 MS/s

@@ -296,7 +296,9 @@ after you install another ngspice.
 The top-plate reset gates are sized by the charge left on the floating nodes when SAMPLE_TOP falls, after a
 full-scale input of the opposite sign, and the ladder reset gates by their time constant against the same sampling
 phase. Their junction and overlap capacitance at VCM goes into the parasitic model as capacitance to ground at the
-top plates and ladder nodes, and the array is sized again with it, until the reset gates no longer change. That
+top plates and ladder nodes, and the array is sized again with it, until the reset gates no longer change. The gates
+never narrow below those that the array was last sized with, because an array and its gates can otherwise alternate
+between two units (the array of the planted fault ladder_sign did, between 8 um and 9 um units). That
 capacitance does not follow the MiM corners either, so with the reset gates in place the 4 um unit misses the bound
 on systematic DNL (0.108 LSB at the low MiM corner) and the sizing takes the 4.5 um unit. docs/sizing.md lists every
 unit tried, the switch widths, the predicted residual and time constant of every step at 5 MS/s and at the 10 MS/s of

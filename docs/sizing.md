@@ -104,7 +104,7 @@ The VCM and input switches have 10.5 kohm a unit and the reference switches 10.5
 | bit 0 |  | 3.67, 3.67 | 0.45 | 0.42 |
 | input unit | 3.67, 3.67 | 3.67, 3.67 |  |  |
 
-The top-plate reset gates are 215.38 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that bring a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
+The top-plate reset gates are 215.38 um, the smallest that settles the sampled charge of a full-scale input step to 0.25 LSB within 35.92 ns (the sampling phase less the drivers' delay). The ladder reset gates are 2.17 um, the smallest that brings a ladder node of 288.0 fF from half the supply to 0.25 LSB in the same time at every corner. They give it a time constant of 0.56 ns at tt, 1.51 ns at ss, 5.11 ns at ss_cold, 0.22 ns at ff.
 
 ### Settling
 
