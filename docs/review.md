@@ -12,9 +12,9 @@ listed in signoff/pending.
 | DR4 | the sizing could not deliver the 95 % yield rows | drover size bounds the predicted per-sample yield at 99.5 % from its numpy Monte Carlo (drover/montecarlo.py, 10,000 draws with the kit's MiM mismatch on every instance, held against hand values of the midscale DNL in tests/test_montecarlo.py), and `make check-prediction` holds that yield against the failures of the sign-off's 40-sample Monte Carlo | built. The chosen array is predicted at 100.00 % for DNL and for INL (no failing draw of 10,000). The sign-off run of commit 0164218 had no failing sample of 40, and `make mc N=400` at the same commit had none of 400, with a median worst \|DNL\| of 0.0319 LSB against 0.0322 LSB from the numpy Monte Carlo and a median worst \|INL\| of 0.0521 LSB against 0.0521 LSB |
 | DR5 | the ladder nodes had no DC path | every ladder node has a low-threshold reset gate to VCM that opens with SAMPLE_TOP, like the top plate. The linearity bench finds the operating point of the extracted cell without rshunt at all four corners. tests/test_settling.py holds the reset time constant of every ladder node of the committed design at ss_cold with VDDD at its trough against the sampling phase of the timing table. The solver states the charge on every ladder node when its reset opens, in docs/worked-example.md | built. LP1 has 17.7 kohm and 288 fF at ss_cold, a time constant of 5.11 ns, and reaches 0.25 LSB from half the supply in 35.4 ns of the 35.9 ns that the drivers leave of the sampling phase (`pytest -s -k committed_ladder tests/test_settling.py` at commit 5271da3) |
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
-| DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB by the charge model of the array with its switches (tests/test_prediction.py at commit 5271da3), past twice the weight tolerance of 0.02 LSB, and `make check-weights` caught it in the fresh-clone CI of commit 12d6f87. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 6, K = 3 on 7 um units, whose extracted DNL in the same run is 1.07 to 1.26 LSB. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
+| DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB by the charge model of the array with its switches (tests/test_prediction.py at commit 5271da3), past twice the weight tolerance of 0.02 LSB, and `make check-weights` caught it in the fresh-clone CI of commit 12d6f87. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 5, K = 4 on 10 um units, whose extracted DNL is 1.43 to 1.78 LSB in the fresh-clone CI of commit 45bf15b. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
-| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step up to the sampling front end, and the timed fresh-clone CI of the bench-budget repair with the minutes of every stage, below | open. The fresh-clone CI of commit 1737219 took 55 minutes to the end of its sign-off, past the 45 aimed at, and the planted fault ladder_sign alone took 27 of them. signoff/pending lists the CI time |
+| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step up to the sampling front end, and the timed fresh-clone CI of the bench-budget repair with the minutes of every stage, below | met. The fresh-clone CI of commit 45bf15b took 43.7 minutes, within the 45 aimed at, stage by stage below. The planted fault ladder_sign now sizes an array of M = 5, K = 4 on 10 um units, whose linearity runs take 34 to 149 s |
 | DR10 | no standard-threshold switch can pass VCM at ss_cold, and the top-plate switch is in the tracking path | every VCM and ladder reset switch is a low-threshold transmission gate with its n-well on VREFP, and the top-plate reset gate a low-threshold NMOS alone. docs/sizing.md compares it with a boosted gate drive and with a VCM state of capacitor halves, both refused. The ladder reset's time constant at ss_cold is held by the test of DR5. drover size predicts the tracking distortion of the input and top-plate switches together at every corner and sizes the standard and low-threshold transmission gates and a bootstrapped NMOS as input switches (docs/sizing.md). The standard gate misses the -70 dBc target by far at ss_cold, and no candidate meets it, because the top-plate reset gates alone give -62.9 dBc there. The tracking row at every corner measures the two switches together on the extracted cell | open. With the input switches that the settling now asks for (10.5 kohm a unit), the tracking row is met at tt, ss and ff (-73.8, -69.0 and -75.8 dBc) and missed at ss_cold (-59.4 dBc) in the sign-off spec run of commit 5a70f29. Wider top-plate gates made the bench worse at tt and ff, so signoff/pending lists the top-plate switch and the bootstrapped input switch |
 | DR11 | the decoding closed the VCM switch and the input switch together while sampling | a sampled bit goes to VCM only while SAMPLE is low and neither or both of UP and DN are asserted, to VREFP on UP alone and to VREFN on DN alone, and a ladder bit stays at VCM while SAMPLE is high. Every state is enabled only after the other states' NMOS gates have fallen. tests/test_decoding.py simulates every plate kind for every combination of SAMPLE, UP and DN in ngspice, and the linearity bench counts every overlap of two switches of one plate on the extracted cell (the row switch_overlap) | built. No overlap at any corner in the sign-off run of the fresh-clone CI of commit 12d6f87, with the shortest break 282 ps (ff) |
 | DR12 | a 32-sample coherent record ran below the SNDR frequency and read optimistic | the tracking bench drives the input at exactly 2047/4096 of fs and stretches only the sampling period to 17/32 of an input period, and tests/test_bench_tracking.py asserts the input frequency, the stretched period, the window and that the 32 sample phases cover the 32-point grid. tests/test_tracking.py holds the THD of a known third harmonic and fails a record with a phase left empty, a phase off the grid or fewer than 20 samples. `make check-prediction` holds the bench's THD at ss_cold within 3 dB of the model's | measured. In signoff sim runs of the tracking bench on the cell of commit e7a7e30, thd_db was -67.2 dBc at tt, -61.9 at ss, -53.6 at ss_cold and -68.2 at ff, against the model's -70.7, -62.2, -51.7 and -73.5 dBc for the same cell with VDDD at vdd. The cell of 10.5 kohm switches, which the settling now asks for, gave -72.8, -67.2, -60.6 and -73.8 dBc against the model's -77.8, -69.3, -58.7 and -80.6 dBc. The cell of commit a3c4fec, whose top-plate gates the sizing had widened to 128.31 um, gave -63.9, -61.0, -54.9 and -65.6 dBc in its fresh-clone CI, and with only those gates narrowed back to 76.16 um it gave -68.0 dBc at tt and -69.0 dBc at ff. With SAMPLE falling 5 ns late, no held value moved by more than 0.004 LSB at tt and 0.037 LSB at ss_cold, while the input moves by up to 37.9 LSB in those 5 ns |
@@ -149,3 +149,31 @@ and 2.9 minutes on every core on the working tree of commit 5f9b28b.
 
 The timed `signoff run signoff/sar10.toml -j 2` of this step was not run, because the session had no room for it
 after the two fresh-clone CI runs. On the CPU-minutes of the run above it would take well over an hour.
+
+### The leakage repair
+
+The leakage bench adds two operating-point runs at ff and 125 °C, and the top-plate reset gate became an NMOS alone
+of 215.38 um. A fresh clone of commit 45bf15b ran `HOME=$(mktemp -d) bash .ci/run` on the 8-core development machine,
+alone on it, and passed in 43 min 40 s. Its stages took the times below.
+
+| Stage | Minutes | Plan's budget on 8 cores (minutes) |
+|---|---|---|
+| install | 0.4 | 5, with pytest |
+| `drover build` and `drover solve` | 0.3 | 4, with `drover size` |
+| `drover size`, with an empty cache | 8.5 | |
+| pytest, 953 passed and 3 listed misses | 2.7 | |
+| rules/guard_shield.py | under 0.1 | 3, with the prediction check and `make bootstrap` |
+| signoff drc, lvs, pex, lef and rebuilt | 0.9 | 3 |
+| signoff spec (linearity, settling, tracking and leakage side by side) | 13.3 | 4 + 3 + 10 |
+| signoff faults, all seven caught | 16.9 | 8 |
+| check-prediction and `make bootstrap` | 1.6 | |
+
+In the spec stage the four nominal linearity runs took 26 to 92 s of ngspice, the four settling runs 241 to 268 s,
+the four tracking runs 471 to 520 s and the two leakage runs 60 to 68 s. The faults stage is set by ladder_sign, whose
+copy spent about 12 minutes in `make size` on one core and 4.5 minutes in its dnl_nominal row (34 to 149 s of ngspice
+a corner), which it failed with a DNL of 1.43 to 1.78 LSB. The fresh-clone CI of commit 28ce91a before it took 41 min 12 s and failed there: the array of
+that fault and its reset gates alternated between 8 um and 9 um units, so its `make size` stopped. The sizing now
+never narrows the reset gates below those that the array was last sized with.
+
+The timed `signoff run signoff/sar10.toml -j 2` of this repair was not run.
+
