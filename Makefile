@@ -56,6 +56,7 @@ pytest: $(PYTHON)
 
 rules: cells
 	$(PYTHON) rules/guard_shield.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) rules/implants.py $(CELLS:%=build/gds/%.gds)
 	$(STAMP)
 
 signoff: build

@@ -14,7 +14,7 @@ SIGNOFF PASS is signed off.
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment `.venv`, installs the package `drover` with numpy, sympy, klayout, pytest and pytest-xdist, and builds every cell into build/ |
-| `make test` | what CI runs: the build, the unit tests, the guard-ring and shield rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
+| `make test` | what CI runs: the build, the unit tests, the guard-ring, shield and implant rules, `signoff run signoff/sar10.toml`, the prediction check and the list of open rows |
 | `make size` | sizes the capacitor array and its switches and rewrites design/sar10.json, docs/sizing.md and docs/input_switch_ohms.svg |
 | `make check-prediction` | holds the sizing's predictions against the figures and logs of the sign-off run that has just been made |
 | `make bootstrap` | simulates the bootstrapped input switch at every corner and checks every device's terminal voltages |
@@ -191,6 +191,20 @@ over every input and decision (tests/test_ladder_range.py), where the PMOS of it
 of nA at ff and 125 °C. The VCM and input switches keep their low-threshold PMOS, which pulls every plate on VREFP
 some millivolts below it at ff and 125 °C, and the leakage bench measures what that costs. docs/sizing.md compares
 the VCM switch with a low-threshold NMOS alone, a boosted gate drive and a VCM state made of capacitor halves.
+
+### Taps and implants
+
+Every logic and switch cell with an NMOS has a p tap along its bottom edge, under its VSS rail, and its psdm runs the
+cell's full width. The tap stops 0.135 um short of both side edges, half the kit's tap spacing, so that the taps of
+abutted cells stay 0.27 um apart and the psdm passes the tap's end by 0.135 um where a row of cells ends or a gap
+opens. A logic cell's n tap stops 0.18 um short, inside its n-well's enclosure.
+
+Magic's DRC, which `signoff run` uses, reads an implant as a property of the diffusion under it and does not see where
+a drawn psdm or nsdm stops short of that diffusion. rules/implants.py, which `make rules` runs on the built cell, holds
+every diffusion and tap under exactly one implant, and that implant 0.125 um past each of its edges but those that
+butt on diffusion or tap of the other implant (the kit's rules psd.5a and nsd.5a). The planted fault psdm_flush draws
+the p tap of every switch cell to its side edges again, and the check then finds 120 places where psdm encloses a tap
+end by less than 0.125 um.
 
 ### How VDDD ripple reaches a floating node
 
