@@ -27,7 +27,7 @@ Each split is listed with the smallest unit that meets every bound, or with the 
 | 1 | 8 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 9 tracks, room for 7 |  |
 | 2 | 7 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: channel below row 2 needs 8 tracks, room for 7 |  |
 | 3 | 6 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
-| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | not drawn: a ladder of 5 nodes takes at most 1 termination slots, not 2 |  |
+| 4 | 5 | 10.0 | 206.0 |  |  |  |  |  |  |  |  | no solve: the solve finds no positive capacitances that lower its residual |  |
 | 5 | 4 | 10.0 | 206.0 | 580.4 | 210.1 | 39,404 | 0.012 | 0.212 | 0.399 |  |  | systematic DNL 0.212 LSB at the low MiM corner | 1.404 |
 | 6 | 3 | 10.0 | 206.0 | 517.5 | 192.6 | 47,301 | 0.008 | 0.094 | 0.171 | 100.00 | 100.00 | meets every bound | 0.619 |
 | 7 | 2 | 4.5 | 43.2 | 115.0 | 23.9 | 29,061 | 0.013 | 0.091 | 0.197 | 100.00 | 100.00 | chosen | 0.524 |
@@ -50,7 +50,7 @@ Each bit below has one unit with a smaller MiM, on the 5 nm grid. The trimmed un
 
 ## Prediction
 
-The input gain is 0.8845 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000124 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
+The input gain is 0.8845 V of differential top-plate voltage per volt of differential input, and the ladder spans 1.000125 of one MSB unit. The weights below are in LSB of the input, each bit's differential step over the gain, at the nominal corner. `make check-prediction` holds them against ngspice on the extracted array.
 
 | Bit | Weight (LSB) | Error against binary (LSB) |
 |---|---|---|
@@ -66,9 +66,9 @@ The input gain is 0.8845 V of differential top-plate voltage per volt of differe
 
 | MiM corner | DNL (LSB) | At code | INL (LSB) | At code |
 |---|---|---|---|---|
-| nom | -0.0048 | 511 | -0.0056 | 561 |
-| high | -0.0798 | 48 | +0.1574 | 519 |
-| low | +0.0911 | 56 | +0.1968 | 505 |
+| nom | -0.0048 | 511 | +0.0056 | 463 |
+| high | -0.0798 | 112 | -0.1574 | 505 |
+| low | +0.0911 | 88 | -0.1968 | 519 |
 
 The predicted per-sample yield is 100.00 % for DNL, 100.00 % for INL and 100.00 % for both, from 10,000 draws (seed 1224).
 
@@ -128,7 +128,7 @@ Residual (LSB) and time constant (ns) at 5 MS/s:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 4.32e-14, 0.02 | 1.76e-08, 0.06 | 0.00779, 0.19 | 3.38e-14, 0.01 |
+| hold | 1.86e-13, 0.02 | 1.76e-08, 0.06 | 0.00779, 0.19 | 4.15e-14, 0.01 |
 | bit8 | 3.43e-05, 0.28 | 0.0183, 0.43 | 0.0578, 0.37 | 6.39e-08, 0.21 |
 | bit7 | 0.000403, 0.34 | 0.0441, 0.50 | 0.0565, 0.45 | 3e-06, 0.27 |
 | bit6 | 0.000929, 0.39 | 0.0835, 0.56 | 0.071, 0.50 | 1.87e-05, 0.31 |
@@ -143,7 +143,7 @@ Residual (LSB) and time constant (ns) at 10 MS/s, for the stretch rows:
 
 | Step | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| hold | 3.93e-10, 0.02 | 0.00208, 0.06 | 0.355, 0.19 | 3.38e-14, 0.01 |
+| hold | 3.93e-10, 0.02 | 0.00208, 0.06 | 0.355, 0.19 | 4.15e-14, 0.01 |
 | bit8 | 1.12, 0.28 | 30.4, 0.39 | 46.9, 0.35 | 0.0289, 0.21 |
 | bit7 | 2.07, 0.34 | 24, 0.50 | 45.7, no fit | 0.0864, 0.27 |
 | bit6 | 1.93, 0.39 | 22.6, 0.56 | 29.9, no fit | 0.168, 0.31 |
