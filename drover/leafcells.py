@@ -57,7 +57,7 @@ GATE_KINDS = ("inv", "nand2", "nand3", "nor2", "nor3", "nor4")
 
 # Rows of the logic cell (y, um): taps, diffusions, li1 buses and the two rows of gate contacts
 _PTAP = (0.135, 0.415)
-_PTAP_END = 0.135                   # p tap short of a side edge: half the kit's tap space, past the psdm enclosure
+_PTAP_END = dv.snap_up(max(R.diff_space / 2, R.implant))      # p tap short of a side edge of the cell
 _TAP_CONTACT = 0.275
 _PSDM_TOP = 0.54
 _NDIFF = 0.685
@@ -115,6 +115,16 @@ def column(k):
     return round(PITCH / 2 + k * PITCH, 3)
 
 
+def substrate_tap(d, width):
+    """The p tap along the bottom edge of a cell of the given width, under a psdm of the cell's full width. The tap
+    stops short of both side edges, so that the psdm passes its ends by the kit's enclosure where a row of cells ends
+    and abutted cells keep their taps the kit's tap space apart; the end columns, which it no longer encloses by the
+    contact rule, take no contact."""
+    columns = round(width / PITCH)
+    dv.tap_strip(d, "p", _PTAP_END, round(width - _PTAP_END, 3), *_PTAP,
+                 contacts=[column(k) for k in range(1, columns - 1)], implant=(0, 0, width, _PSDM_TOP))
+
+
 def _name(prefix, *widths):
     return prefix + "".join(f"_{w:.3f}".rstrip("0").rstrip(".").replace(".", "p") for w in widths)
 
@@ -170,10 +180,8 @@ def gate_cell(layout, layers, gate):
     # Rails and taps
     d.add("met1", 0, 0, width, ROW_RAIL, "VSS")
     d.add("met1", 0, height - ROW_RAIL, width, height, "VDDD")
-    # Stop both taps short of the side edges: the psdm and the n-well must pass them by their enclosures at the ends
-    # of a row, and abutted cells keep the kit's tap space
-    dv.tap_strip(d, "p", _PTAP_END, round(width - _PTAP_END, 3), *_PTAP, contacts=contacts[1:-1],
-                 implant=(0, 0, width, _PSDM_TOP))
+    substrate_tap(d, width)
+    # Stop the n tap short of the side edges, which the n-well must pass by its enclosure at the ends of a row
     dv.tap_strip(d, "n", R.nwell_pdiff, round(width - R.nwell_pdiff, 3), *_NTAP, contacts=contacts[1:-1],
                  implant=(0, _NTAP_NSDM, width, height), well=(0, NWELL_BOTTOM, width, height))
 
@@ -322,8 +330,7 @@ def switch_cell(layout, layers, switch):
 
     if has_n:
         d.add("met1", 0, 0, width, ROW_RAIL, "VSS")
-        dv.tap_strip(d, "p", _PTAP_END, round(width - _PTAP_END, 3), *_PTAP,
-                     contacts=[column(k) for k in range(1, round(width / PITCH) - 1)], implant=(0, 0, width, _PSDM_TOP))
+        substrate_tap(d, width)
         mos = dv.draw_mos(d, model_n, width_n, sb.LENGTH[model_n], count_n, x0, _NDIFF, pitch=pitch,
                           metal=True, metal_reach={k: (_NDIFF, source_strap[1]) for k in range(count_n + 1)},
                           above=_BAR[1], implant=(strips[0] - end - R.implant, _NSDM[0],

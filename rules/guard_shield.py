@@ -12,6 +12,7 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 from drover import kit  # noqa: E402
+from rules import verdict  # noqa: E402
 
 DEFAULT_CONFIG = Path(__file__).resolve().parent / "guard_shield.toml"
 RULE_KEYS = {"guard", "routes", "shield_net", "shield_um"}
@@ -53,10 +54,6 @@ class Report:
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def emit(text):
-    print(text, flush=True)
 
 
 def load_config(path, layers):
@@ -531,29 +528,16 @@ def main(argv=None):
         layers = kit.load().layers
         rules = load_config(options.config, layers)
     except (kit.KitError, CheckError) as error:
-        emit(f"guard_shield: error: {error}")
+        verdict.emit(f"guard_shield: error: {error}")
         return 2
     progress(f"guard_shield: {len(rules)} cells in {options.config}")
 
-    status = 0
-    for path in options.gds:
-        # Count a crash as an error, never as a finding
-        try:
-            report = check_file(path, rules, layers)
-        except Exception as error:
-            report = Report(str(path), errors=[f"{path}: error: check crashed: {type(error).__name__}: {error}"])
-        for line in report.findings + report.errors:
-            emit(line)
-        if report.errors:
-            status = 2
-            verdict = "error"
-        elif report.findings:
-            status = max(status, 1)
-            verdict = "fail"
-        else:
-            verdict = "clean"
-        emit(f"{path}: {verdict}, {len(report.findings)} findings, {len(report.errors)} errors")
-    return status
+    def check(path):
+        report = check_file(path, rules, layers)
+        return report.findings, report.errors
+
+    return verdict.run(options.gds, check)
+
 
 if __name__ == "__main__":
     sys.exit(main())

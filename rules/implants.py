@@ -16,7 +16,9 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 from drover import devices, kit  # noqa: E402
+from rules import verdict  # noqa: E402
 
+# The kit's value, kept apart from the drawer's own, so that a wrong drawing rule does not pass its own check
 ENCLOSURE_UM = 0.125
 # Rule name, the implant it holds and the implant whose diffusion a butting edge meets
 RULES = (("psd.5a", "psdm", "nsdm"), ("nsd.5a", "nsdm", "psdm"))
@@ -25,10 +27,6 @@ SHOWN = 3
 
 class CheckError(RuntimeError):
     pass
-
-
-def emit(text):
-    print(text, flush=True)
 
 
 def counted(number, noun):
@@ -53,11 +51,11 @@ def check_cell(layout, cell, layers):
     if active.is_empty():
         raise CheckError("holds no diffusion or tap")
     implants = {key: flat(key) for key in ("psdm", "nsdm")}
+    psdm, nsdm = implants["psdm"], implants["nsdm"]
     dbu = layout.dbu
     reach = round(ENCLOSURE_UM / dbu)
     found = []
 
-    psdm, nsdm = implants["psdm"], implants["nsdm"]
     for where, area in (("neither psdm nor nsdm", active - psdm - nsdm), ("both psdm and nsdm", active & psdm & nsdm)):
         if not area.is_empty():
             found.append(f"{cell.name}: implant: {counted(area.count(), 'area')} of diffusion or tap under {where}, "
@@ -103,29 +101,10 @@ def main(argv=None):
     try:
         layers = devices.read_layers(kit.load())
     except (kit.KitError, devices.DrawError) as error:
-        emit(f"implants: error: {error}")
+        verdict.emit(f"implants: error: {error}")
         return 2
 
-    status = 0
-    for path in options.gds:
-        # Count a crash as an error, never as a finding
-        try:
-            findings, errors = check_file(path, layers)
-        except Exception as error:
-            findings, errors = [], [f"{path}: error: check crashed: {type(error).__name__}: {error}"]
-        for line in findings + errors:
-            emit(line)
-        if errors:
-            status = 2
-            verdict = "error"
-        elif findings:
-            status = max(status, 1)
-            verdict = "fail"
-        else:
-            verdict = "clean"
-        emit(f"{path}: {verdict}, {len(findings)} findings, {len(errors)} errors")
-    return status
-
+    return verdict.run(options.gds, lambda path: check_file(path, layers))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -203,8 +203,8 @@ Magic's DRC, which `signoff run` uses, reads an implant as a property of the dif
 a drawn psdm or nsdm stops short of that diffusion. rules/implants.py, which `make rules` runs on the built cell, holds
 every diffusion and tap under exactly one implant, and that implant 0.125 um past each of its edges but those that
 butt on diffusion or tap of the other implant (the kit's rules psd.5a and nsd.5a). The planted fault psdm_flush draws
-the p tap of every switch cell to its side edges again, and the check then finds 120 places where psdm encloses a tap
-end by less than 0.125 um.
+the p tap of every cell to its side edges again, and the check then finds 208 places where psdm encloses a tap end by
+less than 0.125 um, which `signoff run --only drc` passes.
 
 ### How VDDD ripple reaches a floating node
 

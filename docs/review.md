@@ -25,7 +25,7 @@ listed in signoff/pending.
 | Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.013 LSB (bit 3) on the new layout, in docs/couplings.md |
 | Systematic weights | the ladder nodes' own parasitics (13 to 20 fF each) and the couplings of the bottom-plate routes to the top-plate sheet moved the weights of the first array by up to 1.06 LSB, which no Cc alone could absorb | drover size estimates every parasitic of the drawn array with Magic's rules, which tests/test_parasitics.py holds within 1 % of Magic's extraction, and solves Cc, the termination and one trimmed unit of each bit with them in place, bounding the systematic DNL at 0.1 LSB at the MiM model's nominal, high and low corners. The linearity bench measures it on the extracted array at every corner, and `make check-prediction` holds every weight within 0.02 LSB of the prediction | repaired. In the sign-off run of commit 0164218, dnl_nominal is 0.006 LSB at tt, 0.075 LSB at ss and ss_cold and 0.086 LSB at ff, and inl_nominal at most 0.208 LSB (ff), as the sizing predicted to the third decimal |
 | Leakage at ff and 125 °C | off switches pull bottom plates on VREFP below it and drain held top plates | the leakage bench and the rows leakage_residue and leakage_droop | droop met (0.014 LSB) since the top-plate reset is an NMOS alone; residue missed (4.14 LSB) through the VCM and input switches' PMOS and listed, commit 5a70f29 |
-| Implant enclosure | a drawn psdm or nsdm that stops short of its diffusion or tap breaks the kit's rules psd.5a and nsd.5a, and Magic's DRC in `signoff run` does not see it | rules/implants.py in `make rules`, tests/test_implants.py (one grid step short on each side, a butting edge, diffusion under no implant or both, unreadable input) and the planted fault psdm_flush | met. `make rules` finds no implant fault in the cell built from commit dfe8f0e, and 120 with psdm_flush applied. The fresh-clone CI of commit 8645201 (`HOME=$(mktemp -d) bash .ci/run` on the 8-core development machine, alone on it) passed in 27 min 17 s, with all eight planted faults caught, psdm_flush by this check |
+| Implant enclosure | a drawn psdm or nsdm that stops short of its diffusion or tap breaks the kit's rules psd.5a and nsd.5a, and Magic's DRC in `signoff run` does not see it | rules/implants.py in `make rules`, tests/test_implants.py (one grid step short on each side, a butting edge, diffusion under no implant or both, unreadable input) and the planted fault psdm_flush | met. `make rules` finds no implant fault in the cell built from commit dfe8f0e. With psdm_flush applied to the sources of the commit after 133a3e6 it finds 208, where `signoff run --only drc` passes. The fresh-clone CI is timed stage by stage under Timed runs, The tap repair |
 
 ## Timed runs
 
