@@ -14,7 +14,7 @@ listed in signoff/pending.
 | DR6 | the comparator-noise figure was not repeatable and could pass falsely | the comparator_tran method and its tests (step 5) | not built yet |
 | DR7 | three planted faults would not be caught reliably | msb_unit_missing is caught by lvs (the largest bit has 64 units, so one missing unit is 1.5 %). cc_quarter is aimed at the prediction check: with K = 2, Cc at 0.75 of its value moves bit 0 by 0.13 LSB and bit 1 by 0.26 LSB by the charge model of the array with its switches (tests/test_prediction.py at commit 5271da3), past twice the weight tolerance of 0.02 LSB, and `make check-weights` caught it in the fresh-clone CI of commit 12d6f87. ladder_sign is caught by spec:dnl_nominal, because the sizing with the wrong sign chooses M = 5, K = 4 on 10 um units, whose extracted DNL is 1.43 to 1.78 LSB in the fresh-clone CI of commit 45bf15b. tail_half comes with the comparator (step 5) | built for the array; tail_half not built yet |
 | DR8 | the carry bench's budget was about ten times too short | the carry bench measures one extracted conversion first and cuts its code list (step 6) | not built yet |
-| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step up to the sampling front end, and the timed fresh-clone CI of the bench-budget repair with the minutes of every stage, below | met. The fresh-clone CI of commit 45bf15b took 43.7 minutes, within the 45 aimed at, stage by stage below. The planted fault ladder_sign now sizes an array of M = 5, K = 4 on 10 um units, whose linearity runs take 34 to 149 s |
+| DR9 | CI could not end within 60 minutes | the timed `signoff run -j 2` of each step up to the sampling front end, and the timed fresh-clone CI of the bench-budget repair with the minutes of every stage, below | met. The fresh-clone CI of commit 45bf15b took 43.7 minutes and that of commit 5b33018 27.4 minutes, within the 45 aimed at, stage by stage below. The planted fault ladder_sign now sizes an array of M = 5, K = 4 on 10 um units, whose linearity runs take 34 to 149 s |
 | DR10 | no standard-threshold switch can pass VCM at ss_cold, and the top-plate switch is in the tracking path | every VCM and ladder reset switch is a low-threshold transmission gate with its n-well on VREFP, and the top-plate reset gate a low-threshold NMOS alone. docs/sizing.md compares it with a boosted gate drive and with a VCM state of capacitor halves, both refused. The ladder reset's time constant at ss_cold is held by the test of DR5. drover size predicts the tracking distortion of the input and top-plate switches together at every corner and sizes the standard and low-threshold transmission gates and a bootstrapped NMOS as input switches (docs/sizing.md). The standard gate misses the -70 dBc target by far at ss_cold, and no candidate meets it, because the top-plate reset gates alone give -62.9 dBc there. The tracking row at every corner measures the two switches together on the extracted cell | open. With the input switches that the settling now asks for (10.5 kohm a unit), the tracking row is met at tt, ss and ff (-73.8, -69.0 and -75.8 dBc) and missed at ss_cold (-59.4 dBc) in the sign-off spec run of commit 5a70f29. Wider top-plate gates made the bench worse at tt and ff, so signoff/pending lists the top-plate switch and the bootstrapped input switch |
 | DR11 | the decoding closed the VCM switch and the input switch together while sampling | a sampled bit goes to VCM only while SAMPLE is low and neither or both of UP and DN are asserted, to VREFP on UP alone and to VREFN on DN alone, and a ladder bit stays at VCM while SAMPLE is high. Every state is enabled only after the other states' NMOS gates have fallen. tests/test_decoding.py simulates every plate kind for every combination of SAMPLE, UP and DN in ngspice, and the linearity bench counts every overlap of two switches of one plate on the extracted cell (the row switch_overlap) | built. No overlap at any corner in the sign-off run of the fresh-clone CI of commit 12d6f87, with the shortest break 282 ps (ff) |
 | DR12 | a 32-sample coherent record ran below the SNDR frequency and read optimistic | the tracking bench drives the input at exactly 2047/4096 of fs and stretches only the sampling period to 17/32 of an input period, and tests/test_bench_tracking.py asserts the input frequency, the stretched period, the window and that the 32 sample phases cover the 32-point grid. tests/test_tracking.py holds the THD of a known third harmonic and fails a record with a phase left empty, a phase off the grid or fewer than 20 samples. `make check-prediction` holds the bench's THD at ss_cold within 3 dB of the model's | measured. In signoff sim runs of the tracking bench on the cell of commit e7a7e30, thd_db was -67.2 dBc at tt, -61.9 at ss, -53.6 at ss_cold and -68.2 at ff, against the model's -70.7, -62.2, -51.7 and -73.5 dBc for the same cell with VDDD at vdd. The cell of 10.5 kohm switches, which the settling now asks for, gave -72.8, -67.2, -60.6 and -73.8 dBc against the model's -77.8, -69.3, -58.7 and -80.6 dBc. The cell of commit a3c4fec, whose top-plate gates the sizing had widened to 128.31 um, gave -63.9, -61.0, -54.9 and -65.6 dBc in its fresh-clone CI, and with only those gates narrowed back to 76.16 um it gave -68.0 dBc at tt and -69.0 dBc at ff. With SAMPLE falling 5 ns late, no held value moved by more than 0.004 LSB at tt and 0.037 LSB at ss_cold, while the input moves by up to 37.9 LSB in those 5 ns |
@@ -25,7 +25,7 @@ listed in signoff/pending.
 | Ladder couplings | the ladder nodes were routed as ordinary nets, so bottom-plate tracks of other bits ran beside them and moved single weights | the ladder rows and exits of sar10_cdac, the floating-route rule of rules/guard_shield.py, and tests/test_couplings.py, which holds every foreign share of the built cell within 0.05 LSB | repaired. The worst foreign share was 0.958 LSB (bit 6) on the layout of commit 7581c45, from `signoff extract` of that layout read by `drover couplings --netlist`. It is 0.013 LSB (bit 3) on the new layout, in docs/couplings.md |
 | Systematic weights | the ladder nodes' own parasitics (13 to 20 fF each) and the couplings of the bottom-plate routes to the top-plate sheet moved the weights of the first array by up to 1.06 LSB, which no Cc alone could absorb | drover size estimates every parasitic of the drawn array with Magic's rules, which tests/test_parasitics.py holds within 1 % of Magic's extraction, and solves Cc, the termination and one trimmed unit of each bit with them in place, bounding the systematic DNL at 0.1 LSB at the MiM model's nominal, high and low corners. The linearity bench measures it on the extracted array at every corner, and `make check-prediction` holds every weight within 0.02 LSB of the prediction | repaired. In the sign-off run of commit 0164218, dnl_nominal is 0.006 LSB at tt, 0.075 LSB at ss and ss_cold and 0.086 LSB at ff, and inl_nominal at most 0.208 LSB (ff), as the sizing predicted to the third decimal |
 | Leakage at ff and 125 °C | off switches pull bottom plates on VREFP below it and drain held top plates | the leakage bench and the rows leakage_residue and leakage_droop | droop met (0.014 LSB) since the top-plate reset is an NMOS alone; residue missed (4.14 LSB) through the VCM and input switches' PMOS and listed, commit 5a70f29 |
-| Implant enclosure | a drawn psdm or nsdm that stops short of its diffusion or tap breaks the kit's rules psd.5a and nsd.5a, and Magic's DRC in `signoff run` does not see it | rules/implants.py in `make rules`, tests/test_implants.py (one grid step short on each side, a butting edge, diffusion under no implant or both, unreadable input) and the planted fault psdm_flush | met. `make rules` finds no implant fault in the cell built from commit dfe8f0e. With psdm_flush applied to the sources of the commit after 133a3e6 it finds 208, where `signoff run --only drc` passes. The fresh-clone CI is timed stage by stage under Timed runs, The tap repair |
+| Implant enclosure | a drawn psdm or nsdm that stops short of its diffusion or tap breaks the kit's rules psd.5a and nsd.5a, and Magic's DRC in `signoff run` does not see it | rules/implants.py in `make rules`, tests/test_implants.py (one grid step short on each side, a butting edge, diffusion under no implant or both, unreadable input) and the planted fault psdm_flush | met. `make rules` finds no implant fault in the cell built from commit dfe8f0e. With psdm_flush applied to the sources of commit 5b33018 it finds 208, where `signoff run --only drc` passes. The fresh-clone CI of commit 5b33018 caught all eight planted faults, psdm_flush by this check |
 
 ## Timed runs
 
@@ -178,3 +178,24 @@ never narrows the reset gates below those that the array was last sized with.
 
 The timed `signoff run signoff/sar10.toml -j 2` of this repair was not run.
 
+### The tap repair
+
+The p taps of the leaf cells stop short of the side edges, rules/implants.py joins `make rules` and the planted fault
+psdm_flush joins the faults. A fresh clone of commit 5b33018 ran `HOME=$(mktemp -d) bash .ci/run` on the 8-core
+development machine, alone on it, and passed in 27 min 26 s. Its stages took the times below, from the CI log's
+stage stamps and signoff's report.
+
+| Stage | Minutes | Plan's budget on 8 cores (minutes) |
+|---|---|---|
+| install | 0.4 | 5, with pytest |
+| `drover build` and `drover solve` | 0.2 | 4, with `drover size` |
+| `drover size`, with an empty cache | 5.6 | |
+| pytest, 972 passed and 3 listed misses | 1.5 | |
+| rules/guard_shield.py and rules/implants.py | under 0.1 | 3, with the prediction check and `make bootstrap` |
+| signoff drc, lvs, pex, lef and rebuilt | 0.6 | 3 |
+| signoff spec (linearity, settling, tracking and leakage side by side) | 9.2 | 4 + 3 + 10 |
+| signoff faults, all eight caught | 9.6 | 8 |
+| check-prediction and `make bootstrap` | 0.9 | |
+
+In the same CI of commit 45bf15b, 43 min 40 s in all, `drover size` took 8.5 minutes and the faults stage 16.9; why
+both ran shorter here was not measured. The timed `signoff run signoff/sar10.toml -j 2` of this repair was not run.
